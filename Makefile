@@ -1,0 +1,26 @@
+PYTHON ?= python3
+VENV ?= .venv
+EP = $(VENV)/bin/ep
+CORNER ?= tt_025C_1v80
+
+.PHONY: all test clean
+
+all: $(VENV)/installed
+	$(EP) all --corner $(CORNER)
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# signoff's verdict is kept so that the pending list is printed and checked either way
+test: $(VENV)/installed
+	$(VENV)/bin/pytest -q
+	$(EP) all
+	status=0; signoff run signoff/hd.toml || status=$$?; \
+	$(EP) pending --check || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The design was reviewed before any of it was built. This table keeps each fault that the review found, with the case that showed it, its severity, the fix that the design carries, and the test or run that covers it. A row whose part belongs to a later step says so, and its part stands in signoff/pending until it is built.
+
+Review of the design
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - g and p fitted at the reference slew with α′·B·t_in added on top counted the input slope twice. nand3_2 A→Y missed its held-out bound by 4.6× on the fall and 4.1× on the rise, and α came out at 0.86.
+     - high
+     - t_out is the step-input delay of equations (14) and (15) of the reference document, fitted as τ(g·h + p). α and α′ are fitted over the whole sweep.
+     - Later step (ep fit). The le_unseen rows at every corner and a unit test of the fit on a synthetic sweep. Not built yet, listed in signoff/pending.
+   * - 2
+     - Dropping a21oi_4's drive-strength scaling scaled g by the same factor in the fit, the bench and the model, so no prediction moved and the fault could not be caught.
+     - high
+     - Each bench run measures C_in in its own deck and sizes its loads from that measurement. The load count is n = h·C_in/C_inv1.
+     - Later step (ep fit and ep bench le). The a21oi_4 fault entry. Not built yet, listed in signoff/pending.
+   * - 3
+     - With linear capacitor loads nand3_2's g was 0.948 against 0.764 with inv_1 loads, and inv_1 came out at g = 0.48 (fall) and 0.92 (rise). A bare inv_1 driver gave the pin a 46 ps edge instead of 89 ps.
+     - high
+     - The fit loads each arc with inv_1 gates, as the τ chains do. The g and p check drives the pin from a stage that gives it about s_ref and compares at the slew that the stage gave.
+     - Later step (ep fit). The le_gp rows and a test that inv_1's rise and fall g average 1 within 0.1. Not built yet.
+   * - 4
+     - OpenSTA writes xnor2_2's conditional arcs as COND. Icarus 13 rejects ``COND !B`` while vvp exits 0, ignores ``COND B``, and applies a plain IOPATH to both states.
+     - high
+     - Playback uses one SDF per side state with COND removed, ``write_sdf -include_typ`` and ``-ginterconnect``. An unannotated file or an annotation warning fails.
+     - Later step (SDF view). The sdf_playback row and a test that an unannotated run fails. Not built yet.
+   * - 5
+     - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
+     - medium
+     - Refinement trials the cell centres, and an axis stops at 13 points, a count. The budget counts simulated points.
+     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none).
+   * - 6
+     - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
+     - high
+     - Each slice is the kit device at the cell's finger width with a fractional multiplier on the kit's own subcircuit.
+     - Later step (ep gate-rc). A unit test of m = 0.25 on both devices and the N = 64 ladders. Not built yet.
+   * - 7
+     - The ladder's gate-RC delay at N = 16 and N = 64 was two to three times the closed form, because the reference's node sum counts only upstream capacitance.
+     - medium
+     - ladder_closed_form is expected to stand as a measured miss. The report adds the Elmore form beside it, and no bound changes.
+     - Later step (ep gate-rc). The gate-rc report and the ladder_closed_form row. Not built yet.
+   * - 8
+     - The branching ratio Δt(4)/Δt(1) was 10% to 16% below 1/16, so ladder_branch_scaling fails on a clean build and the 1/I fault could not turn a pass into a fail.
+     - high
+     - The 1/I fault is tied to the project's test that recomputes equation (12) from the sums. The branching row is measured at N = 64 and expected to stand as a measured miss.
+     - Later step (ep gate-rc). The 1/I fault entry, a command fault. Not built yet.
+   * - 9
+     - pfet_01v8_hvt has \|V_TP\| = 0.86 V at 25 °C, so A = 1 − 2\|V_TP\|/V_DD is 0.04 and turns negative at −55 °C, and α′ alone would be magnified 24 times and change sign.
+     - medium
+     - The sheet gives α′·A and α′·B per edge, and α′ alone only where the term is at least 0.15.
+     - Later step (ep fit and ep sheet). A unit test of that rule. Not built yet.
+   * - 10
+     - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
+     - high
+     - One cell copy per ngspice session, with the points stepped in the ``.control`` block.
+     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell.
+   * - 11
+     - Without ``ngbehavior=hsa`` a deck of 208 copies took 280 s to set up, against 58 s for 104 copies.
+     - medium
+     - The runner's .spiceinit sets ``ngbehavior=hsa`` and ``num_threads=1``, and sessions hold one copy.
+     - epsilon_sheet/runner.py writes that .spiceinit into every run folder, and the deck hash covers it. tools/cost shows the set-up cost per session.
+   * - 12
+     - signoff's stage was priced at 10 s, but it reruns ngspice for logic and arcs in every cell and corner, and for the benches and faults.
+     - medium
+     - The signoff stage is budgeted at 15 minutes.
+     - The CI timing in each closing note.
+   * - 13
+     - ``ngspice -b -r`` keeps only one analysis, so a session with three runs left one plot.
+     - medium
+     - Decks write their own raw file with ``write`` after ``set appendwrite`` and run as ``ngspice -b``.
+     - tests/test_raw.py reads the committed three-plot file in tests/cases/raw, written by its deck.
+   * - 14
+     - Loading the whole tt section of the combined model library takes 3.5 s, most of it in legacy discrete models that no hd cell uses.
+     - medium
+     - The model header keeps only the section's parameter and continuous model files.
+     - tests/test_kit.py checks that every device of the ten cells is defined by the kept files and that no legacy include remains.
+   * - 15
+     - Yosys's ABC cannot map the comparator to a library of the six flight cells alone, because it finds no buffer.
+     - high
+     - inv_1, buf_1, nand2_1 and nor2_1 are characterised and written too.
+     - Later step (all ten cells). The Yosys mapping of demo/cmp4.v. Not built yet.
+   * - 16
+     - The specification names pfet_01v8 for V_T, but every hd pull-up is pfet_01v8_hvt.
+     - low
+     - nfet_01v8, pfet_01v8 and pfet_01v8_hvt are all extracted and reported, and the fit uses the device that each cell contains.
+     - Later step (ep fit). The V_T test against the model card's vth0. Not built yet.
+
+Second review of the design
+---------------------------
+
+A second reading of the design and specification found five more cases. Nothing in that reading was simulated. Each case was taken up as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 1
+     - Internal energy that still holds the load's C_L·V_DD² makes a power tool count the load twice, since the tool adds the net's switching energy itself.
+     - fixed
+     - ``ep sim`` subtracts C_L·V_DD² from the supply energy of every output rise before the energy reaches internal_power. tests/test_second_simulation.py compares the total supply energy of an inv_1 rise at its heaviest load with C_L·V_DD² and checks that what remains is small and hardly changes with the load. signoff's arcs check compares rise plus fall energy with the supplies less leakage and the load's C·V².
+   * - 2
+     - A logical-effort model kept per arc and edge cannot hold the two senses of xnor2_2 A→Y or the three side states of a21oi_4 B1, so a bench that compares one state passes while the other is never compared.
+     - not built yet
+     - ep fit, the le benches and the sheet must be keyed by arc, side state and output edge, and unseen_worst and gp_worst must be taken over every sensitising state. The rule stands in signoff/pending as case:le_side_states until ep fit exists. The characterisation already keys its runs by side state.
+   * - 3
+     - τ from the inv_1 chains includes the growth of input slew with fanout while a step-input g does not, so inv_1 would not come out at g = 1.
+     - not built yet
+     - The hand-sizing g and p must be derived with input slew following h as in the inv_1 chain, and the step-input coefficients must be labelled separately. The rule stands in signoff/pending as case:le_slew_follows_h.
+   * - 4
+     - Removing a missed arc from model/CORNER.json lets the le_unseen row pass on the rest, or fails an accuracy row that may not be pending.
+     - not built yet
+     - Every fitted arc must stay in model/CORNER.json and only the published views are filtered. The bench's worst is taken over every arc not named in signoff/pending, and an unlisted missing arc fails. The Liberty side already works this way, since ``ep pending --check`` fails on a miss that is not listed and on a listed miss that no longer misses. The rule stands in signoff/pending as case:le_missed_arcs.
+   * - 5
+     - A datasheet built inside ``ep all`` prints the previous sign-off run's errors beside new coefficients.
+     - not built yet
+     - ``ep sheet`` is not part of ``ep all``. It must run after ``signoff run`` and reject a report whose library and model hashes differ from the files it prints. The rule stands in signoff/pending as case:sheet_after_signoff.

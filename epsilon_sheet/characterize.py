@@ -1,0 +1,300 @@
+import json
+from pathlib import Path
+
+import numpy
+
+from . import cells, decks, measure, raw, tables
+
+EDGES = ("rise", "fall")
+
+
+class CharacterizationError(Exception):
+    pass
+
+
+def input_edge(state, output_edge):
+    if state.sense == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
+def where(cell, corner, state, edge, slew, load):
+    when = f" when {state.when}" if state.side else ""
+    return (f"{cell} {state.pin}{when} input {edge}, slew {slew * 1e12:.1f} ps, "
+            f"load {load * 1e15:.3f} fF at {corner.name}")
+
+
+class Cell:
+    def __init__(self, kit, corner, name, runner, build):
+        self.kit = kit
+        self.corner = corner
+        self.name = name
+        self.runner = runner
+        self.build = Path(build)
+        self.conventions = kit.conventions()
+        self.ports, text = kit.subcircuit(name)
+        self.inputs, self.output = cells.pin_directions(self.ports, text)
+        self.netlist = self.build / "netlist" / f"{name}.spice"
+        self.netlist.parent.mkdir(parents=True, exist_ok=True)
+        self.netlist.write_text(text + "\n")
+        self.header = self.build / "models" / f"{corner.process}.spice"
+        self.header.parent.mkdir(parents=True, exist_ok=True)
+        header_text = kit.model_header(corner.process)
+        if not self.header.exists() or self.header.read_text() != header_text:
+            self.header.write_text(header_text)
+        self.runs = []
+        self.stats = []
+
+    def _run(self, deck):
+        result = self.runner.run([deck])[0]
+        self.runs.append({"deck": deck.name, "digest": result.digest, "points": deck.points})
+        self.stats.append(result)
+        try:
+            plots = raw.read(result.raw)
+        except raw.RawError as error:
+            raise CharacterizationError(f"{deck.name}: {error}") from error
+        if len(plots) != deck.points:
+            raise CharacterizationError(
+                f"{deck.name}: raw file {result.raw} holds {len(plots)} plots for {deck.points} points")
+        return plots
+
+    # truth table and leakage
+    def logic(self):
+        vdd = self.corner.vdd
+        deck = decks.logic_deck(self.name, self.corner, self.header, self.netlist, self.ports, self.inputs)
+        plots = self._run(deck)
+        truth, leakage = {}, {}
+        for vector, plot in zip(cells.vectors(self.inputs), plots):
+            bits = tuple(vector[pin] for pin in self.inputs)
+            label = f"{self.name} inputs {cells.condition(tuple(vector.items()))} at {self.corner.name}"
+            truth[bits] = cells.logic_value(float(plot[f"v({self.output.lower()})"][0]), vdd, label)
+            power = -vdd * float(plot["i(vvpwr)"][0] + plot["i(vvpb)"][0])
+            power -= sum(vector[pin] * vdd * float(plot[f"i({decks.source_name(pin)})"][0])
+                         for pin in self.inputs)
+            if not numpy.isfinite(power) or power <= 0:
+                raise CharacterizationError(f"{label}: leakage power {power} W is not a positive number")
+            leakage[bits] = power
+        expected = self.kit.functional_outputs(self.name, self.inputs, self.output)
+        wrong = [bits for bits in truth if expected.get(bits) != truth[bits]]
+        if wrong or set(expected) != set(truth):
+            raise cells.LogicError(
+                f"{self.name}: ngspice truth table differs from the kit's functional Verilog at "
+                f"{[dict(zip(self.inputs, bits)) for bits in wrong]}")
+        self.truth = truth
+        self.leakage = leakage
+        self.states = cells.sensitising_states(self.inputs, truth)
+        return truth
+
+    def group_states(self):
+        if cells.conditional(self.states):
+            return [[state] for state in self.states]
+        grouped = {}
+        for state in self.states:
+            grouped.setdefault(state.pin, []).append(state)
+        return list(grouped.values())
+
+    def measure_point(self, plot, point, output_edge):
+        vdd = self.corner.vdd
+        conventions = self.conventions
+        label = where(self.name, self.corner, point.state, point.edge, point.slew, point.load)
+        t = plot["time"]
+        vin = plot[f"v({point.state.pin.lower()})"]
+        vout = plot[f"v({self.output.lower()})"]
+        delay = measure.delay(
+            t, vin, vout, vdd, point.edge, output_edge, label,
+            conventions[f"input_threshold_pct_{point.edge}"] / 100.0,
+            conventions[f"output_threshold_pct_{output_edge}"] / 100.0,
+        )
+        transition = measure.transition(
+            t, vout, vdd, output_edge, label,
+            conventions[f"slew_lower_threshold_pct_{output_edge}"] / 100.0,
+            conventions[f"slew_upper_threshold_pct_{output_edge}"] / 100.0,
+        ) * conventions["slew_derate_from_library"]
+        target = vdd if output_edge == "rise" else 0.0
+        measure.settled(vout, target, vdd, label, tolerance=0.02)
+        stop = float(t[-1])
+        crossing = measure.crossing(t, vin, 0.5 * vdd, point.edge, label)
+        begin = point.state.levels(0 if point.edge == "rise" else 1)
+        end = point.state.levels(1 if point.edge == "rise" else 0)
+        leak = (self.leakage[tuple(begin[p] for p in self.inputs)] * crossing
+                + self.leakage[tuple(end[p] for p in self.inputs)] * (stop - crossing))
+        supplied = measure.supply_energy(t, [plot["i(vvpwr)"], plot["i(vvpb)"]], vdd, 0.0, stop)
+        energy = supplied - leak
+        if output_edge == "rise":
+            energy -= point.load * vdd * vdd
+        charge = measure.charge(t, plot[f"i({decks.source_name(point.state.pin)})"], 0.0, stop)
+        return {
+            "delay": delay,
+            "transition": transition,
+            "energy": energy,
+            "supplied": supplied,
+            "capacitance": (charge if point.edge == "rise" else -charge) / vdd,
+        }
+
+    def sweep(self, output_edge, points, label):
+        deck = decks.transition_deck(
+            self.name, self.corner, output_edge, self.header, self.netlist, self.ports, self.inputs,
+            self.output, points, self.conventions, self.max_load, label,
+        )
+        plots = self._run(deck)
+        return {point: self.measure_point(plot, point, output_edge) for plot, point in zip(plots, points)}
+
+    def merged(self, group, output_edge, measured, slews, loads):
+        """Slowest side state at each point, with that state's slew and energy."""
+        per_state = []
+        for state in group:
+            edge = input_edge(state, output_edge)
+            per_state.append([[measured[decks.Point(state, edge, slew, load)] for load in loads]
+                              for slew in slews])
+        delays = [numpy.array([[value["delay"] for value in row] for row in table]) for table in per_state]
+        worst, index = tables.slowest(delays)
+
+        def pick(key):
+            return numpy.array([[per_state[index[row][column]][row][column][key]
+                                 for column in range(len(loads))] for row in range(len(slews))])
+
+        return {"delay": worst, "transition": pick("transition"), "energy": pick("energy"),
+                "state": index}
+
+    def characterize_edge(self, output_edge):
+        base_slews, base_loads = self.kit.index_grid(self.name)
+        axes = {id(group): (list(base_slews), list(base_loads)) for group in self.groups}
+        active = {id(group) for group in self.groups}
+        measured = {}
+        round_index = 0
+        while active:
+            wanted, seen = [], set()
+            for group in self.groups:
+                if id(group) not in active:
+                    continue
+                slews, loads = axes[id(group)]
+                spots = [(slew, load) for slew in slews for load in loads] + tables.centres(slews, loads)
+                for state in group:
+                    edge = input_edge(state, output_edge)
+                    for slew, load in spots:
+                        point = decks.Point(state, edge, slew, load)
+                        if point not in measured and point not in seen:
+                            seen.add(point)
+                            wanted.append(point)
+            if not wanted:
+                break
+            measured.update(self.sweep(output_edge, wanted, f"round{round_index}"))
+            for group in self.groups:
+                if id(group) not in active:
+                    continue
+                slews, loads = axes[id(group)]
+                misses = self.centre_misses(group, output_edge, measured, slews, loads, share=0.5)
+                wider = tables.extend(slews, loads, [miss for _, miss in misses[:1]])
+                if (list(wider[0]), list(wider[1])) == (slews, loads):
+                    active.discard(id(group))
+                else:
+                    axes[id(group)] = (list(wider[0]), list(wider[1]))
+            round_index += 1
+        results = {}
+        for group in self.groups:
+            slews, loads = axes[id(group)]
+            table = self.merged(group, output_edge, measured, slews, loads)
+            residual = self.centre_misses(group, output_edge, measured, slews, loads, share=0.0)
+            results[id(group)] = (slews, loads, table, residual)
+        return results, measured
+
+    def centre_misses(self, group, output_edge, measured, slews, loads, share):
+        centres = tables.centres(slews, loads)
+        table = self.merged(group, output_edge, measured, slews, loads)
+        found = []
+        for key in ("delay", "transition"):
+            simulated = {}
+            for slew, load in centres:
+                values = self.merged(group, output_edge, measured, [slew], [load])
+                simulated[(slew, load)] = float(values[key][0][0])
+            found += [(key, miss) for miss in
+                      tables.centre_misses(slews, loads, table[key], simulated, share=share)]
+        found.sort(key=lambda item: -item[1].ratio)
+        return found
+
+    def capacitance(self, measured_by_edge):
+        slews, loads = self.kit.index_grid(self.name)
+        slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+        result = {}
+        for pin in self.inputs:
+            state = next(state for state in self.states if state.pin == pin)
+            values = {}
+            for edge in EDGES:
+                output_edge = edge if state.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                value = measured_by_edge[output_edge][decks.Point(state, edge, slew, load)]["capacitance"]
+                if not value > 0:
+                    raise CharacterizationError(
+                        f"{where(self.name, self.corner, state, edge, slew, load)}: "
+                        f"pin capacitance {value} F is not positive")
+                values[f"{edge}_f"] = value
+            result[pin] = values
+        return result
+
+    def run(self):
+        self.logic()
+        self.groups = self.group_states()
+        self.max_load = self.kit.max_capacitance(self.name, self.output)
+        by_edge, measured_by_edge = {}, {}
+        for edge in EDGES:
+            by_edge[edge], measured_by_edge[edge] = self.characterize_edge(edge)
+        arcs, misses = [], []
+        for group in self.groups:
+            state = group[0]
+            arc = {
+                "related_pin": state.pin,
+                "pin": self.output,
+                "sense": state.sense,
+                "when": state.when if len(group) == 1 and cells.conditional(self.states) else None,
+                "states": [member.when for member in group],
+            }
+            for edge in EDGES:
+                slews, loads, table, residual = by_edge[edge][id(group)]
+                arc[edge] = {
+                    "slews_s": slews,
+                    "loads_f": loads,
+                    "delay_s": table["delay"].tolist(),
+                    "transition_s": table["transition"].tolist(),
+                    "energy_j": table["energy"].tolist(),
+                    "slowest_state": table["state"].tolist(),
+                    "worst_centre_ratio": residual[0][1].ratio if residual else 0.0,
+                }
+                if residual and residual[0][1].ratio > 1.0:
+                    quantity, worst = residual[0]
+                    misses.append({
+                        "arc": f"{state.pin}-{self.output}" + (f" when {arc['when']}" if arc["when"] else ""),
+                        "edge": edge,
+                        "quantity": quantity,
+                        "ratio": worst.ratio,
+                        "slew_s": worst.slew,
+                        "load_f": worst.load,
+                        "simulated": worst.simulated,
+                        "interpolated": worst.interpolated,
+                    })
+            arcs.append(arc)
+        return {
+            "cell": self.name,
+            "corner": self.corner.as_dict(),
+            "area_um2": self.kit.area(self.name),
+            "inputs": self.inputs,
+            "outputs": [self.output],
+            "function": {self.output: cells.function(self.inputs, self.truth)},
+            "truth": [{"inputs": dict(zip(self.inputs, bits)), self.output: value}
+                      for bits, value in sorted(self.truth.items())],
+            "leakage": [{"when": cells.condition(tuple(zip(self.inputs, bits))), "power_w": power}
+                        for bits, power in sorted(self.leakage.items())],
+            "capacitance": self.capacitance(measured_by_edge),
+            "max_capacitance_f": {self.output: self.max_load},
+            "max_transition_s": max(self.kit.index_grid(self.name)[0]),
+            "arcs": arcs,
+            "misses": misses,
+            "runs": self.runs,
+        }
+
+
+def characterize(kit, corner, name, runner, build):
+    cell = Cell(kit, corner, name, runner, build)
+    data = cell.run()
+    target = Path(build) / "char" / corner.name / f"{name}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(data, indent=1))
+    return data, cell.stats

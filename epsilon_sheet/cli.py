@@ -1,0 +1,138 @@
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import config, pending
+from .characterize import characterize
+from .kit import Kit
+from .liberty import write_library
+from .runner import Runner
+
+LIBRARY_PREFIX = "epsilon_sky130_fd_sc_hd__"
+
+
+def selected_corners(arguments):
+    every = config.corners(arguments.config)
+    if arguments.corner:
+        known = {corner.name: corner for corner in every}
+        missing = [name for name in arguments.corner if name not in known]
+        if missing:
+            raise config.ConfigError(f"corner {', '.join(missing)} is not in {arguments.config}")
+        return [known[name] for name in arguments.corner]
+    return [corner for corner in every if corner.lib]
+
+
+def selected_cells(arguments):
+    return arguments.cells or config.cell_list()
+
+
+def command_sim(arguments):
+    kit = Kit()
+    build = Path(arguments.build)
+    runner = Runner(build, arguments.jobs)
+    jobs = [(corner, cell) for corner in selected_corners(arguments) for cell in selected_cells(arguments)]
+    for corner in {corner for corner, _ in jobs}:
+        if corner.extrapolated:
+            print(f"{corner.name}: {corner.temp:g} C lies outside the models' -40 to 125 C range, "
+                  f"so every figure at this corner is extrapolated")
+
+    def one(job):
+        corner, cell = job
+        started = time.time()
+        data, stats = characterize(kit, corner, cell, runner, build)
+        points = sum(run["points"] for run in data["runs"])
+        cpu = sum(result.cpu_s for result in stats if not result.cached)
+        print(f"{corner.name} {cell}: {len(data['runs'])} decks, {points} points, "
+              f"{cpu:.1f} CPU s, {time.time() - started:.1f} s", flush=True)
+        for miss in data["misses"]:
+            print(f"  miss {miss['arc']} {miss['edge']} {miss['quantity']}: "
+                  f"{miss['ratio']:.2f} of the bound", flush=True)
+        return data
+
+    kit.conventions()
+    with ThreadPoolExecutor(max_workers=max(1, runner.workers)) as pool:
+        list(pool.map(one, jobs))
+    return 0
+
+
+def command_write(arguments):
+    kit = Kit()
+    build = Path(arguments.build)
+    conventions = kit.conventions()
+    for corner in selected_corners(arguments):
+        cells, misses = [], []
+        for name in selected_cells(arguments):
+            source = build / "char" / corner.name / f"{name}.json"
+            if not source.exists():
+                raise FileNotFoundError(f"{source} is missing: run ep sim for {name} at {corner.name}")
+            data = json.loads(source.read_text())
+            left_out = {(miss["arc"], miss["edge"]) for miss in data["misses"]}
+            kept = [arc for arc in data["arcs"]
+                    if not any((pending.arc_label(arc), edge) in left_out for edge in ("rise", "fall"))]
+            for miss in data["misses"]:
+                misses.append(dict(miss, cell=name, corner=corner.name))
+            cells.append(dict(data, arcs=kept))
+        target = build / "lib" / f"{corner.name}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        write_library(target, LIBRARY_PREFIX + corner.name, corner.as_dict(), conventions, cells)
+        (build / "lib" / f"{corner.name}.misses.json").write_text(json.dumps(misses, indent=1))
+        print(f"{target}: {len(cells)} cells, {sum(len(cell['arcs']) for cell in cells)} arcs, "
+              f"{len(misses)} left out")
+        for miss in misses:
+            print(f"  left out: {pending.miss_key(miss)}  {pending.miss_reason(miss)}")
+    return 0
+
+
+def command_all(arguments):
+    command_sim(arguments)
+    return command_write(arguments)
+
+
+def command_pending(arguments):
+    text = Path(arguments.pending).read_text()
+    print(f"signoff/pending ({len([line for line in text.splitlines() if line.strip()])} rows):")
+    print(text, end="" if text.endswith("\n") else "\n")
+    if not arguments.check:
+        return 0
+    problems = pending.check(text, config.benches(arguments.config), Path(arguments.build) / "lib")
+    for problem in problems:
+        print(f"pending: {problem}")
+    return 1 if problems else 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ep", description="epsilon-sheet characterisation")
+    top.add_argument("--config", default="signoff/hd.toml")
+    top.add_argument("--build", default="build")
+    sub = top.add_subparsers(dest="command", required=True)
+    for name, handler, text in (
+        ("sim", command_sim, "simulate the cells and write char/CORNER/CELL.json"),
+        ("write", command_write, "write lib/CORNER.lib from char/"),
+        ("all", command_all, "sim and write"),
+    ):
+        item = sub.add_parser(name, help=text)
+        item.add_argument("--corner", action="append", help="corner name (default: every corner with a lib)")
+        item.add_argument("--cells", nargs="+", help="cell names (default: cells/flight.txt and cells/support.txt)")
+        item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+        item.set_defaults(handler=handler)
+    item = sub.add_parser("pending", help="print signoff/pending and check its accuracy rows")
+    item.add_argument("--pending", default="signoff/pending")
+    item.add_argument("--check", action="store_true")
+    item.set_defaults(handler=command_pending)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except Exception as error:
+        print(f"ep {arguments.command}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: tuple = ()
+
+    @property
+    def extrapolated(self):
+        return not -40.0 <= self.temp <= 125.0
+
+    def as_dict(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+
+
+def load(path="signoff/hd.toml", root="."):
+    root = Path(root)
+    tables = []
+    seen = set()
+
+    def read(relative):
+        target = (root / relative).resolve()
+        if target in seen:
+            raise ConfigError(f"{relative} is included twice")
+        seen.add(target)
+        try:
+            data = tomllib.loads(target.read_text())
+        except FileNotFoundError as error:
+            raise ConfigError(f"configuration {relative} not found") from error
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"configuration {relative} does not parse: {error}") from error
+        tables.append(data)
+        included = data.get("include")
+        if included:
+            read(included)
+
+    read(path)
+    return tables
+
+
+def corners(path="signoff/hd.toml", root="."):
+    merged = {}
+    order = []
+    for table in load(path, root):
+        for entry in table.get("corner", []):
+            name = entry.get("name")
+            if not name:
+                raise ConfigError(f"a [[corner]] in {path} has no name")
+            if name not in merged:
+                merged[name] = {}
+                order.append(name)
+            merged[name].update(entry)
+    result = []
+    for name in order:
+        entry = merged[name]
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise ConfigError(f"corner {name} lacks {', '.join(missing)}")
+        result.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                             tuple(entry.get("lib", ()))))
+    return result
+
+
+def corner(name, path="signoff/hd.toml", root="."):
+    for item in corners(path, root):
+        if item.name == name:
+            return item
+    raise ConfigError(f"corner {name} is not in {path}")
+
+
+def benches(path="signoff/hd.toml", root="."):
+    names = []
+    for table in load(path, root):
+        names.extend(entry.get("name") for entry in table.get("bench", []))
+    return names
+
+
+def cell_list(root="."):
+    cells = []
+    for name in ("cells/flight.txt", "cells/support.txt"):
+        for line in (Path(root) / name).read_text().splitlines():
+            line = line.split("#", 1)[0].strip()
+            if line:
+                cells.append(line)
+    return cells

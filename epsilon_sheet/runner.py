@@ -1,0 +1,152 @@
+import functools
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TIME = "/usr/bin/time"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+RAW_NAME = "out.raw"
+
+# ngspice reports many faults on stdout and still exits 0
+ERROR_PATTERN = re.compile(
+    r"^\s*(error|.*\berror:|.*fatal|.*aborted|.*timestep too small|.*singular matrix|"
+    r".*could not find a valid modelname|.*unknown subckt|.*no such vector)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    depends: list = field(default_factory=list)
+    points: int = 1
+
+    def digest(self):
+        h = hashlib.sha256()
+        h.update(ngspice_version().encode())
+        h.update(SPICEINIT.encode())
+        h.update(self.text.encode())
+        for path in self.depends:
+            h.update(file_digest(str(path)).encode())
+        return h.hexdigest()
+
+
+@dataclass
+class Result:
+    deck: Deck
+    digest: str
+    raw: Path
+    cached: bool
+    cpu_s: float
+    peak_mb: float
+
+
+@functools.cache
+def ngspice_version():
+    out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    match = re.search(r"ngspice-\S+", out.stdout)
+    if not match:
+        raise RunError(f"ngspice did not report a version: {out.stdout.strip()} {out.stderr.strip()}")
+    return match.group(0)
+
+
+@functools.cache
+def file_digest(path):
+    h = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
+class Runner:
+    def __init__(self, build, workers=None):
+        self.build = Path(build)
+        self.cache = self.build / "cache"
+        self.cache.mkdir(parents=True, exist_ok=True)
+        self.workers = workers or os.cpu_count() or 1
+        self.folders = queue.Queue()
+        for index in range(self.workers):
+            folder = self.build / "run" / f"worker{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            self.folders.put(folder)
+
+    def run(self, decks):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(self._one, decks))
+
+    def _one(self, deck):
+        digest = deck.digest()
+        raw = self.cache / f"{digest}.raw"
+        stats = self.cache / f"{digest}.json"
+        if raw.exists() and stats.exists():
+            record = json.loads(stats.read_text())
+            return Result(deck, digest, raw, True, record["cpu_s"], record["peak_mb"])
+        folder = self.folders.get()
+        try:
+            return self._simulate(deck, digest, folder)
+        finally:
+            self.folders.put(folder)
+
+    def _simulate(self, deck, digest, folder):
+        for item in folder.iterdir():
+            if item.is_dir():
+                shutil.rmtree(item)
+            else:
+                item.unlink()
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(deck.text)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # GNU time forks ngspice from a small process, so its peak is ngspice's own and not this
+        # Python process's, which a fork from here would carry until exec
+        with open(folder / "ngspice.log", "w") as log:
+            status = subprocess.run(
+                [TIME, "-f", "%U %S %M", "-o", "usage.txt", "ngspice", "-b", "deck.sp"], cwd=folder,
+                env=environment, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+            ).returncode
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        where = f"deck {deck.name} ({digest[:12]}) in {folder}"
+        if status != 0:
+            raise RunError(f"ngspice exited {status} on {where}:\n{tail(text)}")
+        try:
+            user, system, peak_kb = (folder / "usage.txt").read_text().split()[-3:]
+            cpu_s, peak_mb = float(user) + float(system), float(peak_kb) / 1024.0
+        except (OSError, ValueError) as error:
+            raise RunError(f"no resource usage from {TIME} on {where}: {error}") from error
+        match = ERROR_PATTERN.search(text)
+        if match:
+            raise RunError(f"ngspice reported an error on {where}: {match.group(0).strip()}\n{tail(text)}")
+        produced = folder / RAW_NAME
+        if not produced.exists():
+            raise RunError(f"ngspice wrote no raw file on {where}:\n{tail(text)}")
+        raw = self.cache / f"{digest}.raw"
+        partial = raw.with_suffix(".part")
+        shutil.move(produced, partial)
+        os.replace(partial, raw)
+        shutil.copyfile(folder / "ngspice.log", self.cache / f"{digest}.log")
+        record = {
+            "deck": deck.name,
+            "points": deck.points,
+            "cpu_s": cpu_s,
+            "peak_mb": peak_mb,
+            "finished": time.time(),
+        }
+        (self.cache / f"{digest}.json").write_text(json.dumps(record))
+        return Result(deck, digest, raw, False, record["cpu_s"], record["peak_mb"])
+
+
+def tail(text, lines=20):
+    return "\n".join(text.splitlines()[-lines:])

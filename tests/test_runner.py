@@ -1,0 +1,59 @@
+import pytest
+
+from epsilon_sheet import raw
+from epsilon_sheet.runner import Deck, Runner, RunError
+
+RC = """rc divider for the runner
+.include {include}
+v1 in 0 pwl(0 0 10p 1)
+r1 in out {{rval}}
+c1 out 0 10f
+.control
+set appendwrite
+tran 1p 100p
+write out.raw v(out)
+alterparam rval=2k
+reset
+tran 1p 100p
+write out.raw v(out)
+.endc
+.end
+"""
+
+
+def deck(tmp_path, value="1k", name="rc"):
+    include = tmp_path / f"{name}.inc"
+    include.write_text(f".param rval={value}\n")
+    return Deck(name, RC.format(include=include), [include], 2)
+
+
+def test_a_deck_runs_once_and_then_comes_from_the_cache(tmp_path):
+    runner = Runner(tmp_path / "build", 2)
+    first = runner.run([deck(tmp_path)])[0]
+    assert not first.cached and first.peak_mb > 0
+    plots = raw.read(first.raw)
+    assert len(plots) == 2
+    assert plots[0]["v(out)"][-1] > plots[1]["v(out)"][-1]
+    again = runner.run([deck(tmp_path)])[0]
+    assert again.cached and again.raw == first.raw
+
+
+def test_the_hash_covers_included_files(tmp_path):
+    one = deck(tmp_path, "1k", "first").digest()
+    other = deck(tmp_path, "3k", "second").digest()
+    assert one != other
+
+
+def test_an_ngspice_error_names_the_deck(tmp_path):
+    runner = Runner(tmp_path / "build", 1)
+    broken = Deck("broken/tt_025C_1v80/rise", "broken deck\nx1 a b nosuchcell\n.end\n", [], 1)
+    with pytest.raises(RunError, match="broken/tt_025C_1v80/rise"):
+        runner.run([broken])
+    assert not list((tmp_path / "build" / "cache").glob("*.raw"))
+
+
+def test_a_deck_that_writes_no_raw_file_fails(tmp_path):
+    runner = Runner(tmp_path / "build", 1)
+    silent = Deck("silent", "silent deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", [], 1)
+    with pytest.raises(RunError, match="no raw file"):
+        runner.run([silent])

@@ -1,0 +1,39 @@
+# epsilon-sheet
+
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. The same runs will later feed a logical-effort datasheet (τ, g, p, α, α′ and a gate-resistance term) and the Verilog specify and SDF views. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
+| `make test` | runs pytest, builds every corner that signoff/hd.toml gives a lib, runs `signoff run signoff/hd.toml` and prints signoff/pending |
+
+The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
+
+The project needs the `signoff` command. It judges the written Liberty against fresh ngspice runs and holds the project's figures to the specification's limits in signoff/hd.limits.toml, which is locked. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a build is not a release.
+
+## Flow
+
+| command | reads | writes (under build/) |
+|---|---|---|
+| `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
+| `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json |
+| `ep all` | the corners of signoff/hd.toml that have a lib | both of the above |
+| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json | nothing; it fails when an accuracy row stands in the list while its part exists, or when a miss is not listed |
+
+`ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`. Every command takes `--build DIR` before the command name.
+
+## Method
+
+The kit's tt Liberty supplies the thresholds (50% delay, 20% to 80% slew), slew derate, units and each cell's index grid. No table value is read from it. The input edge is a straight ramp whose full swing takes the table slew divided by 0.6. Devices come from the continuous parameter and model files of the corner's section of libs.tech/combined/sky130.lib.spice, and cells from the kit's plain SPICE netlist, which is the netlist that signoff simulates.
+
+A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
+
+Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
+
+Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state.
+
+## Cost
+
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, CPU seconds and peak memory per ngspice session for each stage and cell.
