@@ -30,7 +30,7 @@ class Cell:
         self.corner = corner
         self.name = name
         self.runner = runner
-        self.build = Path(build)
+        self.build = Path(build).resolve()
         self.conventions = kit.conventions()
         self.ports, text = kit.subcircuit(name)
         self.inputs, self.output = cells.pin_directions(self.ports, text)

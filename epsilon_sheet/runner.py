@@ -74,7 +74,7 @@ def file_digest(path):
 
 class Runner:
     def __init__(self, build, workers=None):
-        self.build = Path(build)
+        self.build = Path(build).resolve()
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         self.workers = workers or os.cpu_count() or 1

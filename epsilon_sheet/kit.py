@@ -1,0 +1,264 @@
+import functools
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+REFERENCE_CORNER = "tt_025C_1v80"
+KEPT_INCLUDE = re.compile(r"^\s*\.include\s+(continuous/(?:parameters|models)_\w+\.spice)\s*$", re.IGNORECASE)
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+         "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12, "fw": 1e-15,
+         "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
+HEADER_NUMBERS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
+    "default_max_transition", "default_fanout_load",
+)
+HEADER_STRINGS = (
+    "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "delay_model", "in_place_swap_mode",
+)
+
+
+class KitError(Exception):
+    pass
+
+
+def unquote(value):
+    return str(value).strip().strip('"')
+
+
+def scale(unit_text, what):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", unit_text)
+    if not match or match.group(2).lower() not in UNITS:
+        raise KitError(f"cannot read the {what} {unit_text!r}")
+    return float(match.group(1)) * UNITS[match.group(2).lower()]
+
+
+def numbers(index):
+    text = unquote(index[0] if isinstance(index, list) else index)
+    return [float(item) for item in text.split(",")]
+
+
+@functools.cache
+def _parsed(path):
+    return parse_liberty(Path(path).read_text())
+
+
+@functools.cache
+def _subcircuits(path):
+    found = {}
+    lines = Path(path).read_text().splitlines()
+    start = None
+    for number, line in enumerate(lines):
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            start = number
+        elif lowered.startswith(".ends") and start is not None:
+            fields = lines[start].split()
+            found[fields[1]] = (fields[2:], "\n".join(lines[start:number + 1]))
+            start = None
+    return found
+
+
+@functools.cache
+def _macro_sizes(path):
+    sizes = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["MACRO"] and len(fields) > 1:
+            current = fields[1]
+        elif fields[:1] == ["SIZE"] and current:
+            sizes[current] = float(fields[1]) * float(fields[3])
+        elif fields[:1] == ["END"] and len(fields) > 1 and fields[1] == current:
+            current = None
+    return sizes
+
+
+class Kit:
+    def __init__(self, name=None, root=None, library="sky130_fd_sc_hd"):
+        self.name = name or os.environ.get("PDK") or "sky130A"
+        self.root = Path(root or os.environ.get("PDK_ROOT") or "/opt/pdk")
+        self.library = library
+        kit = self.root / self.name
+        if not kit.is_dir():
+            raise KitError(f"kit {self.name} not found at {kit}")
+        if not (kit / "libs.ref" / library).is_dir():
+            raise KitError(f"library {library} of kit {self.name} not found at {kit / 'libs.ref' / library}")
+        for path in (self.liberty_path, self.spice_path, self.lef_path, self.verilog_path, self.models_path):
+            if not path.is_file():
+                raise KitError(f"kit {self.name} lacks {path}")
+
+    @property
+    def reference(self):
+        return self.root / self.name / "libs.ref" / self.library
+
+    @property
+    def liberty_path(self):
+        return self.reference / "lib" / f"{self.library}__{REFERENCE_CORNER}.lib"
+
+    @property
+    def spice_path(self):
+        return self.reference / "spice" / f"{self.library}.spice"
+
+    @property
+    def lef_path(self):
+        return self.reference / "lef" / f"{self.library}.lef"
+
+    @property
+    def verilog_path(self):
+        return self.reference / "verilog" / f"{self.library}.v"
+
+    @property
+    def primitives_path(self):
+        return self.reference / "verilog" / "primitives.v"
+
+    @property
+    def models_path(self):
+        return self.root / self.name / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    def _library(self):
+        return _parsed(str(self.liberty_path))
+
+    def conventions(self):
+        library = self._library()
+        result = {}
+        for key in HEADER_NUMBERS + HEADER_STRINGS:
+            value = library[key]
+            if value is None:
+                raise KitError(f"{self.liberty_path} has no {key}")
+            result[key] = float(value) if key in HEADER_NUMBERS else unquote(value)
+        capacitance = library.get_attributes("capacitive_load_unit")
+        if not capacitance:
+            raise KitError(f"{self.liberty_path} has no capacitive_load_unit")
+        value, unit = capacitance[0]
+        result["capacitive_load_unit"] = (float(value), unquote(unit))
+        result["voltage_map"] = {unquote(net): float(volts)
+                                 for net, volts in library.get_attributes("voltage_map")}
+        result["seconds_per_time_unit"] = scale(result["time_unit"], "time unit")
+        result["watts_per_leakage_unit"] = scale(result["leakage_power_unit"], "leakage power unit")
+        result["farads_per_cap_unit"] = float(value) * scale(f"1{unquote(unit)}", "capacitive load unit")
+        return result
+
+    def _cell(self, cell):
+        groups = self._library().get_groups("cell", cell)
+        if len(groups) != 1:
+            raise KitError(f"cell {cell} is not in {self.liberty_path}")
+        return groups[0]
+
+    def index_grid(self, cell):
+        conventions = self.conventions()
+        for pin in self._cell(cell).get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.get_groups("cell_rise"):
+                    slews = [value * conventions["seconds_per_time_unit"] for value in numbers(table["index_1"])]
+                    loads = [value * conventions["farads_per_cap_unit"] for value in numbers(table["index_2"])]
+                    return slews, loads
+        raise KitError(f"cell {cell} has no cell_rise table in {self.liberty_path}")
+
+    def max_capacitance(self, cell, pin):
+        for group in self._cell(cell).get_groups("pin"):
+            if unquote(group.args[0]) == pin:
+                value = group["max_capacitance"]
+                if value is None:
+                    raise KitError(f"pin {pin} of {cell} has no max_capacitance")
+                return float(value) * self.conventions()["farads_per_cap_unit"]
+        raise KitError(f"cell {cell} has no pin {pin}")
+
+    def subcircuit(self, cell):
+        found = _subcircuits(str(self.spice_path)).get(cell)
+        if found is None:
+            raise KitError(f"cell {cell} is not in {self.spice_path}")
+        return list(found[0]), found[1]
+
+    def devices(self, cell):
+        _, text = self.subcircuit(cell)
+        models = set()
+        for line in text.splitlines()[1:-1]:
+            fields = [field for field in line.split() if "=" not in field]
+            if fields and fields[0][0] in "xXmM":
+                models.add(fields[-1])
+        return models
+
+    def area(self, cell):
+        area = _macro_sizes(str(self.lef_path)).get(cell)
+        if area is None:
+            raise KitError(f"cell {cell} is not in {self.lef_path}")
+        return area
+
+    def _section(self, process):
+        lines = self.models_path.read_text().splitlines()
+        inside, section = False, []
+        for line in lines:
+            fields = line.split()
+            if fields[:2] == [".lib", process]:
+                inside = True
+                continue
+            if inside and fields[:1] == [".endl"]:
+                return section
+            if inside:
+                section.append(line)
+        raise KitError(f"process {process} has no section in {self.models_path}")
+
+    def header_files(self, process="tt"):
+        folder = self.models_path.parent
+        return [folder / match.group(1) for match in map(KEPT_INCLUDE.match, self._section(process)) if match]
+
+    def model_header(self, process="tt"):
+        lines = [f"* generated by epsilon_sheet.kit from the {process} section of {self.models_path}",
+                 "* with its parameter and continuous model files only"]
+        lines += [line.strip() for line in self._section(process) if line.strip().lower().startswith(".param")]
+        lines += [f".include {path}" for path in self.header_files(process)]
+        return "\n".join(lines) + "\n"
+
+    def defined_models(self, process="tt"):
+        names = set()
+        for path in self.header_files(process):
+            for line in path.read_text(errors="replace").splitlines():
+                fields = line.split()
+                if len(fields) > 1 and fields[0].lower() in (".subckt", ".model"):
+                    names.add(fields[1].lower())
+        return names
+
+    def functional_outputs(self, cell, inputs, output):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise KitError("iverilog and vvp must be on PATH to evaluate the kit's functional Verilog")
+        vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+        wires = "\n".join(f"    reg {pin};" for pin in inputs)
+        ports = ", ".join([f".{output}({output})"] + [f".{pin}({pin})" for pin in inputs])
+        steps = "\n".join(
+            "        " + " ".join(f"{pin} = {bit};" for pin, bit in zip(inputs, bits))
+            + f' #1 $display("%b", {output});'
+            for bits in vectors
+        )
+        bench = (f"`timescale 1ns/1ps\nmodule bench;\n{wires}\n    wire {output};\n"
+                 f"    {cell} dut ({ports});\n    initial begin\n{steps}\n        $finish;\n    end\nendmodule\n")
+        with tempfile.TemporaryDirectory(prefix="ep-verilog-") as folder:
+            folder = Path(folder)
+            (folder / "bench.v").write_text(bench)
+            # the functional variant without power pins is the one whose ports match the bench
+            compiled = subprocess.run(
+                ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "bench",
+                 "-o", str(folder / "bench.vvp"), str(self.primitives_path), str(self.verilog_path),
+                 str(folder / "bench.v")],
+                capture_output=True, text=True, check=False,
+            )
+            if compiled.returncode != 0:
+                raise KitError(f"iverilog failed on {cell}: {compiled.stderr.strip()[-2000:]}")
+            ran = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True,
+                                 check=False)
+            if ran.returncode != 0:
+                raise KitError(f"vvp failed on {cell}: {ran.stderr.strip()[-2000:]}")
+        values = [line.strip() for line in ran.stdout.splitlines() if line.strip() in ("0", "1", "x", "z")]
+        if len(values) != len(vectors) or any(value not in ("0", "1") for value in values):
+            raise KitError(f"{cell}: the functional Verilog gave {values} for {len(vectors)} vectors")
+        return {bits: int(value) for bits, value in zip(vectors, values)}
