@@ -1,4 +1,5 @@
 import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -178,7 +179,7 @@ class Cell:
                             wanted.append(point)
             if not wanted:
                 break
-            measured.update(self.sweep(output_edge, wanted, f"round{round_index}"))
+            measured.update(self.sweep(output_edge, wanted, f"round{round_index:02d}"))
             for group in self.groups:
                 if id(group) not in active:
                     continue
@@ -234,9 +235,10 @@ class Cell:
         self.logic()
         self.groups = self.group_states()
         self.max_load = self.kit.max_capacitance(self.name, self.output)
-        by_edge, measured_by_edge = {}, {}
-        for edge in EDGES:
-            by_edge[edge], measured_by_edge[edge] = self.characterize_edge(edge)
+        with ThreadPoolExecutor(max_workers=len(EDGES)) as pool:
+            finished = dict(zip(EDGES, pool.map(self.characterize_edge, EDGES)))
+        by_edge = {edge: finished[edge][0] for edge in EDGES}
+        measured_by_edge = {edge: finished[edge][1] for edge in EDGES}
         arcs, misses = [], []
         for group in self.groups:
             state = group[0]
@@ -287,7 +289,7 @@ class Cell:
             "max_transition_s": max(self.kit.index_grid(self.name)[0]),
             "arcs": arcs,
             "misses": misses,
-            "runs": self.runs,
+            "runs": sorted(self.runs, key=lambda run: run["deck"]),
         }
 
 
