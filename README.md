@@ -9,7 +9,7 @@ epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and w
 | `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
 | `make test` | runs pytest, builds every corner that signoff/hd.toml gives a lib, runs `signoff run signoff/hd.toml` and prints signoff/pending |
 
-The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
+The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
 
 The project needs the `signoff` command. It judges the written Liberty against fresh ngspice runs and holds the project's figures to the specification's limits in signoff/hd.limits.toml, which is locked. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a build is not a release.
 
