@@ -3,6 +3,7 @@ epsilon-sheet logic and leakage of $cell at $corner
 .include $header
 .include $netlist
 .temp $temp
+.options $options
 .param vdd=$vdd $levels
 vvpwr VPWR 0 {vdd}
 vvpb VPB 0 {vdd}

@@ -3,6 +3,7 @@ epsilon-sheet $edge transitions of $cell at $corner
 .include $header
 .include $netlist
 .temp $temp
+.options $options
 .param vdd=$vdd start=$start ramp=$ramp load=$load $levels
 vvpwr VPWR 0 {vdd}
 vvpb VPB 0 {vdd}

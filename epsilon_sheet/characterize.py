@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, decks, measure, raw, tables
+from . import cells, decks, manifest, measure, raw, tables
 
 EDGES = ("rise", "fall")
 
@@ -38,11 +38,13 @@ class Cell:
         self.netlist = self.build / "netlist" / f"{name}.spice"
         self.netlist.parent.mkdir(parents=True, exist_ok=True)
         self.netlist.write_text(text + "\n")
+        manifest.record(self.build, self.netlist)
         self.header = self.build / "models" / f"{corner.process}.spice"
         self.header.parent.mkdir(parents=True, exist_ok=True)
         header_text = kit.model_header(corner.process)
         if not self.header.exists() or self.header.read_text() != header_text:
             self.header.write_text(header_text)
+        manifest.record(self.build, self.header)
         self.runs = []
         self.stats = []
 
@@ -106,11 +108,12 @@ class Cell:
             conventions[f"input_threshold_pct_{point.edge}"] / 100.0,
             conventions[f"output_threshold_pct_{output_edge}"] / 100.0,
         )
+        # Liberty's table slew times the derate is the time between the slew thresholds
         transition = measure.transition(
             t, vout, vdd, output_edge, label,
             conventions[f"slew_lower_threshold_pct_{output_edge}"] / 100.0,
             conventions[f"slew_upper_threshold_pct_{output_edge}"] / 100.0,
-        ) * conventions["slew_derate_from_library"]
+        ) / conventions["slew_derate_from_library"]
         target = vdd if output_edge == "rise" else 0.0
         measure.settled(vout, target, vdd, label, tolerance=0.02)
         stop = float(t[-1])
@@ -299,4 +302,5 @@ def characterize(kit, corner, name, runner, build):
     target = Path(build) / "char" / corner.name / f"{name}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(data, indent=1))
+    manifest.record(build, target)
     return data, cell.stats

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import config, pending
+from . import config, manifest, pending
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -78,7 +78,10 @@ def command_write(arguments):
         target = build / "lib" / f"{corner.name}.lib"
         target.parent.mkdir(parents=True, exist_ok=True)
         write_library(target, LIBRARY_PREFIX + corner.name, corner.as_dict(), conventions, cells)
-        (build / "lib" / f"{corner.name}.misses.json").write_text(json.dumps(misses, indent=1))
+        record = build / "lib" / f"{corner.name}.misses.json"
+        record.write_text(json.dumps(misses, indent=1))
+        manifest.record(build, target)
+        manifest.record(build, record)
         print(f"{target}: {len(cells)} cells, {sum(len(cell['arcs']) for cell in cells)} arcs, "
               f"{len(misses)} left out")
         for miss in misses:

@@ -12,6 +12,10 @@ SETTLE = 0.2e-9
 SETTLE_AT_MAX_LOAD = 8e-9
 EDGE_AT_MAX_LOAD = 1.5e-9
 
+# At ngspice's default gmin of 1e-12 S the junction shunts outweigh the devices' own leakage,
+# so every deck runs at 1e-15 S, and signoff/hd.toml gives signoff the same option.
+OPTIONS = "gmin=1e-15"
+
 
 @dataclass(frozen=True)
 class Point:
@@ -63,6 +67,7 @@ def _common(cell, corner, header, netlist, ports, inputs):
         "header": str(header),
         "netlist": str(netlist),
         "temp": number(corner.temp),
+        "options": OPTIONS,
         "vdd": number(corner.vdd),
         "ports": " ".join(ports),
         "saved": saved(ports, inputs),

@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .manifest import file_digest as uncached_digest
+
 TIME = "/usr/bin/time"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 RAW_NAME = "out.raw"
@@ -63,13 +65,8 @@ def ngspice_version():
     return match.group(0)
 
 
-@functools.cache
-def file_digest(path):
-    h = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            h.update(block)
-    return h.hexdigest()
+# the kit's model and netlist files do not change while a build runs
+file_digest = functools.cache(uncached_digest)
 
 
 class Runner:

@@ -1,0 +1,111 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / (os.environ.get("PDK") or "sky130A")
+MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+GMIN = 1e-15
+
+# Liberty slew thresholds of the kit (20% to 80%), as a straight ramp's share of its swing
+SLEW_SHARE = 0.6
+
+# inv_1 as the kit's netlist draws it
+INV_1_DEVICES = {
+    "nfet": ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+    "pfet": ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15),
+}
+
+
+class SecondSimulationError(Exception):
+    pass
+
+
+def inv_1_netlist():
+    text = CELLS.read_text()
+    block = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.M | re.S)
+    if block is None:
+        raise SecondSimulationError(f"sky130_fd_sc_hd__inv_1 is not in {CELLS}")
+    return block.group(0)
+
+
+def check_inv_1_devices():
+    """The lone devices must be the cell's own, or the leakage comparison means nothing."""
+    found = sorted(re.findall(r"(sky130_fd_pr__\w+) w=(\S+)u l=(\S+)u", inv_1_netlist()))
+    expected = sorted((model, f"{width * 1e6:g}", f"{length * 1e6:g}")
+                      for model, width, length in INV_1_DEVICES.values())
+    if found != expected:
+        raise SecondSimulationError(f"inv_1 devices in the kit are {found}, not {expected}")
+
+
+def run(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error|failed", log, re.I | re.M):
+        raise SecondSimulationError(f"second simulation {name} failed in {folder}:\n{log[-3000:]}")
+    values = {}
+    for key, value in re.findall(r"^\s*([\w.()#]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.M):
+        values[key.lower()] = float(value)
+    return values
+
+
+def header(temp, vdd):
+    return (f".lib {MODELS} tt\n.temp {temp:g}\n.options gmin={GMIN:g}\n"
+            f".param vdd={vdd:g}\n")
+
+
+def lone_device_leakage(folder, input_level, temp=25.0, vdd=1.8):
+    """Power of every source of inv_1's two devices, biased apart as the cell biases them."""
+    check_inv_1_devices()
+    nmodel, nwidth, nlength = INV_1_DEVICES["nfet"]
+    pmodel, pwidth, plength = INV_1_DEVICES["pfet"]
+    gate = vdd if input_level else 0.0
+    output = 0.0 if input_level else vdd
+    deck = (
+        f"lone devices of inv_1 with A at {gate:g} V\n{header(temp, vdd)}"
+        f"vnd nd 0 {output:g}\nvng ng 0 {gate:g}\n"
+        f"xn nd ng 0 0 {nmodel} w={nwidth:g} l={nlength:g}\n"
+        f"vpd pd 0 {output:g}\nvpg pg 0 {gate:g}\nvps ps 0 {vdd:g}\nvpb pb 0 {vdd:g}\n"
+        f"xp pd pg ps pb {pmodel} w={pwidth:g} l={plength:g}\n"
+        ".control\nop\nprint i(vnd) i(vng) i(vpd) i(vpg) i(vps) i(vpb)\n.endc\n.end\n"
+    )
+    values = run(deck, folder, f"lone_{input_level}")
+    levels = {"vnd": output, "vng": gate, "vpd": output, "vpg": gate, "vps": vdd, "vpb": vdd}
+    return sum(-level * values[f"i({source})"] for source, level in levels.items())
+
+
+def inv_1_edge(folder, output_edge, slew, load, temp=25.0, vdd=1.8, stop=4e-9):
+    """Supply energy, load charge and pin charge of inv_1 on one edge, integrated by ngspice itself."""
+    ramp = slew / SLEW_SHARE
+    start = 50e-12
+    low, high = (vdd, 0.0) if output_edge == "rise" else (0.0, vdd)
+    step = min(ramp / 50, 1e-12)
+    deck = (
+        f"inv_1 output {output_edge} at slew {slew:g} and load {load:g}\n{header(temp, vdd)}"
+        f"{inv_1_netlist()}\n"
+        f"vvpwr vpwr 0 {vdd:g}\nvvpb vpb 0 {vdd:g}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n"
+        f"va a 0 pwl(0 {low:g} {start:g} {low:g} {start + ramp:g} {high:g})\n"
+        f"xcell a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1\n"
+        f"vload y yl 0\ncload yl 0 {load:g}\n"
+        f".tran {step:g} {stop:g} 0 {step:g}\n"
+        f".meas tran qpwr integ i(vvpwr) from=0 to={stop:g}\n"
+        f".meas tran qpb integ i(vvpb) from=0 to={stop:g}\n"
+        f".meas tran qload integ i(vload) from=0 to={stop:g}\n"
+        f".meas tran qin integ i(va) from=0 to={stop:g}\n"
+        f".meas tran yend find v(y) at={stop:g}\n"
+        ".end\n"
+    )
+    values = run(deck, folder, f"edge_{output_edge}")
+    supplied = -vdd * (values["qpwr"] + values["qpb"])
+    return {
+        "supplied": supplied,
+        "load_charge": values["qload"],
+        "input_charge": -values["qin"],
+        "final": values["yend"],
+    }
