@@ -232,6 +232,8 @@ class Kit:
     def functional_outputs(self, cell, inputs, output):
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise KitError("iverilog and vvp must be on PATH to evaluate the kit's functional Verilog")
+        if not self.primitives_path.is_file():
+            raise KitError(f"kit {self.name} lacks {self.primitives_path}")
         vectors = list(itertools.product((0, 1), repeat=len(inputs)))
         wires = "\n".join(f"    reg {pin};" for pin in inputs)
         ports = ", ".join([f".{output}({output})"] + [f".{pin}({pin})" for pin in inputs])

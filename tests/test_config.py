@@ -1,6 +1,7 @@
 import pytest
 
 from epsilon_sheet import config
+from epsilon_sheet.cli import main
 
 
 def write(folder, name, text):
@@ -33,3 +34,30 @@ def test_cell_lists_hold_full_kit_names():
     names = config.cell_list()
     assert names and all(name.startswith("sky130_fd_sc_hd__") for name in names)
     assert len(names) == len(set(names))
+
+
+def test_an_unknown_corner_fails_by_name(tmp_path, capsys):
+    with pytest.raises(config.ConfigError, match="nocorner"):
+        config.corner("nocorner")
+    assert main(["--build", str(tmp_path), "sim", "--corner", "nocorner"]) == 1
+    error = capsys.readouterr().err
+    assert "ConfigError" in error and "corner nocorner is not in signoff/hd.toml" in error
+    assert not list(tmp_path.rglob("*.raw")) and not (tmp_path / "char").exists()
+
+
+def test_a_file_included_twice_fails(tmp_path):
+    write(tmp_path, "signoff/a.toml", 'include = "signoff/b.toml"\n')
+    write(tmp_path, "signoff/b.toml", 'include = "signoff/a.toml"\n')
+    with pytest.raises(config.ConfigError, match="signoff/a.toml is included twice"):
+        config.corners("signoff/a.toml", tmp_path)
+    write(tmp_path, "signoff/self.toml", 'include = "signoff/self.toml"\n')
+    with pytest.raises(config.ConfigError, match="signoff/self.toml is included twice"):
+        config.corners("signoff/self.toml", tmp_path)
+
+
+def test_extrapolation_starts_just_past_the_model_range():
+    def at(temp):
+        return config.Corner("edge", "tt", 1.8, temp).extrapolated
+
+    assert at(-40.01) and at(125.01)
+    assert not at(-40.0) and not at(125.0) and not at(25.0)

@@ -3,9 +3,85 @@ import subprocess
 
 import pytest
 
-from epsilon_sheet.kit import Kit, KitError
+from epsilon_sheet.kit import HEADER_NUMBERS, HEADER_STRINGS, Kit, KitError
+
+PICOSECOND = 1e-12
+FEMTOFARAD = 1e-15
 
 CELLS = ["inv_1", "inv_16", "nand3_2", "a21oi_4", "o211ai_1", "mux2i_1", "xnor2_2", "buf_1", "nand2_1", "nor2_1"]
+
+
+HEADER = {
+    "delay_model": '"table_lookup"', "time_unit": '"1ns"', "voltage_unit": '"1V"',
+    "leakage_power_unit": '"1nW"', "current_unit": '"1mA"', "pulling_resistance_unit": '"1kohm"',
+    "default_fanout_load": "1.0", "default_max_transition": "1.5", "in_place_swap_mode": '"match_footprint"',
+    "input_threshold_pct_fall": "50.0", "input_threshold_pct_rise": "50.0",
+    "nom_process": "1.0", "nom_temperature": "25.0", "nom_voltage": "1.8",
+    "output_threshold_pct_fall": "50.0", "output_threshold_pct_rise": "50.0",
+    "slew_derate_from_library": "0.5",
+    "slew_lower_threshold_pct_fall": "20.0", "slew_lower_threshold_pct_rise": "20.0",
+    "slew_upper_threshold_pct_fall": "80.0", "slew_upper_threshold_pct_rise": "80.0",
+}
+
+PRIMITIVES = """primitive fake_not (Y, A);
+    output Y;
+    input A;
+    table
+        0 : 1;
+        1 : 0;
+    endtable
+endprimitive
+"""
+
+# Like the kit's own models, the power-pin variants give x while their supplies float,
+# so a table comes only from the FUNCTIONAL branch.
+VERILOG = """`ifdef FUNCTIONAL
+module sky130_fd_sc_hd__fake_inverter (Y, A);
+    output Y;
+    input A;
+    fake_not not0 (Y, A);
+endmodule
+
+module sky130_fd_sc_hd__fake_unknown (Y, A);
+    output Y;
+    input A;
+    assign Y = (A === 1'b1) ? 1'bx : 1'b1;
+endmodule
+`else
+module sky130_fd_sc_hd__fake_inverter (Y, A, VPWR, VGND);
+    output Y;
+    input A, VPWR, VGND;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~A : 1'bx;
+endmodule
+
+module sky130_fd_sc_hd__fake_unknown (Y, A, VPWR, VGND);
+    output Y;
+    input A, VPWR, VGND;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? 1'b1 : 1'bx;
+endmodule
+`endif
+"""
+
+
+def build_kit(root, leave_out=()):
+    library = root / "nokit" / "libs.ref" / "sky130_fd_sc_hd"
+    header = "".join(f"    {key} : {value};\n" for key, value in HEADER.items() if key not in leave_out)
+    if "capacitive_load_unit" not in leave_out:
+        header += '    capacitive_load_unit(1.0, "pf");\n'
+    files = {
+        library / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib":
+            f'library ("sky130_fd_sc_hd__tt_025C_1v80") {{\n{header}    voltage_map("VPWR", 1.8);\n}}\n',
+        library / "spice" / "sky130_fd_sc_hd.spice": ".subckt sky130_fd_sc_hd__fake_inverter A Y\n.ends\n",
+        library / "lef" / "sky130_fd_sc_hd.lef": "MACRO sky130_fd_sc_hd__fake_inverter\n  SIZE 1 BY 2 ;\n"
+                                                  "END sky130_fd_sc_hd__fake_inverter\n",
+        library / "verilog" / "sky130_fd_sc_hd.v": VERILOG,
+        library / "verilog" / "primitives.v": PRIMITIVES,
+        root / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice": ".lib tt\n.endl\n",
+    }
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return Kit("nokit", root)
 
 
 @pytest.fixture(scope="module")
@@ -45,9 +121,11 @@ def test_conventions_come_from_the_tt_header(kit):
 def test_inv_1_grid(kit):
     slews, loads = kit.index_grid("sky130_fd_sc_hd__inv_1")
     assert len(slews) == len(loads) == 7
-    assert slews[0] == pytest.approx(10e-12) and slews[-1] == pytest.approx(1.5e-9)
+    assert slews[0] / PICOSECOND == pytest.approx(10.0, abs=1e-6)
+    assert slews[-1] / PICOSECOND == pytest.approx(1500.0, abs=1e-6)
     assert slews == sorted(slews) and loads == sorted(loads)
-    assert loads[-1] == pytest.approx(kit.max_capacitance("sky130_fd_sc_hd__inv_1", "Y"))
+    maximum = kit.max_capacitance("sky130_fd_sc_hd__inv_1", "Y")
+    assert loads[-1] / FEMTOFARAD == pytest.approx(maximum / FEMTOFARAD, abs=1e-6)
     with pytest.raises(KitError):
         kit.index_grid("sky130_fd_sc_hd__nocell_1")
 
@@ -56,7 +134,7 @@ def test_areas_agree_with_the_lef(kit):
     text = kit.lef_path.read_text()
     for cell in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_16"):
         block = re.search(rf"MACRO {cell}\n.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-        assert kit.area(cell) == pytest.approx(float(block.group(1)) * float(block.group(2)))
+        assert kit.area(cell) == pytest.approx(float(block.group(1)) * float(block.group(2)), abs=0)
     assert kit.area("sky130_fd_sc_hd__inv_16") > kit.area("sky130_fd_sc_hd__inv_1")
     with pytest.raises(KitError):
         kit.area("sky130_fd_sc_hd__nocell_1")
@@ -91,3 +169,45 @@ def test_the_header_loads_in_ngspice(kit, tmp_path):
     assert "error" not in result.stdout.lower()
     current = float(re.search(r"i\(vd\)\s*=\s*(\S+)", result.stdout).group(1))
     assert -1e-3 < current < -1e-6
+
+
+def test_a_header_key_missing_from_the_liberty_fails_by_name(tmp_path):
+    # the parsed Liberty is cached by path, so each variant gets its own folder
+    present = build_kit(tmp_path / "present").conventions()
+    assert present["slew_derate_from_library"] == 0.5
+    assert present["farads_per_cap_unit"] == 1e-12
+    for key in HEADER_NUMBERS + HEADER_STRINGS + ("capacitive_load_unit",):
+        kit = build_kit(tmp_path / key, leave_out=(key,))
+        with pytest.raises(KitError, match=f"has no {key}$"):
+            kit.conventions()
+
+
+@pytest.mark.parametrize("path", ["liberty_path", "spice_path", "lef_path", "verilog_path", "models_path"])
+def test_a_kit_file_that_is_missing_fails_by_name(tmp_path, path):
+    missing = getattr(build_kit(tmp_path), path)
+    missing.unlink()
+    with pytest.raises(KitError, match=re.escape(f"lacks {missing}")):
+        Kit("nokit", tmp_path)
+
+
+def test_a_missing_primitives_file_fails_by_name(tmp_path):
+    kit = build_kit(tmp_path)
+    assert kit.functional_outputs("sky130_fd_sc_hd__fake_inverter", ["A"], "Y") == {(0,): 1, (1,): 0}
+    kit.primitives_path.unlink()
+    with pytest.raises(KitError, match=re.escape(f"lacks {kit.primitives_path}")):
+        kit.functional_outputs("sky130_fd_sc_hd__fake_inverter", ["A"], "Y")
+
+
+def test_functional_outputs_need_iverilog(tmp_path, monkeypatch):
+    kit = build_kit(tmp_path / "kit")
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(KitError, match="iverilog and vvp must be on PATH"):
+        kit.functional_outputs("sky130_fd_sc_hd__fake_inverter", ["A"], "Y")
+
+
+def test_a_functional_output_of_x_fails(tmp_path):
+    kit = build_kit(tmp_path)
+    assert kit.functional_outputs("sky130_fd_sc_hd__fake_inverter", ["A"], "Y") == {(0,): 1, (1,): 0}
+    with pytest.raises(KitError, match=re.escape("fake_unknown: the functional Verilog gave ['1', 'x']")):
+        kit.functional_outputs("sky130_fd_sc_hd__fake_unknown", ["A"], "Y")

@@ -47,8 +47,20 @@ def test_the_hash_covers_included_files(tmp_path):
 def test_an_ngspice_error_names_the_deck(tmp_path):
     runner = Runner(tmp_path / "build", 1)
     broken = Deck("broken/tt_025C_1v80/rise", "broken deck\nx1 a b nosuchcell\n.end\n", [], 1)
-    with pytest.raises(RunError, match="broken/tt_025C_1v80/rise"):
+    with pytest.raises(RunError, match="broken/tt_025C_1v80/rise") as caught:
         runner.run([broken])
+    assert "ngspice exited 1 on deck broken/tt_025C_1v80/rise" in str(caught.value)
+    assert not list((tmp_path / "build" / "cache").glob("*.raw"))
+
+
+def test_an_error_printed_under_exit_status_zero_fails(tmp_path):
+    runner = Runner(tmp_path / "build", 1)
+    text = ("half expression deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = v(a) +\n"
+            "write out.raw v(a)\n.endc\n.end\n")
+    with pytest.raises(RunError, match="ngspice reported an error on deck half/expression") as caught:
+        runner.run([Deck("half/expression", text, [], 1)])
+    assert "RHS" in str(caught.value)
+    assert (tmp_path / "build" / "run" / "worker0" / "out.raw").exists()
     assert not list((tmp_path / "build" / "cache").glob("*.raw"))
 
 
