@@ -8,6 +8,7 @@ from epsilon_sheet.measure import MeasureError
 VDD = 1.8
 WHERE = "inv_1 A->Y rise slew 1e-11 load 5e-16"
 PICO = 1e-12
+FEMTO = 1e-15
 
 
 def ramp(time, begin, length, edge):
@@ -23,13 +24,15 @@ def test_crossing_rise_interpolates_between_samples():
     t = numpy.array([0.0, 1e-9, 2e-9])
     v = numpy.array([0.0, 0.4, 1.8])
     expected = 1e-9 + 0.5 / 1.4 * 1e-9
-    assert measure.crossing(t, v, 0.9, "rise", WHERE) == pytest.approx(expected, rel=1e-12)
+    found = measure.crossing(t, v, 0.9, "rise", WHERE)
+    assert found / PICO == pytest.approx(expected / PICO, rel=1e-12, abs=0)
 
 
 def test_crossing_fall_interpolates_between_samples():
     t = numpy.array([0.0, 1e-9, 2e-9])
     v = numpy.array([1.8, 1.2, 0.0])
-    assert measure.crossing(t, v, 0.9, "fall", WHERE) == pytest.approx(1.25e-9, rel=1e-12)
+    found = measure.crossing(t, v, 0.9, "fall", WHERE)
+    assert found / PICO == pytest.approx(1250, rel=1e-12, abs=0)
 
 
 def test_crossing_through_sample_on_level_counts_once():
@@ -42,7 +45,8 @@ def test_crossing_through_sample_on_level_counts_once():
 def test_crossing_ignores_touch_of_level():
     t = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
     v = numpy.array([0.0, 0.9, 0.5, 1.3])
-    assert measure.crossing(t, v, 0.9, "rise", WHERE) == pytest.approx(2.5e-9, rel=1e-12)
+    found = measure.crossing(t, v, 0.9, "rise", WHERE)
+    assert found / PICO == pytest.approx(2500, rel=1e-12, abs=0)
 
 
 def test_crossing_missing_names_the_point():
@@ -102,9 +106,9 @@ def test_crossing_unknown_edge():
 def test_edge_returns_each_threshold():
     v = ramp(TIME, 200 * PICO, 100 * PICO, "fall")
     times = measure.edge(TIME, v, VDD, "fall", WHERE)
-    assert times["upper"] == pytest.approx(220 * PICO, rel=1e-9)
-    assert times["middle"] == pytest.approx(250 * PICO, rel=1e-9)
-    assert times["lower"] == pytest.approx(280 * PICO, rel=1e-9)
+    assert times["upper"] / PICO == pytest.approx(220, rel=1e-9, abs=0)
+    assert times["middle"] / PICO == pytest.approx(250, rel=1e-9, abs=0)
+    assert times["lower"] / PICO == pytest.approx(280, rel=1e-9, abs=0)
 
 
 def test_edge_error_names_point_and_threshold():
@@ -118,7 +122,8 @@ def test_edge_error_names_point_and_threshold():
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_transition_of_linear_ramp(edge):
     v = ramp(TIME, 300 * PICO, 100 * PICO, edge)
-    assert measure.transition(TIME, v, VDD, edge, WHERE) == pytest.approx(60 * PICO, rel=1e-9)
+    found = measure.transition(TIME, v, VDD, edge, WHERE)
+    assert found / PICO == pytest.approx(60, rel=1e-9, abs=0)
 
 
 def test_transition_of_non_monotonic_edge_fails():
@@ -131,20 +136,22 @@ def test_transition_of_non_monotonic_edge_fails():
 def test_delay_positive():
     vin = ramp(TIME, 100 * PICO, 100 * PICO, "rise")
     vout = ramp(TIME, 160 * PICO, 40 * PICO, "fall")
-    assert measure.delay(TIME, vin, vout, VDD, "rise", "fall", WHERE) == pytest.approx(30 * PICO, rel=1e-9)
+    found = measure.delay(TIME, vin, vout, VDD, "rise", "fall", WHERE)
+    assert found / PICO == pytest.approx(30, rel=1e-9, abs=0)
 
 
 def test_delay_negative_is_returned_as_measured():
     vin = ramp(TIME, 100 * PICO, 1000 * PICO, "fall")
     vout = ramp(TIME, 400 * PICO, 100 * PICO, "rise")
-    assert measure.delay(TIME, vin, vout, VDD, "fall", "rise", WHERE) == pytest.approx(-150 * PICO, rel=1e-9)
+    found = measure.delay(TIME, vin, vout, VDD, "fall", "rise", WHERE)
+    assert found / PICO == pytest.approx(-150, rel=1e-9, abs=0)
 
 
 def test_delay_thresholds():
     vin = ramp(TIME, 100 * PICO, 100 * PICO, "rise")
     vout = ramp(TIME, 300 * PICO, 100 * PICO, "rise")
     found = measure.delay(TIME, vin, vout, VDD, "rise", "rise", WHERE, in_threshold=0.3, out_threshold=0.7)
-    assert found == pytest.approx(240 * PICO, rel=1e-9)
+    assert found / PICO == pytest.approx(240, rel=1e-9, abs=0)
 
 
 def test_delay_names_output_when_output_is_missing():
@@ -157,15 +164,15 @@ def test_delay_names_output_when_output_is_missing():
 
 def test_integral_bounds_between_samples():
     t = numpy.array([0.0, 1.0, 2.0, 3.0])
-    assert measure.integral(t, t, 0.5, 2.5) == pytest.approx(3.0)
-    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 0.5, 1.5) == pytest.approx(1.5)
-    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 1.25, 1.75) == pytest.approx(0.5)
+    assert measure.integral(t, t, 0.5, 2.5) == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 0.5, 1.5) == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 1.25, 1.75) == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def test_integral_whole_trace_by_default():
     t = numpy.array([0.0, 1.0, 2.0, 3.0])
-    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0]) == pytest.approx(3.0)
-    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 0.0, 3.0) == pytest.approx(3.0)
+    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0]) == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert measure.integral(t, [0.0, 2.0, 0.0, 2.0], 0.0, 3.0) == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(-0.01, 2.0), (1.0, 3.01), (2.0, 1.0), (numpy.nan, 2.0)])
@@ -186,7 +193,7 @@ def test_supply_energy_of_constant_current():
     t = numpy.linspace(0.0, 4e-9, 9)
     current = numpy.full_like(t, -1e-3)
     energy = measure.supply_energy(t, [current], VDD, 1.2e-9, 3.2e-9)
-    assert energy == pytest.approx(VDD * 1e-3 * 2e-9, rel=1e-12)
+    assert energy / FEMTO == pytest.approx(VDD * 1e-3 * 2e-9 / FEMTO, rel=1e-12, abs=0)
 
 
 def test_supply_energy_sums_sources():
@@ -194,7 +201,7 @@ def test_supply_energy_sums_sources():
     delivering = numpy.full_like(t, -1e-3)
     sinking = numpy.full_like(t, 0.25e-3)
     energy = measure.supply_energy(t, [delivering, sinking], VDD, 1e-9, 3e-9)
-    assert energy == pytest.approx(VDD * 0.75e-3 * 2e-9, rel=1e-12)
+    assert energy / FEMTO == pytest.approx(VDD * 0.75e-3 * 2e-9 / FEMTO, rel=1e-12, abs=0)
 
 
 def test_supply_energy_failures_name_the_measurement():
@@ -212,7 +219,8 @@ def test_supply_energy_failures_name_the_measurement():
 def test_charge_is_delivered_charge():
     t = numpy.linspace(0.0, 4e-9, 9)
     current = numpy.full_like(t, -2e-6)
-    assert measure.charge(t, current, 0.5e-9, 2.5e-9) == pytest.approx(4e-15, rel=1e-12)
+    found = measure.charge(t, current, 0.5e-9, 2.5e-9)
+    assert found / FEMTO == pytest.approx(4, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("final", [0.17, -0.17])

@@ -19,6 +19,9 @@ STOP_TIMES = (1.5e-9, 3e-9, 6e-9)
 POINTS = (89, 163, 313)
 NAMES = ["time", "v(in)", "v(a)", "i(vin)"]
 
+PICO = 1e-12
+FEMTO = 1e-15
+
 
 def rc_node(time, tau):
     # RC response to the PWL ramp, in closed form
@@ -61,7 +64,7 @@ def test_committed_file_holds_three_plots():
         assert plot.data.dtype == numpy.float64
         assert plot.data.shape == (POINTS[index], 4)
         assert plot["time"][0] == 0.0
-        assert plot["time"][-1] == pytest.approx(STOP_TIMES[index], rel=1e-9)
+        assert plot["time"][-1] / PICO == pytest.approx(STOP_TIMES[index] / PICO, rel=1e-9, abs=0)
         assert numpy.all(numpy.diff(plot["time"]) > 0)
 
 
@@ -76,7 +79,7 @@ def test_rc_node_follows_each_resistance():
         at_400ps.append(numpy.interp(400e-12, time, plot["v(a)"]))
         # the source delivers C times the swing
         charge = numpy.trapezoid(plot["i(vin)"], time)
-        assert charge == pytest.approx(-CAPACITANCE * SUPPLY, rel=5e-3)
+        assert charge / FEMTO == pytest.approx(-CAPACITANCE * SUPPLY / FEMTO, rel=5e-3, abs=0)
     # 1.8 - 3.6 (e^0.5 - 1) e^-3 for 1k, and likewise for 2k and 4k
     assert at_400ps == pytest.approx([1.6837, 1.3437, 0.8943], abs=tolerance)
 

@@ -38,13 +38,16 @@ def test_plane_corners_all_differ():
 )
 def test_bilinear_reproduces_plane(slew, load):
     found = tables.bilinear(SLEWS, LOADS, PLANE, slew, load)
-    assert found == pytest.approx(plane(slew, load), rel=1e-12)
+    assert found / PICO == pytest.approx(plane(slew, load) / PICO, rel=1e-12, abs=0)
 
 
 def test_bilinear_on_grid_and_far_corner():
-    assert tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[1], LOADS[1]) == pytest.approx(PLANE[1][1], rel=1e-12)
-    assert tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[-1], LOADS[-1]) == pytest.approx(PLANE[-1][-1], rel=1e-12)
-    assert tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[0], LOADS[0]) == pytest.approx(PLANE[0][0], rel=1e-12)
+    found = tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[1], LOADS[1])
+    assert found / PICO == pytest.approx(PLANE[1][1] / PICO, rel=1e-12, abs=0)
+    found = tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[-1], LOADS[-1])
+    assert found / PICO == pytest.approx(PLANE[-1][-1] / PICO, rel=1e-12, abs=0)
+    found = tables.bilinear(SLEWS, LOADS, PLANE, SLEWS[0], LOADS[0])
+    assert found / PICO == pytest.approx(PLANE[0][0] / PICO, rel=1e-12, abs=0)
 
 
 def test_bilinear_by_hand_from_four_entries():
@@ -58,7 +61,7 @@ def test_bilinear_by_hand_from_four_entries():
     # quarter down, half across
     # 0.75*0.5*10 + 0.75*0.5*20 + 0.25*0.5*30 + 0.25*0.5*50 = 21.25 ps
     found = tables.bilinear(slews, loads, table, 125 * PICO, 15 * FEMTO)
-    assert found == pytest.approx(21.25 * PICO, rel=1e-12)
+    assert found / PICO == pytest.approx(21.25, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -105,11 +108,11 @@ def test_bilinear_nan_in_table():
 
 
 def test_bound_floor_and_percent():
-    assert tables.bound(100 * PICO) == pytest.approx(5 * PICO)
-    assert tables.bound(-100 * PICO) == pytest.approx(5 * PICO)
+    assert tables.bound(100 * PICO) / PICO == pytest.approx(5, rel=1e-6, abs=0)
+    assert tables.bound(-100 * PICO) / PICO == pytest.approx(5, rel=1e-6, abs=0)
     assert tables.bound(10 * PICO) == 2 * PICO
     assert tables.bound(39.8 * PICO) == 2 * PICO
-    assert tables.bound(40.2 * PICO) == pytest.approx(2.01 * PICO)
+    assert tables.bound(40.2 * PICO) / PICO == pytest.approx(2.01, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         tables.bound(math.nan)
 
@@ -149,8 +152,8 @@ def test_centre_misses_just_past_half_the_bound(table_value, simulated_value, mi
     found = tables.centre_misses(SLEWS, LOADS, flat(table_value), simulated_at(simulated_value))
     if misses:
         assert len(found) == len(tables.centres(SLEWS, LOADS))
-        assert found[0].ratio == pytest.approx(0.51, rel=1e-9)
-        assert found[0].interpolated == pytest.approx(table_value, rel=1e-12)
+        assert found[0].ratio == pytest.approx(0.51, rel=1e-9, abs=0)
+        assert found[0].interpolated / PICO == pytest.approx(table_value / PICO, rel=1e-12, abs=0)
         assert found[0].simulated == simulated_value
     else:
         assert found == []
