@@ -109,23 +109,75 @@ A second reading of the design and specification found five more cases. Nothing 
      - case
      - state
      - what was done
-   * - 1
+   * - 17
      - Internal energy that still holds the load's C_L·V_DD² makes a power tool count the load twice, since the tool adds the net's switching energy itself.
      - fixed
-     - ``ep sim`` subtracts C_L·V_DD² from the supply energy of every output rise before the energy reaches internal_power. tests/test_second_simulation.py compares the total supply energy of an inv_1 rise at its heaviest load with C_L·V_DD² and checks that what remains is small and hardly changes with the load. signoff's arcs check compares rise plus fall energy with the supplies less leakage and the load's C·V².
-   * - 2
+     - ``ep sim`` takes C_L·V_DD² off every output rise and off no fall. tests/test_second_simulation.py compares inv_1's total supply energy at its heaviest load with C_L·V_DD², and compares the internal energy of both edges at the kit grid's middle point with a second simulation that integrates the supply and load currents in ngspice itself. tests/figures/test_inv_1.py makes the same comparison on the written rise_power and fall_power.
+   * - 18
      - A logical-effort model kept per arc and edge cannot hold the two senses of xnor2_2 A→Y or the three side states of a21oi_4 B1, so a bench that compares one state passes while the other is never compared.
      - not built yet
-     - ep fit, the le benches and the sheet must be keyed by arc, side state and output edge, and unseen_worst and gp_worst must be taken over every sensitising state. The rule stands in signoff/pending as case:le_side_states until ep fit exists. The characterisation already keys its runs by side state.
-   * - 3
+     - ep fit, the le benches and the sheet must be keyed by arc, side state and output edge, and unseen_worst and gp_worst must be taken over every sensitising state. The rule stands in signoff/pending as case:le_side_states. The characterisation already keys its runs by side state.
+   * - 19
      - τ from the inv_1 chains includes the growth of input slew with fanout while a step-input g does not, so inv_1 would not come out at g = 1.
      - not built yet
-     - The hand-sizing g and p must be derived with input slew following h as in the inv_1 chain, and the step-input coefficients must be labelled separately. The rule stands in signoff/pending as case:le_slew_follows_h.
-   * - 4
-     - Removing a missed arc from model/CORNER.json lets the le_unseen row pass on the rest, or fails an accuracy row that may not be pending.
+     - The hand-sizing g and p must be derived with the input slew following h as in the inv_1 chain, and the step coefficients must be printed apart. The rule stands in signoff/pending as case:le_slew_follows_h.
+   * - 20
+     - Removing a missed arc from model/CORNER.json lets the le_unseen row pass on the rest, and the planted mux2i_1 fault would vanish with its arc.
      - not built yet
-     - Every fitted arc must stay in model/CORNER.json and only the published views are filtered. The bench's worst is taken over every arc not named in signoff/pending, and an unlisted missing arc fails. The Liberty side already works this way, since ``ep pending --check`` fails on a miss that is not listed and on a listed miss that no longer misses. The rule stands in signoff/pending as case:le_missed_arcs.
-   * - 5
+     - Every fitted arc must stay in model/CORNER.json. The bench takes its worst over every entry that signoff/pending does not name and fails on a missing one. The Liberty side already works this way, since ``ep pending --check`` fails on a miss that is not listed and on a listed miss that no longer misses. The rule stands in signoff/pending as case:le_missed_arcs.
+   * - 21
      - A datasheet built inside ``ep all`` prints the previous sign-off run's errors beside new coefficients.
      - not built yet
-     - ``ep sheet`` is not part of ``ep all``. It must run after ``signoff run`` and reject a report whose library and model hashes differ from the files it prints. The rule stands in signoff/pending as case:sheet_after_signoff.
+     - ``ep sheet`` is not part of ``ep all``. It must run after ``signoff run`` and refuse a report whose library and model hashes differ from the files it prints. The rule stands in signoff/pending as case:sheet_after_signoff.
+
+Review of the revised logical-effort design
+-------------------------------------------
+
+The revised design was read once more by arithmetic, with a probe of timed paths run alongside. Each case was taken up as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 22
+     - ``make test`` ran pytest before the build, so tests of built figures had nothing to read on a clean clone and judged the previous build in a used tree.
+     - fixed
+     - ``make test`` runs the unit tests (which need no build), then ``ep all``, then the figure tests in tests/figures, then ``signoff run`` and ``ep pending --check``. Each stage records the sha256 of every file it writes, with a hash of the product's sources, in build/manifest.json. The figure tests open built files only through that record, so a missing file, a file changed after the build and a build made from other sources all fail (tests/test_manifest.py).
+   * - 23
+     - A uniform 2 ps model error passes le_unseen but moves p by 0.12 in a two-point g, p check, and listing that miss would drop the entry from le_unseen as well.
+     - not built yet
+     - The g, p check must fit a line through six bench delays, and le_unseen and le_gp misses must have separate keys. This comes with ``ep bench le``.
+   * - 24
+     - A patch that exchanges only the printed p leaves le_unseen_mux2i_1 unchanged, and a patch of the fit changes nothing unless model/ is remade.
+     - not built yet
+     - The mux2i_1 patch must exchange p_s inside the fit, and each logical-effort fault entry must have a build step that reruns ``ep fit``. The faults stand in signoff/pending as fault:mux2i_1_p_exchanged and fault:a21oi_4_drive_strength.
+   * - 25
+     - The budget allowed 85 to 205 points per table while the first build simulated about 350, and pricing every cell at the mean cost per point hides that inv_16 costs several times inv_1.
+     - fixed
+     - tools/cost prints points per arc-state table for every stage and prices each built cell at its own points per table and its own CPU per point, at every corner of signoff/hd.toml. A library cell that was not built is named as not priced. tests/test_cost.py checks the pricing on two cells of unequal cost in both orders.
+   * - 26
+     - The path_delay and ladder rows read figures that no bench printed.
+     - not built yet
+     - ``ep bench gate-rc`` and ``ep bench paths`` must be in the flow, each landing with the model it judges. They stand in signoff/pending as command:gate-rc and view:paths.
+   * - 27
+     - A driver into the lumped full-swing pin capacitance of 24 inv_1 gates is 16% faster than into the gates themselves, because a rising input draws more of its charge before its 50% point.
+     - partly built
+     - rise_capacitance and fall_capacitance hold the full-swing charge per input edge, which tests/test_second_simulation.py and tests/figures/test_inv_1.py compare with a second simulation. The delay-matched capacitance per edge comes with the path bench.
+
+Repairs to the tests
+--------------------
+
+The test suite was run against deliberate changes of the product code, one at a time in a copy, and most changes to leakage, internal energy, pin capacitance and the characterisation's own choices passed every test. These repairs followed.
+
+* Every ``pytest.approx`` compares in ps, fF, fJ or fC or passes ``abs=0``, since its default absolute tolerance of 1e-12 swallowed any value in farads, joules or coulombs.
+* Leakage is measured at gmin = 1e-15 in every deck, and signoff/hd.toml gives signoff the same option. inv_1's leakage in both states is compared with the lone nfet_01v8 and pfet_01v8_hvt of the cell's sizes at the same bias.
+* The internal energy of both edges and the pin capacitance of both input edges are compared with a second simulation. Synthetic waveforms check that leakage comes off in the order of the input edge and that C_L·V_DD² comes off a rise only.
+* The output transition is divided by slew_derate_from_library, where it was multiplied. The kit's derate is 1.0 and its thresholds are the same on both edges, so this is tested on synthetic waveforms with a derate of 0.5 and thresholds that differ by edge.
+* Synthetic sweeps check the slowest-state merge, the input edge of both senses, refinement just past half the bound, the worst centre first, the reported residual and a miss just past the full bound (tests/test_characterize.py).
+* Checks that no test drove to fail now each have a failing case, among them the 2% settle limit, a raw file short of plots, an ngspice error under exit status 0, a kit without a header key or a file, a missing iverilog, an X from the functional Verilog, an unknown corner, a repeated include and the extrapolation mark just past −40 °C and 125 °C.
+
+Note that lowering gmin moved nand3_2's B→Y and C→Y output falls by far more than the other tables, whose delays and slews hardly moved. With B or C low before the edge, the stack nodes between the on devices start higher once the 1e-12 S junction shunts no longer pull them down, so the fall has more charge to remove. signoff simulates at the same gmin, so its arcs compare like with like.

@@ -7,7 +7,7 @@ epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and w
 | command | what it does |
 |---|---|
 | `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
-| `make test` | runs pytest, builds every corner that signoff/hd.toml gives a lib, runs `signoff run signoff/hd.toml` and prints signoff/pending |
+| `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending |
 
 The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
 
@@ -24,6 +24,8 @@ The project needs the `signoff` command. It judges the written Liberty against f
 
 `ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`. Every command takes `--build DIR` before the command name.
 
+Every file that `ep sim` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
+
 ## Method
 
 The kit's tt Liberty supplies the thresholds (50% delay, 20% to 80% slew), slew derate, units and each cell's index grid. No table value is read from it. The input edge is a straight ramp whose full swing takes the table slew divided by 0.6. Devices come from the continuous parameter and model files of the corner's section of libs.tech/combined/sky130.lib.spice, and cells from the kit's plain SPICE netlist, which is the netlist that signoff simulates.
@@ -32,8 +34,8 @@ A DC operating point at every input vector gives each cell's truth table, which 
 
 Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
-Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state.
+Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library.
 
 ## Cost
 
-`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, CPU seconds and peak memory per ngspice session for each stage and cell.
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, and names the library's cells that it could not price because they were not built.
