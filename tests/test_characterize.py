@@ -112,7 +112,8 @@ def operating_points(cell, currents):
 
 def test_leakage_is_the_power_of_every_source(tmp_path):
     cell = open_cell(tmp_path)
-    # A high draws 0.5 pA from its input source, and each supply draws a different current
+    # The kit's devices draw no gate current at an operating point, so a dropped input-source
+    # term shows only here, where A high draws 0.5 pA from its source.
     currents = {(0,): (-1e-12, -2e-12, {}), (1,): (-3e-12, -5e-12, {"A": -0.5e-12})}
     cell._run = lambda deck: operating_points(cell, currents.__getitem__)
     cell.logic()
@@ -241,8 +242,9 @@ def pulse(time, begin, length, charge):
 
 @pytest.mark.parametrize("output_edge", ["rise", "fall"])
 def test_internal_energy_takes_off_leakage_in_order_and_the_load_only_on_a_rise(tmp_path, output_edge):
-    # A low leaks 1 uW and A high 3 uW, so that leakage taken in the wrong order moves the
-    # energy by (3 - 1) uW times the difference of the two windows.
+    # The kit's cells leak a few pW, which is far below a fJ over a transient, so the order of
+    # the leakage states shows only here. A low leaks 1 uW and A high 3 uW, and the wrong order
+    # moves the energy by 2 uW times the difference of the two windows.
     leakage = {(0,): 1e-6, (1,): 3e-6}
     cell = inverter_cell(tmp_path, leakage)
     edge = input_edge(cell.states[0], output_edge)
@@ -466,6 +468,8 @@ def middle_only(number, edge, slew, load):
     return (5.0 + number + slew / SLEWS[-1] + load / LOADS[-1]) * FEMTO
 
 
+# inv_1's rise and fall capacitance differ by less than 0.1%, so a swap of the edges shows
+# only on these synthetic values.
 @pytest.mark.parametrize("name", ["fake_inv", "fake_buf", "fake_aoi"])
 def test_capacitance_is_taken_per_input_edge_at_the_middle_point_of_the_first_state(tmp_path, name):
     cell = open_cell(tmp_path, name, FakeKit(SLEWS, LOADS))
