@@ -85,6 +85,15 @@ def benches(path="signoff/hd.toml", root="."):
     return names
 
 
+def library_cells(path="signoff/hd.toml", root="."):
+    cells = []
+    for table in load(path, root):
+        cells.extend(table.get("library", {}).get("cells", []))
+    if not cells:
+        raise ConfigError(f"{path} and its includes name no [library] cells")
+    return cells
+
+
 def cell_list(root="."):
     cells = []
     for name in ("cells/flight.txt", "cells/support.txt"):

@@ -61,3 +61,12 @@ def test_extrapolation_starts_just_past_the_model_range():
 
     assert at(-40.01) and at(125.01)
     assert not at(-40.0) and not at(125.0) and not at(25.0)
+
+
+def test_library_cells_come_from_the_locked_specification(tmp_path):
+    cells = config.library_cells()
+    assert len(cells) == 10 and "sky130_fd_sc_hd__a21oi_4" in cells
+    assert set(config.cell_list()) <= set(cells)
+    write(tmp_path, "signoff/empty.toml", '[[corner]]\nname = "tt"\n')
+    with pytest.raises(config.ConfigError, match="no \\[library\\] cells"):
+        config.library_cells("signoff/empty.toml", tmp_path)
