@@ -156,7 +156,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - not built yet
      - The mux2i_1 patch must exchange p_s inside the fit, and each logical-effort fault entry must have a build step that reruns ``ep fit``. The faults stand in signoff/pending as fault:mux2i_1_p_exchanged and fault:a21oi_4_drive_strength.
    * - 25
-     - The budget allowed 85 to 205 points per table while the first build simulated about 350, and pricing every cell at the mean cost per point hides that inv_16 costs several times inv_1.
+     - The budget allowed 85 to 205 points per table, while the tools/cost run of the first build (inv_1, inv_16 and nand3_2 at tt_025C_1v80) simulated about 350, and pricing every cell at the mean cost per point hides that inv_16 costs several times inv_1.
      - fixed
      - tools/cost prints points per arc-state table for every stage and prices each built cell at its own points per table and its own CPU per point, at every corner of signoff/hd.toml. A library cell that was not built is named as not priced. tests/test_cost.py checks the pricing on two cells of unequal cost in both orders.
    * - 26
@@ -164,7 +164,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - not built yet
      - ``ep bench gate-rc`` and ``ep bench paths`` must be in the flow, each landing with the model it judges. They stand in signoff/pending as command:gate-rc and view:paths.
    * - 27
-     - A driver into the lumped full-swing pin capacitance of 24 inv_1 gates is 16% faster than into the gates themselves, because a rising input draws more of its charge before its 50% point.
+     - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
      - partly built
      - rise_capacitance and fall_capacitance hold the full-swing charge per input edge, which tests/test_second_simulation.py and tests/figures/test_inv_1.py compare with a second simulation. The delay-matched capacitance per edge comes with the path bench.
 
