@@ -4,6 +4,7 @@ epsilon-sheet $edge transitions of $cell at $corner
 .include $netlist
 .temp $temp
 .options $options
+.options $step_control
 .param vdd=$vdd start=$start ramp=$ramp load=$load $levels
 vvpwr VPWR 0 {vdd}
 vvpb VPB 0 {vdd}

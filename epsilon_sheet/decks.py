@@ -16,6 +16,11 @@ EDGE_AT_MAX_LOAD = 1.5e-9
 # so every deck runs at 1e-15 S, and signoff/hd.toml gives signoff the same option.
 OPTIONS = "gmin=1e-15"
 
+# With the default chgtol of 1e-14 C the step that suits a slow input ramp is also taken across
+# a small cell's fast output edge, which made buf_1's fall transition 3.8 ps slow. Gear with
+# trtol 0.15 and chgtol 1e-16, as signoff's own transient decks use, resolves the edge.
+STEP_CONTROL = "method=gear trtol=0.15 chgtol=1e-16"
+
 
 @dataclass(frozen=True)
 class Point:
@@ -117,7 +122,8 @@ def transition_deck(cell, corner, output_edge, header, netlist, ports, inputs, o
             "destroy all",
         ]
     text = template("transition").substitute(
-        _common(cell, corner, header, netlist, ports, inputs), edge=output_edge, start=number(START),
+        _common(cell, corner, header, netlist, ports, inputs), step_control=STEP_CONTROL, edge=output_edge,
+        start=number(START),
         ramp=number(1e-10), load=number(1e-15), levels=levels, sources=sources, output=output,
         points="\n".join(lines),
     )

@@ -22,12 +22,16 @@ class SecondSimulationError(Exception):
     pass
 
 
-def inv_1_netlist():
+def cell_netlist(name):
     text = CELLS.read_text()
-    block = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.M | re.S)
+    block = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
     if block is None:
-        raise SecondSimulationError(f"sky130_fd_sc_hd__inv_1 is not in {CELLS}")
+        raise SecondSimulationError(f"{name} is not in {CELLS}")
     return block.group(0)
+
+
+def inv_1_netlist():
+    return cell_netlist("sky130_fd_sc_hd__inv_1")
 
 
 def check_inv_1_devices():
@@ -109,3 +113,23 @@ def inv_1_edge(folder, output_edge, slew, load, temp=25.0, vdd=1.8, stop=4e-9):
         "input_charge": -values["qin"],
         "final": values["yend"],
     }
+
+
+def buf_1_fall_transition(folder, slew, load, temp=25.0, vdd=1.8):
+    """buf_1's 80% to 20% output fall after a falling input ramp, on a fixed 0.1 ps step."""
+    ramp = slew / SLEW_SHARE
+    start = 50e-12
+    stop = start + ramp + 0.5e-9
+    step = 0.1e-12
+    deck = (
+        f"buf_1 output fall at slew {slew:g} and load {load:g}\n{header(temp, vdd)}"
+        f"{cell_netlist('sky130_fd_sc_hd__buf_1')}\n"
+        f"vvpwr vpwr 0 {vdd:g}\nvvpb vpb 0 {vdd:g}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n"
+        f"va a 0 pwl(0 {vdd:g} {start:g} {vdd:g} {start + ramp:g} 0)\n"
+        f"xcell a vgnd vnb vpb vpwr x sky130_fd_sc_hd__buf_1\n"
+        f"cload x 0 {load:g}\n"
+        f".tran {step:g} {stop:g} 0 {step:g}\n"
+        f".meas tran fall trig v(x) val={0.8 * vdd:g} fall=1 targ v(x) val={0.2 * vdd:g} fall=1\n"
+        ".end\n"
+    )
+    return run(deck, folder, "buf_1_fall")["fall"]

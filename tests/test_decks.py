@@ -26,6 +26,11 @@ def test_every_deck_runs_at_the_leakage_gmin():
     assert decks.OPTIONS == "gmin=1e-15"
 
 
+def test_transients_run_under_the_tight_step_control():
+    assert f".options {decks.STEP_CONTROL}\n" in rendered()["transition"]
+    assert "trtol=0.15" in decks.STEP_CONTROL and "chgtol=1e-16" in decks.STEP_CONTROL
+
+
 def test_signoff_simulates_at_the_same_options():
     configuration = tomllib.loads((ROOT / "signoff" / "hd.toml").read_text())
     assert configuration["spice"]["options"] == decks.OPTIONS

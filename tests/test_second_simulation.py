@@ -8,6 +8,7 @@ from epsilon_sheet.runner import Runner
 
 INV_1 = "sky130_fd_sc_hd__inv_1"
 INV_16 = "sky130_fd_sc_hd__inv_16"
+BUF_1 = "sky130_fd_sc_hd__buf_1"
 PICO = 1e-12
 FEMTO = 1e-15
 VDD = 1.8
@@ -122,3 +123,13 @@ def test_rise_and_fall_capacitance_agree(bench):
     fall = sweep(inv, "rise", 50 * PICO, [4 * FEMTO])[0]["capacitance"]
     assert rise / FEMTO == pytest.approx(fall / FEMTO, rel=0.15, abs=0)
     assert 1 * FEMTO < rise < 4 * FEMTO
+
+
+# A buffer's output edge stays fast after a slow input ramp. With ngspice's default step control
+# this point came out 3.8 ps slow, as the step that suits the ramp was also taken across the edge.
+def test_a_fast_output_edge_after_the_slowest_ramp_is_that_of_a_fine_fixed_step(bench, tmp_path):
+    buffer = bench(BUF_1)
+    slews, loads = buffer.kit.index_grid(BUF_1)
+    measured = sweep(buffer, "fall", slews[-1], [loads[0]])[0]["transition"]
+    reference = second_simulation.buf_1_fall_transition(tmp_path, slews[-1], loads[0])
+    assert measured / PICO == pytest.approx(reference / PICO, abs=0.5)
