@@ -180,6 +180,40 @@ def test_hot_corner_sets_operating_conditions():
     assert library["slew_upper_threshold_pct_fall"] == pytest.approx(80.0, rel=1e-6, abs=0)
 
 
+def test_cold_corner_outside_the_model_range_says_so_in_its_header():
+    note = "-55 C lies outside the device models' -40 to 125 C range, so every figure at tt_n55C_1v80 is extrapolated"
+    corner = {"name": "tt_n55C_1v80", "process": "tt", "vdd": 1.8, "temp": -55.0, "extrapolated": note}
+    head = render(corner=corner).split("library (", 1)[0]
+    assert f"/* {note} */" in head
+    assert "extrapolated" not in render().split("library (", 1)[0]
+    with pytest.raises(ValueError, match="cannot be written as a comment"):
+        render(corner=dict(corner, extrapolated="ends */ early"))
+
+
+def test_each_table_names_a_template_of_its_own_shape():
+    library = parse_liberty(render())
+    shapes = {}
+    for group in library.groups:
+        if group.group_name in ("lu_table_template", "power_lut_template"):
+            shapes[group.args[0]] = (len(group.get_array("index_1")[0]), len(group.get_array("index_2")[0]))
+    # the inverter's fall tables are 9 by 8, and every other table is 7 by 7
+    assert sorted(shapes.values()) == [(7, 7), (7, 7), (9, 8), (9, 8)]
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                for table in timing.groups:
+                    rows, columns = table.get_array("values").shape
+                    assert shapes[table.args[0]] == (rows, columns), (cell.args[0], table.group_name)
+
+
+def test_abc_reads_library(tmp_path):
+    (tmp_path / "epsilon_test.lib").write_text(render())
+    code, output = run_tool(["yosys-abc", "-c", "read_lib -v epsilon_test.lib"], tmp_path)
+    assert code == 0, output
+    # two cells are too few for ABC to map with, which it says once it has read them both
+    assert "only 2 cell classes" in output, output
+
+
 def run_tool(arguments, cwd):
     assert shutil.which(arguments[0]), f"{arguments[0]} is not on PATH"
     result = subprocess.run(arguments, cwd=cwd, capture_output=True, text=True, timeout=60)
