@@ -69,12 +69,17 @@ def ngspice_version():
 file_digest = functools.cache(uncached_digest)
 
 
+def cores():
+    """The cores this process may run on, which a CPU set or taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 class Runner:
     def __init__(self, build, workers=None):
         self.build = Path(build).resolve()
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or cores()
         self.folders = queue.Queue()
         for index in range(self.workers):
             folder = self.build / "run" / f"worker{index}"

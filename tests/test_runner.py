@@ -1,6 +1,7 @@
 import pytest
 
 from epsilon_sheet import raw
+from epsilon_sheet import runner as runner_module
 from epsilon_sheet.runner import Deck, Runner, RunError
 
 RC = """rc divider for the runner
@@ -69,3 +70,9 @@ def test_a_deck_that_writes_no_raw_file_fails(tmp_path):
     silent = Deck("silent", "silent deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", [], 1)
     with pytest.raises(RunError, match="no raw file"):
         runner.run([silent])
+
+
+def test_the_pool_has_one_worker_per_core_this_process_may_use(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner_module.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(runner_module.os, "cpu_count", lambda: 8)
+    assert Runner(tmp_path / "build").workers == 2
