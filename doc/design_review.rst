@@ -39,7 +39,7 @@ Review of the design
      - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
      - medium
      - Refinement trials the cell centres, and an axis stops at 13 points, a count. The budget counts simulated points.
-     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none).
+     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells, three corners) simulated 48,700 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,493 CPU seconds and 12.8 minutes of wall time on two workers. No table reached its count limit with a miss.
    * - 6
      - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
      - high
@@ -64,12 +64,12 @@ Review of the design
      - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
      - high
      - One cell copy per ngspice session, with the points stepped in the ``.control`` block.
-     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell.
+     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no session peaked above 39.0 MB (inv_16), and a21oi_4's sessions peaked at 34.6 MB.
    * - 11
      - Without ``ngbehavior=hsa`` a deck of 208 copies took 280 s to set up, against 58 s for 104 copies.
      - medium
      - The runner's .spiceinit sets ``ngbehavior=hsa`` and ``num_threads=1``, and sessions hold one copy.
-     - epsilon_sheet/runner.py writes that .spiceinit into every run folder, and the deck hash covers it. tools/cost shows the set-up cost per session.
+     - epsilon_sheet/runner.py writes that .spiceinit into every run folder, and the deck hash covers it. A logic deck is almost all set-up, and in the same tools/cost run each one cost 0.1 to 0.5 CPU seconds.
    * - 12
      - signoff's stage was priced at 10 s, but it reruns ngspice for logic and arcs in every cell and corner, and for the benches and faults.
      - medium
@@ -89,7 +89,7 @@ Review of the design
      - Yosys's ABC cannot map the comparator to a library of the six flight cells alone, because it finds no buffer.
      - high
      - inv_1, buf_1, nand2_1 and nor2_1 are characterised and written too.
-     - Later step (all ten cells). The Yosys mapping of demo/cmp4.v. Not built yet.
+     - tests/figures/test_mapping.py maps demo/cmp4.v onto the written tt_025C_1v80 library with synth/map.tcl and fails on any cell that is not in the library. On the tools/cost build of all ten cells, Yosys mapped it to 34 cells (12 nor2_1, 9 inv_1, 6 nand2_1, 5 o211ai_1 and 2 xnor2_2).
    * - 16
      - The specification names pfet_01v8 for V_T, but every hd pull-up is pfet_01v8_hvt.
      - low
@@ -181,3 +181,11 @@ The test suite was run against deliberate changes of the product code, one at a 
 * Checks that no test drove to fail now each have a failing case, among them the 2% settle limit, a raw file short of plots, an ngspice error under exit status 0, a kit without a header key or a file, a missing iverilog, an X from the functional Verilog, an unknown corner, a repeated include and the extrapolation mark just past −40 °C and 125 °C.
 
 Note that lowering gmin moved nand3_2's B→Y and C→Y output falls by far more than the other tables, whose delays and slews hardly moved. With B or C low before the edge, the stack nodes between the on devices start higher once the 1e-12 S junction shunts no longer pull them down, so the fall has more charge to remove. signoff simulates at the same gmin, so its arcs compare like with like.
+
+Findings of the ten-cell build
+------------------------------
+
+Two faults came up while all ten cells were built, and each is fixed with a test that fails on the product as it was.
+
+* buf_1's output fall came out 3.8 ps slow at the slowest grid slew and lightest load, and its table could not be refined below the bound. Under ngspice's default chgtol the step that suits a slow input ramp was also taken across the buffer's fast output edge. Transients now run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. tests/test_second_simulation.py compares that point with a second simulation on a fixed 0.1 ps step, within 0.5 ps.
+* ABC's Liberty reader crashed on the written library, because a table template without an index, or with an index of another length than the table's, is not allowed there. The writer now emits one template per table shape. tests/test_liberty.py reads a library in ``yosys-abc`` and checks every table's template, and the mapping of the comparator covers the written library.

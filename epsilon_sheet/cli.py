@@ -34,10 +34,9 @@ def command_sim(arguments):
     build = Path(arguments.build)
     runner = Runner(build, arguments.jobs)
     jobs = [(corner, cell) for corner in selected_corners(arguments) for cell in selected_cells(arguments)]
-    for corner in {corner for corner, _ in jobs}:
+    for corner in sorted({corner for corner, _ in jobs}, key=lambda item: item.name):
         if corner.extrapolated:
-            print(f"{corner.name}: {corner.temp:g} C lies outside the models' -40 to 125 C range, "
-                  f"so every figure at this corner is extrapolated")
+            print(f"{corner.name}: {corner.extrapolation_note}")
 
     def one(job):
         corner, cell = job
@@ -84,6 +83,8 @@ def command_write(arguments):
         manifest.record(build, record)
         print(f"{target}: {len(cells)} cells, {sum(len(cell['arcs']) for cell in cells)} arcs, "
               f"{len(misses)} left out")
+        if corner.extrapolated:
+            print(f"  {corner.extrapolation_note}")
         for miss in misses:
             print(f"  left out: {pending.miss_key(miss)}  {pending.miss_reason(miss)}")
     return 0

@@ -3,6 +3,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
+MODEL_TEMPERATURES = (-40.0, 125.0)
+
+
 class ConfigError(Exception):
     pass
 
@@ -17,10 +20,22 @@ class Corner:
 
     @property
     def extrapolated(self):
-        return not -40.0 <= self.temp <= 125.0
+        low, high = MODEL_TEMPERATURES
+        return not low <= self.temp <= high
+
+    @property
+    def extrapolation_note(self):
+        if not self.extrapolated:
+            return None
+        low, high = MODEL_TEMPERATURES
+        return (f"{self.temp:g} C lies outside the device models' {low:g} to {high:g} C range, "
+                f"so every figure at {self.name} is extrapolated")
 
     def as_dict(self):
-        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+        entry = {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+        if self.extrapolated:
+            entry["extrapolated"] = self.extrapolation_note
+        return entry
 
 
 def load(path="signoff/hd.toml", root="."):

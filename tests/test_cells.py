@@ -3,6 +3,8 @@ import itertools
 import pytest
 
 from epsilon_sheet import cells
+from epsilon_sheet.config import cell_list
+from epsilon_sheet.kit import Kit
 
 NAND3 = """.subckt sky130_fd_sc_hd__nand3_2 A B C VGND VNB VPB VPWR Y
 X0 a_277_47# C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -86,3 +88,27 @@ def test_nand3_function_text():
     inputs = ["A", "B", "C"]
     assert cells.function(inputs, table(inputs, lambda v: 1 - (v["A"] & v["B"] & v["C"]))) == \
         "(!A) | (!B) | (!C)"
+
+
+def kit_states():
+    kit = Kit()
+    found = {}
+    for name in cell_list():
+        ports, text = kit.subcircuit(name)
+        inputs, output = cells.pin_directions(ports, text)
+        found[name.removeprefix("sky130_fd_sc_hd__")] = cells.sensitising_states(
+            inputs, kit.functional_outputs(name, inputs, output))
+    return found
+
+
+def test_the_ten_cells_have_thirty_three_arc_states_from_the_kit_verilog():
+    found = kit_states()
+    assert {name: len(states) for name, states in found.items()} == {
+        "inv_16": 1, "nand3_2": 3, "a21oi_4": 5, "o211ai_1": 8, "mux2i_1": 6, "xnor2_2": 4,
+        "inv_1": 1, "buf_1": 1, "nand2_1": 2, "nor2_1": 2}
+    assert sum(len(states) for states in found.values()) == 33
+    assert sorted(name for name, states in found.items() if cells.conditional(states)) == ["mux2i_1", "xnor2_2"]
+    assert [(s.when, s.sense) for s in found["xnor2_2"] if s.pin == "A"] == [
+        ("!B", "negative_unate"), ("B", "positive_unate")]
+    assert [s.when for s in found["a21oi_4"] if s.pin == "B1"] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert [s.when for s in found["o211ai_1"] if s.pin == "B1"] == ["!A1&A2&C1", "A1&!A2&C1", "A1&A2&C1"]

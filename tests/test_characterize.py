@@ -7,6 +7,7 @@ import pytest
 from epsilon_sheet import cells, characterize, decks, measure, tables
 from epsilon_sheet.characterize import Cell, CharacterizationError, input_edge
 from epsilon_sheet.config import Corner
+from epsilon_sheet.kit import Kit
 from epsilon_sheet.raw import Plot
 from epsilon_sheet.runner import Deck, Result
 
@@ -49,12 +50,21 @@ X4 VPWR A2 n2 VPB pfet w=1 l=0.15
 X5 n2 B1 Y VPB pfet w=1 l=0.15
 .ends"""
 
+# Y = !(A ^ B), so each pin changes sense with the other
+XNOR = """.subckt fake_xnor A B VGND VNB VPB VPWR Y
+X0 VGND A n1 VNB nfet w=0.65 l=0.15
+X1 n1 B Y VNB nfet w=0.65 l=0.15
+X2 VPWR A Y VPB pfet w=1 l=0.15
+X3 VPWR B Y VPB pfet w=1 l=0.15
+.ends"""
+
 RULES = {
     "fake_inv": lambda levels: 1 - levels["A"],
     "fake_buf": lambda levels: levels["A"],
     "fake_aoi": lambda levels: 1 - ((levels["A1"] & levels["A2"]) | levels["B1"]),
+    "fake_xnor": lambda levels: 1 - (levels["A"] ^ levels["B"]),
 }
-NETLISTS = {"fake_inv": INVERTER, "fake_buf": BUFFER, "fake_aoi": AOI}
+NETLISTS = {"fake_inv": INVERTER, "fake_buf": BUFFER, "fake_aoi": AOI, "fake_xnor": XNOR}
 
 
 class FakeKit:
@@ -497,3 +507,62 @@ def test_a_capacitance_that_is_not_positive_fails(tmp_path, value):
     cell.states = cells.sensitising_states(cell.inputs, {(0,): 1, (1,): 0})
     with pytest.raises(CharacterizationError, match="pin capacitance .* is not positive"):
         cell.capacitance(capacitance_sweep(cell, lambda number, edge, slew, load: value))
+
+
+# side states of the kit's cells
+
+def kit_b1_states(name):
+    kit = Kit()
+    ports, text = kit.subcircuit(name)
+    inputs, output = cells.pin_directions(ports, text)
+    states = cells.sensitising_states(inputs, kit.functional_outputs(name, inputs, output))
+    return [state for state in states if state.pin == "B1"]
+
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__a21oi_4", "sky130_fd_sc_hd__o211ai_1"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_b1_table_holds_the_slowest_of_its_three_states_at_every_point(tmp_path, name, reverse):
+    group = kit_b1_states(name)
+    assert len(group) == 3
+    measured, slowest = {}, {}
+    for row, slew in enumerate(SLEWS):
+        for column, load in enumerate(LOADS):
+            # each state is slowest somewhere, and the order of the delays turns with the point
+            turn = (row + 2 * column) % 3
+            for number, state in enumerate(group):
+                delay = (20 + 7 * ((number + turn) % 3) + row) * PICO
+                point = decks.Point(state, input_edge(state, "rise"), slew, load)
+                measured[point] = figures(delay, (number + 1) * 10 * PICO, (number + 1) * FEMTO)
+            slowest[(row, column)] = next(state for number, state in enumerate(group) if (number + turn) % 3 == 2)
+    ordered = list(reversed(group)) if reverse else group
+    cell = open_cell(tmp_path, "fake_inv", FakeKit(SLEWS, LOADS))
+    table = cell.merged(ordered, "rise", measured, SLEWS, LOADS)
+    for row in range(3):
+        for column in range(3):
+            state = slowest[(row, column)]
+            number = group.index(state)
+            assert ordered[table["state"][row][column]] is state
+            assert table["delay"][row][column] / PICO == pytest.approx(34 + row, abs=1e-9)
+            assert table["transition"][row][column] / PICO == pytest.approx((number + 1) * 10, abs=1e-9)
+            assert table["energy"][row][column] / FEMTO == pytest.approx(number + 1, abs=1e-9)
+
+
+def test_a_pin_that_changes_sense_gets_one_group_per_side_state_with_its_when(tmp_path):
+    kit = FakeKit(FULL_SLEWS, FULL_LOADS)
+    cell = open_cell(tmp_path, "fake_xnor", kit)
+    cell.sweep = SyntheticSweep({})
+    cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
+    data = cell.run()
+    found = [(arc["related_pin"], arc["when"], arc["sense"], arc["states"]) for arc in data["arcs"]]
+    assert found == [("A", "!B", "negative_unate", ["!B"]), ("A", "B", "positive_unate", ["B"]),
+                     ("B", "!A", "negative_unate", ["!A"]), ("B", "A", "positive_unate", ["A"])]
+
+
+def test_a_pin_of_one_sense_gets_one_group_over_its_side_states(tmp_path):
+    cell = open_cell(tmp_path, "fake_aoi", FakeKit(FULL_SLEWS, FULL_LOADS))
+    cell.sweep = SyntheticSweep({})
+    cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
+    data = cell.run()
+    found = [(arc["related_pin"], arc["when"], arc["sense"], arc["states"]) for arc in data["arcs"]]
+    assert found == [("A1", None, "negative_unate", ["A2&!B1"]), ("A2", None, "negative_unate", ["A1&!B1"]),
+                     ("B1", None, "negative_unate", ["!A1&!A2", "!A1&A2", "A1&!A2"])]

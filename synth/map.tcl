@@ -1,0 +1,10 @@
+# Maps $::env(DESIGN) onto the cells of $::env(LIBERTY) and writes $::env(NETLIST) as JSON.
+yosys -import
+
+read_liberty -lib $::env(LIBERTY)
+read_verilog $::env(DESIGN)
+synth -top $::env(TOP) -flatten
+abc -liberty $::env(LIBERTY)
+opt_clean -purge
+stat -liberty $::env(LIBERTY)
+write_json $::env(NETLIST)

@@ -2,6 +2,15 @@
 
 epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. The same runs will later feed a logical-effort datasheet (τ, g, p, α, α′ and a gate-resistance term) and the Verilog specify and SDF views. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
+## Cells and corners
+
+| list | cells |
+|---|---|
+| cells/flight.txt | inv_16, nand3_2, a21oi_4, o211ai_1, mux2i_1, xnor2_2 |
+| cells/support.txt | inv_1, buf_1, nand2_1, nor2_1 |
+
+All ten are characterised and written at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 (tt models, 1.80 V). Each corner's lib comes from its own runs. −55 °C lies outside the models' −40 to 125 °C range, so every figure of that corner is extrapolated, which its lib says in its header comment and its char files in their corner entry. `ep sim`, `ep write` and tools/cost say so too.
+
 ## Set-up
 
 | command | what it does |
@@ -9,7 +18,7 @@ epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and w
 | `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
 | `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending |
 
-The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
+The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys with its `yosys-abc`, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
 
 The project needs the `signoff` command. It judges the written Liberty against fresh ngspice runs and holds the project's figures to the specification's limits in signoff/hd.limits.toml, which is locked. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and such a build is not a release.
 
@@ -30,11 +39,21 @@ Every file that `ep sim` and `ep write` write is entered in build/manifest.json 
 
 The kit's tt Liberty supplies the thresholds (50% delay, 20% to 80% slew), slew derate, units and each cell's index grid. No table value is read from it. The input edge is a straight ramp whose full swing takes the table slew divided by 0.6. Devices come from the continuous parameter and model files of the corner's section of libs.tech/combined/sky130.lib.spice, and cells from the kit's plain SPICE netlist, which is the netlist that signoff simulates.
 
-A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
+A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses, 33 arc states over the ten cells. Every state is simulated. xnor2_2 and mux2i_1 have pins whose sense turns with the side state, so they get one timing group per state, with its `when` and sense (xnor2_2 A→Y is negative_unate when !B and positive_unate when B). Every other arc gets one group whose tables hold the slowest state at each point, with that state's slew and energy, since signoff requires a group's delay to be that of the slowest state its `when` allows. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
 
 Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
-Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library.
+Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library. Transients run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. With ngspice's default chgtol the step that suits a slow input ramp was also taken across a buffer's fast output edge, which made buf_1's fall transition 3.8 ps slow at the slowest grid slew and lightest load.
+
+The written tt_025C_1v80 lib maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
+
+## Faults
+
+A planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of the project and its build. Its `[[fault]]` entry in signoff/hd.toml rebuilds what the patch touches and names the item that must fail.
+
+| fault | patch | rebuilt by | must fail |
+|---|---|---|---|
+| xnor2_2_wrong_sense | xnor2_wrong_sense.patch writes positive_unate for xnor2_2 A→Y under !B, and negative_unate under B | `ep write` | liberty:sky130_fd_sc_hd__xnor2_2/tt_025C_1v80/senses |
 
 ## Cost
 
