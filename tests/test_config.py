@@ -63,6 +63,14 @@ def test_extrapolation_starts_just_past_the_model_range():
     assert not at(-40.0) and not at(125.0) and not at(25.0)
 
 
+def test_only_a_corner_outside_the_range_carries_the_extrapolated_note():
+    cold = config.Corner("tt_n55C_1v80", "tt", 1.8, -55.0)
+    assert cold.as_dict()["extrapolated"] == (
+        "-55 C lies outside the device models' -40 to 125 C range, so every figure at tt_n55C_1v80 is extrapolated")
+    hot = config.Corner("tt_125C_1v80", "tt", 1.8, 125.0)
+    assert "extrapolated" not in hot.as_dict() and hot.extrapolation_note is None
+
+
 def test_library_cells_come_from_the_locked_specification(tmp_path):
     cells = config.library_cells()
     assert len(cells) == 10 and "sky130_fd_sc_hd__a21oi_4" in cells
