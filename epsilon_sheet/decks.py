@@ -123,8 +123,7 @@ def transition_deck(cell, corner, output_edge, header, netlist, ports, inputs, o
         ]
     text = template("transition").substitute(
         _common(cell, corner, header, netlist, ports, inputs), step_control=STEP_CONTROL, edge=output_edge,
-        start=number(START),
-        ramp=number(1e-10), load=number(1e-15), levels=levels, sources=sources, output=output,
-        points="\n".join(lines),
+        start=number(START), ramp=number(1e-10), load=number(1e-15), levels=levels, sources=sources,
+        output=output, points="\n".join(lines),
     )
     return Deck(f"{cell}/{corner.name}/{output_edge}/{label}", text, [header, netlist], len(points))

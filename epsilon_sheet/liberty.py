@@ -478,9 +478,9 @@ def _edge(table, where, units):
 
 
 def _table(text, group, prefix, edge, kind):
-    rows, columns = edge[kind].shape
-    text.shapes.add((prefix, rows, columns))
-    text.open(f'{group} ("{_template_name(prefix, rows, columns)}")')
+    slews, loads = edge[kind].shape
+    text.shapes.add((prefix, slews, loads))
+    text.open(f'{group} ("{_template_name(prefix, slews, loads)}")')
     text.complex("index_1", _quoted_row(edge["index_1"]))
     text.complex("index_2", _quoted_row(edge["index_2"]))
     rows = [_quoted_row(row) for row in edge[kind]]
