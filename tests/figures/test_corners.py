@@ -31,7 +31,7 @@ def test_truth_table_and_function_are_the_kit_verilog(built, kit, corner, name):
     library = parse_liberty(built(f"lib/{corner.name}.lib").read_text())
     pin = library.get_group("cell", name).get_group("pin", output)
     for bits in itertools.product((0, 1), repeat=len(inputs)):
-        assert cells.evaluate(pin["function"], dict(zip(inputs, bits))) == expected[bits], bits
+        assert cells.evaluate(pin["function"].value, dict(zip(inputs, bits))) == expected[bits], bits
 
 
 def test_every_corner_comes_from_its_own_runs(built):
