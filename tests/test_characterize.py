@@ -424,9 +424,10 @@ FULL_SLEWS = [10 * PICO * 1.3 ** number for number in range(13)]
 FULL_LOADS = [1 * FEMTO * 1.25 ** number for number in range(13)]
 
 
-def full_run(tmp_path, bumps):
-    kit = FakeKit(FULL_SLEWS, FULL_LOADS)
-    cell, sweep = inverter_with_sweep(tmp_path, kit, bumps)
+def full_run(tmp_path, bumps, name="fake_inv"):
+    cell = open_cell(tmp_path, name, FakeKit(FULL_SLEWS, FULL_LOADS))
+    sweep = SyntheticSweep(bumps)
+    cell.sweep = sweep
     cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
     return cell.run(), sweep
 
@@ -548,21 +549,14 @@ def test_the_b1_table_holds_the_slowest_of_its_three_states_at_every_point(tmp_p
 
 
 def test_a_pin_that_changes_sense_gets_one_group_per_side_state_with_its_when(tmp_path):
-    kit = FakeKit(FULL_SLEWS, FULL_LOADS)
-    cell = open_cell(tmp_path, "fake_xnor", kit)
-    cell.sweep = SyntheticSweep({})
-    cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
-    data = cell.run()
+    data, _ = full_run(tmp_path, {}, "fake_xnor")
     found = [(arc["related_pin"], arc["when"], arc["sense"], arc["states"]) for arc in data["arcs"]]
     assert found == [("A", "!B", "negative_unate", ["!B"]), ("A", "B", "positive_unate", ["B"]),
                      ("B", "!A", "negative_unate", ["!A"]), ("B", "A", "positive_unate", ["A"])]
 
 
 def test_a_pin_of_one_sense_gets_one_group_over_its_side_states(tmp_path):
-    cell = open_cell(tmp_path, "fake_aoi", FakeKit(FULL_SLEWS, FULL_LOADS))
-    cell.sweep = SyntheticSweep({})
-    cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
-    data = cell.run()
+    data, _ = full_run(tmp_path, {}, "fake_aoi")
     found = [(arc["related_pin"], arc["when"], arc["sense"], arc["states"]) for arc in data["arcs"]]
     assert found == [("A1", None, "negative_unate", ["A2&!B1"]), ("A2", None, "negative_unate", ["A1&!B1"]),
                      ("B1", None, "negative_unate", ["!A1&!A2", "!A1&A2", "A1&!A2"])]
