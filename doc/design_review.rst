@@ -39,7 +39,7 @@ Review of the design
      - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
      - medium
      - Refinement trials the cell centres, and an axis stops at 13 points, a count. The budget counts simulated points.
-     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells, three corners) simulated 48,700 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,493 CPU seconds and 12.8 minutes of wall time on two workers. No table reached its count limit with a miss.
+     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells and the fit runs at three corners, on two cores under taskset) simulated 48,715 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,404 CPU seconds and 12.3 minutes of wall time on two workers. The chain, ring and threshold runs of ``ep fit`` were 15 of those points and took 3.5 CPU seconds per corner. No table reached its count limit with a miss.
    * - 6
      - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
      - high
@@ -64,7 +64,7 @@ Review of the design
      - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
      - high
      - One cell copy per ngspice session, with the points stepped in the ``.control`` block.
-     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no session peaked above 39.0 MB (inv_16), and a21oi_4's sessions peaked at 34.6 MB.
+     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no cell session peaked above 38.6 MB (inv_16), and a21oi_4's sessions peaked at 35.0 MB. The inv_1 chains of ``ep fit`` peaked at 116.7 MB, because their loads are m-scaled copies of inv_1's devices. With a separate instance for every load, a probe of the same chains took 750 MB.
    * - 11
      - Without ``ngbehavior=hsa`` a deck of 208 copies took 280 s to set up, against 58 s for 104 copies.
      - medium
@@ -94,7 +94,7 @@ Review of the design
      - The specification names pfet_01v8 for V_T, but every hd pull-up is pfet_01v8_hvt.
      - low
      - nfet_01v8, pfet_01v8 and pfet_01v8_hvt are all extracted and reported, and the fit uses the device that each cell contains.
-     - Later step (ep fit). The V_T test against the model card's vth0. Not built yet.
+     - ``ep fit`` sweeps all three devices, named in cells/devices.txt, at every corner, and a device that the kit does not define stops it with its name (tests/test_effort.py). tests/figures/test_effort.py compares each V_T with the vth0 of the bin in use plus the kit's delvto within 0.15 V, and with the threshold that BSIM4 reports at the bias of the largest g_m. Four of the nine V_T figures miss the card's vth0 and stand in signoff/pending with their values, and all nine lie within 0.041 V of BSIM4's own threshold.
 
 Second review of the design
 ---------------------------
@@ -189,3 +189,12 @@ Two faults came up while all ten cells were built, and each is fixed with a test
 
 * buf_1's output fall came out 3.8 ps slow at the slowest grid slew and lightest load, and its table could not be refined below the bound. Under ngspice's default chgtol the step that suits a slow input ramp was also taken across the buffer's fast output edge. Transients now run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. tests/test_second_simulation.py compares that point with a second simulation on a fixed 0.1 ps step, within 0.5 ps.
 * ABC's Liberty reader crashed on the written library, because a table template without an index, or with an index of another length than the table's, is not allowed there. The writer now emits one template per table shape. tests/test_liberty.py reads a library in ``yosys-abc`` and checks every table's template, and the mapping of the comparator covers the written library.
+
+Findings of the unit of effort
+------------------------------
+
+Three things came up while ``ep fit`` was built.
+
+* An ``m`` on the kit's inv_1 cell subcircuit took effect in one deck and was dropped silently in another, which held only cell instances. An ``m`` on the kit's device subcircuits was exact in both. The chains' side loads are therefore copies of inv_1's own device lines with ``m`` on the kit devices. tests/test_effort.py compares a stage into three such copies with a stage into three separate inv_1 instances, and keeps the deck in which the cell's ``m`` is dropped.
+* The card's vth0 of the bin in use misses the extracted V_T by up to 0.296 V (pfet_01v8_hvt at 125 °C), because it holds none of the model's length, width, short-channel or temperature terms. The extraction itself agrees with BSIM4's own threshold at the bias of the largest g_m. The four misses stand in signoff/pending under figure:vth0 keys.
+* At −55 °C the drain current of pfet_01v8_hvt sits on the gmin and junction floor up to 0.2 V of gate voltage and wobbles there by 1e-18 A in rounding, so a sweep that had to rise at every step failed. The sweeps now solve to an abstol of 1 fA, and only a fall larger than that counts as non-monotonic. tests/test_effort.py checks a fall just past it and a wobble just inside it.

@@ -1,4 +1,5 @@
 import json
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,30 @@ EDGES = ("rise", "fall")
 
 class CharacterizationError(Exception):
     pass
+
+
+# cells built in parallel share the model header
+_build_files = threading.Lock()
+
+
+def _build_file(build, relative, text):
+    path = Path(build).resolve() / relative
+    with _build_files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.exists() or path.read_text() != text:
+            path.write_text(text)
+        manifest.record(build, path)
+    return path
+
+
+def build_netlist(kit, build, name):
+    """The kit's subcircuit of one cell, as the build's decks include it."""
+    _, text = kit.subcircuit(name)
+    return _build_file(build, Path("netlist") / f"{name}.spice", text + "\n")
+
+
+def build_header(kit, build, process):
+    return _build_file(build, Path("models") / f"{process}.spice", kit.model_header(process))
 
 
 def input_edge(state, output_edge):
@@ -35,16 +60,8 @@ class Cell:
         self.conventions = kit.conventions()
         self.ports, text = kit.subcircuit(name)
         self.inputs, self.output = cells.pin_directions(self.ports, text)
-        self.netlist = self.build / "netlist" / f"{name}.spice"
-        self.netlist.parent.mkdir(parents=True, exist_ok=True)
-        self.netlist.write_text(text + "\n")
-        manifest.record(self.build, self.netlist)
-        self.header = self.build / "models" / f"{corner.process}.spice"
-        self.header.parent.mkdir(parents=True, exist_ok=True)
-        header_text = kit.model_header(corner.process)
-        if not self.header.exists() or self.header.read_text() != header_text:
-            self.header.write_text(header_text)
-        manifest.record(self.build, self.header)
+        self.netlist = build_netlist(kit, self.build, name)
+        self.header = build_header(kit, self.build, corner.process)
         self.runs = []
         self.stats = []
 

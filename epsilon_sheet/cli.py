@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import config, manifest, pending
+from . import config, effort, manifest, pending
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -90,8 +90,33 @@ def command_write(arguments):
     return 0
 
 
+def command_fit(arguments):
+    kit = Kit()
+    build = Path(arguments.build)
+    runner = Runner(build, arguments.jobs)
+    corners = selected_corners(arguments)
+    planned = {corner.name: effort.corner_decks(kit, corner, build) for corner in corners}
+    order = [(corner, kind) for corner in corners for kind in planned[corner.name][0]]
+    results = runner.run([planned[corner.name][0][kind] for corner, kind in order])
+    for corner in corners:
+        ran = {kind: result for (owner, kind), result in zip(order, results) if owner is corner}
+        _, devices, sizes = planned[corner.name]
+        model = effort.corner_model(kit, corner, ran, devices, sizes)
+        target = effort.write_model(build, corner, model)
+        tau, p_inv = model["tau"]["value"], model["p_inv"]["value"]
+        print(f"{target}: tau {tau * 1e12:.2f} ps, p_inv {p_inv:.3f}, d_FO4 {model['d_fo4']['value'] * 1e12:.2f} ps, "
+              f"ring stage {model['ring']['stage_delay']['value'] * 1e12:.2f} ps against "
+              f"tau (1 + p_inv) {tau * (1 + p_inv) * 1e12:.2f} ps")
+        for name, entry in model["v_t"].items():
+            print(f"  V_T {name} {entry['value']:.3f} V, 1 - 2|V_T|/V_DD {model['slope_term'][name]['value']:.3f}")
+        if corner.extrapolated:
+            print(f"  {corner.extrapolation_note}")
+    return 0
+
+
 def command_all(arguments):
     command_sim(arguments)
+    command_fit(arguments)
     return command_write(arguments)
 
 
@@ -114,12 +139,15 @@ def parser():
     sub = top.add_subparsers(dest="command", required=True)
     for name, handler, text in (
         ("sim", command_sim, "simulate the cells and write char/CORNER/CELL.json"),
+        ("fit", command_fit, "run the inv_1 chains, ring and threshold sweeps and write model/CORNER.json"),
         ("write", command_write, "write lib/CORNER.lib from char/"),
-        ("all", command_all, "sim and write"),
+        ("all", command_all, "sim, fit and write"),
     ):
         item = sub.add_parser(name, help=text)
         item.add_argument("--corner", action="append", help="corner name (default: every corner with a lib)")
-        item.add_argument("--cells", nargs="+", help="cell names (default: cells/flight.txt and cells/support.txt)")
+        if name != "fit":
+            item.add_argument("--cells", nargs="+",
+                              help="cell names (default: cells/flight.txt and cells/support.txt)")
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
     item = sub.add_parser("pending", help="print signoff/pending and check its accuracy rows")

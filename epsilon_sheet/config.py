@@ -109,11 +109,19 @@ def library_cells(path="signoff/hd.toml", root="."):
     return cells
 
 
-def cell_list(root="."):
+def _listed(root, names):
     cells = []
-    for name in ("cells/flight.txt", "cells/support.txt"):
+    for name in names:
         for line in (Path(root) / name).read_text().splitlines():
             line = line.split("#", 1)[0].strip()
             if line:
                 cells.append(line)
     return cells
+
+
+def cell_list(root="."):
+    return _listed(root, ("cells/flight.txt", "cells/support.txt"))
+
+
+def flight_cells(root="."):
+    return _listed(root, ("cells/flight.txt",))

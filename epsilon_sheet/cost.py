@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 EDGES = ("rise", "fall")
-STAGES = ("logic", *EDGES)
+CELL_STAGES = ("logic", *EDGES)
+FIT_STAGES = ("chain", "ring", "threshold")
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
 
 
@@ -39,24 +40,42 @@ class CellPrice:
 
 
 @dataclass(frozen=True)
+class FitPrice:
+    stage: str
+    corners: int
+    points_per_corner: float
+    cpu_per_corner: float
+
+    @property
+    def points(self):
+        return self.corners * self.points_per_corner
+
+    @property
+    def cpu_s(self):
+        return self.corners * self.cpu_per_corner
+
+
+@dataclass(frozen=True)
 class Prediction:
     corners: tuple
     cells: tuple
+    fits: tuple
     not_priced: tuple
 
     @property
     def points(self):
-        return sum(cell.points for cell in self.cells)
+        return sum(item.points for item in (*self.cells, *self.fits))
 
     @property
     def cpu_s(self):
-        return sum(cell.cpu_s for cell in self.cells)
+        return sum(item.cpu_s for item in (*self.cells, *self.fits))
 
 
 def stage_of(deck):
     parts = str(deck).split("/")
-    if len(parts) < 3 or parts[2] not in STAGES:
-        raise CostError(f"deck name {deck!r} is not CELL/CORNER/logic or CELL/CORNER/EDGE/ROUND")
+    if len(parts) < 3 or parts[2] not in (*CELL_STAGES, *FIT_STAGES):
+        raise CostError(f"deck name {deck!r} is not CELL/CORNER/logic, CELL/CORNER/EDGE/ROUND "
+                        f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}")
     cell, corner, stage = parts[:3]
     return corner, cell, stage
 
@@ -128,18 +147,19 @@ def points_per_table(stages, char):
     """Points per arc-state table of every transition stage, keyed like the stages."""
     result = {}
     for (corner, cell, stage), row in stages.items():
-        if stage != "logic":
+        if stage in EDGES:
             result[(corner, cell, stage)] = row.points / arc_state_tables(char, corner, cell)
     return result
 
 
 def price_cell(cell, stages, char, corners):
-    built = sorted({corner for corner, name, _ in stages if name == cell})
+    built = sorted({corner for corner, name, stage in stages
+                    if name == cell and stage in CELL_STAGES})
     tables = {corner: len(EDGES) * arc_state_tables(char, corner, cell) for corner in built}
     if len(set(tables.values())) > 1:
         raise CostError(f"{cell} has different arc-state table counts at the built corners: {tables}")
     for corner in built:
-        for stage in STAGES:
+        for stage in CELL_STAGES:
             row = stages.get((corner, cell, stage))
             if row is None or row.points == 0:
                 raise CostError(f"{cell} at {corner}: no {stage} points recorded, "
@@ -158,13 +178,48 @@ def price_cell(cell, stages, char, corners):
     )
 
 
+def price_fits(stages, corners):
+    """Each fit stage at its mean points and CPU per built corner, at every corner."""
+    # Take the built corners from every run, so that a corner that lost all its fit runs
+    # fails here instead of dropping out of the mean.
+    built = sorted({corner for corner, _, _ in stages})
+    runs = {}
+    for (corner, _, stage), row in stages.items():
+        if stage in FIT_STAGES:
+            totals = runs.setdefault(stage, {}).setdefault(corner, Stage())
+            totals.points += row.points
+            totals.cpu_s += row.cpu_s
+    if not runs:
+        return ()
+    prices = []
+    for stage in FIT_STAGES:
+        at = runs.get(stage, {})
+        for corner in built:
+            if corner not in at:
+                where = (f"{stage} was built at {', '.join(sorted(at))}" if at
+                         else "other fit runs were built")
+                raise CostError(f"no {stage} run at {corner}, though {where}, "
+                                f"so the {stage} cost per corner is unknown")
+        prices.append(FitPrice(
+            stage=stage,
+            corners=len(corners),
+            points_per_corner=sum(row.points for row in at.values()) / len(built),
+            cpu_per_corner=sum(row.cpu_s for row in at.values()) / len(built),
+        ))
+    return tuple(prices)
+
+
 def predict(stages, char, corners, library):
-    """Each built cell at its own points per table and CPU per point, at every corner."""
+    """Each built cell at its own points per table and CPU per point, and each fit stage
+    at its mean per built corner, at every corner."""
     if not corners:
         raise CostError("no corners to price")
-    built = sorted({cell for _, cell, _ in stages})
+    # Price a subject as a cell only when it has cell runs, because inv_1 also carries
+    # the chain and ring runs and devices the threshold runs.
+    built = sorted({cell for _, cell, stage in stages if stage in CELL_STAGES})
     if not built:
         raise CostError("no cell was built")
     cells = tuple(price_cell(cell, stages, char, corners) for cell in built)
+    fits = price_fits(stages, corners)
     not_priced = tuple(cell for cell in library if cell not in built)
-    return Prediction(tuple(corners), cells, not_priced)
+    return Prediction(tuple(corners), cells, fits, not_priced)

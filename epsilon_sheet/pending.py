@@ -93,3 +93,22 @@ def check(text, benches, lib_folder):
         if key.startswith("miss:") and key not in found:
             problems.append(f"{key} is listed but nothing misses under it, so the row must go")
     return problems
+
+
+def figure_verdict(text, key, missed, measured):
+    """'pass' for a figure that meets its test unlisted, 'listed' for a miss whose row gives the measured value.
+
+    Any other pairing of figure and row is a PendingError, so a listed figure that passes again must leave the
+    list, and a row cannot outlive the value that it states.
+    """
+    reasons = dict(parse(text))
+    reason = reasons.get(key)
+    if reason is None:
+        if missed:
+            raise PendingError(f"{key} misses ({measured}) but is not listed in signoff/pending")
+        return "pass"
+    if not missed:
+        raise PendingError(f"{key} is listed but meets its test ({measured}), so the row must go")
+    if measured not in reason:
+        raise PendingError(f"{key} is listed as {reason!r}, which does not give the measured {measured}")
+    return "listed"

@@ -43,7 +43,8 @@ def check_inv_1_devices():
         raise SecondSimulationError(f"inv_1 devices in the kit are {found}, not {expected}")
 
 
-def run(deck, folder, name):
+def simulate(deck, folder, name):
+    """The log of one ngspice run, which fails on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
@@ -53,8 +54,12 @@ def run(deck, folder, name):
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error|failed", log, re.I | re.M):
         raise SecondSimulationError(f"second simulation {name} failed in {folder}:\n{log[-3000:]}")
+    return log
+
+
+def run(deck, folder, name):
     values = {}
-    for key, value in re.findall(r"^\s*([\w.()#]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.M):
+    for key, value in re.findall(r"^\s*([\w.()#]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", simulate(deck, folder, name), re.M):
         values[key.lower()] = float(value)
     return values
 
@@ -133,3 +138,42 @@ def buf_1_fall_transition(folder, slew, load, temp=25.0, vdd=1.8):
         ".end\n"
     )
     return run(deck, folder, "buf_1_fall")["fall"]
+
+
+def device_in_use(folder, header_path, model, width, length, temp):
+    """The bounds and vth0 of the bin that ngspice picks for one device, and the kit's delvto for it."""
+    instance = f"m.xdevice.m{model}"
+    keys = ("vth0", "lmin", "lmax", "wmin", "wmax")
+    deck = (
+        f"bin and delvto of {model} at w = {width:g} l = {length:g}\n.include {header_path}\n.temp {temp:g}\n"
+        f"vd d 0 0.05\nvg g 0 0.9\nxdevice d g 0 0 {model} w={width:g} l={length:g}\n"
+        f".control\nop\nprint @{instance}[delvto]\nshowmod {instance} : {' '.join(keys)}\n.endc\n.end\n"
+    )
+    log = simulate(deck, folder, f"card_{model}_{temp:g}")
+    found = {}
+    for key in keys:
+        match = re.search(rf"^\s*{key}\s+(\S+)\s*$", log, re.M)
+        if match:
+            found[key] = float(match.group(1))
+    delvto = re.search(rf"^\s*@{re.escape(instance)}\[delvto\]\s*=\s*(\S+)", log, re.M | re.I)
+    if delvto is None or len(found) != len(keys):
+        raise SecondSimulationError(f"no bin or delvto for {model} in {folder}:\n{log[-2000:]}")
+    found["delvto"] = float(delvto.group(1))
+    return found
+
+
+def bsim4_threshold(folder, header_path, model, width, length, temp, gate, polarity, vdd=1.8, drain=0.05):
+    """|vth| that BSIM4 itself computes for one device at |V_GS| = gate and |V_DS| = drain."""
+    instance = f"m.xdevice.m{model}"
+    if polarity == "n":
+        bias = f"vd d 0 {drain:g}\nvg g 0 {gate:g}\nxdevice d g 0 0 {model} w={width:g} l={length:g}\n"
+    else:
+        bias = (f"vs s 0 {vdd:g}\nvd d 0 {vdd - drain:g}\nvg g 0 {vdd - gate:g}\n"
+                f"xdevice d g s s {model} w={width:g} l={length:g}\n")
+    deck = (f"BSIM4 threshold of {model} at |V_GS| = {gate:g}\n.include {header_path}\n.temp {temp:g}\n{bias}"
+            f".control\nop\nprint @{instance}[vth]\n.endc\n.end\n")
+    log = simulate(deck, folder, f"vth_{model}_{temp:g}")
+    found = re.search(rf"^\s*@{re.escape(instance)}\[vth\]\s*=\s*(\S+)", log, re.M | re.I)
+    if found is None:
+        raise SecondSimulationError(f"no vth for {model} in {folder}:\n{log[-2000:]}")
+    return abs(float(found.group(1)))

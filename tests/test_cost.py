@@ -1,4 +1,8 @@
+import importlib.machinery
+import importlib.util
 import json
+import re
+from pathlib import Path
 
 import pytest
 
@@ -7,16 +11,31 @@ from epsilon_sheet import cost
 CORNERS = ["tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"]
 CHEAP = "sky130_fd_sc_hd__inv_1"
 DEAR = "sky130_fd_sc_hd__inv_16"
+TOOL = Path(__file__).resolve().parents[1] / "tools" / "cost"
 
 # one arc with one state: 2 tables per corner, 20 points per table at 10 ms a point
 CHEAP_RUNS = {"states": [["A"]], "logic": (2, 0.1), "rise": (20, 0.2), "fall": (20, 0.2)}
 # arcs with two states and one: 6 tables per corner, 50 points per table at 70 ms a point
 DEAR_RUNS = {"states": [["B", "C"], ["A"]], "logic": (8, 0.2), "rise": (150, 10.5), "fall": (150, 10.5)}
 
+# subject and points of each fit run, with inv_1 shared between the cells and the fit
+FIT_RUNS = {"chain": (CHEAP, 1), "ring": (CHEAP, 1), "threshold": ("devices", 3)}
+
 
 def record(cell, corner, stage, points, cpu_s, peak_mb=30.0):
     deck = f"{cell}/{corner}/logic" if stage == "logic" else f"{cell}/{corner}/{stage}/round00"
     return {"deck": deck, "points": points, "cpu_s": cpu_s, "peak_mb": peak_mb, "finished": 0.0}
+
+
+def fit_record(stage, corner, cpu_s):
+    subject, points = FIT_RUNS[stage]
+    return {"deck": f"{subject}/{corner}/{stage}", "points": points, "cpu_s": cpu_s, "peak_mb": 25.0,
+            "finished": 0.0}
+
+
+def build_fit(records, corner, cpu_s):
+    for stage in cost.FIT_STAGES:
+        records.append(fit_record(stage, corner, cpu_s[stage]))
 
 
 def write_char(char, corner, cell, states):
@@ -28,7 +47,7 @@ def write_char(char, corner, cell, states):
 
 def build_cell(char, records, cell, corner, runs):
     write_char(char, corner, cell, runs["states"])
-    for stage in cost.STAGES:
+    for stage in cost.CELL_STAGES:
         records.append(record(cell, corner, stage, *runs[stage]))
 
 
@@ -116,7 +135,7 @@ def test_peak_is_the_largest_session_in_both_orders():
         assert cost.tally(records)[(CORNERS[0], CHEAP, "rise")].peak_mb == 45.0
 
 
-@pytest.mark.parametrize("stage", cost.STAGES)
+@pytest.mark.parametrize("stage", cost.CELL_STAGES)
 def test_zero_points_fail(tmp_path, stage):
     char = tmp_path / "char"
     records = []
@@ -197,3 +216,162 @@ def test_no_corners_fails(tmp_path):
     build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
     with pytest.raises(cost.CostError, match="no corners"):
         cost.predict(cost.tally(records), char, [], [CHEAP])
+
+
+@pytest.fixture(scope="module")
+def tool():
+    loader = importlib.machinery.SourceFileLoader("cost_tool", str(TOOL))
+    module = importlib.util.module_from_spec(importlib.util.spec_from_loader("cost_tool", loader))
+    loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("stage", cost.FIT_STAGES)
+def test_fit_stage_is_accepted(tmp_path, stage):
+    subject = FIT_RUNS[stage][0]
+    assert cost.stage_of(f"{subject}/{CORNERS[0]}/{stage}") == (CORNERS[0], subject, stage)
+    (tmp_path / "fit.json").write_text(json.dumps(fit_record(stage, CORNERS[0], 1.0)))
+    assert [item["deck"] for item in cost.read_records(tmp_path)] == [f"{subject}/{CORNERS[0]}/{stage}"]
+
+
+@pytest.mark.parametrize("deck", [f"{CHEAP}/{CORNERS[0]}/oscillator", f"devices/{CORNERS[0]}/sweep"])
+def test_unknown_stage_is_rejected(deck):
+    forms = ("CELL/CORNER/logic, CELL/CORNER/EDGE/ROUND "
+             "or SUBJECT/CORNER/FIT with FIT one of chain, ring, threshold")
+    with pytest.raises(cost.CostError, match=re.escape(forms)):
+        cost.stage_of(deck)
+
+
+def test_fit_rows_are_tallied_without_tables(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    records.append(fit_record("threshold", CORNERS[0], 0.5))
+    stages = cost.tally(records)
+    threshold = stages[(CORNERS[0], "devices", "threshold")]
+    assert (threshold.decks, threshold.points, threshold.cpu_s * 1000) == (2, 6, pytest.approx(800.0))
+    assert stages[(CORNERS[0], CHEAP, "chain")].points == 1
+    per_table = cost.points_per_table(stages, char)
+    assert set(per_table) == {(CORNERS[0], CHEAP, "rise"), (CORNERS[0], CHEAP, "fall")}
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fit_runs_are_priced_at_the_mean_per_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, dear, {"chain": 6.0, "ring": 2.0, "threshold": 0.5})
+    build_fit(records, cheap, {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    if reverse:
+        records.reverse()
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    fits = {fit.stage: fit for fit in prediction.fits}
+    assert list(fits) == list(cost.FIT_STAGES)
+    assert {fit.corners for fit in prediction.fits} == {3}
+    # 3 corners of the means 5.0 s, 1.5 s and 0.4 s
+    assert fits["chain"].cpu_per_corner * 1000 == pytest.approx(5000.0)
+    assert fits["chain"].cpu_s * 1000 == pytest.approx(15000.0)
+    assert fits["ring"].cpu_s * 1000 == pytest.approx(4500.0)
+    assert fits["threshold"].cpu_s * 1000 == pytest.approx(1200.0)
+    assert fits["threshold"].points == pytest.approx(9.0, abs=1e-9)
+    # either corner alone would give 18.0 s or 12.0 s for the chain
+    assert fits["chain"].cpu_s * 1000 != pytest.approx(18000.0, abs=1.0)
+    assert fits["chain"].cpu_s * 1000 != pytest.approx(12000.0, abs=1.0)
+    assert prediction.cpu_s * 1000 == pytest.approx(1500.0 + 15000.0 + 4500.0 + 1200.0)
+    assert prediction.points == pytest.approx(3 * 42 + 3 * (1 + 1 + 3), abs=1e-9)
+
+
+@pytest.mark.parametrize("stage", cost.FIT_STAGES)
+def test_fit_stage_missing_at_a_built_corner_fails(tmp_path, stage):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    build_fit(records, CORNERS[1], {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    records = [item for item in records if item["deck"] != f"{FIT_RUNS[stage][0]}/{CORNERS[1]}/{stage}"]
+    message = f"no {stage} run at {CORNERS[1]}, though {stage} was built at {CORNERS[0]}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_built_corner_without_fit_runs_fails(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, CHEAP, CORNERS[1], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    with pytest.raises(cost.CostError, match=f"no chain run at {CORNERS[1]}"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_fit_stage_built_nowhere_fails(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 4.0, "ring": 1.0, "threshold": 0.3})
+    records = [item for item in records if not item["deck"].endswith("/ring")]
+    message = f"no ring run at {CORNERS[0]}, though other fit runs were built"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_no_fit_runs_are_not_priced_as_zero(tmp_path, tool, capsys):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    assert prediction.fits == ()
+    assert prediction.cpu_s * 1000 == pytest.approx(1500.0)
+    tool.print_prediction(prediction)
+    printed = capsys.readouterr().out.splitlines()
+    assert "fit runs not priced, because none were built" in printed
+    assert not any(line.startswith(("fit stage", *cost.FIT_STAGES)) for line in printed)
+
+
+def test_fit_lines_come_before_the_total(tmp_path, tool, capsys):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
+    tool.print_prediction(cost.predict(cost.tally(records), char, CORNERS, [CHEAP]))
+    printed = capsys.readouterr().out.splitlines()
+    first = [line.split()[0] for line in printed]
+    total = first.index("total")
+    assert first[total - 3:total] == list(cost.FIT_STAGES)
+    assert printed[total - 3].split() == ["chain", "3", "6.00", "3", "0.30"]
+    assert "fit runs not priced, because none were built" not in printed
+
+
+def test_fit_subjects_leave_the_cell_prices_unchanged(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, DEAR, CORNERS[0], DEAR_RUNS)
+    alone = cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+    build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
+    with_fit = cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+    assert with_fit.cells == alone.cells
+    assert [cell.cell for cell in with_fit.cells] == [CHEAP, DEAR]
+    assert with_fit.not_priced == ()
+    assert with_fit.cpu_s * 1000 == pytest.approx(alone.cpu_s * 1000 + 3 * 8100.0)
+
+
+def test_subject_with_only_fit_runs_is_not_priced_as_a_cell(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, DEAR, CORNERS[0], DEAR_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+    assert [cell.cell for cell in prediction.cells] == [DEAR]
+    assert prediction.not_priced == (CHEAP,)
+    assert "devices" not in {cell.cell for cell in prediction.cells}
+    assert [fit.stage for fit in prediction.fits] == list(cost.FIT_STAGES)
+
+
+def test_fit_runs_alone_price_no_cell(tmp_path):
+    records = []
+    build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
+    with pytest.raises(cost.CostError, match="no cell was built"):
+        cost.predict(cost.tally(records), tmp_path / "char", CORNERS, [CHEAP])

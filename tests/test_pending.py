@@ -70,3 +70,43 @@ def test_missing_build_and_garbled_rows_fail(tmp_path):
     (garbled / "tt_025C_1v80.misses.json").write_text("[{")
     with pytest.raises(pending.PendingError):
         pending.check("", [], garbled)
+
+
+# listed figures
+
+FIGURE = "figure:vth0/sky130_fd_pr__nfet_01v8/tt_025C_1v80"
+LISTED = f"{FIGURE}  V_T 0.739 V against vth0 + delvto 0.562 V, 0.177 V apart\n"
+
+
+def test_an_unlisted_figure_that_meets_its_test_passes():
+    assert pending.figure_verdict("", FIGURE, False, "0.739 V") == "pass"
+
+
+def test_a_listed_figure_that_misses_with_its_value_stands():
+    assert pending.figure_verdict(LISTED, FIGURE, True, "0.739 V") == "listed"
+
+
+def test_an_unlisted_figure_that_misses_fails():
+    with pytest.raises(pending.PendingError, match="misses .0.739 V. but is not listed"):
+        pending.figure_verdict("", FIGURE, True, "0.739 V")
+
+
+def test_a_listed_figure_that_meets_its_test_must_leave_the_list():
+    with pytest.raises(pending.PendingError, match="the row must go"):
+        pending.figure_verdict(LISTED, FIGURE, False, "0.739 V")
+
+
+def test_a_row_that_states_another_value_fails():
+    with pytest.raises(pending.PendingError, match="does not give the measured 0.741 V"):
+        pending.figure_verdict(LISTED, FIGURE, True, "0.741 V")
+
+
+def test_a_row_of_another_figure_lists_nothing():
+    other = LISTED.replace("nfet_01v8", "pfet_01v8")
+    with pytest.raises(pending.PendingError, match="not listed"):
+        pending.figure_verdict(other, FIGURE, True, "0.739 V")
+
+
+def test_a_row_without_a_reason_fails():
+    with pytest.raises(pending.PendingError, match="has no reason"):
+        pending.figure_verdict(f"{FIGURE}\n", FIGURE, True, "0.739 V")

@@ -1,0 +1,75 @@
+import json
+
+import pytest
+
+import model_card
+import second_simulation
+from epsilon_sheet import config, effort, pending
+from epsilon_sheet.kit import Kit
+from epsilon_sheet.manifest import ROOT
+
+CORNERS = [corner for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib]
+RING_BOUND = 0.10
+THRESHOLD_BOUND = 0.15
+
+
+@pytest.fixture(scope="module")
+def models(built):
+    return {corner.name: json.loads(built(f"model/{corner.name}.json").read_text()) for corner in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def listed():
+    return (ROOT / "signoff" / "pending").read_text()
+
+
+def judge(listed, key, missed, measured, message):
+    try:
+        verdict = pending.figure_verdict(listed, key, missed, measured)
+    except pending.PendingError as error:
+        pytest.fail(f"{error}. {message}")
+    if verdict == "listed":
+        pytest.xfail(f"{key} stands in signoff/pending. {message}")
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_the_ring_oscillator_stage_is_the_chain_line_at_fanout_one(models, listed, corner):
+    model = models[corner.name]
+    line = model["tau"]["value"] * (1.0 + model["p_inv"]["value"])
+    ring = model["ring"]["stage_delay"]["value"]
+    error = abs(ring - line) / line
+    judge(listed, f"figure:ring/{corner.name}", error > RING_BOUND, f"{error:.1%}",
+          f"ring stage {ring * 1e12:.2f} ps against tau (1 + p_inv) {line * 1e12:.2f} ps, {error:.1%} apart")
+
+
+@pytest.mark.parametrize("device", effort.read_devices())
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, listed, corner, device, tmp_path):
+    entry = models[corner.name]["v_t"][device]
+    kit = Kit()
+    card = model_card.bin_in_use(kit.header_files(corner.process), device, entry["width_um"], entry["length_um"])
+    header = tmp_path / "models.spice"
+    header.write_text(kit.model_header(corner.process))
+    used = second_simulation.device_in_use(tmp_path, header, device, entry["width_um"], entry["length_um"],
+                                           corner.temp)
+    # ngspice simulates the card that the reader picked
+    assert used["vth0"] == pytest.approx(card.vth0, abs=5e-6)
+    assert (used["lmin"], used["lmax"], used["wmin"], used["wmax"]) == pytest.approx(
+        (card.lmin, card.lmax, card.wmin, card.wmax), rel=1e-6, abs=0)
+    reference = abs(card.vth0 + used["delvto"])
+    difference = abs(entry["value"] - reference)
+    judge(listed, f"figure:vth0/{device}/{corner.name}", difference > THRESHOLD_BOUND, f"V_T {entry['value']:.3f} V",
+          f"V_T {entry['value']:.3f} V against vth0 + delvto {reference:.3f} V of {card.name}, "
+          f"{difference:.3f} V apart")
+
+
+@pytest.mark.parametrize("device", effort.read_devices())
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_the_threshold_is_bsim4_own_vth_at_the_largest_slope(models, corner, device, tmp_path):
+    entry = models[corner.name]["v_t"][device]
+    kit = Kit()
+    header = tmp_path / "models.spice"
+    header.write_text(kit.model_header(corner.process))
+    vth = second_simulation.bsim4_threshold(tmp_path, header, device, entry["width_um"], entry["length_um"],
+                                            corner.temp, entry["gate_at_max_gm_v"], entry["polarity"], corner.vdd)
+    assert abs(entry["value"] - vth) <= THRESHOLD_BOUND, f"V_T {entry['value']:.3f} V against BSIM4's vth {vth:.3f} V"

@@ -27,11 +27,12 @@ The project needs the `signoff` command. It judges the written Liberty against f
 | command | reads | writes (under build/) |
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
+| `ep fit` | the kit's inv_1 netlist and models, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay and V_T per device |
 | `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json |
-| `ep all` | the corners of signoff/hd.toml that have a lib | both of the above |
+| `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit and write, in that order |
 | `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json | nothing; it fails when an accuracy row stands in the list while its part exists, or when a miss is not listed |
 
-`ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`. Every command takes `--build DIR` before the command name.
+`ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`, and `ep fit` the same without `--cells`. Every command takes `--build DIR` before the command name.
 
 Every file that `ep sim` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
@@ -44,6 +45,20 @@ A DC operating point at every input vector gives each cell's truth table, which 
 Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
 Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library. Transients run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. With ngspice's default chgtol the step that suits a slow input ramp was also taken across a buffer's fast output edge, which made buf_1's fall transition 3.8 ps slow at the slowest grid slew and lightest load.
+
+## The unit of effort
+
+`ep fit` sets the unit that every logical-effort figure is measured in. At each corner one ngspice session holds six inv_1 chains side by side, one for each electrical effort h of 1, 2, 3, 4, 6 and 8, and one transient sends a rising and then a falling edge down all of them. Each chain has five stages. Two shaping stages lie in front of the measured third stage, and two load stages behind it, so that the measured stage sees the input edge and the load of an endless chain. Every stage drives h inputs, its own successor and h − 1 side loads, and each side load drives h inputs of its own. The measured stage gives its delay and its input slew (20% to 80%, as a Liberty slew) for both input edges. The stage delay, averaged over the two edges, is fitted by least squares as τ(h + p_inv), and d_FO4 = τ(4 + p_inv). The slews s_FO(h) of both input edges are kept for the fit of the cells.
+
+The side loads are copies of inv_1's own device lines from the kit's netlist, with m set to the number of copies on the kit's device subcircuits. ngspice applies that m exactly, and tests/test_effort.py compares a stage into three such copies with a stage into three separate inv_1 instances. An m on the inv_1 cell subcircuit itself took effect in one deck and was dropped silently in another, so the chain puts none there. With a separate inv_1 instance for every load, the six chains held about 1,100 kit devices, and a probe of that deck took 750 MB in one session, far over the 200 MB that a session may use.
+
+A five-stage inv_1 ring oscillator, in which every stage drives the next alone, gives a second figure for τ(1 + p_inv): its period is ten stage delays. The last four of its periods must agree within 1%.
+
+V_T comes from I_D–V_GS sweeps at |V_DS| = 50 mV, with source and bulk on their rail, by the maximum-g_m linear extrapolation less half the drain voltage. cells/devices.txt names the devices, nfet_01v8, pfet_01v8 and pfet_01v8_hvt, by the kit's model names, and a device that the kit's models do not define stops the fit with its name. Each device is swept at the size that the flight cells use most for its polarity, 0.65/0.15 µm for the nfets and 1.0/0.15 µm for the pfets (pfet_01v8 itself appears in no hd cell). The drain current must not fall anywhere along the sweep by more than the sweeps' abstol of 1 fA, since it sits on the gmin and junction floor at low gate voltage and wobbles there by 1e-18 A in rounding. model/CORNER.json also gives 1 − 2|V_T|/V_DD for each device. Every figure in it names the hash of the deck that made it, and at −55 °C every figure carries the extrapolated mark.
+
+The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at every corner, and each V_T within 0.15 V with the vth0 of the model card's bin in use plus the kit's delvto for that size, which a second simulation reads from ngspice together with the bin's bounds. A second comparison holds each V_T within 0.15 V of the threshold that BSIM4 itself reports at the bias of the largest g_m. The card's vth0 holds none of the model's length, width, short-channel or temperature terms, and four of the nine V_T figures miss it. They stand in signoff/pending under figure:vth0 keys with their measured values, and the figure test fails when such a row no longer misses, states another value, or when a miss is not listed.
+
+## Mapping
 
 The written tt_025C_1v80 lib maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
 
