@@ -8,6 +8,7 @@ import numpy
 from . import cells, decks, manifest, measure, raw
 from .characterize import build_header, build_netlist
 from .config import flight_cells
+from .kit import device_lines
 from .runner import RAW_NAME, Deck
 
 UNIT_CELL = "sky130_fd_sc_hd__inv_1"
@@ -58,19 +59,6 @@ def polarity(model):
     if not match:
         raise EffortError(f"device {model} is neither an nfet nor a pfet of the kit")
     return match.group(1)
-
-
-def device_lines(text):
-    """Device instances of a subcircuit as (name, nodes, model, parameters)."""
-    found = []
-    for line in text.splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or fields[0][0] not in "xXmM":
-            continue
-        plain = [field for field in fields if "=" not in field]
-        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
-        found.append((plain[0], plain[1:-1], plain[-1], parameters))
-    return found
 
 
 def read_devices(path=DEVICE_LIST):

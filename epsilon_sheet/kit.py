@@ -48,6 +48,19 @@ def numbers(index):
     return [float(item) for item in text.split(",")]
 
 
+def device_lines(text):
+    """Device instances of a subcircuit as (name, nodes, model, parameters)."""
+    found = []
+    for line in text.splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xXmM":
+            continue
+        plain = [field for field in fields if "=" not in field]
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        found.append((plain[0], plain[1:-1], plain[-1], parameters))
+    return found
+
+
 @functools.cache
 def _parsed(path):
     return parse_liberty(Path(path).read_text())
@@ -182,12 +195,7 @@ class Kit:
 
     def devices(self, cell):
         _, text = self.subcircuit(cell)
-        models = set()
-        for line in text.splitlines()[1:-1]:
-            fields = [field for field in line.split() if "=" not in field]
-            if fields and fields[0][0] in "xXmM":
-                models.add(fields[-1])
-        return models
+        return {model for _, _, model, _ in device_lines(text)}
 
     def area(self, cell):
         area = _macro_sizes(str(self.lef_path)).get(cell)
