@@ -95,12 +95,13 @@ def command_fit(arguments):
     build = Path(arguments.build)
     runner = Runner(build, arguments.jobs)
     corners = selected_corners(arguments)
-    planned = {corner.name: effort.corner_decks(kit, corner, build) for corner in corners}
-    order = [(corner, kind) for corner in corners for kind in planned[corner.name][0]]
-    results = runner.run([planned[corner.name][0][kind] for corner, kind in order])
+    devices = effort.read_devices()
+    sizes = effort.device_sizes(kit, config.flight_cells())
+    planned = {corner.name: effort.corner_decks(kit, corner, build, devices, sizes) for corner in corners}
+    order = [(corner, kind) for corner in corners for kind in planned[corner.name]]
+    results = runner.run([planned[corner.name][kind] for corner, kind in order])
     for corner in corners:
         ran = {kind: result for (owner, kind), result in zip(order, results) if owner is corner}
-        _, devices, sizes = planned[corner.name]
         model = effort.corner_model(kit, corner, ran, devices, sizes)
         target = effort.write_model(build, corner, model)
         tau, p_inv = model["tau"]["value"], model["p_inv"]["value"]

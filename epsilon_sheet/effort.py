@@ -7,7 +7,6 @@ import numpy
 
 from . import cells, decks, manifest, measure, raw
 from .characterize import build_header, build_netlist
-from .config import flight_cells
 from .kit import device_lines
 from .runner import RAW_NAME, Deck
 
@@ -315,8 +314,7 @@ def device_sweep(plot, index, model, vdd, where):
 
 # one corner
 
-def corner_decks(kit, corner, build, devices=None):
-    devices = devices or read_devices()
+def corner_decks(kit, corner, build, devices, sizes):
     defined = kit.defined_models(corner.process)
     missing = [model for model in devices if model.lower() not in defined]
     if missing:
@@ -324,12 +322,11 @@ def corner_decks(kit, corner, build, devices=None):
                           f"({', '.join(str(path) for path in kit.header_files(corner.process))})")
     header = build_header(kit, build, corner.process)
     netlist = build_netlist(kit, build, UNIT_CELL)
-    sizes = device_sizes(kit, flight_cells())
     return {
         "chain": chain_deck(kit, corner, header, netlist),
         "ring": ring_deck(kit, corner, header, netlist),
         "threshold": threshold_deck(corner, header, devices, sizes),
-    }, devices, sizes
+    }
 
 
 def _plots(result):

@@ -7,7 +7,7 @@ from scipy.special import erf
 
 import second_simulation
 from epsilon_sheet import effort
-from epsilon_sheet.config import Corner
+from epsilon_sheet.config import Corner, flight_cells
 from epsilon_sheet.effort import EffortError
 from epsilon_sheet.kit import Kit
 from epsilon_sheet.runner import Deck, Result
@@ -386,7 +386,7 @@ def test_the_threshold_deck_biases_each_polarity_from_its_rail():
 
 def test_a_device_that_the_kit_does_not_define_is_named(kit, tmp_path):
     with pytest.raises(EffortError, match="device sky130_fd_pr__nfet_nokit is not defined by the kit's tt models"):
-        effort.corner_decks(kit, CORNER, tmp_path, devices=["sky130_fd_pr__nfet_nokit"])
+        effort.corner_decks(kit, CORNER, tmp_path, ["sky130_fd_pr__nfet_nokit"], SIZES)
 
 
 def test_the_device_list_names_the_kit_devices():
@@ -396,7 +396,6 @@ def test_the_device_list_names_the_kit_devices():
 # sizes
 
 def test_the_flight_cells_use_one_size_per_polarity(kit):
-    from epsilon_sheet.config import flight_cells
     assert effort.device_sizes(kit, flight_cells()) == SIZES
 
 
