@@ -19,17 +19,17 @@ Review of the design
      - g and p fitted at the reference slew with α′·B·t_in added on top counted the input slope twice. nand3_2 A→Y missed its held-out bound by 4.6× on the fall and 4.1× on the rise, and α came out at 0.86.
      - high
      - t_out is the step-input delay of equations (14) and (15) of the reference document, fitted as τ(g·h + p). α and α′ are fitted over the whole sweep.
-     - Later step (ep fit). The le_unseen rows at every corner and a unit test of the fit on a synthetic sweep. Not built yet, listed in signoff/pending.
+     - ``ep fit`` fits g_s and p_s on the step points alone and α and α′ over all 16 points of the sweep, and tests/test_coefficients.py gives back known g_s, p_s, α and α′ from a synthetic sweep with unequal coefficients per edge and state. The le_unseen rows pass at all three corners in ``signoff run``, worst 0.953 of the bound (nand3_2 A→Y fall under B&C at −55 °C). Over the 56 entries of each corner's model α lies between 0.99 and 1.23, and 11 of the 54 flight-cell entries miss the held-out bound at one corner or more. Each stands in signoff/pending under its le_unseen: key with its measured error, the worst 2.352 (inv_16 A→Y fall at −55 °C). Ten of the 11 are output falls. inv_1's fall sweep at 25 °C shows the cause. Its delay grows by 0.15 ps per ps of input slew at h = 1 and by 0.36 at h = 8, which one additive slope term cannot follow.
    * - 2
      - Dropping a21oi_4's drive-strength scaling scaled g by the same factor in the fit, the bench and the model, so no prediction moved and the fault could not be caught.
      - high
      - Each bench run measures C_in in its own deck and sizes its loads from that measurement. The load count is n = h·C_in/C_inv1.
-     - Later step (ep fit and ep bench le). The a21oi_4 fault entry. Not built yet, listed in signoff/pending.
+     - ``ep bench le`` measures C_in and C_inv1 in its own decks on signoff's header and sizes its loads from them. The fault entries a21oi_4_drive_strength and a21oi_4_drive_strength_gp patch the fit alone so that it loads a21oi_4 with h inv_1 gates, and ``signoff run`` caught them through le_unseen_a21oi_4 (12.4 of the bound) and le_gp_a21oi_4 (0.539 τ).
    * - 3
      - With linear capacitor loads nand3_2's g was 0.948 against 0.764 with inv_1 loads, and inv_1 came out at g = 0.48 (fall) and 0.92 (rise). A bare inv_1 driver gave the pin a 46 ps edge instead of 89 ps.
      - high
      - The fit loads each arc with inv_1 gates, as the τ chains do. The g and p check drives the pin from a stage that gives it about s_ref and compares at the slew that the stage gave.
-     - Later step (ep fit). The le_gp rows and a test that inv_1's rise and fall g average 1 within 0.1. Not built yet.
+     - Every load is inv_1 gates, n = h·C_in/C_inv1 of them, each driving h gates of its own. The le_gp rows pass at every corner over the entries that are not listed. 31 of the 54 entries miss g or p by more than 0.1 at one corner or more and stand under le_gp: keys, the worst 0.530 (mux2i_1 S→Y rise under A0&!A1 at 125 °C). tests/figures/test_effort.py holds inv_1's hand-sizing g, averaged over rise and fall, within 0.1 of 1. It gives 0.906, 0.894 and 0.921 at 25, 125 and −55 °C, so the 125 °C figure stands in signoff/pending. The p average lies within 0.031 of p_inv at every corner.
    * - 4
      - OpenSTA writes xnor2_2's conditional arcs as COND. Icarus 13 rejects ``COND !B`` while vvp exits 0, ignores ``COND B``, and applies a plain IOPATH to both states.
      - high
@@ -59,7 +59,7 @@ Review of the design
      - pfet_01v8_hvt has \|V_TP\| = 0.86 V at 25 °C, so A = 1 − 2\|V_TP\|/V_DD is 0.04 and turns negative at −55 °C, and α′ alone would be magnified 24 times and change sign.
      - medium
      - The sheet gives α′·A and α′·B per edge, and α′ alone only where the term is at least 0.15.
-     - Later step (ep fit and ep sheet). A unit test of that rule. Not built yet.
+     - Every entry of model/CORNER.json holds α′·A or α′·B, and α′ alone only where the term is at least 0.15. tests/test_coefficients.py checks the rule at 0.149 and at 0.15. At 25 °C the term is 0.179 for nfet_01v8 and 0.041 for pfet_01v8_hvt, so α′ alone is given for output rises and left out for falls. The sheet is a later step.
    * - 10
      - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
      - high
@@ -115,16 +115,16 @@ A second reading of the design and specification found five more cases. Nothing 
      - ``ep sim`` takes C_L·V_DD² off every output rise and off no fall. tests/test_second_simulation.py compares inv_1's total supply energy at its heaviest load with C_L·V_DD², and compares the internal energy of both edges at the kit grid's middle point with a second simulation that integrates the supply and load currents in ngspice itself. tests/figures/test_inv_1.py makes the same comparison on the written rise_power and fall_power.
    * - 18
      - A logical-effort model kept per arc and edge cannot hold the two senses of xnor2_2 A→Y or the three side states of a21oi_4 B1, so a bench that compares one state passes while the other is never compared.
-     - not built yet
-     - ep fit, the le benches and the sheet must be keyed by arc, side state and output edge, and unseen_worst and gp_worst must be taken over every sensitising state. The rule stands in signoff/pending as case:le_side_states. The characterisation already keys its runs by side state.
+     - fixed
+     - model/CORNER.json keys every entry as CELL/ARC/STATE/EDGE, 56 per corner. Each le bench finds the states in its own logic run and takes unseen_worst and gp_worst over all of them. tests/figures/test_effort.py checks that the model holds one entry for every arc state of the written library and each edge. The sheet is a later step.
    * - 19
      - τ from the inv_1 chains includes the growth of input slew with fanout while a step-input g does not, so inv_1 would not come out at g = 1.
-     - not built yet
-     - The hand-sizing g and p must be derived with the input slew following h as in the inv_1 chain, and the step coefficients must be printed apart. The rule stands in signoff/pending as case:le_slew_follows_h.
+     - fixed
+     - The hand-sizing g and p are the line through the model's delay at h = 1, 2, 3, 4, 6 and 8 with t_in = s_FO(h) of the arc's input edge, and g_s and p_s are kept apart. At 25 °C inv_1's step coefficients are g_s = 0.855 (rise) and 0.315 (fall), and its hand-sizing g are 1.151 and 0.660. tests/test_coefficients.py checks the line on a synthetic entry whose answer is worked by hand.
    * - 20
      - Removing a missed arc from model/CORNER.json lets the le_unseen row pass on the rest, and the planted mux2i_1 fault would vanish with its arc.
-     - not built yet
-     - Every fitted arc must stay in model/CORNER.json. The bench takes its worst over every entry that signoff/pending does not name and fails on a missing one. The Liberty side already works this way, since ``ep pending --check`` fails on a miss that is not listed and on a listed miss that no longer misses. The rule stands in signoff/pending as case:le_missed_arcs.
+     - fixed
+     - model/CORNER.json keeps every entry that misses. ``ep bench le`` fails when the model lacks an entry that its logic run finds or holds one that it does not (tests/test_bench.py), and ``ep pending --check`` fails when an entry misses unlisted, when a listed entry no longer misses or its row states another value, and when a bench record judged another model file (tests/test_pending.py). Where every entry of a cell stands under le_gp: keys, as for inv_16, the bench prints no gp_worst, and the spec row stands in signoff/pending for want of a value.
    * - 21
      - A datasheet built inside ``ep all`` prints the previous sign-off run's errors beside new coefficients.
      - not built yet
@@ -149,12 +149,12 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - ``make test`` runs the unit tests (which need no build), then ``ep all``, then the figure tests in tests/figures, then ``signoff run`` and ``ep pending --check``. Each stage records the sha256 of every file it writes, with a hash of the product's sources, in build/manifest.json. The figure tests open built files only through that record, so a missing file, a file changed after the build and a build made from other sources all fail (tests/test_manifest.py).
    * - 23
      - A uniform 2 ps model error passes le_unseen but moves p by 0.12 in a two-point g, p check, and listing that miss would drop the entry from le_unseen as well.
-     - not built yet
-     - The g, p check must fit a line through six bench delays, and le_unseen and le_gp misses must have separate keys. This comes with ``ep bench le``.
+     - fixed
+     - The bench fits its line through its own delays at the six h values of the chain, and le_unseen and le_gp misses have separate keys. tests/test_bench.py checks that an entry listed for its g and p still sets unseen_worst.
    * - 24
      - A patch that exchanges only the printed p leaves le_unseen_mux2i_1 unchanged, and a patch of the fit changes nothing unless model/ is remade.
-     - not built yet
-     - The mux2i_1 patch must exchange p_s inside the fit, and each logical-effort fault entry must have a build step that reruns ``ep fit``. The faults stand in signoff/pending as fault:mux2i_1_p_exchanged and fault:a21oi_4_drive_strength.
+     - fixed
+     - The mux2i_1 patch exchanges p_s of the two edges after the step fit and before α, α′ and the hand-sizing line. Each of the four logical-effort fault entries rebuilds with ``ep fit``, which reruns only the sweeps whose decks changed. ``signoff run`` caught mux2i_1_p_exchanged through le_unseen_mux2i_1 (5.11 of the bound) and mux2i_1_p_exchanged_gp through le_gp_mux2i_1 (1.458 τ).
    * - 25
      - The budget allowed 85 to 205 points per table, while the tools/cost run of the first build (inv_1, inv_16 and nand3_2 at tt_025C_1v80) simulated about 350, and pricing every cell at the mean cost per point hides that inv_16 costs several times inv_1.
      - fixed

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import config, effort, manifest, pending
+from . import bench, coefficients, config, effort, manifest, pending
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -97,12 +97,9 @@ def command_fit(arguments):
     corners = selected_corners(arguments)
     devices = effort.read_devices()
     sizes = effort.device_sizes(kit, config.flight_cells())
-    planned = {corner.name: effort.corner_decks(kit, corner, build, devices, sizes) for corner in corners}
-    order = [(corner, kind) for corner in corners for kind in planned[corner.name]]
-    results = runner.run([planned[corner.name][kind] for corner, kind in order])
+    models = coefficients.fit_models(kit, corners, build, runner, devices, sizes, config.flight_cells())
     for corner in corners:
-        ran = {kind: result for (owner, kind), result in zip(order, results) if owner is corner}
-        model = effort.corner_model(kit, corner, ran, devices, sizes)
+        model = models[corner.name]
         target = effort.write_model(build, corner, model)
         tau, p_inv = model["tau"]["value"], model["p_inv"]["value"]
         print(f"{target}: tau {tau * 1e12:.2f} ps, p_inv {p_inv:.3f}, d_FO4 {model['d_fo4']['value'] * 1e12:.2f} ps, "
@@ -110,8 +107,31 @@ def command_fit(arguments):
               f"tau (1 + p_inv) {tau * (1 + p_inv) * 1e12:.2f} ps")
         for name, entry in model["v_t"].items():
             print(f"  V_T {name} {entry['value']:.3f} V, 1 - 2|V_T|/V_DD {model['slope_term'][name]['value']:.3f}")
+        for cell in model["cells"].values():
+            for key, entry in cell["entries"].items():
+                print(f"  {key}: g {entry['g']:.3f} p {entry['p']:.3f}, g_s {entry['g_s']:.3f} "
+                      f"p_s {entry['p_s']:.3f}, alpha {entry['alpha']:.3f}, "
+                      f"alpha' term {entry['alpha_prime_term']:.3f}, "
+                      f"worst residual {entry['residual_worst_s'] * 1e12:.2f} ps")
         if corner.extrapolated:
             print(f"  {corner.extrapolation_note}")
+    return 0
+
+
+def command_bench(arguments):
+    kit = Kit()
+    record = bench.run(kit, arguments.cell, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
+    for key, entry in record["entries"].items():
+        print(f"# {key}: held-out worst {entry['unseen_worst']:.3f} of the bound, "
+              f"g {entry['gp']['g_bench']:.3f} against {entry['gp']['g_model']:.3f}, "
+              f"p {entry['gp']['p_bench']:.3f} against {entry['gp']['p_model']:.3f}")
+    for name in ("unseen_worst", "gp_worst"):
+        figure = record[name]
+        if figure["value"] is None:
+            print(f"# {name} is not given: {figure['left_out']}")
+        else:
+            print(f"# {name} set by {figure['entry']}")
+            print(f"{name} = {figure['value']:.6g}")
     return 0
 
 
@@ -127,7 +147,12 @@ def command_pending(arguments):
     print(text, end="" if text.endswith("\n") else "\n")
     if not arguments.check:
         return 0
-    problems = pending.check(text, config.benches(arguments.config), Path(arguments.build) / "lib")
+    build = Path(arguments.build)
+    problems = pending.check(text, config.benches(arguments.config), build / "lib")
+    expected = [(cell, corner.name) for name, cell in config.bench_cells(arguments.config).items()
+                if name.startswith("le_") for corner in config.corners(arguments.config) if corner.lib]
+    records, missing = pending.read_bench_records(build / "bench" / "le", build / "model", expected)
+    problems += missing + pending.check_benches(text, records)
     for problem in problems:
         print(f"pending: {problem}")
     return 1 if problems else 0
@@ -151,6 +176,12 @@ def parser():
                               help="cell names (default: cells/flight.txt and cells/support.txt)")
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
+    item = sub.add_parser("bench", help="judge model/CORNER.json against fresh runs under signoff")
+    item.add_argument("kind", choices=["le"])
+    item.add_argument("--cell", required=True, help="the cell's full name")
+    item.add_argument("--pending", default="signoff/pending")
+    item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    item.set_defaults(handler=command_bench)
     item = sub.add_parser("pending", help="print signoff/pending and check its accuracy rows")
     item.add_argument("--pending", default="signoff/pending")
     item.add_argument("--check", action="store_true")

@@ -100,6 +100,16 @@ def benches(path="signoff/hd.toml", root="."):
     return names
 
 
+def bench_cells(path="signoff/hd.toml", root="."):
+    """The cell of every [[bench]] that names one, by bench name."""
+    cells = {}
+    for table in load(path, root):
+        for entry in table.get("bench", []):
+            if entry.get("cell"):
+                cells[entry.get("name")] = entry["cell"]
+    return cells
+
+
 def library_cells(path="signoff/hd.toml", root="."):
     cells = []
     for table in load(path, root):

@@ -1,11 +1,17 @@
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from .effort import UNIT_CELL
 
 EDGES = ("rise", "fall")
 CELL_STAGES = ("logic", *EDGES)
 FIT_STAGES = ("chain", "ring", "threshold")
+SWEEP_STAGES = ("capacitance", "gateload")
+BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
+ROUND = re.compile(r"round\d+")
 
 
 class CostError(Exception):
@@ -40,11 +46,13 @@ class CellPrice:
 
 
 @dataclass(frozen=True)
-class FitPrice:
+class RunPrice:
+    """A fit stage, a cell's fit sweep or an le bench, at its mean per built corner times the corners."""
     stage: str
     corners: int
     points_per_corner: float
     cpu_per_corner: float
+    cell: str = None
 
     @property
     def points(self):
@@ -61,26 +69,70 @@ class Prediction:
     cells: tuple
     fits: tuple
     not_priced: tuple
+    sweeps: tuple = ()
+    benches: tuple = ()
+
+    @property
+    def build_points(self):
+        return sum(item.points for item in (*self.cells, *self.fits, *self.sweeps))
+
+    @property
+    def build_cpu_s(self):
+        return sum(item.cpu_s for item in (*self.cells, *self.fits, *self.sweeps))
+
+    @property
+    def bench_points(self):
+        return sum(item.points for item in self.benches)
+
+    @property
+    def bench_cpu_s(self):
+        return sum(item.cpu_s for item in self.benches)
 
     @property
     def points(self):
-        return sum(item.points for item in (*self.cells, *self.fits))
+        return self.build_points + self.bench_points
 
     @property
     def cpu_s(self):
-        return sum(item.cpu_s for item in (*self.cells, *self.fits))
+        return self.build_cpu_s + self.bench_cpu_s
+
+
+def split_deck(deck, sweeps):
+    """(corner, subject, stage) of a deck name, or None when it has none of the known forms."""
+    parts = str(deck).split("/")
+    if len(parts) == 3 and parts[2] in ("logic", *FIT_STAGES):
+        subject, corner, stage = parts
+    elif len(parts) == 4 and parts[2] in EDGES and ROUND.fullmatch(parts[3]):
+        subject, corner, stage = parts[:3]
+    elif len(parts) == 4 and parts[2] in EDGES and parts[3] in sweeps:
+        subject, corner, _, stage = parts
+    else:
+        return None
+    if not subject or not corner:
+        return None
+    return corner, subject, stage
 
 
 def stage_of(deck):
-    parts = str(deck).split("/")
-    if len(parts) < 3 or parts[2] not in (*CELL_STAGES, *FIT_STAGES):
+    """Corner, subject and stage of a build deck. A transition table's stage is its edge."""
+    found = split_deck(deck, SWEEP_STAGES)
+    if found is None:
         raise CostError(f"deck name {deck!r} is not CELL/CORNER/logic, CELL/CORNER/EDGE/ROUND "
-                        f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}")
-    cell, corner, stage = parts[:3]
-    return corner, cell, stage
+                        f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}, "
+                        f"nor CELL/CORNER/EDGE/SWEEP with SWEEP one of {', '.join(SWEEP_STAGES)}")
+    return found
 
 
-def read_record(path):
+def bench_stage_of(deck):
+    """Corner, subject and stage of a deck that an le bench runs."""
+    found = split_deck(deck, ("capacitance", "bench"))
+    if found is None or found[2] not in BENCH_STAGES:
+        raise CostError(f"deck name {deck!r} is not an le bench deck, which is CELL/CORNER/logic, "
+                        f"SUBJECT/CORNER/chain, CELL/CORNER/EDGE/capacitance or CELL/CORNER/EDGE/bench")
+    return found
+
+
+def read_record(path, bench=False):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -98,15 +150,15 @@ def read_record(path):
     for key, value in (("cpu_s", cpu_s), ("peak_mb", peak_mb)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
             raise CostError(f"run record {path}: {key} {value!r} is not a non-negative number")
-    stage_of(data["deck"])
+    (bench_stage_of if bench else stage_of)(data["deck"])
     return data
 
 
-def read_records(cache):
+def read_records(cache, bench=False):
     paths = sorted(Path(cache).glob("*.json"))
     if not paths:
         raise CostError(f"no run records in {cache}")
-    return [read_record(path) for path in paths]
+    return [read_record(path, bench) for path in paths]
 
 
 def tally(records):
@@ -118,6 +170,23 @@ def tally(records):
         stage.cpu_s += record["cpu_s"]
         stage.peak_mb = max(stage.peak_mb, record["peak_mb"])
     return stages
+
+
+def tally_benches(runs):
+    """Decks, points, CPU and peak memory of each le bench, from runs[(corner, cell)] = records."""
+    benches = {}
+    for (corner, cell), records in runs.items():
+        row = benches.setdefault((corner, cell), Stage())
+        for record in records:
+            deck_corner, subject, _ = bench_stage_of(record["deck"])
+            if deck_corner != corner or subject not in (cell, UNIT_CELL):
+                raise CostError(f"the le bench of {cell} at {corner} holds the run {record['deck']!r}, "
+                                f"which belongs to another corner or cell")
+            row.decks += 1
+            row.points += record["points"]
+            row.cpu_s += record["cpu_s"]
+            row.peak_mb = max(row.peak_mb, record["peak_mb"])
+    return benches
 
 
 def arc_state_tables(char, corner, cell):
@@ -200,7 +269,7 @@ def price_fits(stages, corners):
                          else "other fit runs were built")
                 raise CostError(f"no {stage} run at {corner}, though {where}, "
                                 f"so the {stage} cost per corner is unknown")
-        prices.append(FitPrice(
+        prices.append(RunPrice(
             stage=stage,
             corners=len(corners),
             points_per_corner=sum(row.points for row in at.values()) / len(built),
@@ -209,17 +278,70 @@ def price_fits(stages, corners):
     return tuple(prices)
 
 
-def predict(stages, char, corners, library):
-    """Each built cell at its own points per table and CPU per point, and each fit stage
-    at its mean per built corner, at every corner."""
+def mean_per_corner(at, built, what):
+    """Mean points and CPU over the built corners of runs at[corner], failing where a built corner lacks one."""
+    for corner in built:
+        if corner not in at:
+            elsewhere = f", though it ran at {', '.join(sorted(at))}" if at else ""
+            raise CostError(f"no {what} at {corner}, a corner that the build made{elsewhere}, "
+                            f"so its cost per corner is unknown")
+    return (sum(row.points for row in at.values()) / len(built),
+            sum(row.cpu_s for row in at.values()) / len(built))
+
+
+def price_sweeps(stages, corners):
+    """The pin-capacitance and gate-load sweeps of each cell at their mean per built corner, at every corner.
+
+    A swept cell without transition tables also carries its logic run here, since ep fit ran it alone.
+    """
+    built = sorted({corner for corner, _, _ in stages})
+    swept = sorted({cell for _, cell, stage in stages if stage in SWEEP_STAGES})
+    tabled = {cell for _, cell, stage in stages if stage in EDGES}
+    prices = []
+    for cell in swept:
+        kinds = SWEEP_STAGES if cell in tabled else ("logic", *SWEEP_STAGES)
+        for stage in kinds:
+            at = {corner: row for (corner, name, kind), row in stages.items() if name == cell and kind == stage}
+            points, cpu = mean_per_corner(at, built, f"{stage} run of {cell}")
+            prices.append(RunPrice(stage, len(corners), points, cpu, cell))
+    return tuple(prices)
+
+
+def price_benches(benches, built, corners, cells=None):
+    """Each le bench at its mean points and CPU per built corner, at every corner."""
+    cells = sorted(cells if cells is not None else {cell for _, cell in benches})
+    stray = sorted({corner for corner, _ in benches} - set(built))
+    if stray:
+        raise CostError(f"le benches ran at {', '.join(stray)}, where the build made nothing")
+    prices = []
+    for cell in cells:
+        at = {corner: row for (corner, name), row in benches.items() if name == cell}
+        points, cpu = mean_per_corner(at, built, f"le bench of {cell}")
+        prices.append(RunPrice("bench", len(corners), points, cpu, cell))
+    return tuple(prices)
+
+
+def predict(stages, char, corners, library, benches=None, bench_cells=None):
+    """Each built cell at its own points per table and CPU per point, each fit stage, fit sweep and
+    le bench at its mean per built corner, all at every corner."""
     if not corners:
         raise CostError("no corners to price")
-    # Price a subject as a cell only when it has cell runs, because inv_1 also carries
-    # the chain and ring runs and devices the threshold runs.
-    built = sorted({cell for _, cell, stage in stages if stage in CELL_STAGES})
+    # Price a subject as a cell only when it has transition tables, because inv_1 also carries
+    # the chain and ring runs, devices the threshold runs, and ep fit runs the logic of every
+    # flight cell even where ep sim did not build it.
+    built = sorted({cell for _, cell, stage in stages if stage in EDGES})
     if not built:
         raise CostError("no cell was built")
+    swept = {cell for _, cell, stage in stages if stage in SWEEP_STAGES}
+    orphans = sorted({cell for _, cell, stage in stages if stage == "logic"} - set(built) - swept)
+    if orphans:
+        raise CostError(f"logic runs of {', '.join(orphans)} have neither transition tables nor gate-load "
+                        f"sweeps, so no stage prices them")
     cells = tuple(price_cell(cell, stages, char, corners) for cell in built)
     fits = price_fits(stages, corners)
+    sweeps = price_sweeps(stages, corners)
+    priced = ()
+    if benches is not None:
+        priced = price_benches(benches, sorted({corner for corner, _, _ in stages}), corners, bench_cells)
     not_priced = tuple(cell for cell in library if cell not in built)
-    return Prediction(tuple(corners), cells, fits, not_priced)
+    return Prediction(tuple(corners), cells, fits, not_priced, sweeps, priced)

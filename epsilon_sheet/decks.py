@@ -94,22 +94,35 @@ def logic_deck(cell, corner, header, netlist, ports, inputs):
     return Deck(f"{cell}/{corner.name}/logic", text, [header, netlist], len(vectors(inputs)))
 
 
-def transition_deck(cell, corner, output_edge, header, netlist, ports, inputs, output, points,
-                    conventions, max_load, label):
+def ramp_sources(inputs):
+    """The level parameters and one ramp source per input, each from its from_ level to its to_ level."""
     levels = " ".join(f"from_{pin.lower()}=0 to_{pin.lower()}=0" for pin in inputs)
     sources = "\n".join(
         f"{source_name(pin)} {pin} 0 pwl(0 {{from_{pin.lower()}}} {{start}} {{from_{pin.lower()}}} "
         f"{{start+ramp}} {{to_{pin.lower()}}})"
         for pin in inputs
     )
+    return levels, sources
+
+
+def edge_levels(state, edge, inputs, vdd):
+    """alterparam lines that set every input's levels before and after an input edge in a side state."""
+    rising = edge == "rise"
+    begin = state.levels(0 if rising else 1)
+    end = state.levels(1 if rising else 0)
+    lines = []
+    for pin in inputs:
+        lines.append(f"alterparam from_{pin.lower()}={number(begin[pin] * vdd)}")
+        lines.append(f"alterparam to_{pin.lower()}={number(end[pin] * vdd)}")
+    return lines
+
+
+def transition_deck(cell, corner, output_edge, header, netlist, ports, inputs, output, points,
+                    conventions, max_load, label):
+    levels, sources = ramp_sources(inputs)
     lines = []
     for point in points:
-        rising = point.edge == "rise"
-        begin = point.state.levels(0 if rising else 1)
-        end = point.state.levels(1 if rising else 0)
-        for pin in inputs:
-            lines.append(f"alterparam from_{pin.lower()}={number(begin[pin] * corner.vdd)}")
-            lines.append(f"alterparam to_{pin.lower()}={number(end[pin] * corner.vdd)}")
+        lines += edge_levels(point.state, point.edge, inputs, corner.vdd)
         ramp_time = ramp(point.slew, conventions, point.edge)
         stop, step = window(point, ramp_time, max_load)
         lines += [

@@ -94,6 +94,19 @@ def device_sizes(kit, cell_names):
     return sizes
 
 
+def _copies(kit, cell, label, nodes, multiplier):
+    ports, text = kit.subcircuit(cell)
+    lines = []
+    for name, terminals, model, parameters in device_lines(text):
+        inner = [terminal for terminal in terminals if terminal not in ports]
+        if inner:
+            raise EffortError(f"{cell} device {name} reaches inner nodes {inner}, so it cannot be copied by m")
+        mapped = " ".join(nodes.get(terminal, terminal) for terminal in terminals)
+        sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"x{label}_{name.lower()} {mapped} {model} {sizes} m={multiplier}")
+    return lines
+
+
 def scaled_copies(kit, cell, label, nodes, count):
     """count copies of a cell whose ports all reach its devices, as one kit device each with m = count.
 
@@ -103,19 +116,21 @@ def scaled_copies(kit, cell, label, nodes, count):
     """
     if not isinstance(count, int) or count < 1:
         raise EffortError(f"{label}: {count!r} copies of {cell}")
-    ports, text = kit.subcircuit(cell)
-    lines = []
-    for name, terminals, model, parameters in device_lines(text):
-        inner = [terminal for terminal in terminals if terminal not in ports]
-        if inner:
-            raise EffortError(f"{cell} device {name} reaches inner nodes {inner}, so it cannot be copied by m")
-        mapped = " ".join(nodes.get(terminal, terminal) for terminal in terminals)
-        sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
-        lines.append(f"x{label}_{name.lower()} {mapped} {model} {sizes} m={count}")
-    return lines
+    return _copies(kit, cell, label, nodes, count)
 
 
-def _unit_cell(kit):
+def counted_copies(kit, cell, label, nodes, parameter):
+    """Copies as scaled_copies makes them, counted by a deck parameter that alterparam can step.
+
+    The parameter must stay above 0, because m = 0 stops BSIM4's parameter check. A fractional value is
+    applied exactly on the kit's device subcircuits.
+    """
+    if not re.fullmatch(r"[a-z]\w*", parameter):
+        raise EffortError(f"{label}: {parameter!r} is not a parameter name")
+    return _copies(kit, cell, label, nodes, "{" + parameter + "}")
+
+
+def unit_pins(kit):
     ports, text = kit.subcircuit(UNIT_CELL)
     inputs, output = cells.pin_directions(ports, text)
     if len(inputs) != 1:
@@ -138,7 +153,7 @@ def stage_node(fanout, stage):
 
 
 def chain_lines(kit, fanout):
-    ports, pin, output = _unit_cell(kit)
+    ports, pin, output = unit_pins(kit)
     ramp = SOURCE_RAMP_PER_FANOUT * fanout
     width = CHAIN_SECOND_EDGE - CHAIN_START - ramp
     lines = [f"vh{fanout} {stage_node(fanout, 0)} 0 pulse(0 {{vdd}} {decks.number(CHAIN_START)} "
@@ -171,7 +186,7 @@ def chain_deck(kit, corner, header, netlist):
 
 
 def ring_deck(kit, corner, header, netlist):
-    ports, pin, output = _unit_cell(kit)
+    ports, pin, output = unit_pins(kit)
     ring = "\n".join(_instance(ports, f"ring{stage}", pin, f"ring{stage}", output, f"ring{(stage + 1) % RING_STAGES}")
                      for stage in range(RING_STAGES))
     text = decks.template("ring").substitute(
@@ -329,7 +344,7 @@ def corner_decks(kit, corner, build, devices, sizes):
     }
 
 
-def _plots(result):
+def plots_of(result):
     where = f"{result.deck.name} ({result.digest[:12]})"
     try:
         plots = raw.read(result.raw)
@@ -347,36 +362,44 @@ def figure(value, unit, run, corner, **more):
     return entry
 
 
-def corner_model(kit, corner, results, devices, sizes):
-    """model/CORNER.json from the chain, ring and threshold runs of one corner."""
-    conventions = kit.conventions()
-    vdd = corner.vdd
-    runs = {kind: result.digest for kind, result in results.items()}
-
-    # chains
-    (plot,), where = _plots(results["chain"])
+def chain_model(kit, corner, result):
+    """tau, p_inv and the slews s_FO(h) by input edge from the run of a chain deck."""
+    (plot,), where = plots_of(result)
     stages = {}
     try:
         for fanout in FANOUTS:
             vin, vout = (plot[f"v({node})"] for node in measured_nodes(fanout))
-            stages[fanout] = chain_stage(plot["time"], vin, vout, vdd, conventions, f"{where}, h = {fanout}")
+            stages[fanout] = chain_stage(plot["time"], vin, vout, corner.vdd, kit.conventions(),
+                                         f"{where}, h = {fanout}")
     except measure.MeasureError as error:
         raise EffortError(str(error)) from error
     except raw.RawError as error:
         raise EffortError(f"{where}: {error}") from error
     delays = {edge: [stages[fanout][edge]["delay"] for fanout in FANOUTS] for edge in measure.EDGES}
     line = fit_chain(FANOUTS, delays)
-    tau, p_inv = line["tau"], line["p_inv"]
+    return {"tau": line["tau"], "p_inv": line["p_inv"], "stages": stages, "line": line,
+            "s_fo": {edge: {fanout: stages[fanout][edge]["slew"] for fanout in FANOUTS} for edge in measure.EDGES}}
+
+
+def corner_model(kit, corner, results, devices, sizes):
+    """model/CORNER.json from the chain, ring and threshold runs of one corner."""
+    vdd = corner.vdd
+    runs = {kind: result.digest for kind, result in results.items()}
+
+    # chains
+    found = chain_model(kit, corner, results["chain"])
+    stages, line = found["stages"], found["line"]
+    tau, p_inv = found["tau"], found["p_inv"]
 
     # ring
-    (ring_plot,), ring_where = _plots(results["ring"])
+    (ring_plot,), ring_where = plots_of(results["ring"])
     try:
         period = ring_period(ring_plot["time"], ring_plot["v(ring0)"], vdd, ring_where)
     except raw.RawError as error:
         raise EffortError(f"{ring_where}: {error}") from error
 
     # thresholds
-    device_plots, device_where = _plots(results["threshold"])
+    device_plots, device_where = plots_of(results["threshold"])
     thresholds, terms = {}, {}
     for index, (model, device_plot) in enumerate(zip(devices, device_plots)):
         label = f"{device_where}, {model}"

@@ -1,7 +1,10 @@
 import fnmatch
 import json
+import math
 import re
 from pathlib import Path
+
+from .manifest import file_digest
 
 ACCURACY_SPEC = {"path_delay": "paths"}
 ACCURACY_SPEC_PATTERN = re.compile(r"^le_unseen_(?P<cell>\w+)$")
@@ -112,3 +115,86 @@ def figure_verdict(text, key, missed, measured):
     if measured not in reason:
         raise PendingError(f"{key} is listed as {reason!r}, which does not give the measured {measured}")
     return "listed"
+
+
+# logical-effort entries
+
+LE_CHECKS = {
+    "le_unseen": {"limit": 1.0, "text": "{value:.3f} of the bound at {corner}"},
+    "le_gp": {"limit": 0.1, "text": "{value:.3f} tau at {corner}"},
+}
+
+
+def entry_figure(check, entry):
+    return entry["unseen_worst"] if check == "le_unseen" else entry["gp"]["worst"]
+
+
+def bench_worsts(records):
+    """Per check and entry key, the worst value over the bench records and the corner that set it."""
+    found = {check: {} for check in LE_CHECKS}
+    for record in records:
+        corner = record["corner"]["name"]
+        for key, entry in record["entries"].items():
+            for check in LE_CHECKS:
+                try:
+                    value = float(entry_figure(check, entry))
+                except (KeyError, TypeError, ValueError) as error:
+                    raise PendingError(f"the {check} figure of {key} at {corner} cannot be read: {error!r}") from error
+                if not math.isfinite(value):
+                    raise PendingError(f"the {check} figure of {key} at {corner} is {value}, not a number")
+                if key not in found[check] or value > found[check][key][0]:
+                    found[check][key] = (value, corner)
+    return found
+
+
+def read_bench_records(bench_folder, model_folder, expected):
+    """The le bench records of every (cell, corner) in expected, each judged against the current model file."""
+    records, problems = [], []
+    for cell, corner in expected:
+        path = Path(bench_folder) / corner / f"{cell}.json"
+        if not path.exists():
+            problems.append(f"{path} is missing: signoff run writes it through ep bench le")
+            continue
+        try:
+            record = json.loads(path.read_text())
+            digest = record["model"]["sha256"]
+            entries, corner_name = record["entries"], record["corner"]["name"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            problems.append(f"{path} does not hold a bench record: {error}")
+            continue
+        if not isinstance(entries, dict) or corner_name != corner:
+            problems.append(f"{path} holds no entries of {cell} at {corner}")
+            continue
+        model = Path(model_folder) / f"{corner}.json"
+        if not model.exists() or file_digest(model) != digest:
+            problems.append(f"{path} judged another model than {model}, so it is stale")
+            continue
+        records.append(record)
+    return records, problems
+
+
+def check_benches(text, records):
+    """Every entry that misses a logical-effort check is listed with its measured value, and no other is."""
+    rows = dict(parse(text))
+    try:
+        worsts = bench_worsts(records)
+    except PendingError as error:
+        return [str(error)]
+    problems = []
+    for check, settings in LE_CHECKS.items():
+        for key, (value, corner) in sorted(worsts[check].items()):
+            row = f"{check}:{key}"
+            measured = settings["text"].format(value=value, corner=corner)
+            missed = value > settings["limit"]
+            if row not in rows:
+                if missed:
+                    problems.append(f"{row} misses ({measured}) but is not listed")
+                continue
+            if not missed:
+                problems.append(f"{row} is listed but meets its bound ({measured}), so the row must go")
+            elif measured not in rows[row]:
+                problems.append(f"{row} is listed as {rows[row]!r}, which does not give the measured {measured}")
+        for row in sorted(rows):
+            if row.startswith(f"{check}:") and row[len(check) + 1:] not in worsts[check]:
+                problems.append(f"{row} names no entry of the le benches")
+    return problems

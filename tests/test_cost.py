@@ -1,12 +1,15 @@
+import argparse
 import importlib.machinery
 import importlib.util
 import json
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 from epsilon_sheet import cost
+from epsilon_sheet.config import Corner
 
 CORNERS = ["tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"]
 CHEAP = "sky130_fd_sc_hd__inv_1"
@@ -375,3 +378,305 @@ def test_fit_runs_alone_price_no_cell(tmp_path):
     build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
     with pytest.raises(cost.CostError, match="no cell was built"):
         cost.predict(cost.tally(records), tmp_path / "char", CORNERS, [CHEAP])
+
+
+SWEPT = "sky130_fd_sc_hd__nand3_2"
+# points of each fit sweep per output edge: a few pins for the capacitance, 16 per arc state for the gate loads
+SWEEP_POINTS = {"capacitance": 3, "gateload": 48}
+
+
+def sweep_record(cell, corner, edge, stage, points, cpu_s):
+    return {"deck": f"{cell}/{corner}/{edge}/{stage}", "points": points, "cpu_s": cpu_s, "peak_mb": 40.0,
+            "finished": 0.0}
+
+
+def build_sweeps(records, cell, corner, cpu_s):
+    for stage in cost.SWEEP_STAGES:
+        for edge in cost.EDGES:
+            records.append(sweep_record(cell, corner, edge, stage, SWEEP_POINTS[stage], cpu_s[stage] / 2))
+
+
+def bench_records(cell, corner, cpu_s):
+    decks = [f"{cell}/{corner}/logic", f"{CHEAP}/{corner}/logic", f"{CHEAP}/{corner}/chain",
+             f"{cell}/{corner}/rise/capacitance", f"{cell}/{corner}/fall/capacitance",
+             f"{CHEAP}/{corner}/rise/capacitance", f"{CHEAP}/{corner}/fall/capacitance",
+             f"{cell}/{corner}/rise/bench", f"{cell}/{corner}/fall/bench"]
+    return [{"deck": deck, "points": 2, "cpu_s": cpu_s / len(decks), "peak_mb": 35.0 + index, "finished": 0.0}
+            for index, deck in enumerate(decks)]
+
+
+@pytest.mark.parametrize("stage", cost.SWEEP_STAGES)
+@pytest.mark.parametrize("edge", cost.EDGES)
+def test_sweep_deck_is_a_stage_of_its_own(edge, stage):
+    assert cost.stage_of(f"{DEAR}/{CORNERS[0]}/{edge}/{stage}") == (CORNERS[0], DEAR, stage)
+
+
+def test_sweeps_leave_the_transition_tables_unchanged(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, DEAR, CORNERS[0], DEAR_RUNS)
+    alone = cost.predict(cost.tally(records), char, CORNERS, [DEAR])
+    build_sweeps(records, DEAR, CORNERS[0], {"capacitance": 0.4, "gateload": 9.0})
+    stages = cost.tally(records)
+    gateload = stages[(CORNERS[0], DEAR, "gateload")]
+    assert (gateload.decks, gateload.points, gateload.cpu_s * 1000) == (2, 96, pytest.approx(9000.0))
+    assert stages[(CORNERS[0], DEAR, "capacitance")].points == 6
+    assert stages[(CORNERS[0], DEAR, "rise")].decks == 1
+    assert stages[(CORNERS[0], DEAR, "rise")].points == 150
+    assert set(cost.points_per_table(stages, char)) == {(CORNERS[0], DEAR, "rise"), (CORNERS[0], DEAR, "fall")}
+    prediction = cost.predict(stages, char, CORNERS, [DEAR])
+    assert prediction.cells == alone.cells
+    assert prediction.cells[0].points_per_table == pytest.approx(50.0, abs=1e-9)
+    assert prediction.cells[0].cpu_per_point * 1000 == pytest.approx(70.0, abs=1e-9)
+    # 3 corners of 0.4 s and 9.0 s
+    assert [(sweep.cell, sweep.stage) for sweep in prediction.sweeps] == [(DEAR, "capacitance"), (DEAR, "gateload")]
+    assert prediction.build_cpu_s * 1000 == pytest.approx(alone.cpu_s * 1000 + 3 * 9400.0)
+    assert prediction.build_points == pytest.approx(alone.points + 3 * (6 + 96), abs=1e-9)
+
+
+@pytest.mark.parametrize("deck", [
+    f"{CHEAP}/{CORNERS[0]}/rise/sweep",
+    f"{CHEAP}/{CORNERS[0]}/rise/round",
+    f"{CHEAP}/{CORNERS[0]}/fall/roundA",
+    f"{CHEAP}/{CORNERS[0]}/rise/Gateload",
+    f"{CHEAP}/{CORNERS[0]}/rise/bench",
+    f"{CHEAP}/{CORNERS[0]}/rise/gateload/round00",
+    f"{CHEAP}/{CORNERS[0]}/rise",
+    f"{CHEAP}/{CORNERS[0]}/logic/round00",
+    f"{CHEAP}/{CORNERS[0]}/chain/capacitance",
+    f"{CHEAP}//rise/gateload",
+])
+def test_unknown_fourth_part_is_rejected(tmp_path, deck):
+    with pytest.raises(cost.CostError, match="nor CELL/CORNER/EDGE/SWEEP with SWEEP one of capacitance, gateload"):
+        cost.stage_of(deck)
+    (tmp_path / "bad.json").write_text(json.dumps(dict(sweep_record(CHEAP, CORNERS[0], "rise", "gateload", 1, 0.1),
+                                                        deck=deck)))
+    with pytest.raises(cost.CostError, match="deck name"):
+        cost.read_records(tmp_path)
+
+
+@pytest.mark.parametrize("stage", cost.SWEEP_STAGES)
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sweeps_are_priced_at_the_mean_per_corner_in_both_orders(tmp_path, stage, dear, cheap, reverse):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, CHEAP, CORNERS[1], CHEAP_RUNS)
+    build_sweeps(records, CHEAP, dear, {"capacitance": 0.6, "gateload": 12.0})
+    build_sweeps(records, CHEAP, cheap, {"capacitance": 0.2, "gateload": 4.0})
+    if reverse:
+        records.reverse()
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    sweep = {item.stage: item for item in prediction.sweeps}[stage]
+    # the means of 0.6 s and 0.2 s, and of 12.0 s and 4.0 s, at 3 corners
+    mean = {"capacitance": 400.0, "gateload": 8000.0}[stage]
+    assert sweep.cpu_per_corner * 1000 == pytest.approx(mean)
+    assert sweep.cpu_s * 1000 == pytest.approx(3 * mean)
+    assert sweep.points == pytest.approx(3 * 2 * SWEEP_POINTS[stage], abs=1e-9)
+    assert sweep.cpu_s * 1000 != pytest.approx(3 * 1.5 * mean, abs=1.0)
+    assert sweep.cpu_s * 1000 != pytest.approx(3 * 0.5 * mean, abs=1.0)
+
+
+@pytest.mark.parametrize("stage", cost.SWEEP_STAGES)
+def test_sweep_missing_at_a_built_corner_fails(tmp_path, stage):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, CHEAP, CORNERS[1], CHEAP_RUNS)
+    build_sweeps(records, CHEAP, CORNERS[0], {"capacitance": 0.2, "gateload": 4.0})
+    build_sweeps(records, CHEAP, CORNERS[1], {"capacitance": 0.2, "gateload": 4.0})
+    records = [item for item in records if not item["deck"].startswith(f"{CHEAP}/{CORNERS[1]}/")
+               or not item["deck"].endswith(f"/{stage}")]
+    message = f"no {stage} run of {CHEAP} at {CORNERS[1]}, a corner that the build made, though it ran at {CORNERS[0]}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_swept_cell_without_tables_carries_its_logic_run(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_sweeps(records, SWEPT, CORNERS[0], {"capacitance": 0.3, "gateload": 6.0})
+    records.append(record(SWEPT, CORNERS[0], "logic", 8, 0.25))
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP, SWEPT])
+    assert [cell.cell for cell in prediction.cells] == [CHEAP]
+    assert prediction.not_priced == (SWEPT,)
+    assert [(sweep.cell, sweep.stage) for sweep in prediction.sweeps] == [
+        (SWEPT, "logic"), (SWEPT, "capacitance"), (SWEPT, "gateload")]
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0 + 3 * (250.0 + 300.0 + 6000.0))
+
+
+def test_logic_run_without_tables_or_sweeps_fails(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    records.append(record(SWEPT, CORNERS[0], "logic", 8, 0.25))
+    with pytest.raises(cost.CostError, match=f"logic runs of {SWEPT} have neither"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, SWEPT])
+
+
+def test_bench_decks_are_accepted_in_the_bench_tally(tmp_path):
+    records = bench_records(DEAR, CORNERS[0], 9.0)
+    for item in records:
+        assert cost.bench_stage_of(item["deck"])[0] == CORNERS[0]
+    assert cost.bench_stage_of(f"{DEAR}/{CORNERS[0]}/rise/bench") == (CORNERS[0], DEAR, "bench")
+    for index, item in enumerate(records):
+        (tmp_path / f"{index}.json").write_text(json.dumps(item))
+    benches = cost.tally_benches({(CORNERS[0], DEAR): cost.read_records(tmp_path, bench=True)})
+    row = benches[(CORNERS[0], DEAR)]
+    assert (row.decks, row.points, row.cpu_s * 1000, row.peak_mb) == (9, 18, pytest.approx(9000.0), 43.0)
+    with pytest.raises(cost.CostError, match="deck name"):
+        cost.read_records(tmp_path)
+
+
+@pytest.mark.parametrize("deck", [
+    f"{DEAR}/{CORNERS[0]}/rise/gateload",
+    f"{DEAR}/{CORNERS[0]}/rise/round00",
+    f"{CHEAP}/{CORNERS[0]}/ring",
+    f"devices/{CORNERS[0]}/threshold",
+    f"{DEAR}/{CORNERS[0]}/rise/benches",
+])
+def test_bench_tally_rejects_other_decks(deck):
+    with pytest.raises(cost.CostError, match="is not an le bench deck"):
+        cost.bench_stage_of(deck)
+    records = [dict(bench_records(DEAR, CORNERS[0], 1.0)[0], deck=deck)]
+    with pytest.raises(cost.CostError, match="is not an le bench deck"):
+        cost.tally_benches({(CORNERS[0], DEAR): records})
+
+
+@pytest.mark.parametrize("deck", [f"{DEAR}/{CORNERS[1]}/rise/bench", f"{SWEPT}/{CORNERS[0]}/logic"])
+def test_bench_run_of_another_corner_or_cell_fails(deck):
+    records = bench_records(DEAR, CORNERS[0], 1.0) + [dict(bench_records(DEAR, CORNERS[0], 1.0)[0], deck=deck)]
+    with pytest.raises(cost.CostError, match="belongs to another corner or cell"):
+        cost.tally_benches({(CORNERS[0], DEAR): records})
+
+
+def priced_benches(tmp_path, runs, built=CORNERS[:2], cells=None):
+    char = tmp_path / "char"
+    records = []
+    for corner in built:
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+    benches = cost.tally_benches(runs)
+    return cost.predict(cost.tally(records), char, CORNERS, [CHEAP], benches, cells)
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_benches_are_priced_at_the_mean_per_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    runs = {(dear, DEAR): bench_records(DEAR, dear, 30.0), (cheap, DEAR): bench_records(DEAR, cheap, 10.0),
+            (dear, SWEPT): bench_records(SWEPT, dear, 6.0), (cheap, SWEPT): bench_records(SWEPT, cheap, 2.0)}
+    if reverse:
+        runs = dict(reversed(list(runs.items())))
+    prediction = priced_benches(tmp_path, runs, cells=[DEAR, SWEPT])
+    benches = {bench.cell: bench for bench in prediction.benches}
+    assert list(benches) == [DEAR, SWEPT]
+    # 3 corners of the means 20.0 s and 4.0 s
+    assert benches[DEAR].cpu_per_corner * 1000 == pytest.approx(20000.0)
+    assert benches[DEAR].cpu_s * 1000 == pytest.approx(60000.0)
+    assert benches[SWEPT].cpu_s * 1000 == pytest.approx(12000.0)
+    assert benches[DEAR].points == pytest.approx(3 * 18, abs=1e-9)
+    # either corner alone would give 90 s or 30 s
+    assert benches[DEAR].cpu_s * 1000 != pytest.approx(90000.0, abs=1.0)
+    assert benches[DEAR].cpu_s * 1000 != pytest.approx(30000.0, abs=1.0)
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0)
+    assert prediction.bench_cpu_s * 1000 == pytest.approx(72000.0)
+    assert prediction.cpu_s * 1000 == pytest.approx(73500.0)
+
+
+def test_bench_missing_at_a_built_corner_fails(tmp_path):
+    runs = {(CORNERS[0], DEAR): bench_records(DEAR, CORNERS[0], 30.0)}
+    message = f"no le bench of {DEAR} at {CORNERS[1]}, a corner that the build made, though it ran at {CORNERS[0]}"
+    with pytest.raises(cost.CostError, match=message):
+        priced_benches(tmp_path, runs)
+
+
+def test_bench_run_nowhere_fails(tmp_path):
+    runs = {(corner, DEAR): bench_records(DEAR, corner, 30.0) for corner in CORNERS[:2]}
+    message = f"no le bench of {SWEPT} at {CORNERS[0]}, a corner that the build made, so"
+    with pytest.raises(cost.CostError, match=message):
+        priced_benches(tmp_path, runs, cells=[DEAR, SWEPT])
+
+
+def test_bench_at_a_corner_the_build_did_not_make_fails(tmp_path):
+    runs = {(corner, DEAR): bench_records(DEAR, corner, 30.0) for corner in CORNERS}
+    with pytest.raises(cost.CostError, match=f"le benches ran at {CORNERS[2]}, where the build made nothing"):
+        priced_benches(tmp_path, runs)
+
+
+def test_minutes_are_printed_with_and_without_the_benches(tmp_path, tool, capsys):
+    runs = {(corner, DEAR): bench_records(DEAR, corner, 60.0) for corner in CORNERS[:2]}
+    prediction = priced_benches(tmp_path, runs)
+    tool.print_prediction(prediction, ["xnor2_2_wrong_sense"])
+    printed = capsys.readouterr().out.splitlines()
+    # 1.5 s of build and 180 s of benches
+    assert "0.0 CPU minutes, 0.0 minutes on 2 cores, for the build of 1 cells at 3 corners" in printed
+    assert "3.0 CPU minutes, 1.5 minutes on 2 cores, with the 1 le benches at 3 corners" in printed
+    assert any(line.startswith("signoff also replays its faults (xnor2_2_wrong_sense)") and "not priced" in line
+               for line in printed)
+    assert printed[printed.index(next(line for line in printed if line.startswith("le bench"))) + 1].split() == [
+        DEAR, "3", "60.00", "54", "3.00"]
+
+
+def test_benches_not_run_are_not_priced_as_zero(tmp_path, tool, capsys):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    assert prediction.benches == ()
+    tool.print_prediction(prediction)
+    printed = capsys.readouterr().out.splitlines()
+    assert "le benches not priced, because none were run" in printed
+    assert not any("with the" in line for line in printed)
+
+
+FAKE_BENCH = """#!{python}
+import json, os, sys
+from pathlib import Path
+cell = sys.argv[sys.argv.index("--cell") + 1]
+if cell == {failing!r}:
+    sys.exit(3)
+corner = os.environ["SIGNOFF_CORNER"]
+cache = Path(os.environ["SIGNOFF_DIR"]) / "ep" / "cache"
+cache.mkdir(parents=True)
+seen = {{name: os.environ[name] for name in os.environ if name.startswith("SIGNOFF_")}}
+(Path(os.environ["SIGNOFF_DIR"]) / "seen.json").write_text(json.dumps(dict(seen, argv=sys.argv[1:])))
+(cache / "a.json").write_text(json.dumps({{"deck": cell + "/" + corner + "/rise/bench", "points": 5,
+                                          "cpu_s": 2.0, "peak_mb": 30.0}}))
+print("unseen_worst = 0.5")
+print("gp_worst = 0.05")
+"""
+
+
+def fake_ep(tmp_path, failing):
+    ep = tmp_path / "ep"
+    ep.write_text(FAKE_BENCH.format(python=sys.executable, failing=failing))
+    ep.chmod(0o755)
+    return ep
+
+
+def test_benches_run_on_the_build_header_at_each_built_corner(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    corner = Corner(CORNERS[2], "tt", 1.8, -55.0)
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
+    runs = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR])
+    assert [item["deck"] for item in runs[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/rise/bench"]
+    seen = json.loads((build / "bench_runs" / CORNERS[2] / DEAR / "seen.json").read_text())
+    assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
+    assert seen["SIGNOFF_NETLIST"] == str(build / "netlist" / f"{DEAR}.spice")
+    assert (seen["SIGNOFF_CORNER"], float(seen["SIGNOFF_VDD"]), float(seen["SIGNOFF_TEMP"])) == (CORNERS[2], 1.8, -55.0)
+    assert seen["SIGNOFF_DIR"] == str(build / "bench_runs" / CORNERS[2] / DEAR)
+    assert seen["argv"] == ["--config", "signoff/hd.toml", "--build", str(build), "bench", "le", "--cell", DEAR,
+                            "--jobs", "2"]
+    printed = capsys.readouterr().out
+    assert f"le bench {DEAR} at {CORNERS[2]}: unseen_worst = 0.5, gp_worst = 0.05" in printed
+
+
+def test_failing_bench_fails_the_cost_after_the_others(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    corner = Corner(CORNERS[0], "tt", 1.8, 25.0)
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=None)
+    with pytest.raises(SystemExit, match=f"the le benches of {DEAR} at {CORNERS[0]} failed"):
+        tool.run_benches(fake_ep(tmp_path, DEAR), arguments, build, [corner], [DEAR, SWEPT])
+    assert (build / "bench_runs" / CORNERS[0] / SWEPT / "ep" / "cache" / "a.json").exists()
+    assert f"le bench {DEAR} at {CORNERS[0]} exited 3" in capsys.readouterr().out

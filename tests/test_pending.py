@@ -3,6 +3,7 @@ import json
 import pytest
 
 from epsilon_sheet import pending
+from epsilon_sheet.manifest import file_digest
 
 MISS = {"cell": "sky130_fd_sc_hd__inv_1", "corner": "tt_025C_1v80", "arc": "A-Y", "edge": "rise",
         "quantity": "delay", "ratio": 1.31, "simulated": 1.0e-10, "interpolated": 1.065e-10,
@@ -110,3 +111,150 @@ def test_a_row_of_another_figure_lists_nothing():
 def test_a_row_without_a_reason_fails():
     with pytest.raises(pending.PendingError, match="has no reason"):
         pending.figure_verdict(f"{FIGURE}\n", FIGURE, True, "0.739 V")
+
+
+# logical-effort entries
+
+ENTRY = "nand3_2/A-Y/B&C/rise"
+OTHER = "nand3_2/B-Y/A&C/fall"
+
+
+def bench_record(corner="tt_025C_1v80", unseen=0.5, gp=0.05, key=ENTRY, digest="0" * 64):
+    return {"cell": "sky130_fd_sc_hd__nand3_2", "corner": {"name": corner}, "model": {"sha256": digest},
+            "entries": {key: {"unseen_worst": unseen, "gp": {"worst": gp}}}}
+
+
+def test_an_unlisted_held_out_miss_fails():
+    problems = pending.check_benches("", [bench_record(unseen=1.001)])
+    assert problems == [f"le_unseen:{ENTRY} misses (1.001 of the bound at tt_025C_1v80) but is not listed"]
+
+
+def test_an_unlisted_entry_inside_both_bounds_passes():
+    assert pending.check_benches("", [bench_record(unseen=0.999, gp=0.0999)]) == []
+
+
+def test_a_listed_held_out_miss_with_its_value_stands():
+    text = f"le_unseen:{ENTRY}  1.001 of the bound at tt_025C_1v80, the B input's late turn-on\n"
+    assert pending.check_benches(text, [bench_record(unseen=1.001)]) == []
+
+
+def test_a_listed_held_out_entry_inside_its_bound_must_go():
+    text = f"le_unseen:{ENTRY}  1.001 of the bound at tt_025C_1v80\n"
+    problems = pending.check_benches(text, [bench_record(unseen=0.999)])
+    assert len(problems) == 1 and "must go" in problems[0]
+
+
+def test_a_listed_held_out_miss_with_a_stale_value_fails():
+    text = f"le_unseen:{ENTRY}  1.200 of the bound at tt_025C_1v80\n"
+    problems = pending.check_benches(text, [bench_record(unseen=1.001)])
+    assert len(problems) == 1 and "does not give the measured 1.001 of the bound at tt_025C_1v80" in problems[0]
+
+
+def test_le_gp_follows_its_own_limit():
+    assert pending.check_benches("", [bench_record(gp=0.0999)]) == []
+    problems = pending.check_benches("", [bench_record(gp=0.1001)])
+    assert problems == [f"le_gp:{ENTRY} misses (0.100 tau at tt_025C_1v80) but is not listed"]
+    listed = f"le_gp:{ENTRY}  0.100 tau at tt_025C_1v80, the bench's line is steeper\n"
+    assert pending.check_benches(listed, [bench_record(gp=0.1001)]) == []
+    problems = pending.check_benches(listed, [bench_record(gp=0.0999)])
+    assert len(problems) == 1 and "must go" in problems[0]
+    stale = f"le_gp:{ENTRY}  0.140 tau at tt_025C_1v80\n"
+    problems = pending.check_benches(stale, [bench_record(gp=0.1001)])
+    assert len(problems) == 1 and "does not give the measured 0.100 tau" in problems[0]
+
+
+def test_a_listed_gp_miss_leaves_the_held_out_check_alone():
+    text = f"le_gp:{ENTRY}  0.150 tau at tt_025C_1v80\n"
+    problems = pending.check_benches(text, [bench_record(unseen=1.3, gp=0.15)])
+    assert problems == [f"le_unseen:{ENTRY} misses (1.300 of the bound at tt_025C_1v80) but is not listed"]
+
+
+def test_the_worst_corner_sets_the_measured_value():
+    typical, hot = bench_record("tt_025C_1v80", 1.3, 0.12), bench_record("tt_125C_1v80", 1.5, 0.17)
+    for records in ([typical, hot], [hot, typical]):
+        problems = pending.check_benches("", records)
+        assert problems == [f"le_unseen:{ENTRY} misses (1.500 of the bound at tt_125C_1v80) but is not listed",
+                            f"le_gp:{ENTRY} misses (0.170 tau at tt_125C_1v80) but is not listed"]
+    typical, hot = bench_record("tt_025C_1v80", 1.5, 0.17), bench_record("tt_125C_1v80", 1.3, 0.12)
+    for records in ([typical, hot], [hot, typical]):
+        problems = pending.check_benches("", records)
+        assert "1.500 of the bound at tt_025C_1v80" in problems[0] and "0.170 tau at tt_025C_1v80" in problems[1]
+
+
+def test_a_miss_at_one_corner_keeps_the_row_although_another_corner_passes():
+    text = f"le_unseen:{ENTRY}  1.100 of the bound at tt_125C_1v80\n"
+    typical, hot = bench_record("tt_025C_1v80", 0.4), bench_record("tt_125C_1v80", 1.1)
+    assert pending.check_benches(text, [typical, hot]) == []
+    assert pending.check_benches(text, [hot, typical]) == []
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    problems = pending.check_benches("", [bench_record(unseen=float("nan"))])
+    assert problems and "le_unseen" in problems[0]
+    typical, hot = bench_record("tt_025C_1v80", float("nan")), bench_record("tt_125C_1v80", 1.5)
+    assert pending.check_benches("", [typical, hot]) != []
+
+
+def test_a_row_that_names_no_entry_fails():
+    text = f"le_unseen:{OTHER}  1.100 of the bound at tt_025C_1v80\nle_gp:{OTHER}  0.120 tau at tt_025C_1v80\n"
+    problems = pending.check_benches(text, [bench_record()])
+    assert problems == [f"le_unseen:{OTHER} names no entry of the le benches",
+                        f"le_gp:{OTHER} names no entry of the le benches"]
+
+
+# bench records
+
+PAIR = ("sky130_fd_sc_hd__nand3_2", "tt_025C_1v80")
+
+
+def bench_folders(tmp_path):
+    bench_folder, model_folder = tmp_path / "bench" / "le", tmp_path / "model"
+    (bench_folder / PAIR[1]).mkdir(parents=True)
+    model_folder.mkdir()
+    model = model_folder / f"{PAIR[1]}.json"
+    model.write_text(json.dumps({"tau": {"value": 1.67e-11}, "cells": {}}))
+    return bench_folder, model_folder, file_digest(model)
+
+
+def write_record(bench_folder, text):
+    (bench_folder / PAIR[1] / f"{PAIR[0]}.json").write_text(text)
+
+
+def test_a_record_of_the_current_model_is_read(tmp_path):
+    bench_folder, model_folder, digest = bench_folders(tmp_path)
+    write_record(bench_folder, json.dumps(bench_record(digest=digest)))
+    records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+    assert problems == [] and len(records) == 1 and ENTRY in records[0]["entries"]
+
+
+def test_a_missing_bench_record_is_a_problem(tmp_path):
+    bench_folder, model_folder, _ = bench_folders(tmp_path)
+    records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+    assert records == [] and len(problems) == 1 and "is missing" in problems[0]
+
+
+def test_a_garbled_bench_record_is_a_problem(tmp_path):
+    bench_folder, model_folder, digest = bench_folders(tmp_path)
+    for text in ('{"corner": {"name": "tt_025C_1v80"}, "entries": {', json.dumps({"corner": {"name": PAIR[1]}}),
+                 "[]"):
+        write_record(bench_folder, text)
+        records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+        assert records == [] and len(problems) == 1 and "does not hold a bench record" in problems[0]
+
+
+def test_a_record_of_another_corner_is_a_problem(tmp_path):
+    bench_folder, model_folder, digest = bench_folders(tmp_path)
+    write_record(bench_folder, json.dumps(bench_record("tt_125C_1v80", digest=digest)))
+    records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+    assert records == [] and len(problems) == 1 and "holds no entries" in problems[0]
+
+
+def test_a_record_of_another_model_is_stale(tmp_path):
+    bench_folder, model_folder, digest = bench_folders(tmp_path)
+    write_record(bench_folder, json.dumps(bench_record(digest=digest)))
+    (model_folder / f"{PAIR[1]}.json").write_text(json.dumps({"tau": {"value": 1.70e-11}, "cells": {}}))
+    records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+    assert records == [] and len(problems) == 1 and "so it is stale" in problems[0]
+    (model_folder / f"{PAIR[1]}.json").unlink()
+    records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
+    assert records == [] and len(problems) == 1 and "so it is stale" in problems[0]

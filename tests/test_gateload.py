@@ -1,0 +1,183 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from epsilon_sheet import effort, gateload, raw
+from epsilon_sheet.cells import State
+from epsilon_sheet.decks import Point
+from epsilon_sheet.effort import EffortError
+from epsilon_sheet.kit import Kit
+from epsilon_sheet.runner import RAW_NAME, Deck, Result, Runner
+
+PICO = 1e-12
+FEMTO = 1e-15
+VDD = 1.8
+CASE = Path(__file__).parent / "cases" / "raw" / "three_plots.raw"
+CONVENTIONS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+    "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+# three_plots.sp charges 100 fF through 1k, 2k and 4k from a 50 ps ramp that starts at 100 ps
+RESISTANCES = (1e3, 2e3, 4e3)
+CASE_CAPACITANCE = 100 * FEMTO
+CASE_RAMP = 50 * PICO
+FOLLOWER = State("in", (), "positive_unate")
+
+
+class ConventionKit:
+    def conventions(self):
+        return dict(CONVENTIONS)
+
+
+# load counts
+
+def test_whole_gates_are_devices_and_the_rest_a_fraction():
+    whole, tails, fraction = gateload.load_counts(3.7, 2, "a21oi_4")
+    assert (whole, tails) == (3, 6)
+    assert fraction == pytest.approx(0.7, abs=1e-12)
+
+
+def test_just_below_one_gate_is_a_single_load_of_fractional_m():
+    whole, tails, fraction = gateload.load_counts(0.965, 4, "inv_1")
+    assert whole == pytest.approx(0.965, rel=1e-12, abs=0)
+    assert tails == pytest.approx(0.965 * 4, rel=1e-12, abs=0)
+    assert fraction == 0.0
+
+
+@pytest.mark.parametrize("gates", [1.0, 1.0 - 1e-10])
+def test_one_gate_is_one_whole_load(gates):
+    assert gateload.load_counts(gates, 3, "inv_1") == (1, 3, 0.0)
+
+
+@pytest.mark.parametrize("gates, fanout", [(0.0, 2), (-1.5, 2), (float("nan"), 2), (2.0, 0), (2.0, float("nan"))])
+def test_an_empty_or_garbled_load_fails(gates, fanout):
+    with pytest.raises(EffortError, match=r"nand2_1 h = 2: a load of .* gates at h = "):
+        gateload.load_counts(gates, fanout, "nand2_1 h = 2")
+
+
+# entry keys
+
+def test_an_entry_key_names_its_side_state():
+    state = State("B1", (("A1", 1), ("A2", 0)), "negative_unate")
+    assert gateload.entry_key("sky130_fd_sc_hd__a21oi_4", "Y", state, "rise") == "a21oi_4/B1-Y/A1&!A2/rise"
+
+
+def test_an_entry_without_a_side_state_is_none():
+    state = State("A", (), "negative_unate")
+    assert gateload.entry_key("sky130_fd_sc_hd__inv_1", "Y", state, "fall") == "inv_1/A-Y/none/fall"
+
+
+# raw files of the sweeps
+
+def result(path, points=3, name="xnor2_1/tt_025C_1v80/rise/gateload"):
+    return Result(Deck(name, "", [], points), f"{'sweep':0<64}", path, True, 0.0, 0.0)
+
+
+def sweep_points(count=3, pin="in"):
+    state = State(pin, (), "positive_unate")
+    return [gateload.LoadPoint(state, "rise", CASE_RAMP * 0.6, 2.0, 1.0) for _ in range(count)]
+
+
+def broken(tmp_path, kind):
+    path = tmp_path / "sweep.raw"
+    if kind == "garbled":
+        path.write_bytes(b"Title: cut short\nPlotname")
+    elif kind == "short":
+        shutil.copyfile(CASE, path)
+    return path
+
+
+BROKEN = [
+    ("missing", 3, "cannot read raw file"),
+    ("garbled", 3, "ends inside the header"),
+    ("short", 4, "holds 3 plots for 4"),
+]
+
+
+@pytest.mark.parametrize("kind, points, message", BROKEN)
+def test_a_broken_sweep_fails_with_its_deck(tmp_path, kind, points, message):
+    found = result(broken(tmp_path, kind), points)
+    with pytest.raises(EffortError, match=rf"xnor2_1/tt_025C_1v80/rise/gateload \(sweep0000000\): .*{message}"):
+        gateload.read_delays(ConventionKit(), found, sweep_points(points), "a", "rise", VDD)
+
+
+@pytest.mark.parametrize("kind, points, message", BROKEN)
+def test_a_broken_capacitance_run_fails_with_its_deck(tmp_path, kind, points, message):
+    found = {"rise": result(broken(tmp_path, kind), points, "xnor2_1/tt_025C_1v80/rise/capacitance")}
+    by_edge = {"rise": [Point(FOLLOWER, "rise", 30 * PICO, 2 * FEMTO)] * points}
+    with pytest.raises(EffortError, match=rf"xnor2_1/tt_025C_1v80/rise/capacitance \(sweep0000000\): .*{message}"):
+        gateload.read_capacitance(found, by_edge, VDD)
+
+
+def test_the_delays_of_the_rc_case_are_those_of_a_ramp_into_rc():
+    delays = gateload.read_delays(ConventionKit(), result(CASE), sweep_points(), "a", "rise", VDD)
+    for resistance, delay in zip(RESISTANCES, delays):
+        tau = resistance * CASE_CAPACITANCE
+        # after the ramp ends, v(a) = V (1 - tau / T (e^(T / tau) - 1) e^(-t / tau)) from the ramp's start
+        crossing = tau * math.log(2 * tau / CASE_RAMP * (math.exp(CASE_RAMP / tau) - 1))
+        assert delay / PICO == pytest.approx((crossing - CASE_RAMP / 2) / PICO, abs=0.5)
+
+
+def test_a_sweep_without_the_pin_voltage_fails_at_its_point():
+    with pytest.raises(EffortError, match=r"b  input rise, h = 2, slew 30.0 ps: .*no variable 'v\(b\)'"):
+        gateload.read_delays(ConventionKit(), result(CASE), sweep_points(pin="b"), "a", "rise", VDD)
+
+
+def test_the_pin_capacitance_of_the_rc_case_is_its_capacitor(tmp_path):
+    path = tmp_path / "renamed.raw"
+    path.write_bytes(CASE.read_bytes().replace(b"\ti(vin)\t", b"\ti(vin_in)\t"))
+    assert raw.read(path)[0]["i(vin_in)"].size > 0
+    by_edge = {"rise": [Point(FOLLOWER, "rise", 30 * PICO, 2 * FEMTO)] * 3}
+    found = gateload.read_capacitance({"rise": result(path)}, by_edge, VDD)
+    assert found["in"]["rise"] / FEMTO == pytest.approx(CASE_CAPACITANCE / FEMTO, abs=0.1)
+
+
+def test_a_capacitance_run_without_the_pin_current_fails():
+    by_edge = {"rise": [Point(FOLLOWER, "rise", 30 * PICO, 2 * FEMTO)] * 3}
+    with pytest.raises(EffortError, match=r"in input rise: .*no variable 'i\(vin_in\)'"):
+        gateload.read_capacitance({"rise": result(CASE)}, by_edge, VDD)
+
+
+# fractional multiplier
+
+class NfetKit:
+    """The kit's inv_1 with its nfet alone."""
+
+    def __init__(self):
+        self.kit = Kit()
+
+    def subcircuit(self, cell):
+        ports, text = self.kit.subcircuit(cell)
+        lines = text.splitlines()
+        kept = [line for line in lines[1:-1] if "sky130_fd_pr__nfet_01v8 " in line]
+        return ports, "\n".join([lines[0], *kept, lines[-1]])
+
+
+def test_half_a_load_draws_half_the_current(tmp_path):
+    kit = NfetKit()
+    header = tmp_path / "tt.spice"
+    header.write_text(kit.kit.model_header("tt"))
+    copies = {}
+    for label in ("half", "single"):
+        copies[label] = effort.counted_copies(kit, effort.UNIT_CELL, label, {"Y": f"{label}_drain"}, label)
+        assert len(copies[label]) == 1 and "w=650000u l=150000u" in copies[label][0]
+        assert copies[label][0].endswith(f"m={{{label}}}")
+    text = "\n".join([
+        "fractional multiplier on the kit's nfet_01v8",
+        f".include {header}",
+        ".param half=0.5 single=1",
+        "vgnd VGND 0 0", "vnb VNB 0 0", "vgate A 0 1.8",
+        "vhalf half_drain 0 0.9", "vsingle single_drain 0 0.9",
+        *copies["half"], *copies["single"],
+        ".control", "op", f"write {RAW_NAME} i(vhalf) i(vsingle)", ".endc", ".end", "",
+    ])
+    ran = Runner(tmp_path / "build", 1).run([Deck("nfet/tt/multiplier", text, [header], 1)])[0]
+    (plot,) = raw.read(ran.raw)
+    half, single = -plot["i(vhalf)"][0], -plot["i(vsingle)"][0]
+    assert single > 100e-6
+    assert half / single == pytest.approx(0.5, rel=1e-3, abs=0)

@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. The same runs will later feed a logical-effort datasheet (τ, g, p, α, α′ and a gate-resistance term) and the Verilog specify and SDF views. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α and α′ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. The datasheet, the gate-resistance term and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -27,10 +27,11 @@ The project needs the `signoff` command. It judges the written Liberty against f
 | command | reads | writes (under build/) |
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
-| `ep fit` | the kit's inv_1 netlist and models, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay and V_T per device |
+| `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
 | `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json |
 | `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit and write, in that order |
-| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json | nothing; it fails when an accuracy row stands in the list while its part exists, or when a miss is not listed |
+| `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst and gp_worst on standard output; signoff runs it at every corner |
+| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, or when a listed miss no longer misses |
 
 `ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`, and `ep fit` the same without `--cells`. Every command takes `--build DIR` before the command name.
 
@@ -58,6 +59,26 @@ V_T comes from I_D–V_GS sweeps at |V_DS| = 50 mV, with source and bulk on thei
 
 The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at every corner, and each V_T within 0.15 V with the vth0 of the model card's bin in use plus the kit's delvto for that size, which a second simulation reads from ngspice together with the bin's bounds. A second comparison holds each V_T within 0.15 V of the threshold that BSIM4 itself reports at the bias of the largest g_m. The card's vth0 holds none of the model's length, width, short-channel or temperature terms, and four of the nine V_T figures miss it. They stand in signoff/pending under figure:vth0 keys with their measured values, and the figure test fails when such a row no longer misses, states another value, or when a miss is not listed.
 
+## Logical-effort coefficients
+
+`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate (o211ai_1's pins at h = 1, 0.965 of a gate) is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points.
+
+| sweep | h | input slew t_in |
+|---|---|---|
+| step | 1, 2, 4, 8 | a 1 ps ramp |
+| slope | 1, 2, 4, 8 | s_FO1, s_FO4 and s_FO8 of the arc's input edge |
+
+The step delays give the step coefficients g_s and p_s of t_out(h) = τ(g_s·h + p_s). α and the product α′·A (output fall) or α′·B (output rise) are then fitted by least squares over all 16 points from t = α·t_out(h) + α′·(1 − 2|V_T|/V_DD)·t_in, with t_in the Liberty slew of the ramp. V_T is that of the cell's own nfet for an output rise and of its own pfet for a fall. α′ alone is given only where the term is at least 0.15. The hand-sizing g and p are the least-squares line τ(g·h + p) through the model's delay at h = 1, 2, 3, 4, 6 and 8, each at t_in = s_FO(h). model/CORNER.json keeps every entry with its C_in, its sweep, its residuals and the hash of every deck that made it.
+
+`ep bench le` judges the model under signoff, on signoff's header and netlist, with inv_1 taken from the kit's SPICE. It runs its own logic run, its own pin capacitance and its own inv_1 chain, sizes its loads from its own C_in, and simulates every entry at the held-out points h ∈ {1.5, 3, 6} × t_in ∈ {s_FO2, s_FO6} and at the chain's six h values with t_in = s_FO(h). It prints
+
+| figure | meaning | limit |
+|---|---|---|
+| unseen_worst | worst \|t_model − t_ngspice\| / max(5% of t_ngspice, 2 ps) over the held-out points | 1 |
+| gp_worst | worst \|Δg\| or \|Δp\| between the hand-sizing g, p and the line through the bench's six delays | 0.1 |
+
+unseen_worst is taken over every entry that no `le_unseen:` row of signoff/pending names, and gp_worst over every entry that no `le_gp:` row names, so an entry listed for its g and p still counts in unseen_worst. The bench fails when the model lacks an entry that its own logic run finds, or holds one that it does not find. It writes every entry's errors, with the sha256 of the model file that it judged, to bench/le/CORNER/CELL.json, and `ep pending --check` fails when such a file is missing or judged another model, when an entry misses unlisted, and when a listed entry no longer misses or its row does not give the measured value.
+
 ## Mapping
 
 The written tt_025C_1v80 lib maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
@@ -69,6 +90,8 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 | fault | patch | rebuilt by | must fail |
 |---|---|---|---|
 | xnor2_2_wrong_sense | xnor2_wrong_sense.patch writes positive_unate for xnor2_2 A→Y under !B, and negative_unate under B | `ep write` | liberty:sky130_fd_sc_hd__xnor2_2/tt_025C_1v80/senses |
+| a21oi_4_drive_strength, a21oi_4_drive_strength_gp | a21oi_4_drive_strength.patch loads a21oi_4 in the fit with h inv_1 gates instead of h·C_in/C_inv1 | `ep fit` | spec:le_unseen_a21oi_4, and spec:le_gp_a21oi_4 |
+| mux2i_1_p_exchanged, mux2i_1_p_exchanged_gp | mux2i_1_p_exchanged.patch exchanges the rise and fall p_s of every mux2i_1 entry inside the fit, before α, α′ and the hand-sizing line | `ep fit` | spec:le_unseen_mux2i_1, and spec:le_gp_mux2i_1 |
 
 ## Cost
 
