@@ -39,7 +39,7 @@ Review of the design
      - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
      - medium
      - Refinement trials the cell centres, and an axis stops at 13 points, a count. The budget counts simulated points.
-     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells and the fit runs at three corners, on two cores under taskset) simulated 48,715 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,404 CPU seconds and 12.3 minutes of wall time on two workers. The chain, ring and threshold runs of ``ep fit`` were 15 of those points and took 3.5 CPU seconds per corner. No table reached its count limit with a miss.
+     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells and the fit runs at three corners, on two cores under taskset) simulated 51,505 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,875 CPU seconds and 16.3 minutes of wall time on two workers. The chain, ring and threshold runs of ``ep fit`` were 15 of those points and took 4.2 CPU seconds per corner, and its pin-capacitance and gate-load sweeps were 2,790 points at 136 CPU seconds per corner. The 18 le bench runs that followed simulated 2,268 points in 411 CPU seconds. No table reached its count limit with a miss.
    * - 6
      - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
      - high
@@ -64,7 +64,7 @@ Review of the design
      - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
      - high
      - One cell copy per ngspice session, with the points stepped in the ``.control`` block.
-     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no cell session peaked above 38.6 MB (inv_16), and a21oi_4's sessions peaked at 35.0 MB. The inv_1 chains of ``ep fit`` peaked at 116.7 MB, because their loads are m-scaled copies of inv_1's devices. With a separate instance for every load, a probe of the same chains took 750 MB.
+     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no cell session peaked above 41.1 MB (the gate-load sweep of inv_16). The inv_1 chains of ``ep fit`` and of the le benches peaked at 117.1 MB, because their loads are m-scaled copies of inv_1's devices. With a separate instance for every load, a probe of the same chains took 750 MB.
    * - 11
      - Without ``ngbehavior=hsa`` a deck of 208 copies took 280 s to set up, against 58 s for 104 copies.
      - medium
@@ -198,3 +198,13 @@ Three things came up while ``ep fit`` was built.
 * An ``m`` on the kit's inv_1 cell subcircuit took effect in one deck and was dropped silently in another, which held only cell instances. An ``m`` on the kit's device subcircuits was exact in both. The chains' side loads are therefore copies of inv_1's own device lines with ``m`` on the kit devices. tests/test_effort.py compares a stage into three such copies with a stage into three separate inv_1 instances, and keeps the deck in which the cell's ``m`` is dropped.
 * The card's vth0 of the bin in use misses the extracted V_T by up to 0.296 V (pfet_01v8_hvt at 125 °C), because it holds none of the model's length, width, short-channel or temperature terms. The extraction itself agrees with BSIM4's own threshold at the bias of the largest g_m. The four misses stand in signoff/pending under figure:vth0 keys.
 * At −55 °C the drain current of pfet_01v8_hvt sits on the gmin and junction floor up to 0.2 V of gate voltage and wobbles there by 1e-18 A in rounding, so a sweep that had to rise at every step failed. The sweeps now solve to an abstol of 1 fA, and only a fall larger than that counts as non-monotonic. tests/test_effort.py checks a fall just past it and a wobble just inside it.
+
+Findings of the logical-effort fit
+----------------------------------
+
+Four things came up while the gate-load sweeps and the le benches were built.
+
+* o211ai_1's pins present 0.965 of inv_1's input capacitance, so its load at h = 1 holds no whole gate, and ngspice stops in BSIM4's parameter check on m = 0. A load of less than one gate is therefore one inv_1 with a fractional m on the kit devices. tests/test_gateload.py checks that the kit's nfet at m = 0.5 carries half the drain current of m = 1.
+* The fit's additive slope term cannot follow an input slope whose cost grows with h. 11 of the 54 flight-cell entries miss the held-out bound and 31 miss g or p by more than 0.1 at one corner or more, and inv_1's hand-sizing g averages 0.894 at 125 °C. Each stands in signoff/pending with its measured value.
+* Both entries of inv_16 miss g or p, so no entry is left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and the spec row le_gp_inv_16 stands in signoff/pending for want of a value.
+* signoff plants each fault in a copy of the project at another path. The decks named the build's files by absolute path, so ``ep fit`` in the copy missed the cache and simulated every fit run again, and the faults check took 1,061 s of a clean clone's CI on two cores. The runner now names files under the build from the run folder, so a copy renders the same decks and reuses their raw files. tests/test_runner.py runs a deck in a build and in a copy of it.

@@ -90,8 +90,18 @@ class Runner:
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             return list(pool.map(self._one, decks))
 
+    def portable(self, deck):
+        """The deck with files under the build named from the run folder, two levels down.
+
+        A copy of the build at another path, such as signoff's copy for a planted fault, then renders the
+        same text and hits the same cache.
+        """
+        text = deck.text.replace(f"{self.build}/", "../../")
+        return Deck(deck.name, text, deck.depends, deck.points)
+
     def _one(self, deck):
-        digest = deck.digest()
+        portable = self.portable(deck)
+        digest = portable.digest()
         raw = self.cache / f"{digest}.raw"
         stats = self.cache / f"{digest}.json"
         if raw.exists() and stats.exists():
@@ -99,7 +109,9 @@ class Runner:
             return Result(deck, digest, raw, True, record["cpu_s"], record["peak_mb"])
         folder = self.folders.get()
         try:
-            return self._simulate(deck, digest, folder)
+            result = self._simulate(portable, digest, folder)
+            result.deck = deck
+            return result
         finally:
             self.folders.put(folder)
 

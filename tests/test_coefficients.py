@@ -77,7 +77,7 @@ def test_the_sweep_holds_the_step_and_the_chain_slews_of_the_input_edge():
     assert {point.edge for point in inverting} == {"fall"}
     assert sorted({round(point.slew / PICO, 9) for point in inverting}) == [0.6, 37.0, 70.0, 114.0]
     assert sorted({point.fanout for point in inverting}) == [1, 2, 4, 8]
-    assert all(point.gates == pytest.approx(1.8 * point.fanout) for point in points)
+    assert all(point.gates == pytest.approx(1.8 * point.fanout, abs=0) for point in points)
 
 
 # fit
@@ -217,7 +217,7 @@ def test_a_step_delay_that_does_not_grow_with_h_fails(delays):
 
 def test_a_step_delay_that_barely_grows_is_fitted():
     delays = [TAU * (1e-3 * h + 2.0) for h in (1, 2, 4, 8)]
-    assert coefficients.fit_step([1, 2, 4, 8], delays, TAU, "slight")["g_s"] == pytest.approx(1e-3, rel=1e-6)
+    assert coefficients.fit_step([1, 2, 4, 8], delays, TAU, "slight")["g_s"] == pytest.approx(1e-3, rel=1e-6, abs=0)
 
 
 def test_a_nan_step_delay_fails():

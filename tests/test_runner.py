@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from epsilon_sheet import raw
@@ -76,3 +78,19 @@ def test_the_pool_has_one_worker_per_core_this_process_may_use(tmp_path, monkeyp
     monkeypatch.setattr(runner_module.os, "sched_getaffinity", lambda pid: {0, 1})
     monkeypatch.setattr(runner_module.os, "cpu_count", lambda: 8)
     assert Runner(tmp_path / "build").workers == 2
+
+
+def test_a_copy_of_the_build_hits_the_cache_of_its_decks(tmp_path):
+    def built_deck(build):
+        include = build / "models" / "rc.inc"
+        include.parent.mkdir(parents=True, exist_ok=True)
+        include.write_text(".param rval=1k\n")
+        return Deck("rc", RC.format(include=include.resolve()), [include], 2)
+
+    first = Runner(tmp_path / "build", 1).run([built_deck(tmp_path / "build")])[0]
+    assert not first.cached
+    shutil.copytree(tmp_path / "build", tmp_path / "copy")
+    again = Runner(tmp_path / "copy", 1).run([built_deck(tmp_path / "copy")])[0]
+    assert again.cached and again.digest == first.digest
+    other = Runner(tmp_path / "other", 1).run([built_deck(tmp_path / "copy")])[0]
+    assert not other.cached and other.digest != first.digest

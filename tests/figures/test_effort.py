@@ -123,11 +123,11 @@ def test_the_fit_input_capacitance_is_the_written_pin_capacitance(built, models,
     for pin, fitted in models[corner.name]["cells"][name]["c_in_f"].items():
         written = characterised["capacitance"][pin]
         mean = (written["rise_f"] + written["fall_f"]) / 2.0
-        assert fitted * 1e15 == pytest.approx(mean * 1e15, rel=CAPACITANCE_BOUND), pin
+        assert fitted * 1e15 == pytest.approx(mean * 1e15, rel=CAPACITANCE_BOUND, abs=0), pin
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_inv_16_presents_sixteen_inv_1_inputs(models, corner):
     fitted = models[corner.name]["cells"]
     ratio = fitted["sky130_fd_sc_hd__inv_16"]["c_in_f"]["A"] / fitted[effort.UNIT_CELL]["c_in_f"]["A"]
-    assert ratio == pytest.approx(16.0, rel=SIXTEEN_FINGERS_BOUND)
+    assert ratio == pytest.approx(16.0, rel=SIXTEEN_FINGERS_BOUND, abs=0)

@@ -95,6 +95,6 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 
 ## Cost
 
-`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, and names the library's cells that it could not price because they were not built.
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit` are stages of their own. After the build it runs every le bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced.
 
 The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst.
