@@ -204,7 +204,7 @@ Findings of the logical-effort fit
 
 Four things came up while the gate-load sweeps and the le benches were built.
 
-* o211ai_1's pins present 0.965 of inv_1's input capacitance, so its load at h = 1 holds no whole gate, and ngspice stops in BSIM4's parameter check on m = 0. A load of less than one gate is therefore one inv_1 with a fractional m on the kit devices. tests/test_gateload.py checks that the kit's nfet at m = 0.5 carries half the drain current of m = 1.
+* In ``ep fit``'s own capacitance runs o211ai_1's A1 presents 0.965 of inv_1's input capacitance at 25 °C and 0.955 at −55 °C, so its load at h = 1 holds no whole gate, and ngspice stops in BSIM4's parameter check on m = 0. A load of less than one gate is therefore one inv_1 with a fractional m on the kit devices. tests/test_gateload.py checks that the kit's nfet at m = 0.5 carries half the drain current of m = 1.
 * The fit's additive slope term cannot follow an input slope whose cost grows with h. 11 of the 54 flight-cell entries miss the held-out bound and 31 miss g or p by more than 0.1 at one corner or more, and inv_1's hand-sizing g averages 0.894 at 125 °C. Each stands in signoff/pending with its measured value.
 * Both entries of inv_16 miss g or p, so no entry is left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and the spec row le_gp_inv_16 stands in signoff/pending for want of a value.
 * signoff plants each fault in a copy of the project at another path. The decks named the build's files by absolute path, so ``ep fit`` in the copy missed the cache and simulated every fit run again, and the faults check took 1,061 s of a clean clone's CI on two cores. The runner now names files under the build from the run folder, so a copy renders the same decks and reuses their raw files. tests/test_runner.py runs a deck in a build and in a copy of it.

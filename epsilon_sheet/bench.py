@@ -207,7 +207,7 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
     # judge every entry
     measured = {}
     for output_edge in gateload.EDGES:
-        deck, points = planned[output_edge]
+        _, points = planned[output_edge]
         delays = gateload.read_delays(kit, ran[output_edge], points, output, output_edge, corner.vdd)
         measured[output_edge] = list(zip(points, delays))
     entries = judge(cell, output, states, model.get("cells", {}).get(cell), model["tau"]["value"], bench_tau,
