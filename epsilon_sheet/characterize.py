@@ -241,7 +241,7 @@ class Cell:
             state = next(state for state in self.states if state.pin == pin)
             values = {}
             for edge in EDGES:
-                output_edge = edge if state.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                output_edge = input_edge(state, edge)
                 value = measured_by_edge[output_edge][decks.Point(state, edge, slew, load)]["capacitance"]
                 if not value > 0:
                     raise CharacterizationError(

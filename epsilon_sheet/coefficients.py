@@ -165,14 +165,15 @@ def chain_slews(model):
 def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
     """model/CORNER.json of every corner: the unit of effort and every cell's entries."""
     names = list(dict.fromkeys(list(cell_names) + [UNIT_CELL]))
+    headers = {corner.name: build_header(kit, build, corner.process) for corner in corners}
+    netlists = {name: build_netlist(kit, build, name) for name in names}
 
     # unit of effort and logic
     unit, logic = {}, {}
     for corner in corners:
         unit[corner.name] = effort.corner_decks(kit, corner, build, devices, sizes)
-        header = build_header(kit, build, corner.process)
         for name in names:
-            logic[(corner.name, name)] = gateload.logic_deck(kit, corner, name, header, build_netlist(kit, build, name))
+            logic[(corner.name, name)] = gateload.logic_deck(kit, corner, name, headers[corner.name], netlists[name])
     order = [(corner.name, kind) for corner in corners for kind in unit[corner.name]]
     results = runner.run([unit[name][kind] for name, kind in order] + list(logic.values()))
     ran_unit = dict(zip(order, results[:len(order)]))
@@ -188,11 +189,10 @@ def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
     # pin capacitance
     planned = {}
     for corner in corners:
-        header = build_header(kit, build, corner.process)
         for name in names:
             _, _, states = found_states[(corner.name, name)]
-            planned[(corner.name, name)] = gateload.capacitance_decks(kit, corner, name, header,
-                                                                      build_netlist(kit, build, name), states)
+            planned[(corner.name, name)] = gateload.capacitance_decks(kit, corner, name, headers[corner.name],
+                                                                      netlists[name], states)
     order = [(pair, edge) for pair, (built, _) in planned.items() for edge in built]
     results = runner.run([planned[pair][0][edge] for pair, edge in order])
     capacitance = {}
@@ -207,7 +207,6 @@ def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
     for corner in corners:
         model = models[corner.name]
         slews = chain_slews(model)
-        header = build_header(kit, build, corner.process)
         unit_capacitance = gateload.mean_capacitance(capacitance[(corner.name, UNIT_CELL)]["values"],
                                                      effort.unit_pins(kit)[1], f"{UNIT_CELL} at {corner.name}")
         for name in names:
@@ -218,7 +217,7 @@ def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
             context[(corner.name, name)] = (inputs, output, states, c_in, unit_capacitance)
             for output_edge in gateload.EDGES:
                 points = sweep_points(kit.conventions(), states, output_edge, ratios, slews)
-                deck = gateload.gateload_deck(kit, corner, name, output_edge, header, build_netlist(kit, build, name),
+                deck = gateload.gateload_deck(kit, corner, name, output_edge, headers[corner.name], netlists[name],
                                               points, unit_capacitance, "gateload")
                 sweeps[(corner.name, name, output_edge)] = (deck, points)
     order = list(sweeps)
@@ -240,7 +239,7 @@ def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
                 measured[output_edge] = list(zip(points, delays))
                 runs[output_edge] = result.digest
                 model["runs"][result.digest] = deck.name
-            for edge, result in capacitance[(corner.name, name)]["results"].items():
+            for result in capacitance[(corner.name, name)]["results"].values():
                 model["runs"][result.digest] = result.deck.name
             logic_result = ran_logic[(corner.name, name)]
             model["runs"][logic_result.digest] = logic_result.deck.name

@@ -102,8 +102,7 @@ def capacitance_decks(kit, corner, cell, header, netlist, states):
     for pin in inputs:
         state = next(state for state in states if state.pin == pin)
         for edge in EDGES:
-            output_edge = edge if state.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-            by_edge[output_edge].append(decks.Point(state, edge, slew, load))
+            by_edge[input_edge(state, edge)].append(decks.Point(state, edge, slew, load))
     max_load = kit.max_capacitance(cell, output)
     return {edge: decks.transition_deck(cell, corner, edge, header, netlist, ports, inputs, output, points,
                                         kit.conventions(), max_load, "capacitance")
