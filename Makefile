@@ -14,10 +14,12 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-# Unit tests need no build. The figure tests read only what this build has just written, and
-# signoff's verdict is kept so that the pending list is printed and checked either way.
+# Unit tests need no build. The specification's own ep sim line runs first, and ep all then reuses
+# its raw files for the flight cells. The figure tests read only what this build has just written,
+# and signoff's verdict is kept so that the pending list is printed and checked either way.
 test: $(VENV)/installed
 	$(VENV)/bin/pytest -q --ignore=tests/figures
+	$(EP) sim --cells cells/flight.txt --corner tt --temp -55,25,125
 	$(EP) all
 	$(VENV)/bin/pytest -q tests/figures
 	status=0; signoff run signoff/hd.toml || status=$$?; \

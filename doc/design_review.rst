@@ -89,7 +89,7 @@ Review of the design
      - Yosys's ABC cannot map the comparator to a library of the six flight cells alone, because it finds no buffer.
      - high
      - inv_1, buf_1, nand2_1 and nor2_1 are characterised and written too.
-     - tests/figures/test_mapping.py maps demo/cmp4.v onto the written tt_025C_1v80 library with synth/map.tcl and fails on any cell that is not in the library. On the tools/cost build of all ten cells, Yosys mapped it to 34 cells (12 nor2_1, 9 inv_1, 6 nand2_1, 5 o211ai_1 and 2 xnor2_2).
+     - tests/figures/test_mapping.py maps demo/cmp4.v onto the written library of every corner with synth/map.tcl and fails on any cell that is not in that library. On the ``make test`` build of all ten cells, Yosys mapped it to the same 34 cells at all three corners (12 nor2_1, 9 inv_1, 6 nand2_1, 5 o211ai_1 and 2 xnor2_2).
    * - 16
      - The specification names pfet_01v8 for V_T, but every hd pull-up is pfet_01v8_hvt.
      - low
@@ -208,3 +208,12 @@ Four things came up while the gate-load sweeps and the le benches were built.
 * The fit's additive slope term cannot follow an input slope whose cost grows with h. 11 of the 54 flight-cell entries miss the held-out bound and 31 miss g or p by more than 0.1 at one corner or more, and inv_1's hand-sizing g averages 0.894 at 125 °C. Each stands in signoff/pending with its measured value.
 * Both entries of inv_16 miss g or p, so no entry is left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and the spec row le_gp_inv_16 stands in signoff/pending for want of a value.
 * signoff plants each fault in a copy of the project at another path. The decks named the build's files by absolute path, so ``ep fit`` in the copy missed the cache and simulated every fit run again, and the faults check took 1,061 s of a clean clone's CI on two cores. The runner now names files under the build from the run folder, so a copy renders the same decks and reuses their raw files. tests/test_runner.py runs a deck in a build and in a copy of it.
+
+Repairs to the command lines and the tests
+------------------------------------------
+
+On a fresh clone the specification's own line ``ep sim --cells cells/flight.txt --corner tt --temp -55,25,125`` stopped, first on ``--temp`` and then on a cell-list file given as a cell. These repairs followed.
+
+* ``--cells`` reads a path as a cell list, and ``--corner`` takes a process that ``--temp`` narrows to the configured corners at those temperatures, in ``ep sim``, ``ep fit``, ``ep write`` and ``ep all``. A process or temperature that no configured corner has stops the command with the configured corners named, before any run folder is made. argparse takes a value such as -55,25,125 for an option, so the command joins it to its ``--temp`` first. ``ep write --specify`` and ``--sdf`` stop with the message that the view is not built yet. tests/test_cli.py covers each case with −40 °C as the missing temperature, and ``make test`` runs the specification's ``ep sim`` line before ``ep all``.
+* The fit, the benches and the effort runs took ``build_header``, ``build_netlist`` and ``input_edge`` from the characterisation. The first two now live in their own module and ``input_edge`` with the deck builders, and tests/test_layers.py holds that none of these modules imports the characterisation.
+* Twelve behaviours that a change could break without failing any test now each have a case: the settle tolerance just past its limit, window ends between samples in the charge and energy integrals, axis values 1e-4 apart, a one-point axis, a centre that misses by exactly half the bound and one just past it, an unknown unit in the kit's header, a cell whose cell_rise and cell_fall grids differ, a corner without a name, each alternative of the runner's error pattern, the slew derate and the per-edge output threshold of the chain stage, and the ring's start-up periods with a ring one edge short. Each case was run once against a copy of the product with that behaviour broken, and each failed there.

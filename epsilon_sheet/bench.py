@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from . import coefficients, config, effort, gateload, manifest, pending
-from .characterize import input_edge
+from .decks import input_edge
 from .config import Corner
 from .effort import FANOUTS, UNIT_CELL
 from .runner import Runner

@@ -1,47 +1,18 @@
 import json
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from . import cells, decks, manifest, measure, raw, tables
+from .decks import input_edge
+from .kitfiles import build_header, build_netlist
 
 EDGES = ("rise", "fall")
 
 
 class CharacterizationError(Exception):
     pass
-
-
-# cells built in parallel share the model header
-_build_files = threading.Lock()
-
-
-def _build_file(build, relative, text):
-    path = Path(build).resolve() / relative
-    with _build_files:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if not path.exists() or path.read_text() != text:
-            path.write_text(text)
-        manifest.record(build, path)
-    return path
-
-
-def build_netlist(kit, build, name):
-    """The kit's subcircuit of one cell, as the build's decks include it."""
-    _, text = kit.subcircuit(name)
-    return _build_file(build, Path("netlist") / f"{name}.spice", text + "\n")
-
-
-def build_header(kit, build, process):
-    return _build_file(build, Path("models") / f"{process}.spice", kit.model_header(process))
-
-
-def input_edge(state, output_edge):
-    if state.sense == "positive_unate":
-        return output_edge
-    return "fall" if output_edge == "rise" else "rise"
 
 
 def where(cell, corner, state, edge, slew, load):

@@ -16,24 +16,38 @@ LIBRARY_PREFIX = "epsilon_sky130_fd_sc_hd__"
 
 def selected_corners(arguments):
     every = config.corners(arguments.config)
-    if arguments.corner:
-        known = {corner.name: corner for corner in every}
-        missing = [name for name in arguments.corner if name not in known]
-        if missing:
-            raise config.ConfigError(f"corner {', '.join(missing)} is not in {arguments.config}")
-        return [known[name] for name in arguments.corner]
-    return [corner for corner in every if corner.lib]
+    if not arguments.corner and not arguments.temp:
+        return [corner for corner in every if corner.lib]
+    return config.select_corners(every, arguments.corner or [], arguments.temp or [], arguments.config)
 
 
 def selected_cells(arguments):
-    return arguments.cells or config.cell_list()
+    return config.named_cells(arguments.cells) if arguments.cells else config.cell_list()
+
+
+def temperatures(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"--temp takes degrees Celsius separated by commas, not {text!r}") from error
+
+
+def joined_temperatures(argv):
+    """argparse takes a value such as -55,25,125 for an option, so it is joined to its --temp."""
+    joined = []
+    for item in argv:
+        if joined and joined[-1] == "--temp" and item.startswith("-"):
+            joined[-1] = f"--temp={item}"
+        else:
+            joined.append(item)
+    return joined
 
 
 def command_sim(arguments):
     kit = Kit()
     build = Path(arguments.build)
-    runner = Runner(build, arguments.jobs)
     jobs = [(corner, cell) for corner in selected_corners(arguments) for cell in selected_cells(arguments)]
+    runner = Runner(build, arguments.jobs)
     for corner in sorted({corner for corner, _ in jobs}, key=lambda item: item.name):
         if corner.extrapolated:
             print(f"{corner.name}: {corner.extrapolation_note}")
@@ -58,6 +72,9 @@ def command_sim(arguments):
 
 
 def command_write(arguments):
+    for view, requested in (("specify", getattr(arguments, "specify", False)), ("sdf", getattr(arguments, "sdf", None))):
+        if requested:
+            raise NotImplementedError(f"the {view} view is not built yet, and signoff/pending lists it as view:{view}")
     kit = Kit()
     build = Path(arguments.build)
     conventions = kit.conventions()
@@ -93,8 +110,8 @@ def command_write(arguments):
 def command_fit(arguments):
     kit = Kit()
     build = Path(arguments.build)
-    runner = Runner(build, arguments.jobs)
     corners = selected_corners(arguments)
+    runner = Runner(build, arguments.jobs)
     devices = effort.read_devices()
     sizes = effort.device_sizes(kit, config.flight_cells())
     models = coefficients.fit_models(kit, corners, build, runner, devices, sizes, config.flight_cells())
@@ -170,10 +187,17 @@ def parser():
         ("all", command_all, "sim, fit and write"),
     ):
         item = sub.add_parser(name, help=text)
-        item.add_argument("--corner", action="append", help="corner name (default: every corner with a lib)")
+        item.add_argument("--corner", action="append",
+                          help="corner name, or a process together with --temp (default: every corner with a lib)")
+        item.add_argument("--temp", type=temperatures,
+                          help="temperatures in degrees Celsius, such as -55,25,125, of the process's corners")
         if name != "fit":
             item.add_argument("--cells", nargs="+",
-                              help="cell names (default: cells/flight.txt and cells/support.txt)")
+                              help="cell names and cell-list files (default: cells/flight.txt and cells/support.txt)")
+        if name == "write":
+            item.add_argument("--liberty", action="store_true", help="write lib/CORNER.lib (the default)")
+            item.add_argument("--specify", action="store_true", help="Verilog models with specify blocks")
+            item.add_argument("--sdf", metavar="DESIGN", help="the SDF of DESIGN mapped onto each corner's lib")
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
     item = sub.add_parser("bench", help="judge model/CORNER.json against fresh runs under signoff")
@@ -190,7 +214,7 @@ def parser():
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    arguments = parser().parse_args(joined_temperatures(sys.argv[1:] if argv is None else argv))
     try:
         return arguments.handler(arguments)
     except Exception as error:

@@ -1,8 +1,9 @@
 import numpy
 
 from . import effort, gateload
-from .characterize import build_header, build_netlist, input_edge
+from .decks import input_edge
 from .effort import FANOUTS, UNIT_CELL, EffortError, polarity
+from .kitfiles import build_header, build_netlist
 
 STEP_FANOUTS = (1, 2, 4, 8)
 # the input slews of the slope sweep are those of the inv_1 chain stages at these fanouts

@@ -119,14 +119,55 @@ def library_cells(path="signoff/hd.toml", root="."):
     return cells
 
 
+def read_names(path, what):
+    """The names of a list file, one a line, with # comments."""
+    names = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            names.append(line)
+    if not names:
+        raise ConfigError(f"{path} names no {what}")
+    return names
+
+
 def _listed(root, names):
+    return [cell for name in names for cell in read_names(Path(root) / name, "cell")]
+
+
+def named_cells(items):
+    """Cell names, with each item that is a path read as a list of them."""
     cells = []
-    for name in names:
-        for line in (Path(root) / name).read_text().splitlines():
-            line = line.split("#", 1)[0].strip()
-            if line:
-                cells.append(line)
+    for item in items:
+        if Path(item).is_file():
+            cells.extend(read_names(item, "cell"))
+        elif "/" in item or item.endswith(".txt"):
+            raise ConfigError(f"cell list {item} not found")
+        else:
+            cells.append(item)
     return cells
+
+
+def select_corners(every, requested, temperatures, path="signoff/hd.toml"):
+    """The configured corners that corner names, or processes and temperatures, pick, in configured order."""
+    configured = ", ".join(f"{corner.name} ({corner.process}, {corner.temp:g} C)" for corner in every)
+    names = [item for item in requested if any(corner.name == item for corner in every)]
+    processes = [item for item in requested if item not in names]
+    unknown = [item for item in processes if not any(corner.process == item for corner in every)]
+    if unknown:
+        raise ConfigError(f"corner {', '.join(unknown)} is not in {path} as a name or a process, "
+                          f"and its corners are {configured}")
+    if names and (processes or temperatures):
+        raise ConfigError(f"corner names ({', '.join(names)}) cannot be mixed with processes or --temp")
+    if names:
+        return [corner for corner in every if corner.name in names]
+    for process in processes or [None]:
+        for temperature in temperatures:
+            if not any(corner.temp == temperature and process in (None, corner.process) for corner in every):
+                at = f"of process {process} " if process else ""
+                raise ConfigError(f"no corner {at}at {temperature:g} C is in {path}, and its corners are {configured}")
+    return [corner for corner in every
+            if (not processes or corner.process in processes) and (not temperatures or corner.temp in temperatures)]
 
 
 def cell_list(root="."):

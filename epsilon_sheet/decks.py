@@ -105,6 +105,12 @@ def ramp_sources(inputs):
     return levels, sources
 
 
+def input_edge(state, output_edge):
+    if state.sense == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
 def edge_levels(state, edge, inputs, vdd):
     """alterparam lines that set every input's levels before and after an input edge in a side state."""
     rising = edge == "rise"

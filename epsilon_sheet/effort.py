@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, decks, manifest, measure, raw
-from .characterize import build_header, build_netlist
+from . import cells, config, decks, manifest, measure, raw
 from .kit import device_lines
+from .kitfiles import build_header, build_netlist
 from .runner import RAW_NAME, Deck
 
 UNIT_CELL = "sky130_fd_sc_hd__inv_1"
@@ -61,14 +61,7 @@ def polarity(model):
 
 
 def read_devices(path=DEVICE_LIST):
-    names = []
-    for line in Path(path).read_text().splitlines():
-        line = line.split("#", 1)[0].strip()
-        if line:
-            names.append(line)
-    if not names:
-        raise EffortError(f"{path} names no device")
-    return names
+    return config.read_names(path, "device")
 
 
 def device_sizes(kit, cell_names):

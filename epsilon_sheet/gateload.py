@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy
 
 from . import cells, decks, effort, measure, raw
-from .characterize import input_edge
+from .decks import input_edge
 from .effort import UNIT_CELL, EffortError, counted_copies, unit_pins
 from .runner import RAW_NAME, Deck
 

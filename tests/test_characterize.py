@@ -5,7 +5,8 @@ import numpy
 import pytest
 
 from epsilon_sheet import cells, characterize, decks, measure, tables
-from epsilon_sheet.characterize import Cell, CharacterizationError, input_edge
+from epsilon_sheet.characterize import Cell, CharacterizationError
+from epsilon_sheet.decks import input_edge
 from epsilon_sheet.config import Corner
 from epsilon_sheet.kit import Kit
 from epsilon_sheet.raw import Plot
@@ -294,13 +295,6 @@ def test_pin_capacitance_is_the_charge_from_the_input_source(tmp_path, edge):
 
 
 # the characterisation's choices
-
-def test_input_edge_for_both_senses():
-    positive = cells.State("A", (), "positive_unate")
-    negative = cells.State("A", (), "negative_unate")
-    assert [input_edge(positive, edge) for edge in ("rise", "fall")] == ["rise", "fall"]
-    assert [input_edge(negative, edge) for edge in ("rise", "fall")] == ["fall", "rise"]
-
 
 SLEWS = [10 * PICO, 100 * PICO, 1000 * PICO]
 LOADS = [1 * FEMTO, 10 * FEMTO, 100 * FEMTO]

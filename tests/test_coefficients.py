@@ -4,7 +4,7 @@ import pytest
 
 from epsilon_sheet import coefficients, gateload
 from epsilon_sheet.cells import State
-from epsilon_sheet.characterize import input_edge
+from epsilon_sheet.decks import input_edge
 from epsilon_sheet.effort import FANOUTS, EffortError
 
 PICO = 1e-12

@@ -30,6 +30,13 @@ def test_a_missing_include_or_field_fails(tmp_path):
         config.corners("signoff/c.toml", tmp_path)
 
 
+@pytest.mark.parametrize("name_line", ["", 'name = ""\n'], ids=["missing", "empty"])
+def test_a_corner_without_a_name_fails(tmp_path, name_line):
+    write(tmp_path, "signoff/a.toml", f'[[corner]]\n{name_line}process = "tt"\nvdd = 1.8\ntemp = 25.0\n')
+    with pytest.raises(config.ConfigError, match=r"a \[\[corner\]\] in signoff/a.toml has no name"):
+        config.corners("signoff/a.toml", tmp_path)
+
+
 def test_cell_lists_hold_full_kit_names():
     names = config.cell_list()
     assert names and all(name.startswith("sky130_fd_sc_hd__") for name in names)

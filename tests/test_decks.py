@@ -39,3 +39,10 @@ def test_signoff_simulates_at_the_same_options():
 def test_decks_start_with_their_title_line():
     for name, text in rendered().items():
         assert text.splitlines()[0].startswith("epsilon-sheet "), name
+
+
+def test_input_edge_for_both_senses():
+    positive = State("A", (), "positive_unate")
+    negative = State("A", (), "negative_unate")
+    assert [decks.input_edge(positive, edge) for edge in ("rise", "fall")] == ["rise", "fall"]
+    assert [decks.input_edge(negative, edge) for edge in ("rise", "fall")] == ["fall", "rise"]

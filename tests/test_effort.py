@@ -7,7 +7,7 @@ from scipy.special import erf
 
 import second_simulation
 from epsilon_sheet import effort
-from epsilon_sheet.config import Corner, flight_cells
+from epsilon_sheet.config import ConfigError, Corner, flight_cells
 from epsilon_sheet.effort import EffortError
 from epsilon_sheet.kit import Kit
 from epsilon_sheet.runner import Deck, Result
@@ -158,6 +158,34 @@ def test_a_missing_delay_fails():
         effort.fit_chain(effort.FANOUTS, {"rise": [1e-11] * 5, "fall": [1e-11] * 5})
 
 
+# measured stage
+
+def test_the_input_slew_is_divided_by_the_slew_derate():
+    plot = chain_plot()
+    vin, vout = (plot[f"v({node})"] for node in effort.measured_nodes(4))
+    conventions = dict(CONVENTIONS, slew_derate_from_library=0.5)
+    stage = effort.chain_stage(plot["time"], vin, vout, VDD, conventions, "derated")
+    for edge in ("rise", "fall"):
+        assert stage[edge]["slew"] / PICO == pytest.approx(synthetic_slew(4, edge) / 0.5 / PICO, abs=0.01)
+
+
+def test_the_stage_delay_takes_the_thresholds_of_each_edge():
+    conventions = dict(CONVENTIONS, input_threshold_pct_rise=30.0, input_threshold_pct_fall=70.0,
+                       output_threshold_pct_rise=40.0, output_threshold_pct_fall=60.0)
+    time = numpy.arange(0.0, effort.CHAIN_STOP, 0.5 * PICO)
+    second = effort.CHAIN_SECOND_EDGE
+    early = time < second
+    vin = numpy.where(early, ramp(time, 600 * PICO, 100 * PICO, 0, VDD),
+                      ramp(time, second + 600 * PICO, 100 * PICO, VDD, 0))
+    vout = numpy.where(early, ramp(time, 700 * PICO, 100 * PICO, VDD, 0),
+                       ramp(time, second + 680 * PICO, 100 * PICO, 0, VDD))
+    stage = effort.chain_stage(time, vin, vout, VDD, conventions, "thresholds")
+    # input rise at 30% by 580 ps, output fall to 60% by 690 ps
+    assert stage["rise"]["delay"] / PICO == pytest.approx(110, abs=1e-6)
+    # input fall to 70% by 580 ps, output rise at 40% by 670 ps
+    assert stage["fall"]["delay"] / PICO == pytest.approx(90, abs=1e-6)
+
+
 # threshold extraction
 
 def test_the_extrapolation_finds_a_known_threshold():
@@ -245,6 +273,17 @@ def test_a_ring_that_has_not_settled_fails(spread, fails):
             effort.ring_period(time, level, VDD, "uneven ring")
     else:
         assert effort.ring_period(time, level, VDD, "uneven ring") > 0
+
+
+def test_the_ring_skips_its_start_up_periods_and_needs_every_edge():
+    periods = [400e-12, 320e-12] + [250e-12] * effort.RING_PERIODS
+    edges = numpy.concatenate([[0.0], numpy.cumsum(periods)]) + 10e-12
+    time = numpy.sort(numpy.concatenate([edges - 1e-12, edges + 1e-12]))
+    level = numpy.where(numpy.isin(time, edges + 1e-12), VDD, 0.0)
+    assert effort.ring_period(time, level, VDD, "starting ring") / PICO == pytest.approx(250, abs=1e-6)
+    # without its last edge
+    with pytest.raises(EffortError, match="6 rising edges .* fewer than the 7 needed"):
+        effort.ring_period(time[:-2], level[:-2], VDD, "short ring")
 
 
 def test_a_ring_that_stops_fails():
@@ -391,6 +430,13 @@ def test_a_device_that_the_kit_does_not_define_is_named(kit, tmp_path):
 
 def test_the_device_list_names_the_kit_devices():
     assert effort.read_devices() == DEVICES
+
+
+def test_a_device_list_of_comments_alone_fails(tmp_path):
+    listed = tmp_path / "devices.txt"
+    listed.write_text("# sky130_fd_pr__nfet_01v8\n\n")
+    with pytest.raises(ConfigError, match="devices.txt names no device"):
+        effort.read_devices(listed)
 
 
 # sizes

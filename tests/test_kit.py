@@ -182,6 +182,47 @@ def test_a_header_key_missing_from_the_liberty_fails_by_name(tmp_path):
             kit.conventions()
 
 
+@pytest.mark.parametrize("written, garbled, message", [
+    ('time_unit : "1ns"', 'time_unit : "1as"', "time unit '1as'"),
+    ('leakage_power_unit : "1nW"', 'leakage_power_unit : "1kW"', "leakage power unit '1kW'"),
+    ('capacitive_load_unit(1.0, "pf")', 'capacitive_load_unit(1.0, "af")', "capacitive load unit '1af'"),
+], ids=["time_unit", "leakage_power_unit", "capacitive_load_unit"])
+def test_an_unknown_unit_in_the_header_fails_by_name(tmp_path, written, garbled, message):
+    kit = build_kit(tmp_path)
+    kit.liberty_path.write_text(kit.liberty_path.read_text().replace(written, garbled))
+    with pytest.raises(KitError, match=f"cannot read the {message}"):
+        kit.conventions()
+
+
+def test_the_index_grid_comes_from_cell_rise(tmp_path):
+    kit = build_kit(tmp_path)
+    cell = """    cell ("sky130_fd_sc_hd__fake_inverter") {
+        pin ("Y") {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                cell_fall ("del_1_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.18");
+                    values ("0.1, 0.2", "0.3, 0.4");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.02, 0.75");
+                    index_2 ("0.001, 0.09");
+                    values ("0.1, 0.2", "0.3, 0.4");
+                }
+            }
+        }
+    }
+}
+"""
+    text = kit.liberty_path.read_text()
+    kit.liberty_path.write_text(text[:text.rindex("}")] + cell)
+    slews, loads = kit.index_grid("sky130_fd_sc_hd__fake_inverter")
+    assert [slew / PICOSECOND for slew in slews] == pytest.approx([20.0, 750.0], rel=1e-12, abs=0)
+    assert [load / FEMTOFARAD for load in loads] == pytest.approx([1.0, 90.0], rel=1e-12, abs=0)
+
+
 @pytest.mark.parametrize("path", ["liberty_path", "spice_path", "lef_path", "verilog_path", "models_path"])
 def test_a_kit_file_that_is_missing_fails_by_name(tmp_path, path):
     missing = getattr(build_kit(tmp_path), path)

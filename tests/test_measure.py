@@ -216,6 +216,16 @@ def test_supply_energy_failures_name_the_measurement():
         measure.supply_energy(t, [numpy.full_like(t, -1e-3)], VDD, 1e-9, 5e-9)
 
 
+def test_supply_energy_and_charge_interpolate_the_window_ends():
+    t = numpy.linspace(0.0, 4e-9, 9)
+    current = -1e6 * t
+    # -1 mA per ns from 1.2 ns to 3.2 ns delivers (3.2**2 - 1.2**2) / 2 = 4.4 pC
+    found = measure.charge(t, current, 1.2e-9, 3.2e-9)
+    assert found / FEMTO == pytest.approx(4400, rel=1e-12, abs=0)
+    energy = measure.supply_energy(t, [current], VDD, 1.2e-9, 3.2e-9)
+    assert energy / FEMTO == pytest.approx(VDD * 4400, rel=1e-12, abs=0)
+
+
 def test_charge_is_delivered_charge():
     t = numpy.linspace(0.0, 4e-9, 9)
     current = numpy.full_like(t, -2e-6)
@@ -233,6 +243,16 @@ def test_settled_just_outside_tolerance(final):
     with pytest.raises(MeasureError, match="did not settle") as caught:
         measure.settled([1.8, 0.9, final], 0.0, VDD, WHERE)
     assert WHERE in str(caught.value)
+
+
+@pytest.mark.parametrize("miss, settles", [(0.999, True), (1.001, False)])
+def test_settled_at_the_edge_of_a_given_tolerance(miss, settles):
+    final = VDD - miss * 0.02 * VDD
+    if settles:
+        measure.settled([0.0, final], VDD, VDD, WHERE, tolerance=0.02)
+    else:
+        with pytest.raises(MeasureError, match="did not settle"):
+            measure.settled([0.0, final], VDD, VDD, WHERE, tolerance=0.02)
 
 
 def test_settled_high_target():

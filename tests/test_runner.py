@@ -67,6 +67,27 @@ def test_an_error_printed_under_exit_status_zero_fails(tmp_path):
     assert not list((tmp_path / "build" / "cache").glob("*.raw"))
 
 
+# one line per alternative of the runner's error pattern, each matching no other
+@pytest.mark.parametrize("line", [
+    "Error on line 2 or its substitute",
+    "binary raw file: error: short write",
+    "ngspice stopped on a fatal signal",
+    "run simulation(s) aborted",
+    "doAnalyses: TRAN: Timestep too small",
+    "Warning: singular matrix: check node a",
+    "Could not find a valid modelname",
+    "unknown subckt: x1 a b nosuchcell",
+    "no such vector v(nothing)",
+])
+def test_every_kind_of_printed_error_fails(tmp_path, line):
+    runner = Runner(tmp_path / "build", 1)
+    text = f"printed error deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho {line}\nwrite out.raw v(a)\n.endc\n.end\n"
+    with pytest.raises(RunError, match="ngspice reported an error on deck printed") as caught:
+        runner.run([Deck("printed", text, [], 1)])
+    assert line in str(caught.value)
+    assert not list((tmp_path / "build" / "cache").glob("*.raw"))
+
+
 def test_a_deck_that_writes_no_raw_file_fails(tmp_path):
     runner = Runner(tmp_path / "build", 1)
     silent = Deck("silent", "silent deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n", [], 1)

@@ -93,6 +93,13 @@ def test_bilinear_garbled_axes(slews, loads, message):
         tables.bilinear(slews, loads, PLANE, 100 * PICO, 2 * FEMTO)
 
 
+@pytest.mark.parametrize("slews, loads, message", [([100 * PICO], LOADS, "slew axis"),
+                                                    (SLEWS, [4 * FEMTO], "load axis")])
+def test_a_one_point_axis_is_refused(slews, loads, message):
+    with pytest.raises(ValueError, match=f"{message} must be a list of at least 2 values"):
+        tables.centres(slews, loads)
+
+
 def test_bilinear_wrong_shape():
     with pytest.raises(ValueError, match="does not match"):
         tables.bilinear(SLEWS, LOADS, numpy.array(PLANE).T, 100 * PICO, 2 * FEMTO)
@@ -157,6 +164,14 @@ def test_centre_misses_just_past_half_the_bound(table_value, simulated_value, mi
         assert found[0].simulated == simulated_value
     else:
         assert found == []
+
+
+# The cases sit under the 2 ps floor, where a 1 ps miss is exactly half the bound in
+# floating point. Half of a 5% bound does not come out exact.
+@pytest.mark.parametrize("table_value, misses", [(2 * PICO, False), (2.000002 * PICO, True)])
+def test_centre_misses_at_exactly_half_the_bound(table_value, misses):
+    found = tables.centre_misses(SLEWS, LOADS, flat(table_value), simulated_at(1 * PICO))
+    assert len(found) == (len(tables.centres(SLEWS, LOADS)) if misses else 0)
 
 
 def test_centre_misses_on_plane_table():
@@ -239,6 +254,13 @@ def test_extend_skips_values_already_on_axis():
     slews, loads = tables.extend(existing, [1 * FEMTO, 8 * FEMTO], misses)
     assert slews == [10 * PICO, 55 * PICO, 100 * PICO]
     assert loads == [1 * FEMTO, 2 * FEMTO, 4 * FEMTO, 6 * FEMTO, 8 * FEMTO]
+
+
+def test_extend_keeps_values_a_ten_thousandth_apart_as_two_points():
+    near_slew, near_load = 100 * PICO * (1 - 1e-4), 8 * FEMTO * (1 + 1e-4)
+    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], [miss(near_slew, near_load, 0.7)])
+    assert slews == [10 * PICO, near_slew, 100 * PICO]
+    assert loads == [1 * FEMTO, 8 * FEMTO, near_load]
 
 
 def test_extend_adds_nothing_without_misses():

@@ -2,15 +2,18 @@ import json
 import os
 import subprocess
 
+import pytest
 from liberty.parser import parse_liberty
 
+from epsilon_sheet import config
 from epsilon_sheet.manifest import ROOT
 
-CORNER = "tt_025C_1v80"
+CORNERS = [corner.name for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib]
 
 
-def test_yosys_maps_the_comparator_with_no_unmapped_cell(built, tmp_path):
-    library = built(f"lib/{CORNER}.lib")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_maps_the_comparator_with_no_unmapped_cell(built, tmp_path, corner):
+    library = built(f"lib/{corner}.lib")
     cells = {group.args[0] for group in parse_liberty(library.read_text()).get_groups("cell")}
     netlist = tmp_path / "cmp4.json"
     environment = dict(os.environ, LIBERTY=str(library), DESIGN=str(ROOT / "demo" / "cmp4.v"), TOP="cmp4",

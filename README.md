@@ -11,6 +11,8 @@ epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and w
 
 All ten are characterised and written at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 (tt models, 1.80 V). Each corner's lib comes from its own runs. −55 °C lies outside the models' −40 to 125 °C range, so every figure of that corner is extrapolated, which its lib says in its header comment and its char files in their corner entry. `ep sim`, `ep write` and tools/cost say so too.
 
+The specification's next release adds the hdll twins of the cells and the kit's ss and ff corners. Each stands in signoff/pending under a release: key. The hdll library is not installed on this machine, whose kit holds only sky130_fd_sc_hd under libs.ref.
+
 ## Set-up
 
 | command | what it does |
@@ -28,12 +30,21 @@ The project needs the `signoff` command. It judges the written Liberty against f
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
 | `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
-| `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json |
+| `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`, the only view built so far) |
 | `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit and write, in that order |
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst and gp_worst on standard output; signoff runs it at every corner |
 | `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, or when a listed miss no longer misses |
 
-`ep sim` takes `--corner NAME` (repeatable), `--cells NAME ...` and `--jobs N`, and `ep fit` the same without `--cells`. Every command takes `--build DIR` before the command name.
+The specification writes the command lines as below, and they run as written.
+
+| command line | writes (under build/) |
+|---|---|
+| `ep sim --cells cells/flight.txt --corner tt --temp -55,25,125` | char/CORNER/CELL.json of the six flight cells at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 |
+| `ep fit --corner tt --temp -55,25,125` | model/CORNER.json at the same three corners |
+| `ep write --liberty` | lib/CORNER.lib at every corner with a lib, from the char files of the flight and support cells |
+| `ep write --liberty --specify --sdf demo/cmp4.v` | nothing yet: the specify and SDF views are not built, and the command stops with that message. signoff/pending lists them as view:specify and view:sdf |
+
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far. `ep sim`, `ep fit` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
 
 Every file that `ep sim` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
@@ -81,7 +92,7 @@ unseen_worst is taken over every entry that no `le_unseen:` row of signoff/pendi
 
 ## Mapping
 
-The written tt_025C_1v80 lib maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
+Every lib that the build writes, one per corner, maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds at each corner that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
 
 ## Faults
 
