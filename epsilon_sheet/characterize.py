@@ -91,17 +91,8 @@ class Cell:
         t = plot["time"]
         vin = plot[f"v({point.state.pin.lower()})"]
         vout = plot[f"v({self.output.lower()})"]
-        delay = measure.delay(
-            t, vin, vout, vdd, point.edge, output_edge, label,
-            conventions[f"input_threshold_pct_{point.edge}"] / 100.0,
-            conventions[f"output_threshold_pct_{output_edge}"] / 100.0,
-        )
-        # Liberty's table slew times the derate is the time between the slew thresholds
-        transition = measure.transition(
-            t, vout, vdd, output_edge, label,
-            conventions[f"slew_lower_threshold_pct_{output_edge}"] / 100.0,
-            conventions[f"slew_upper_threshold_pct_{output_edge}"] / 100.0,
-        ) / conventions["slew_derate_from_library"]
+        delay = measure.kit_delay(t, vin, vout, vdd, point.edge, output_edge, conventions, label)
+        transition = measure.liberty_slew(t, vout, vdd, output_edge, conventions, label)
         target = vdd if output_edge == "rise" else 0.0
         measure.settled(vout, target, vdd, label, tolerance=0.02)
         stop = float(t[-1])

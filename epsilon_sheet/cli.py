@@ -72,8 +72,8 @@ def command_sim(arguments):
 
 
 def command_write(arguments):
-    for view, requested in (("specify", getattr(arguments, "specify", False)), ("sdf", getattr(arguments, "sdf", None))):
-        if requested:
+    for view in ("specify", "sdf"):
+        if getattr(arguments, view, None):
             raise NotImplementedError(f"the {view} view is not built yet, and signoff/pending lists it as view:{view}")
     kit = Kit()
     build = Path(arguments.build)

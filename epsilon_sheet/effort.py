@@ -231,16 +231,8 @@ def chain_stage(t, vin, vout, vdd, conventions, where):
     for window, edge in ((slice(0, split), first), (slice(split, None), opposite(first))):
         label = f"{where}, input {edge}"
         out_edge = opposite(edge)
-        delay = measure.delay(
-            time[window], vin[window], vout[window], vdd, edge, out_edge, label,
-            conventions[f"input_threshold_pct_{edge}"] / 100.0,
-            conventions[f"output_threshold_pct_{out_edge}"] / 100.0,
-        )
-        slew = measure.transition(
-            time[window], vin[window], vdd, edge, label,
-            conventions[f"slew_lower_threshold_pct_{edge}"] / 100.0,
-            conventions[f"slew_upper_threshold_pct_{edge}"] / 100.0,
-        ) / conventions["slew_derate_from_library"]
+        delay = measure.kit_delay(time[window], vin[window], vout[window], vdd, edge, out_edge, conventions, label)
+        slew = measure.liberty_slew(time[window], vin[window], vdd, edge, conventions, label)
         measure.settled(vout[window], vdd if out_edge == "rise" else 0.0, vdd, f"{label} output", SETTLED)
         result[edge] = {"delay": delay, "slew": slew}
     return result

@@ -193,11 +193,7 @@ def read_delays(kit, result, points, output, output_edge, vdd):
             time = plot["time"]
             vin = plot[f"v({point.state.pin.lower()})"]
             vout = plot[f"v({output.lower()})"]
-            value = measure.delay(
-                time, vin, vout, vdd, point.edge, output_edge, label,
-                conventions[f"input_threshold_pct_{point.edge}"] / 100.0,
-                conventions[f"output_threshold_pct_{output_edge}"] / 100.0,
-            )
+            value = measure.kit_delay(time, vin, vout, vdd, point.edge, output_edge, conventions, label)
             measure.settled(vout, vdd if output_edge == "rise" else 0.0, vdd, f"{label} output", SETTLED)
         except (raw.RawError, measure.MeasureError) as error:
             raise EffortError(f"{label}: {error}") from error

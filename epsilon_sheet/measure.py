@@ -97,6 +97,20 @@ def delay(t, vin, vout, vdd, in_edge, out_edge, where, in_threshold=0.5, out_thr
     return finish - start
 
 
+def kit_delay(t, vin, vout, vdd, in_edge, out_edge, conventions, where):
+    """The delay from the input threshold of the input edge to the output threshold of the output edge."""
+    return delay(t, vin, vout, vdd, in_edge, out_edge, where,
+                 conventions[f"input_threshold_pct_{in_edge}"] / 100.0,
+                 conventions[f"output_threshold_pct_{out_edge}"] / 100.0)
+
+
+def liberty_slew(t, v, vdd, edge, conventions, where):
+    """The time between the slew thresholds of the edge divided by the derate, as a Liberty table holds it."""
+    return transition(t, v, vdd, edge, where,
+                      conventions[f"slew_lower_threshold_pct_{edge}"] / 100.0,
+                      conventions[f"slew_upper_threshold_pct_{edge}"] / 100.0) / conventions["slew_derate_from_library"]
+
+
 def transition(t, v, vdd, edge, where, lower=0.2, upper=0.8):
     _check_supply(vdd, where)
     if not 0 < lower < upper < 1:

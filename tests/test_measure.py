@@ -126,6 +126,29 @@ def test_transition_of_linear_ramp(edge):
     assert found / PICO == pytest.approx(60, rel=1e-9, abs=0)
 
 
+# thresholds that differ by edge and a derate of a half
+KIT = {"input_threshold_pct_rise": 30.0, "input_threshold_pct_fall": 60.0,
+       "output_threshold_pct_rise": 40.0, "output_threshold_pct_fall": 70.0,
+       "slew_lower_threshold_pct_rise": 10.0, "slew_upper_threshold_pct_rise": 90.0,
+       "slew_lower_threshold_pct_fall": 30.0, "slew_upper_threshold_pct_fall": 70.0,
+       "slew_derate_from_library": 0.5}
+
+
+@pytest.mark.parametrize("in_edge, out_edge, out_start, expected",
+                         [("rise", "fall", 500, 200), ("fall", "rise", 450, 150)])
+def test_kit_delay_takes_the_threshold_of_each_edge(in_edge, out_edge, out_start, expected):
+    vin = ramp(TIME, 300 * PICO, 100 * PICO, in_edge)
+    vout = ramp(TIME, out_start * PICO, 100 * PICO, out_edge)
+    found = measure.kit_delay(TIME, vin, vout, VDD, in_edge, out_edge, KIT, WHERE)
+    assert found / PICO == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edge, expected", [("rise", 160), ("fall", 80)])
+def test_liberty_slew_takes_the_thresholds_of_its_edge_and_the_derate(edge, expected):
+    v = ramp(TIME, 300 * PICO, 100 * PICO, edge)
+    assert measure.liberty_slew(TIME, v, VDD, edge, KIT, WHERE) / PICO == pytest.approx(expected, rel=1e-9, abs=0)
+
+
 def test_transition_of_non_monotonic_edge_fails():
     v = ramp(TIME, 300 * PICO, 100 * PICO, "rise")
     v[TIME > 1e-9] = 0.1 * VDD
