@@ -44,17 +44,17 @@ Review of the design
      - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
      - high
      - Each slice is the kit device at the cell's finger width with a fractional multiplier on the kit's own subcircuit.
-     - Later step (ep gate-rc). A unit test of m = 0.25 on both devices and the N = 64 ladders. Not built yet.
+     - ``ep gate-rc`` builds every slice as the kit device at the finger width (0.65 µm N, 1.0 µm P) with m on the kit's subcircuit, and the N = 64 ladders ran at every I and all three corners. tests/test_gate_rc_devices.py runs both devices at m = 0.25 and at m = 1 in ngspice, and drain current and gate charge scale by a quarter within 0.5%.
    * - 7
      - The ladder's gate-RC delay at N = 16 and N = 64 was two to three times the closed form, because the reference's node sum counts only upstream capacitance.
      - medium
      - ladder_closed_form is expected to stand as a measured miss. The report adds the Elmore form beside it, and no bound changes.
-     - Later step (ep gate-rc). The gate-rc report and the ladder_closed_form row. Not built yet.
+     - build/gate_rc/report.md prints Δt beside the closed form, the document's sum at each N and the Elmore form. At N = 64 and I = 1 the ladder gave 44.2 ps (rise) and 20.1 ps (fall) at 25 °C in run 7013a93f5f45 of ``ep gate-rc``, against 16.9 and 15.3 ps from the closed form. In the gate_rc bench of ``signoff run`` ladder_closed_form measured 61.9%, 56.1% and 66.1% at 25, 125 and −55 °C, and it stands in signoff/pending with those values.
    * - 8
      - The branching ratio Δt(4)/Δt(1) was 10% to 16% below 1/16, so ladder_branch_scaling fails on a clean build and the 1/I fault could not turn a pass into a fail.
      - high
      - The 1/I fault is tied to the project's test that recomputes equation (12) from the sums. The branching row is measured at N = 64 and expected to stand as a measured miss.
-     - Later step (ep gate-rc). The 1/I fault entry, a command fault. Not built yet.
+     - The fault gate_rc_one_over_i is a command fault whose command is the test of the branching sums in tests/test_gate_rc.py, and ``signoff run`` caught it: the test exited 1 and printed "where equation (12) gives a quarter". ladder_branch_scaling is measured at N = 64. In the gate_rc bench of ``signoff run`` it measured 16.2%, 11.9% and 19.2% at 25, 125 and −55 °C, worst at I = 4, and it stands in signoff/pending with those values.
    * - 9
      - pfet_01v8_hvt has \|V_TP\| = 0.86 V at 25 °C, so A = 1 − 2\|V_TP\|/V_DD is 0.04 and turns negative at −55 °C, and α′ alone would be magnified 24 times and change sign.
      - medium
@@ -161,8 +161,8 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - tools/cost prints points per arc-state table for every stage and prices each built cell at its own points per table and its own CPU per point, at every corner of signoff/hd.toml. A library cell that was not built is named as not priced. tests/test_cost.py checks the pricing on two cells of unequal cost in both orders.
    * - 26
      - The path_delay and ladder rows read figures that no bench printed.
-     - not built yet
-     - ``ep bench gate-rc`` and ``ep bench paths`` must be in the flow, each landing with the model it judges. They stand in signoff/pending as command:gate-rc and view:paths.
+     - partly built
+     - ``ep bench gate-rc`` is the bench gate_rc of signoff/hd.toml, which signoff runs at every corner, and it landed with ``ep gate-rc``. ``ep pending --check`` reads its records and fails when a ladder row misses unlisted, when a listed row meets its limit, or when the row does not state every corner's measured value (tests/test_pending.py). ``ep bench paths`` comes with the timed paths and stands in signoff/pending as view:paths.
    * - 27
      - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
      - partly built
@@ -217,3 +217,12 @@ On a fresh clone the specification's own line ``ep sim --cells cells/flight.txt 
 * ``--cells`` reads a path as a cell list, and ``--corner`` takes a process that ``--temp`` narrows to the configured corners at those temperatures, in ``ep sim``, ``ep fit``, ``ep write`` and ``ep all``. A process or temperature that no configured corner has stops the command with the configured corners named, before any run folder is made. argparse takes a value such as -55,25,125 for an option, so the command joins it to its ``--temp`` first. ``ep write --specify`` and ``--sdf`` stop with the message that the view is not built yet. tests/test_cli.py covers each case with −40 °C as the missing temperature, and ``make test`` runs the specification's ``ep sim`` line before ``ep all``.
 * The fit, the benches and the effort runs took ``build_header``, ``build_netlist`` and ``input_edge`` from the characterisation. The first two now live in their own module and ``input_edge`` with the deck builders, and tests/test_layers.py holds that none of these modules imports the characterisation.
 * Twelve behaviours that a change could break without failing any test now each have a case: the settle tolerance just past its limit, window ends between samples in the charge and energy integrals, axis values 1e-4 apart, a one-point axis, a centre that misses by exactly half the bound and one just past it, an unknown unit in the kit's header, a cell whose cell_rise and cell_fall grids differ, a corner without a name, each alternative of the runner's error pattern, the slew derate and the per-edge output threshold of the chain stage, and the ring's start-up periods with a ring one edge short. Each case was run once against a copy of the product with that behaviour broken, and each failed there.
+
+Findings of the gate-resistance ladders
+---------------------------------------
+
+Three things came up while ``ep gate-rc`` was built.
+
+* Every instance of a kit device carries its own copy of the device's 48 model bins, about 650 kB in ngspice. The 12 ladders of a corner with their I branches drawn one by one, each beside a shorted twin, held 2,380 such instances, and a probe of that deck took 1.6 GB in one session, eight times what a session may use. The I branches of a ladder are alike and driven from the input, so they switch together. The deck therefore draws them as one branch whose slices carry I times the m of a branch's slice and whose links carry 1/I of a branch's link, steps the links through I with alterparam, and takes the merged device as the shorted ladder. A figure test draws the two branches of the N = 4, I = 2 ladder apart in a second simulation, measured by ngspice's own ``.meas``, and holds Δt within 1% of the ladder's.
+* The kit's poly resistor gives its R element tc1 and tc2 without a tnom, so they act about ngspice's nominal 27 °C. tests/test_gate_rc_devices.py holds the sheet's ratio at 125 and −55 °C to that of the kit's resistor in ngspice within 1e-5.
+* The single link of the N = 1 ladder does not set its Δt as ln2·R·C. Against ln2·R·C of the device that turns on, the ladder lags 2.0 times on the rise and 1.5 times on the fall at 25 °C (run 7013a93f5f45), because the gate's charge is not linear in its voltage and the output moves only once that device is well on. The figure test allows 25%, and its three corners stand in signoff/pending under figure:gate_rc_single_link keys with their measured values.

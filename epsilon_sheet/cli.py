@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, coefficients, config, effort, manifest, pending
+from . import bench, coefficients, config, effort, gate_rc, manifest, pending
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -30,6 +30,16 @@ def temperatures(text):
         return [float(item) for item in text.split(",")]
     except ValueError as error:
         raise argparse.ArgumentTypeError(f"--temp takes degrees Celsius separated by commas, not {text!r}") from error
+
+
+def counts(text):
+    try:
+        values = [int(item) for item in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"takes whole numbers separated by commas, not {text!r}") from error
+    if any(value < 1 for value in values):
+        raise argparse.ArgumentTypeError(f"takes counts of at least 1, not {text!r}")
+    return values
 
 
 def joined_temperatures(argv):
@@ -135,8 +145,52 @@ def command_fit(arguments):
     return 0
 
 
+def command_gate_rc(arguments):
+    kit = Kit()
+    build = Path(arguments.build)
+    corners = selected_corners(arguments)
+    runner = Runner(build, arguments.jobs)
+    cell = getattr(arguments, "cell", None) or gate_rc.CELL
+    splits = getattr(arguments, "split", None) or list(gate_rc.SPLITS)
+    branches = getattr(arguments, "branches", None) or list(gate_rc.BRANCHES)
+    records, report = gate_rc.build_records(kit, cell, corners, build, runner, splits, branches)
+    for record in records:
+        corner = record["corner"]
+        figures = record["figures"]
+        print(f"{build / 'gate_rc' / (corner['name'] + '.json')}: run {record['run']['digest'][:12]}, "
+              f"Cgn {record['gate_capacitance_f']['n'] * 1e15:.2f} fF, Cgp {record['gate_capacitance_f']['p'] * 1e15:.2f} fF")
+        for entry in record["ladders"]:
+            print(f"  N = {entry['splits']:>3}, I = {entry['branches']}: Delta t rise {entry['dt_s']['rise'] * 1e12:.2f} ps "
+                  f"fall {entry['dt_s']['fall'] * 1e12:.2f} ps, closed form rise "
+                  f"{entry['closed_form_s']['rise'] * 1e12:.2f} ps fall {entry['closed_form_s']['fall'] * 1e12:.2f} ps")
+        for name, figure in figures.items():
+            if figure["value"] is not None:
+                print(f"  {name} {figure['value']:.2f} at N = {figure['splits']}, I = {figure['branches']}, "
+                      f"output {figure['edge']}")
+        if corner.get("extrapolated"):
+            print(f"  {corner['extrapolated']}")
+    print(report)
+    return 0
+
+
 def command_bench(arguments):
     kit = Kit()
+    if arguments.kind == "gate-rc":
+        record = gate_rc.run_bench(kit, arguments.cell or gate_rc.CELL, Path(arguments.build), arguments.config,
+                                   arguments.split, arguments.branches, arguments.jobs)
+        for entry in record["ladders"]:
+            print(f"# N = {entry['splits']}, I = {entry['branches']}: Delta t rise {entry['dt_s']['rise'] * 1e12:.3f} ps "
+                  f"fall {entry['dt_s']['fall'] * 1e12:.3f} ps, closed form rise "
+                  f"{entry['closed_form_s']['rise'] * 1e12:.3f} ps fall {entry['closed_form_s']['fall'] * 1e12:.3f} ps")
+        for name, figure in record["figures"].items():
+            if figure["value"] is None:
+                print(f"# {name} is not given: {figure['left_out']}")
+                continue
+            print(f"# {name} set at N = {figure['splits']}, I = {figure['branches']}, output {figure['edge']}")
+            print(f"{name} = {figure['value']:.6g}")
+        return 0
+    if not arguments.cell:
+        raise ValueError("ep bench le needs --cell")
     record = bench.run(kit, arguments.cell, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
     for key, entry in record["entries"].items():
         print(f"# {key}: held-out worst {entry['unseen_worst']:.3f} of the bound, "
@@ -155,6 +209,7 @@ def command_bench(arguments):
 def command_all(arguments):
     command_sim(arguments)
     command_fit(arguments)
+    command_gate_rc(arguments)
     return command_write(arguments)
 
 
@@ -170,9 +225,20 @@ def command_pending(arguments):
                 if name.startswith("le_") for corner in config.corners(arguments.config) if corner.lib]
     records, missing = pending.read_bench_records(build / "bench" / "le", build / "model", expected)
     problems += missing + pending.check_benches(text, records)
+    if "gate_rc" in config.benches(arguments.config):
+        corners = [corner.name for corner in config.corners(arguments.config) if corner.lib]
+        ladders, missing = pending.read_ladder_records(build / "bench" / "gate_rc", corners, manifest.source_digest())
+        problems += missing + pending.check_ladders(text, ladders, config.spec_limits(arguments.config),
+                                                    Path(arguments.config).stem)
     for problem in problems:
         print(f"pending: {problem}")
     return 1 if problems else 0
+
+
+def ladder_options(item):
+    item.add_argument("--cell", default=gate_rc.CELL, help="the inverter whose fingers are merged")
+    item.add_argument("--split", type=counts, default=list(gate_rc.SPLITS), help="slice counts N, such as 1,4,16,64")
+    item.add_argument("--branches", type=counts, default=list(gate_rc.BRANCHES), help="branch counts I, such as 1,2,4")
 
 
 def parser():
@@ -184,14 +250,17 @@ def parser():
         ("sim", command_sim, "simulate the cells and write char/CORNER/CELL.json"),
         ("fit", command_fit, "run the inv_1 chains, ring and threshold sweeps and write model/CORNER.json"),
         ("write", command_write, "write lib/CORNER.lib from char/"),
-        ("all", command_all, "sim, fit and write"),
+        ("gate-rc", command_gate_rc, "run the gate-resistance ladders and write gate_rc/CORNER.json and its report"),
+        ("all", command_all, "sim, fit, gate-rc and write"),
     ):
         item = sub.add_parser(name, help=text)
         item.add_argument("--corner", action="append",
                           help="corner name, or a process together with --temp (default: every corner with a lib)")
         item.add_argument("--temp", type=temperatures,
                           help="temperatures in degrees Celsius, such as -55,25,125, of the process's corners")
-        if name != "fit":
+        if name == "gate-rc":
+            ladder_options(item)
+        if name not in ("fit", "gate-rc"):
             item.add_argument("--cells", nargs="+",
                               help="cell names and cell-list files (default: cells/flight.txt and cells/support.txt)")
         if name == "write":
@@ -201,8 +270,10 @@ def parser():
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
     item = sub.add_parser("bench", help="judge model/CORNER.json against fresh runs under signoff")
-    item.add_argument("kind", choices=["le"])
-    item.add_argument("--cell", required=True, help="the cell's full name")
+    item.add_argument("kind", choices=["le", "gate-rc"])
+    item.add_argument("--cell", help="the cell's full name (gate-rc: default sky130_fd_sc_hd__inv_16)")
+    item.add_argument("--split", type=counts, default=list(gate_rc.SPLITS), help="gate-rc: the slice counts N")
+    item.add_argument("--branches", type=counts, default=list(gate_rc.BRANCHES), help="gate-rc: the branch counts I")
     item.add_argument("--pending", default="signoff/pending")
     item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     item.set_defaults(handler=command_bench)

@@ -110,6 +110,16 @@ def bench_cells(path="signoff/hd.toml", root="."):
     return cells
 
 
+def spec_limits(path="signoff/hd.toml", root="."):
+    """The max of every [[spec]] row that has one, by row name."""
+    limits = {}
+    for table in load(path, root):
+        for entry in table.get("spec", []):
+            if "max" in entry:
+                limits[entry.get("name")] = float(entry["max"])
+    return limits
+
+
 def library_cells(path="signoff/hd.toml", root="."):
     cells = []
     for table in load(path, root):

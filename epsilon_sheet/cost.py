@@ -9,7 +9,9 @@ EDGES = ("rise", "fall")
 CELL_STAGES = ("logic", *EDGES)
 FIT_STAGES = ("chain", "ring", "threshold")
 SWEEP_STAGES = ("capacitance", "gateload")
-BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
+LADDER = "ladder"
+LE_BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
+BENCH_KINDS = ("le", "gate-rc")
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
 ROUND = re.compile(r"round\d+")
 
@@ -47,7 +49,7 @@ class CellPrice:
 
 @dataclass(frozen=True)
 class RunPrice:
-    """A fit stage, a cell's fit sweep or an le bench, at its mean per built corner times the corners."""
+    """A fit stage, a cell's fit sweep or ladder run, or a bench, at its mean per built corner times the corners."""
     stage: str
     corners: int
     points_per_corner: float
@@ -71,14 +73,15 @@ class Prediction:
     not_priced: tuple
     sweeps: tuple = ()
     benches: tuple = ()
+    ladders: tuple = ()
 
     @property
     def build_points(self):
-        return sum(item.points for item in (*self.cells, *self.fits, *self.sweeps))
+        return sum(item.points for item in (*self.cells, *self.fits, *self.sweeps, *self.ladders))
 
     @property
     def build_cpu_s(self):
-        return sum(item.cpu_s for item in (*self.cells, *self.fits, *self.sweeps))
+        return sum(item.cpu_s for item in (*self.cells, *self.fits, *self.sweeps, *self.ladders))
 
     @property
     def bench_points(self):
@@ -100,7 +103,7 @@ class Prediction:
 def split_deck(deck, sweeps):
     """(corner, subject, stage) of a deck name, or None when it has none of the known forms."""
     parts = str(deck).split("/")
-    if len(parts) == 3 and parts[2] in ("logic", *FIT_STAGES):
+    if len(parts) == 3 and parts[2] in ("logic", *FIT_STAGES, LADDER):
         subject, corner, stage = parts
     elif len(parts) == 4 and parts[2] in EDGES and ROUND.fullmatch(parts[3]):
         subject, corner, stage = parts[:3]
@@ -119,16 +122,18 @@ def stage_of(deck):
     if found is None:
         raise CostError(f"deck name {deck!r} is not CELL/CORNER/logic, CELL/CORNER/EDGE/ROUND "
                         f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}, "
+                        f"nor SUBJECT/CORNER/{LADDER}, "
                         f"nor CELL/CORNER/EDGE/SWEEP with SWEEP one of {', '.join(SWEEP_STAGES)}")
     return found
 
 
 def bench_stage_of(deck):
-    """Corner, subject and stage of a deck that an le bench runs."""
+    """Corner, subject and stage of a deck that an le bench or the gate-rc bench runs."""
     found = split_deck(deck, ("capacitance", "bench"))
-    if found is None or found[2] not in BENCH_STAGES:
+    if found is None or found[2] not in (*LE_BENCH_STAGES, LADDER):
         raise CostError(f"deck name {deck!r} is not an le bench deck, which is CELL/CORNER/logic, "
-                        f"SUBJECT/CORNER/chain, CELL/CORNER/EDGE/capacitance or CELL/CORNER/EDGE/bench")
+                        f"SUBJECT/CORNER/chain, CELL/CORNER/EDGE/capacitance or CELL/CORNER/EDGE/bench, "
+                        f"nor the gate-rc bench's CELL/CORNER/{LADDER}")
     return found
 
 
@@ -172,15 +177,22 @@ def tally(records):
     return stages
 
 
-def tally_benches(runs):
-    """Decks, points, CPU and peak memory of each le bench, from runs[(corner, cell)] = records."""
+def tally_benches(runs, kind="le"):
+    """Decks, points, CPU and peak memory of each bench of one kind, from runs[(corner, cell)] = records."""
+    if kind not in BENCH_KINDS:
+        raise CostError(f"bench kind {kind!r} is not one of {', '.join(BENCH_KINDS)}")
     benches = {}
     for (corner, cell), records in runs.items():
         row = benches.setdefault((corner, cell), Stage())
+        # an le bench also runs the unit inverter, and the gate-rc bench only its own cell's ladders
+        subjects = (cell, UNIT_CELL) if kind == "le" else (cell,)
         for record in records:
-            deck_corner, subject, _ = bench_stage_of(record["deck"])
-            if deck_corner != corner or subject not in (cell, UNIT_CELL):
-                raise CostError(f"the le bench of {cell} at {corner} holds the run {record['deck']!r}, "
+            deck_corner, subject, stage = bench_stage_of(record["deck"])
+            if (stage == LADDER) != (kind == "gate-rc"):
+                raise CostError(f"the {kind} bench of {cell} at {corner} holds the run {record['deck']!r}, "
+                                f"which the {kind} bench does not run")
+            if deck_corner != corner or subject not in subjects:
+                raise CostError(f"the {kind} bench of {cell} at {corner} holds the run {record['deck']!r}, "
                                 f"which belongs to another corner or cell")
             row.decks += 1
             row.points += record["points"]
@@ -307,23 +319,38 @@ def price_sweeps(stages, corners):
     return tuple(prices)
 
 
-def price_benches(benches, built, corners, cells=None):
-    """Each le bench at its mean points and CPU per built corner, at every corner."""
-    cells = sorted(cells if cells is not None else {cell for _, cell in benches})
-    stray = sorted({corner for corner, _ in benches} - set(built))
-    if stray:
-        raise CostError(f"le benches ran at {', '.join(stray)}, where the build made nothing")
+def price_ladders(stages, corners):
+    """The gate-rc ladder run of each subject at its mean points and CPU per built corner, at every corner."""
+    built = sorted({corner for corner, _, _ in stages})
+    subjects = sorted({subject for _, subject, stage in stages if stage == LADDER})
     prices = []
-    for cell in cells:
-        at = {corner: row for (corner, name), row in benches.items() if name == cell}
-        points, cpu = mean_per_corner(at, built, f"le bench of {cell}")
-        prices.append(RunPrice("bench", len(corners), points, cpu, cell))
+    for subject in subjects:
+        at = {corner: row for (corner, name, stage), row in stages.items() if name == subject and stage == LADDER}
+        points, cpu = mean_per_corner(at, built, f"{LADDER} run of {subject}")
+        prices.append(RunPrice(LADDER, len(corners), points, cpu, subject))
     return tuple(prices)
 
 
-def predict(stages, char, corners, library, benches=None, bench_cells=None):
-    """Each built cell at its own points per table and CPU per point, each fit stage, fit sweep and
-    le bench at its mean per built corner, all at every corner."""
+def price_benches(benches, built, corners, cells=None, kind="le"):
+    """Each bench of one kind at its mean points and CPU per built corner, at every corner."""
+    cells = sorted(cells if cells is not None else {cell for _, cell in benches})
+    stray = sorted({corner for corner, _ in benches} - set(built))
+    if stray:
+        raise CostError(f"{kind} benches ran at {', '.join(stray)}, where the build made nothing")
+    prices = []
+    for cell in cells:
+        at = {corner: row for (corner, name), row in benches.items() if name == cell}
+        points, cpu = mean_per_corner(at, built, f"{kind} bench of {cell}")
+        prices.append(RunPrice(f"{kind} bench", len(corners), points, cpu, cell))
+    return tuple(prices)
+
+
+def predict(stages, char, corners, library, benches=None, bench_cells=None, gate_rc=None):
+    """Each built cell at its own points per table and CPU per point, each fit stage, fit sweep, ladder run,
+    le bench and gate-rc bench at its mean per built corner, all at every corner.
+
+    benches and gate_rc are the tallies of the le and gate-rc benches, keyed by (corner, cell).
+    """
     if not corners:
         raise CostError("no corners to price")
     # Price a subject as a cell only when it has transition tables, because inv_1 also carries
@@ -340,8 +367,12 @@ def predict(stages, char, corners, library, benches=None, bench_cells=None):
     cells = tuple(price_cell(cell, stages, char, corners) for cell in built)
     fits = price_fits(stages, corners)
     sweeps = price_sweeps(stages, corners)
+    ladders = price_ladders(stages, corners)
+    made = sorted({corner for corner, _, _ in stages})
     priced = ()
     if benches is not None:
-        priced = price_benches(benches, sorted({corner for corner, _, _ in stages}), corners, bench_cells)
+        priced += price_benches(benches, made, corners, bench_cells)
+    if gate_rc is not None:
+        priced += price_benches(gate_rc, made, corners, kind="gate-rc")
     not_priced = tuple(cell for cell in library if cell not in built)
-    return Prediction(tuple(corners), cells, fits, not_priced, sweeps, priced)
+    return Prediction(tuple(corners), cells, fits, not_priced, sweeps, priced, ladders)

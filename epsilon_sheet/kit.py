@@ -82,6 +82,14 @@ def _subcircuits(path):
     return found
 
 
+def subcircuit_in(path, cell):
+    """Ports and text of one subcircuit of a SPICE file, such as signoff's netlist of a bench's cell."""
+    found = _subcircuits(str(path)).get(cell)
+    if found is None:
+        raise KitError(f"cell {cell} is not in {path}")
+    return list(found[0]), found[1]
+
+
 @functools.cache
 def _macro_sizes(path):
     sizes = {}
@@ -188,10 +196,7 @@ class Kit:
         raise KitError(f"cell {cell} has no pin {pin}")
 
     def subcircuit(self, cell):
-        found = _subcircuits(str(self.spice_path)).get(cell)
-        if found is None:
-            raise KitError(f"cell {cell} is not in {self.spice_path}")
-        return list(found[0]), found[1]
+        return subcircuit_in(self.spice_path, cell)
 
     def devices(self, cell):
         _, text = self.subcircuit(cell)

@@ -198,3 +198,77 @@ def check_benches(text, records):
             if row.startswith(f"{check}:") and row[len(check) + 1:] not in worsts[check]:
                 problems.append(f"{row} names no entry of the le benches")
     return problems
+
+
+# gate-resistance ladder rows
+
+LADDER_ROWS = {"ladder_closed_form": "closed_form_worst_pct", "ladder_branch_scaling": "branch_scaling_worst_pct"}
+
+
+def ladder_value(value, corner):
+    return f"{value:.1f}% at {corner}"
+
+
+def read_ladder_records(folder, corners, sources):
+    """The gate-rc bench record of every corner, each made from the tree's own sources."""
+    records, problems = [], []
+    for corner in corners:
+        path = Path(folder) / f"{corner}.json"
+        if not path.exists():
+            problems.append(f"{path} is missing: signoff run writes it through ep bench gate-rc")
+            continue
+        try:
+            record = json.loads(path.read_text())
+            name, made, figures = record["corner"]["name"], record["sources"], record["figures"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            problems.append(f"{path} does not hold a gate-rc bench record: {error!r}")
+            continue
+        if name != corner or not isinstance(figures, dict):
+            problems.append(f"{path} holds no figures of {corner}")
+            continue
+        if made != sources:
+            problems.append(f"{path} was made from other sources than the tree's, so it is stale")
+            continue
+        records.append(record)
+    return records, problems
+
+
+def check_ladders(text, records, limits, name):
+    """Each ladder row stands with every corner's measured value while some corner misses its limit, and only then."""
+    rows = dict(parse(text))
+    problems = []
+    for row, figure in LADDER_ROWS.items():
+        key = f"{name}:spec:{row}"
+        if row not in limits:
+            problems.append(f"the configuration gives no limit for {row}")
+            continue
+        values, broken = [], False
+        for record in records:
+            corner = record["corner"]["name"]
+            try:
+                value = float(record["figures"][figure]["value"])
+            except (KeyError, TypeError, ValueError) as error:
+                problems.append(f"{figure} of the gate-rc bench at {corner} cannot be read: {error!r}")
+                broken = True
+                continue
+            if not math.isfinite(value):
+                problems.append(f"{figure} of the gate-rc bench at {corner} is {value}, not a number")
+                broken = True
+                continue
+            values.append((corner, value))
+        if broken:
+            continue
+        missed = [(corner, value) for corner, value in values if value > limits[row]]
+        if key not in rows:
+            if missed:
+                problems.append(f"{key} misses ({', '.join(ladder_value(v, c) for c, v in missed)}) but is not listed")
+            continue
+        if not missed:
+            problems.append(f"{key} is listed but meets its limit of {limits[row]:g}% at every corner, "
+                            f"so the row must go")
+            continue
+        absent = [ladder_value(value, corner) for corner, value in values
+                  if ladder_value(value, corner) not in rows[key]]
+        if absent:
+            problems.append(f"{key} is listed as {rows[key]!r}, which does not give the measured {', '.join(absent)}")
+    return problems

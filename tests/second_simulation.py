@@ -177,3 +177,85 @@ def bsim4_threshold(folder, header_path, model, width, length, temp, gate, polar
     if found is None:
         raise SecondSimulationError(f"no vth for {model} in {folder}:\n{log[-2000:]}")
     return abs(float(found.group(1)))
+
+
+# inv_16 as the kit's netlist draws it, sixteen fingers of each
+INV_16_FINGERS = {
+    "n": ("sky130_fd_pr__nfet_01v8", 0.65, 0.15, 16),
+    "p": ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 16),
+}
+
+
+def check_inv_16_fingers():
+    found = sorted(re.findall(r"(sky130_fd_pr__\w+) w=(\S+)u l=(\S+)u", cell_netlist("sky130_fd_sc_hd__inv_16")))
+    expected = sorted((model, f"{width * 1e6:g}", f"{length * 1e6:g}")
+                      for model, width, length, count in INV_16_FINGERS.values() for _ in range(count))
+    if found != expected:
+        raise SecondSimulationError(f"inv_16 devices in the kit are {found}, not {expected}")
+
+
+def fractional_m(folder, multiplier, temp=25.0, vdd=1.8):
+    """Drain current at full bias and gate charge over the swing of inv_16's finger devices, at m = 1 and m = multiplier."""
+    check_inv_16_fingers()
+    stop = 1e-9
+    lines = []
+    for side, (model, width, length, _) in INV_16_FINGERS.items():
+        for label, m in (("whole", 1), ("part", multiplier)):
+            name = f"{side}_{label}"
+            if side == "n":
+                lines += [f"vg_{name} g_{name} 0 pwl(0 0 100p 0 300p {vdd:g})", f"vd_{name} d_{name} 0 {vdd:g}",
+                          f"x{name} d_{name} g_{name} 0 0 {model} w={width:g} l={length:g} m={m:g}"]
+            else:
+                lines += [f"vg_{name} g_{name} 0 pwl(0 {vdd:g} 100p {vdd:g} 300p 0)", f"vd_{name} d_{name} 0 0",
+                          f"vs_{name} s_{name} 0 {vdd:g}",
+                          f"x{name} d_{name} g_{name} s_{name} s_{name} {model} w={width:g} l={length:g} m={m:g}"]
+            lines += [f".meas tran q_{name} integ i(vg_{name}) from=0 to={stop:g}",
+                      f".meas tran i_{name} find i(vd_{name}) at={stop:g}"]
+    deck = (f"inv_16 finger devices at m = 1 and m = {multiplier:g}\n{header(temp, vdd)}" + "\n".join(lines)
+            + f"\n.tran 1p {stop:g}\n.end\n")
+    values = run(deck, folder, "fractional_m")
+    return {side: {"current": values[f"i_{side}_part"] / values[f"i_{side}_whole"],
+                   "charge": values[f"q_{side}_part"] / values[f"q_{side}_whole"]} for side in INV_16_FINGERS}
+
+
+def poly_resistance(folder, width, length, temp):
+    """The kit's generic poly resistor at a temperature, as ngspice simulates it."""
+    deck = (f"generic poly resistor at {temp:g} C\n{header(temp, 1.8)}"
+            f"vr a 0 1\nxr a 0 sky130_fd_pr__res_generic_po w={width:g} l={length:g}\n"
+            ".control\nop\nprint i(vr)\n.endc\n.end\n")
+    return -1.0 / run(deck, folder, f"poly_{temp:g}")["i(vr)"]
+
+
+def ladder_delays(folder, splits, branches, links, ramp, temp, vdd=1.8):
+    """Delta t of the inv_16 ladder with its I branches drawn one by one, by ngspice's own measures.
+
+    links holds the ohms of one link of one branch for each side. The shorted ladder is the merged device, and the
+    load is four inverters of merged devices.
+    """
+    check_inv_16_fingers()
+    lines = [f"vin in 0 pwl(0 0 20p 0 {20e-12 + ramp:g} {vdd:g} 1n {vdd:g} {1e-9 + ramp:g} 0)",
+             f"vpwr pwr 0 {vdd:g}", f"vload vload 0 {vdd:g}"]
+    for side, (model, width, length, count) in INV_16_FINGERS.items():
+        rail = "0" if side == "n" else "pwr"
+        load_rail = "0" if side == "n" else "vload"
+        share = count / (splits * branches)
+        for branch in range(branches):
+            previous = "in"
+            for index in range(splits):
+                node = f"{side}{branch}_{index}"
+                lines.append(f"r{node} {previous} {node} {links[side]:.10g}")
+                lines.append(f"x{node} ladder {node} {rail} {rail} {model} w={width:g} l={length:g} m={share:.10g}")
+                previous = node
+        lines.append(f"x{side}short shorted in {rail} {rail} {model} w={width:g} l={length:g} m={count}")
+        for gate in range(4):
+            for output in ("ladder", "shorted"):
+                lines.append(f"x{side}load{gate}{output} far{gate}{output} {output} {load_rail} {load_rail} {model} "
+                             f"w={width:g} l={length:g} m={count}")
+    half = vdd / 2
+    for output in ("ladder", "shorted"):
+        lines.append(f".meas tran fall_{output} trig v(in) val={half:g} rise=1 targ v({output}) val={half:g} fall=1")
+        lines.append(f".meas tran rise_{output} trig v(in) val={half:g} fall=1 targ v({output}) val={half:g} rise=1")
+    deck = (f"inv_16 ladder at N = {splits} and I = {branches} with its branches drawn apart\n{header(temp, vdd)}"
+            ".options method=gear\n" + "\n".join(lines) + "\n.tran 0.25p 2n 0 0.25p\n.end\n")
+    values = run(deck, folder, f"ladder_{splits}_{branches}")
+    return {edge: values[f"{edge}_ladder"] - values[f"{edge}_shorted"] for edge in ("rise", "fall")}

@@ -93,3 +93,32 @@ def test_views_not_built_yet_fail_and_stand_in_pending(flags, view, tmp_path, ca
     assert not any(tmp_path.iterdir())
     keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     assert f"view:{view}" in keys
+
+
+def test_the_specification_gate_rc_line_parses_its_counts(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    arguments = parsed(["gate-rc", "--cell", "sky130_fd_sc_hd__inv_16", "--split", "1,4,16,64", "--branches", "1,2,4"])
+    assert (arguments.cell, arguments.split, arguments.branches) == ("sky130_fd_sc_hd__inv_16", [1, 4, 16, 64], [1, 2, 4])
+    assert names(selected_corners(arguments)) == ["tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"]
+
+
+@pytest.mark.parametrize("text", ["1,x,16", "0,4", "1,-2", ""])
+def test_a_count_that_is_not_a_whole_number_of_at_least_one_is_refused(text, capsys):
+    with pytest.raises(SystemExit):
+        parsed(["gate-rc", "--split", text])
+    assert "--split" in capsys.readouterr().err
+
+
+def test_the_gate_rc_bench_runs_only_under_signoff(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["--build", str(tmp_path), "bench", "gate-rc"]) == 1
+    assert "is not set" in capsys.readouterr().err
+    assert not (tmp_path / "bench").exists()
+
+
+def test_the_le_bench_needs_its_cell(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main(["--build", str(tmp_path), "bench", "le"]) == 1
+    assert "needs --cell" in capsys.readouterr().err

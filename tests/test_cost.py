@@ -516,6 +516,98 @@ def test_logic_run_without_tables_or_sweeps_fails(tmp_path):
         cost.predict(cost.tally(records), char, CORNERS, [CHEAP, SWEPT])
 
 
+def ladder_record(corner, cpu_s, cell=DEAR):
+    return {"deck": f"{cell}/{corner}/ladder", "points": 3, "cpu_s": cpu_s, "peak_mb": 133.6, "finished": 0.0}
+
+
+def test_ladder_deck_is_a_stage_of_its_own(tmp_path):
+    assert cost.stage_of(f"{DEAR}/{CORNERS[0]}/ladder") == (CORNERS[0], DEAR, "ladder")
+    (tmp_path / "ladder.json").write_text(json.dumps(ladder_record(CORNERS[0], 10.36)))
+    records = cost.read_records(tmp_path)
+    assert cost.tally(records)[(CORNERS[0], DEAR, "ladder")].points == 3
+
+
+@pytest.mark.parametrize("deck", [
+    f"{DEAR}/ladder",
+    f"{DEAR}/{CORNERS[0]}/ladder/round00",
+    f"{DEAR}/{CORNERS[0]}/rise/ladder",
+    f"lib/{DEAR}/{CORNERS[0]}/ladder",
+    f"{DEAR}//ladder",
+    f"/{CORNERS[0]}/ladder",
+    f"{DEAR}/{CORNERS[0]}/Ladder",
+])
+def test_garbled_ladder_deck_is_rejected(tmp_path, deck):
+    with pytest.raises(cost.CostError, match="nor SUBJECT/CORNER/ladder, nor CELL/CORNER/EDGE/SWEEP"):
+        cost.stage_of(deck)
+    (tmp_path / "bad.json").write_text(json.dumps(dict(ladder_record(CORNERS[0], 10.0), deck=deck)))
+    with pytest.raises(cost.CostError, match="deck name"):
+        cost.read_records(tmp_path)
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ladder_is_priced_at_the_mean_per_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, CHEAP, CORNERS[1], CHEAP_RUNS)
+    records += [ladder_record(dear, 12.0), ladder_record(cheap, 8.0)]
+    if reverse:
+        records.reverse()
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    (ladder,) = prediction.ladders
+    assert (ladder.stage, ladder.cell, ladder.corners) == ("ladder", DEAR, 3)
+    assert [cell.cell for cell in prediction.cells] == [CHEAP]
+    # 3 corners of the mean 10.0 s, where either corner alone would give 36 s or 24 s
+    assert ladder.cpu_per_corner * 1000 == pytest.approx(10000.0)
+    assert ladder.cpu_s * 1000 == pytest.approx(30000.0)
+    assert ladder.cpu_s * 1000 != pytest.approx(36000.0, abs=1.0)
+    assert ladder.cpu_s * 1000 != pytest.approx(24000.0, abs=1.0)
+    assert ladder.points == pytest.approx(9.0, abs=1e-9)
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0 + 30000.0)
+    assert prediction.build_points == pytest.approx(3 * 42 + 9, abs=1e-9)
+    assert prediction.bench_cpu_s == 0
+
+
+@pytest.mark.parametrize("ran, lacks", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+def test_ladder_missing_at_a_built_corner_fails(tmp_path, ran, lacks):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_cell(char, records, CHEAP, CORNERS[1], CHEAP_RUNS)
+    records.append(ladder_record(ran, 10.0))
+    message = f"no ladder run of {DEAR} at {lacks}, a corner that the build made, though it ran at {ran}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_build_without_ladder_runs_is_priced_as_before(tmp_path, tool, capsys):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    build_fit(records, CORNERS[0], {"chain": 6.0, "ring": 1.5, "threshold": 0.6})
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    assert prediction.ladders == ()
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0 + 3 * 8100.0)
+    assert prediction.build_points == pytest.approx(3 * 42 + 3 * 5, abs=1e-9)
+    tool.print_prediction(prediction)
+    printed = capsys.readouterr().out.splitlines()
+    assert "gate-rc ladders not priced, because none were built" in printed
+    assert not any(line.startswith("gate-rc ladder ") for line in printed)
+
+
+def test_ladder_is_printed_as_a_build_stage(tmp_path, tool, capsys):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    records.append(ladder_record(CORNERS[0], 12.0))
+    tool.print_prediction(cost.predict(cost.tally(records), char, CORNERS, [CHEAP]))
+    printed = capsys.readouterr().out.splitlines()
+    first = [line.split()[0] for line in printed]
+    assert printed[first.index("total") - 1].split() == [DEAR, "3", "12.00", "9", "0.60"]
+    assert "0.6 CPU minutes, 0.3 minutes on 2 cores, for the build of 1 cells and 1 ladder run at 3 corners" in printed
+
+
 def test_bench_decks_are_accepted_in_the_bench_tally(tmp_path):
     records = bench_records(DEAR, CORNERS[0], 9.0)
     for item in records:
@@ -604,6 +696,85 @@ def test_bench_at_a_corner_the_build_did_not_make_fails(tmp_path):
         priced_benches(tmp_path, runs)
 
 
+def test_gate_rc_bench_is_tallied_apart_from_the_le_benches(tmp_path):
+    assert cost.bench_stage_of(f"{DEAR}/{CORNERS[0]}/ladder") == (CORNERS[0], DEAR, "ladder")
+    (tmp_path / "ladder.json").write_text(json.dumps(ladder_record(CORNERS[0], 10.36)))
+    records = cost.read_records(tmp_path, bench=True)
+    benches = cost.tally_benches({(CORNERS[0], DEAR): records}, "gate-rc")
+    row = benches[(CORNERS[0], DEAR)]
+    assert (row.decks, row.points, row.cpu_s * 1000, row.peak_mb) == (1, 3, pytest.approx(10360.0), 133.6)
+    with pytest.raises(cost.CostError, match="which the le bench does not run"):
+        cost.tally_benches({(CORNERS[0], DEAR): records})
+
+
+@pytest.mark.parametrize("deck, message", [
+    (f"{DEAR}/{CORNERS[1]}/ladder", "belongs to another corner or cell"),
+    (f"{CHEAP}/{CORNERS[0]}/ladder", "belongs to another corner or cell"),
+    (f"{DEAR}/{CORNERS[0]}/rise/bench", "which the gate-rc bench does not run"),
+])
+def test_gate_rc_bench_run_of_another_corner_cell_or_bench_fails(deck, message):
+    records = [ladder_record(CORNERS[0], 10.0), dict(ladder_record(CORNERS[0], 10.0), deck=deck)]
+    with pytest.raises(cost.CostError, match=f"the gate-rc bench of {DEAR} at {CORNERS[0]} holds the run .*{message}"):
+        cost.tally_benches({(CORNERS[0], DEAR): records}, "gate-rc")
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_rc_bench_is_priced_at_the_mean_per_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    char = tmp_path / "char"
+    records = []
+    for corner in CORNERS[:2]:
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+    le = {(corner, DEAR): bench_records(DEAR, corner, 30.0) for corner in CORNERS[:2]}
+    ladders = {(dear, DEAR): [ladder_record(dear, 12.0)], (cheap, DEAR): [ladder_record(cheap, 8.0)]}
+    if reverse:
+        ladders = dict(reversed(list(ladders.items())))
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP], cost.tally_benches(le), None,
+                              cost.tally_benches(ladders, "gate-rc"))
+    assert [(bench.stage, bench.cell) for bench in prediction.benches] == [("le bench", DEAR), ("gate-rc bench", DEAR)]
+    gate_rc = prediction.benches[1]
+    # 3 corners of the mean 10.0 s, where either corner alone would give 36 s or 24 s
+    assert gate_rc.cpu_per_corner * 1000 == pytest.approx(10000.0)
+    assert gate_rc.cpu_s * 1000 == pytest.approx(30000.0)
+    assert gate_rc.cpu_s * 1000 != pytest.approx(36000.0, abs=1.0)
+    assert gate_rc.cpu_s * 1000 != pytest.approx(24000.0, abs=1.0)
+    assert gate_rc.points == pytest.approx(9.0, abs=1e-9)
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0)
+    assert prediction.bench_cpu_s * 1000 == pytest.approx(90000.0 + 30000.0)
+    assert prediction.points == pytest.approx(3 * 42 + 3 * 18 + 9, abs=1e-9)
+
+
+def test_gate_rc_bench_missing_at_a_built_corner_fails(tmp_path):
+    ladders = cost.tally_benches({(CORNERS[0], DEAR): [ladder_record(CORNERS[0], 10.0)]}, "gate-rc")
+    char = tmp_path / "char"
+    records = []
+    for corner in CORNERS[:2]:
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+    message = f"no gate-rc bench of {DEAR} at {CORNERS[1]}, a corner that the build made, though it ran at {CORNERS[0]}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP], gate_rc=ladders)
+
+
+def test_both_bench_kinds_are_printed(tmp_path, tool, capsys):
+    le = cost.tally_benches({(CORNERS[0], DEAR): bench_records(DEAR, CORNERS[0], 9.0)})
+    ladders = cost.tally_benches({(CORNERS[0], DEAR): [ladder_record(CORNERS[0], 12.0)]}, "gate-rc")
+    tool.print_benches({"le": le, "gate-rc": ladders})
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    tool.print_prediction(cost.predict(cost.tally(records), char, CORNERS, [CHEAP], le, None, ladders))
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "le and gate-rc benches, apart from the build"
+    assert printed[2].split() == [CORNERS[0], "le", DEAR, "9", "18", "9.0", "43.0"]
+    assert printed[3].split() == [CORNERS[0], "gate-rc", DEAR, "1", "3", "12.0", "133.6"]
+    assert printed[4].split() == ["total", "10", "21", "21.0", "133.6"]
+    heading = printed.index(next(line for line in printed if line.startswith("gate-rc bench ")))
+    assert printed[heading + 1].split() == [DEAR, "3", "12.00", "9", "0.60"]
+    # 1.5 s of build, 27 s of le bench and 36 s of gate-rc bench
+    assert "1.1 CPU minutes, 0.5 minutes on 2 cores, with the 1 le bench and 1 gate-rc bench at 3 corners" in printed
+    assert not any("not priced, because it was not run" in line for line in printed)
+
+
 def test_minutes_are_printed_with_and_without_the_benches(tmp_path, tool, capsys):
     runs = {(corner, DEAR): bench_records(DEAR, corner, 60.0) for corner in CORNERS[:2]}
     prediction = priced_benches(tmp_path, runs)
@@ -611,7 +782,7 @@ def test_minutes_are_printed_with_and_without_the_benches(tmp_path, tool, capsys
     printed = capsys.readouterr().out.splitlines()
     # 1.5 s of build and 180 s of benches
     assert "0.0 CPU minutes, 0.0 minutes on 2 cores, for the build of 1 cells at 3 corners" in printed
-    assert "3.0 CPU minutes, 1.5 minutes on 2 cores, with the 1 le benches at 3 corners" in printed
+    assert "3.0 CPU minutes, 1.5 minutes on 2 cores, with the 1 le bench at 3 corners" in printed
     assert any(line.startswith("signoff also replays its faults (xnor2_2_wrong_sense)") and "not priced" in line
                for line in printed)
     assert printed[printed.index(next(line for line in printed if line.startswith("le bench"))) + 1].split() == [
@@ -634,17 +805,20 @@ FAKE_BENCH = """#!{python}
 import json, os, sys
 from pathlib import Path
 cell = sys.argv[sys.argv.index("--cell") + 1]
-if cell == {failing!r}:
+if {failing!r} in (cell, sys.argv[sys.argv.index("bench") + 1]):
     sys.exit(3)
 corner = os.environ["SIGNOFF_CORNER"]
 cache = Path(os.environ["SIGNOFF_DIR"]) / "ep" / "cache"
 cache.mkdir(parents=True)
 seen = {{name: os.environ[name] for name in os.environ if name.startswith("SIGNOFF_")}}
 (Path(os.environ["SIGNOFF_DIR"]) / "seen.json").write_text(json.dumps(dict(seen, argv=sys.argv[1:])))
-(cache / "a.json").write_text(json.dumps({{"deck": cell + "/" + corner + "/rise/bench", "points": 5,
-                                          "cpu_s": 2.0, "peak_mb": 30.0}}))
-print("unseen_worst = 0.5")
-print("gp_worst = 0.05")
+if "gate-rc" in sys.argv:
+    deck, figures = "/ladder", ["closed_form_worst_pct = 61.9", "branch_scaling_worst_pct = 16.2"]
+else:
+    deck, figures = "/rise/bench", ["unseen_worst = 0.5", "gp_worst = 0.05"]
+(cache / "a.json").write_text(json.dumps({{"deck": cell + "/" + corner + deck, "points": 5, "cpu_s": 2.0,
+                                          "peak_mb": 30.0}}))
+print("\\n".join(figures))
 """
 
 
@@ -659,8 +833,9 @@ def test_benches_run_on_the_build_header_at_each_built_corner(tmp_path, tool, ca
     build = tmp_path / "build"
     corner = Corner(CORNERS[2], "tt", 1.8, -55.0)
     arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
-    runs = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR])
+    runs, ladders = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR])
     assert [item["deck"] for item in runs[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/rise/bench"]
+    assert ladders == {}
     seen = json.loads((build / "bench_runs" / CORNERS[2] / DEAR / "seen.json").read_text())
     assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
     assert seen["SIGNOFF_NETLIST"] == str(build / "netlist" / f"{DEAR}.spice")
@@ -680,3 +855,62 @@ def test_failing_bench_fails_the_cost_after_the_others(tmp_path, tool, capsys):
         tool.run_benches(fake_ep(tmp_path, DEAR), arguments, build, [corner], [DEAR, SWEPT])
     assert (build / "bench_runs" / CORNERS[0] / SWEPT / "ep" / "cache" / "a.json").exists()
     assert f"le bench {DEAR} at {CORNERS[0]} exited 3" in capsys.readouterr().out
+
+
+GATE_RC_ARGUMENTS = ["bench", "gate-rc", "--cell", DEAR, "--split", "1,4,16,64", "--branches", "1,2,4"]
+
+
+def test_gate_rc_bench_runs_beside_the_le_benches(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    corner = Corner(CORNERS[2], "tt", 1.8, -55.0)
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
+    runs, ladders = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR],
+                                     (DEAR, GATE_RC_ARGUMENTS))
+    assert [item["deck"] for item in runs[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/rise/bench"]
+    assert [item["deck"] for item in ladders[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/ladder"]
+    folder = build / "bench_runs" / CORNERS[2] / "gate_rc"
+    seen = json.loads((folder / "seen.json").read_text())
+    assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
+    assert seen["SIGNOFF_NETLIST"] == str(build / "netlist" / f"{DEAR}.spice")
+    assert (seen["SIGNOFF_CORNER"], float(seen["SIGNOFF_VDD"]), float(seen["SIGNOFF_TEMP"])) == (CORNERS[2], 1.8, -55.0)
+    assert seen["SIGNOFF_DIR"] == str(folder)
+    assert seen["argv"] == ["--config", "signoff/hd.toml", "--build", str(build), *GATE_RC_ARGUMENTS, "--jobs", "2"]
+    printed = capsys.readouterr().out
+    assert (f"gate-rc bench {DEAR} at {CORNERS[2]}: closed_form_worst_pct = 61.9, "
+            f"branch_scaling_worst_pct = 16.2") in printed
+
+
+def test_failing_gate_rc_bench_fails_the_cost_by_corner(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    corners = [Corner(CORNERS[0], "tt", 1.8, 25.0), Corner(CORNERS[1], "tt", 1.8, 125.0)]
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=None)
+    with pytest.raises(SystemExit, match=f"cost: the gate-rc bench at {CORNERS[0]}, {CORNERS[1]} failed"):
+        tool.run_benches(fake_ep(tmp_path, "gate-rc"), arguments, build, corners, [DEAR], (DEAR, GATE_RC_ARGUMENTS))
+    assert (build / "bench_runs" / CORNERS[1] / DEAR / "ep" / "cache" / "a.json").exists()
+    assert f"gate-rc bench {DEAR} at {CORNERS[1]} exited 3" in capsys.readouterr().out
+
+
+def test_gate_rc_bench_is_found_in_the_configuration(tool):
+    assert tool.gate_rc_bench("signoff/hd.toml") == (DEAR, GATE_RC_ARGUMENTS)
+
+
+UNNAMED = re.escape("no single [[bench]] named gate_rc")
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('name = "le_inv_16"\ncell = "X"\ncommand = "ep bench le --cell X"', UNNAMED),
+    ('name = "gate_rc"\ncommand = "ep bench gate-rc"', UNNAMED),
+    ('name = "gate_rc"\ncell = "X"\ncommand = "make gate-rc"', "is not ep bench gate-rc"),
+    ('name = "gate_rc"\ncell = "X"\ncommand = "ep bench gate-rc --cell \'X"', "does not split into words"),
+    ('name = "gate_rc"\ncell = "X"\ncommand = "ep bench gate-rc --cell Y"', "runs Y, where its entry names X"),
+])
+def test_unusable_gate_rc_entry_fails_plainly(tmp_path, tool, entry, message):
+    (tmp_path / "hd.toml").write_text(f"[[bench]]\n{entry}\n")
+    with pytest.raises(cost.CostError, match=message):
+        tool.gate_rc_bench(str(tmp_path / "hd.toml"))
+
+
+def test_gate_rc_entry_without_a_cell_option_runs_its_cell(tmp_path, tool):
+    (tmp_path / "hd.toml").write_text('[[bench]]\nname = "gate_rc"\ncell = "X"\n'
+                                      'command = ".venv/bin/python -m epsilon_sheet.cli bench gate-rc --split 1,4"\n')
+    assert tool.gate_rc_bench(str(tmp_path / "hd.toml")) == ("X", ["bench", "gate-rc", "--split", "1,4", "--cell", "X"])

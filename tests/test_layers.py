@@ -4,7 +4,7 @@ import pytest
 
 from epsilon_sheet.manifest import ROOT
 
-BESIDE_THE_CHARACTERISATION = ("effort", "gateload", "coefficients", "bench", "kitfiles", "decks")
+BESIDE_THE_CHARACTERISATION = ("effort", "gateload", "coefficients", "bench", "kitfiles", "decks", "gate_rc")
 
 
 def imported(module):

@@ -258,3 +258,85 @@ def test_a_record_of_another_model_is_stale(tmp_path):
     (model_folder / f"{PAIR[1]}.json").unlink()
     records, problems = pending.read_bench_records(bench_folder, model_folder, [PAIR])
     assert records == [] and len(problems) == 1 and "so it is stale" in problems[0]
+
+
+# gate-resistance ladder rows
+
+LIMITS = {"ladder_closed_form": 5.0, "ladder_branch_scaling": 5.0}
+
+
+def ladder_record(corner, closed, branching, sources="tree"):
+    return {"corner": {"name": corner}, "sources": sources,
+            "figures": {"closed_form_worst_pct": {"value": closed},
+                        "branch_scaling_worst_pct": {"value": branching}}}
+
+
+def ladder_rows(closed=None, branching=None):
+    text = ""
+    if closed:
+        text += f"hd:spec:ladder_closed_form  misses by {closed}\n"
+    if branching:
+        text += f"hd:spec:ladder_branch_scaling  misses by {branching}\n"
+    return text
+
+
+def test_ladder_rows_that_give_every_corner_stand():
+    records = [ladder_record("tt_025C_1v80", 61.854, 16.198), ladder_record("tt_125C_1v80", 4.2, 3.1)]
+    text = ladder_rows("61.9% at tt_025C_1v80 and 4.2% at tt_125C_1v80",
+                       "16.2% at tt_025C_1v80 and 3.1% at tt_125C_1v80")
+    assert pending.check_ladders(text, records, LIMITS, "hd") == []
+
+
+@pytest.mark.parametrize("values", [(5.01, 1.0), (1.0, 5.01)])
+def test_a_ladder_figure_just_past_its_limit_must_be_listed(values):
+    records = [ladder_record("tt_025C_1v80", values[0], 0.5), ladder_record("tt_125C_1v80", values[1], 0.5)]
+    problems = pending.check_ladders("", records, LIMITS, "hd")
+    assert problems == ["hd:spec:ladder_closed_form misses (5.0% at "
+                        f"{'tt_025C_1v80' if values[0] > 5 else 'tt_125C_1v80'}) but is not listed"]
+
+
+def test_a_ladder_row_whose_figure_meets_its_limit_must_go():
+    records = [ladder_record("tt_025C_1v80", 4.99, 0.5)]
+    problems = pending.check_ladders(ladder_rows("4.99% at tt_025C_1v80"), records, LIMITS, "hd")
+    assert len(problems) == 1 and "must go" in problems[0] and "ladder_closed_form" in problems[0]
+
+
+def test_a_ladder_row_that_lacks_a_corner_or_holds_an_old_value_fails():
+    records = [ladder_record("tt_025C_1v80", 61.854, 0.5), ladder_record("tt_125C_1v80", 56.1, 0.5)]
+    for stated in ("61.9% at tt_025C_1v80", "61.9% at tt_025C_1v80 and 56.0% at tt_125C_1v80"):
+        problems = pending.check_ladders(ladder_rows(stated), records, LIMITS, "hd")
+        assert len(problems) == 1 and "56.1% at tt_125C_1v80" in problems[0]
+    # a corner that meets the limit is stated too
+    records[1] = ladder_record("tt_125C_1v80", 4.2, 0.5)
+    problems = pending.check_ladders(ladder_rows("61.9% at tt_025C_1v80"), records, LIMITS, "hd")
+    assert len(problems) == 1 and "4.2% at tt_125C_1v80" in problems[0]
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "garbled"])
+def test_an_unreadable_ladder_figure_fails(value):
+    records = [ladder_record("tt_025C_1v80", value, 0.5)]
+    problems = pending.check_ladders("", records, LIMITS, "hd")
+    assert len(problems) == 1 and "closed_form_worst_pct" in problems[0]
+
+
+def test_a_ladder_row_without_a_limit_fails():
+    problems = pending.check_ladders("", [ladder_record("tt_025C_1v80", 1.0, 1.0)],
+                                     {"ladder_closed_form": 5.0}, "hd")
+    assert problems == ["the configuration gives no limit for ladder_branch_scaling"]
+
+
+def test_ladder_records_are_read_and_checked_against_the_tree(tmp_path):
+    folder = tmp_path / "gate_rc"
+    folder.mkdir()
+    (folder / "tt_025C_1v80.json").write_text(json.dumps(ladder_record("tt_025C_1v80", 1.0, 1.0)))
+    (folder / "tt_125C_1v80.json").write_text(json.dumps(ladder_record("tt_125C_1v80", 1.0, 1.0, "older")))
+    (folder / "tt_n55C_1v80.json").write_text("{garbled")
+    (folder / "ff_n40C_1v95.json").write_text(json.dumps(ladder_record("tt_025C_1v80", 1.0, 1.0)))
+    corners = ["tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80", "ff_n40C_1v95", "ss_100C_1v60"]
+    records, problems = pending.read_ladder_records(folder, corners, "tree")
+    assert [record["corner"]["name"] for record in records] == ["tt_025C_1v80"]
+    assert len(problems) == 4
+    assert "stale" in problems[0] and "tt_125C_1v80" in problems[0]
+    assert "does not hold" in problems[1]
+    assert "holds no figures of ff_n40C_1v95" in problems[2]
+    assert "missing" in problems[3] and "ss_100C_1v60" in problems[3]

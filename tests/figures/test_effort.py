@@ -4,7 +4,7 @@ import pytest
 
 import model_card
 import second_simulation
-from epsilon_sheet import config, effort, pending
+from epsilon_sheet import config, effort
 from epsilon_sheet.kit import Kit
 from epsilon_sheet.manifest import ROOT
 
@@ -18,33 +18,19 @@ def models(built):
     return {corner.name: json.loads(built(f"model/{corner.name}.json").read_text()) for corner in CORNERS}
 
 
-@pytest.fixture(scope="module")
-def listed():
-    return (ROOT / "signoff" / "pending").read_text()
-
-
-def judge(listed, key, missed, measured, message):
-    try:
-        verdict = pending.figure_verdict(listed, key, missed, measured)
-    except pending.PendingError as error:
-        pytest.fail(f"{error}. {message}")
-    if verdict == "listed":
-        pytest.xfail(f"{key} stands in signoff/pending. {message}")
-
-
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_ring_oscillator_stage_is_the_chain_line_at_fanout_one(models, listed, corner):
+def test_the_ring_oscillator_stage_is_the_chain_line_at_fanout_one(models, judge, corner):
     model = models[corner.name]
     line = model["tau"]["value"] * (1.0 + model["p_inv"]["value"])
     ring = model["ring"]["stage_delay"]["value"]
     error = abs(ring - line) / line
-    judge(listed, f"figure:ring/{corner.name}", error > RING_BOUND, f"{error:.1%}",
+    judge(f"figure:ring/{corner.name}", error > RING_BOUND, f"{error:.1%}",
           f"ring stage {ring * 1e12:.2f} ps against tau (1 + p_inv) {line * 1e12:.2f} ps, {error:.1%} apart")
 
 
 @pytest.mark.parametrize("device", effort.read_devices())
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, listed, corner, device, tmp_path):
+def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, judge, corner, device, tmp_path):
     entry = models[corner.name]["v_t"][device]
     kit = Kit()
     card = model_card.bin_in_use(kit.header_files(corner.process), device, entry["width_um"], entry["length_um"])
@@ -58,7 +44,7 @@ def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, listed, c
         (card.lmin, card.lmax, card.wmin, card.wmax), rel=1e-6, abs=0)
     reference = abs(card.vth0 + used["delvto"])
     difference = abs(entry["value"] - reference)
-    judge(listed, f"figure:vth0/{device}/{corner.name}", difference > THRESHOLD_BOUND, f"V_T {entry['value']:.3f} V",
+    judge(f"figure:vth0/{device}/{corner.name}", difference > THRESHOLD_BOUND, f"V_T {entry['value']:.3f} V",
           f"V_T {entry['value']:.3f} V against vth0 + delvto {reference:.3f} V of {card.name}, "
           f"{difference:.3f} V apart")
 
@@ -84,20 +70,20 @@ def unit_entries(model):
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_unit_inverter_hand_sizing_g_averages_one(models, listed, corner):
+def test_the_unit_inverter_hand_sizing_g_averages_one(models, judge, corner):
     rise, fall = unit_entries(models[corner.name])
     mean = (rise["g"] + fall["g"]) / 2.0
-    judge(listed, f"figure:inv_1_g/{corner.name}", abs(mean - 1.0) > HAND_SIZING_BOUND, f"mean g {mean:.3f}",
+    judge(f"figure:inv_1_g/{corner.name}", abs(mean - 1.0) > HAND_SIZING_BOUND, f"mean g {mean:.3f}",
           f"inv_1 hand-sizing g {rise['g']:.3f} (rise) and {fall['g']:.3f} (fall) average {mean:.3f}")
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_unit_inverter_hand_sizing_p_averages_p_inv(models, listed, corner):
+def test_the_unit_inverter_hand_sizing_p_averages_p_inv(models, judge, corner):
     model = models[corner.name]
     rise, fall = unit_entries(model)
     mean = (rise["p"] + fall["p"]) / 2.0
     p_inv = model["p_inv"]["value"]
-    judge(listed, f"figure:inv_1_p/{corner.name}", abs(mean - p_inv) > HAND_SIZING_BOUND, f"mean p {mean:.3f}",
+    judge(f"figure:inv_1_p/{corner.name}", abs(mean - p_inv) > HAND_SIZING_BOUND, f"mean p {mean:.3f}",
           f"inv_1 hand-sizing p {rise['p']:.3f} (rise) and {fall['p']:.3f} (fall) average {mean:.3f} "
           f"against p_inv {p_inv:.3f}")
 

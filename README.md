@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α and α′ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. The datasheet, the gate-resistance term and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α and α′ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document. The datasheet and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -31,9 +31,11 @@ The project needs the `signoff` command. It judges the written Liberty against f
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
 | `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
 | `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`, the only view built so far) |
-| `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit and write, in that order |
+| `ep gate-rc` | the kit's inv_16 netlist, the poly sheet resistance and its temperature coefficients in the kit's model files | gate_rc/CORNER.json and gate_rc/report.md |
+| `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit, gate-rc and write, in that order |
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst and gp_worst on standard output; signoff runs it at every corner |
-| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, or when a listed miss no longer misses |
+| `ep bench gate-rc` | signoff's header and inv_16 netlist | bench/gate_rc/CORNER.json, and the figures closed_form_worst_pct and branch_scaling_worst_pct on standard output; signoff runs it at every corner |
+| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
 
 The specification writes the command lines as below, and they run as written.
 
@@ -42,11 +44,12 @@ The specification writes the command lines as below, and they run as written.
 | `ep sim --cells cells/flight.txt --corner tt --temp -55,25,125` | char/CORNER/CELL.json of the six flight cells at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 |
 | `ep fit --corner tt --temp -55,25,125` | model/CORNER.json at the same three corners |
 | `ep write --liberty` | lib/CORNER.lib at every corner with a lib, from the char files of the flight and support cells |
+| `ep gate-rc --cell sky130_fd_sc_hd__inv_16 --split 1,4,16,64 --branches 1,2,4` | gate_rc/CORNER.json at every corner with a lib, and gate_rc/report.md |
 | `ep write --liberty --specify --sdf demo/cmp4.v` | nothing yet: the specify and SDF views are not built, and the command stops with that message. signoff/pending lists them as view:specify and view:sdf |
 
-`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far. `ep sim`, `ep fit` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
 
-Every file that `ep sim` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
+Every file that `ep sim`, `ep fit`, `ep gate-rc` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
 ## Method
 
@@ -90,22 +93,43 @@ The step delays give the step coefficients g_s and p_s of t_out(h) = τ(g_s·h +
 
 unseen_worst is taken over every entry that no `le_unseen:` row of signoff/pending names, and gp_worst over every entry that no `le_gp:` row names, so an entry listed for its g and p still counts in unseen_worst. The bench fails when the model lacks an entry that its own logic run finds, or holds one that it does not find. It writes every entry's errors, with the sha256 of the model file that it judged, to bench/le/CORNER/CELL.json, and `ep pending --check` fails when such a file is missing or judged another model, when an entry misses unlisted, and when a listed entry no longer misses or its row does not give the measured value.
 
+## Gate resistance
+
+`ep gate-rc` merges inv_16's sixteen N fingers (0.65 µm) and sixteen P fingers (1.0 µm) into one N device of 10.4 µm and one P device of 16 µm at 0.15 µm, from the kit's netlist. It then builds the ladder of Figure 1 of the reference document for every N and I. Each branch of width W/I is split into N slices whose gates are joined in a chain driven from the input, and each link is a poly resistor of Rsh·(W/(N·I))/L. Rsh is the kit's sw_rp1 (48.2 Ω/□ at tt), with the tc1 and tc2 of the kit's generic poly resistor about 27 °C, all read from the model files that the corner's header includes. Each slice is the kit device at the finger width with a fractional m on the kit's device subcircuit, because the kit has no bin under 0.42 µm and a slice at N = 64 is 0.16 µm wide.
+
+Every kit device instance carries its own copy of the device's model bins, about 650 kB in ngspice, so the ladders of one corner drawn branch by branch would need 1.6 GB in one session. The I branches are alike and driven from one node, so they switch together, and the deck draws them as one branch whose slices carry I times the m of a branch's slice and whose links carry 1/I of a branch's link. One session per corner holds the ladders at every N side by side, each with its own supply and a load of four merged inverters, beside the shorted ladder, which is the merged device itself. It steps the links through every I with alterparam. The input is a straight ramp at the fastest slew of inv_16's grid (10 ps), rising and then falling.
+
+| figure | definition |
+|---|---|
+| Δt(N, I) | the ladder's delay less the shorted ladder's, for each output edge |
+| Cgn, Cgp | the charge drawn by the shorted ladder's N and P gates over the swing, averaged over both edges and every run |
+| closed form | ln2·(Rgp + Rgn)(Cgp + Cgn)/(6·I²), times Cgp/(Cgp + Cgn) for an output rise and Cgn/(Cgp + Cgn) for a fall (equations (12) and (13)) |
+| document's sum, Elmore form | the same with the node sum of equation (4) at the ladder's N, and with the Elmore sum, which also counts the capacitance downstream of each node and tends to RC/3 |
+| supply energy | the energy drawn from each ladder's own supply over each edge's window |
+| closed_form_worst_pct | the worst \|closed form − Δt\| / Δt at the largest N, over I and edges |
+| branch_scaling_worst_pct | the worst \|Δt(I)/Δt(1) − the closed form's ratio\| / that ratio at the largest N |
+
+gate_rc/CORNER.json keeps every Δt with both forms, the energies, the gate charges and the convergence Δt(64)/Δt(16), and names the run that made them. gate_rc/report.md prints them per corner beside the document's own worst deviation of 27%, which is compared and never gated, and marks the −55 °C figures as extrapolated. `ep bench gate-rc` runs the same session on signoff's header and netlist and prints the two figures for the rows ladder_closed_form and ladder_branch_scaling. Both rows miss their limit of 5% at every corner and stand in signoff/pending with their measured values and the reason found. `ep pending --check` holds those values to the bench's records.
+
+Unit tests recompute the document's sums (0.17456·RC at N = 64, 4.7% above RC/6, and a quarter at I = 2) against the code that the command uses, and run both kit devices at m = 0.25 and the kit's poly resistor at 125 and −55 °C in ngspice. The figure tests compare the N = 4, I = 2 ladder with a second simulation that draws its two branches apart, the supply energy with the load's C·V_DD², and the N = 1 ladder with ln2·R·C of its single link.
+
 ## Mapping
 
 Every lib that the build writes, one per corner, maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds at each corner that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
 
 ## Faults
 
-A planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of the project and its build. Its `[[fault]]` entry in signoff/hd.toml rebuilds what the patch touches and names the item that must fail.
+A planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of the project and its build. Its `[[fault]]` entry in signoff/hd.toml rebuilds what the patch touches and names the item that must fail, or names a project test that must fail with a given message. ladder_branch_scaling misses on a clean build, so the 1/I fault is caught by the test of the branching sums.
 
 | fault | patch | rebuilt by | must fail |
 |---|---|---|---|
 | xnor2_2_wrong_sense | xnor2_wrong_sense.patch writes positive_unate for xnor2_2 A→Y under !B, and negative_unate under B | `ep write` | liberty:sky130_fd_sc_hd__xnor2_2/tt_025C_1v80/senses |
 | a21oi_4_drive_strength, a21oi_4_drive_strength_gp | a21oi_4_drive_strength.patch loads a21oi_4 in the fit with h inv_1 gates instead of h·C_in/C_inv1 | `ep fit` | spec:le_unseen_a21oi_4, and spec:le_gp_a21oi_4 |
 | mux2i_1_p_exchanged, mux2i_1_p_exchanged_gp | mux2i_1_p_exchanged.patch exchanges the rise and fall p_s of every mux2i_1 entry inside the fit, before α, α′ and the hand-sizing line | `ep fit` | spec:le_unseen_mux2i_1, and spec:le_gp_mux2i_1 |
+| gate_rc_one_over_i | gate_rc_one_over_i.patch divides the closed form by I instead of I² | nothing | its command, the test of the branching sums in tests/test_gate_rc.py, which must print "where equation (12) gives a quarter" |
 
 ## Cost
 
-`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit` are stages of their own. After the build it runs every le bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced.
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit` and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench and the gate-rc bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced.
 
 The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst.
