@@ -39,7 +39,7 @@ Review of the design
      - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
      - medium
      - Refinement trials the cell centres, and an axis stops at 13 points, a count. The budget counts simulated points.
-     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells and the fit runs at three corners, on two cores under taskset) simulated 51,505 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,875 CPU seconds and 16.3 minutes of wall time on two workers. The chain, ring and threshold runs of ``ep fit`` were 15 of those points and took 4.2 CPU seconds per corner, and its pin-capacitance and gate-load sweeps were 2,790 points at 136 CPU seconds per corner. The 18 le bench runs that followed simulated 2,268 points in 411 CPU seconds. No table reached its count limit with a miss.
+     - tools/cost counts every simulated point per stage and cell. The refinement limit is tested in tests/test_tables.py (an axis of 12 points gains one, an axis of 13 none). ``tools/cost --jobs 2`` on the full build from an empty cache (ten cells, the fit runs and the gate-resistance ladders at three corners, on two cores under taskset, at commit 1ff526a) simulated 51,514 points, from 132 per arc-state table for buf_1 to 360 for inv_16 on average, in 1,823 CPU seconds and 15.9 minutes of wall time on two workers. The chain, ring and threshold runs of ``ep fit`` were 15 of those points and took 3.4 CPU seconds per corner, its pin-capacitance and gate-load sweeps were 2,790 points at 116 CPU seconds per corner, and the ladder session of ``ep gate-rc`` took 10.1 CPU seconds per corner. The 18 le bench runs that followed simulated 2,268 points in 413 CPU seconds, and the three gate-rc bench sessions took 33 CPU seconds. No table reached its count limit with a miss.
    * - 6
      - A slice of inv_16 at N = 64 is 0.16 µm wide, under the kit's narrowest bin of 0.42 µm, so ngspice stopped in 5 of the 12 ladders.
      - high
@@ -64,7 +64,7 @@ Review of the design
      - A 13×13 deck of a21oi_4 with every point as a separate copy of the cell needs about 13.5 GB, and two at once exceed the machine.
      - high
      - One cell copy per ngspice session, with the points stepped in the ``.control`` block.
-     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no cell session peaked above 41.1 MB (the gate-load sweep of inv_16). The inv_1 chains of ``ep fit`` and of the le benches peaked at 117.1 MB, because their loads are m-scaled copies of inv_1's devices. With a separate instance for every load, a probe of the same chains took 750 MB.
+     - tools/cost prints the peak memory of every session. The decks in decks/ hold one copy of the cell. In the same tools/cost run of the full build, no cell session peaked above 41.2 MB (the gate-load sweep of inv_16). The inv_1 chains of ``ep fit`` and of the le benches peaked at 117.0 MB, because their loads are m-scaled copies of inv_1's devices, and the ladder sessions of ``ep gate-rc`` and its bench at 133.7 MB. With a separate instance for every load, a probe of the same chains took 750 MB.
    * - 11
      - Without ``ngbehavior=hsa`` a deck of 208 copies took 280 s to set up, against 58 s for 104 copies.
      - medium
