@@ -628,14 +628,19 @@ def write_record(build, folder, corner, record):
 
 # runs
 
-def corner_deck(kit, cell, corner, build, splits, branches):
-    header = build_header(kit, build, corner.process)
-    netlist = build_netlist(kit, build, cell)
+def session(kit, cell, corner, header, netlist, splits, branches):
+    """The ladder deck of one corner, with the devices, sheet and slew that it was built from."""
     devices = netlist_devices(netlist, cell)
     sheet = poly_sheet(header)
     slew = fastest_slew(kit, cell)
     deck = ladder_deck(cell, corner, header, netlist, devices, sheet, splits, branches, slew, kit.conventions())
     return deck, devices, sheet, slew
+
+
+def corner_deck(kit, cell, corner, build, splits, branches):
+    header = build_header(kit, build, corner.process)
+    netlist = build_netlist(kit, build, cell)
+    return session(kit, cell, corner, header, netlist, splits, branches)
 
 
 def build_records(kit, cell, corners, build, runner, splits, branches):
@@ -661,10 +666,7 @@ def run_bench(kit, cell, build, configuration, splits, branches, jobs=None):
     header, netlist = Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"])
     if not header.is_file() or not netlist.is_file():
         raise GateRcError(f"signoff's header {header} or netlist {netlist} is missing")
-    devices = netlist_devices(netlist, cell)
-    sheet = poly_sheet(header)
-    slew = fastest_slew(kit, cell)
-    deck = ladder_deck(cell, corner, header, netlist, devices, sheet, splits, branches, slew, kit.conventions())
+    deck, devices, sheet, slew = session(kit, cell, corner, header, netlist, splits, branches)
     runner = Runner(Path(values["SIGNOFF_DIR"]).resolve() / "ep", jobs)
     (result,) = runner.run([deck])
     record = corner_record(cell, corner, devices, sheet, result, splits, branches, slew, kit.conventions())
