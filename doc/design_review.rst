@@ -19,12 +19,12 @@ Review of the design
      - g and p fitted at the reference slew with α′·B·t_in added on top counted the input slope twice. nand3_2 A→Y missed its held-out bound by 4.6× on the fall and 4.1× on the rise, and α came out at 0.86.
      - high
      - t_out is the step-input delay of equations (14) and (15) of the reference document, fitted as τ(g·h + p). α and α′ are fitted over the whole sweep.
-     - ``ep fit`` fits g_s and p_s on the step points alone and α and α′ over all 16 points of the sweep, and tests/test_coefficients.py gives back known g_s, p_s, α and α′ from a synthetic sweep with unequal coefficients per edge and state. The le_unseen rows pass at all three corners in ``signoff run``, worst 0.953 of the bound (nand3_2 A→Y fall under B&C at −55 °C). Over the 56 entries of each corner's model α lies between 0.99 and 1.23, and 11 of the 54 flight-cell entries miss the held-out bound at one corner or more. Each stands in signoff/pending under its le_unseen: key with its measured error, the worst 2.352 (inv_16 A→Y fall at −55 °C). Ten of the 11 are output falls. inv_1's fall sweep at 25 °C shows the cause. Its delay grows by 0.15 ps per ps of input slew at h = 1 and by 0.36 at h = 8, which one additive slope term cannot follow.
+     - ``ep fit`` fits g_s and p_s on the step points alone and α, α′ and κ over all 17 points of the sweep, and tests/test_coefficients.py gives back known g_s, p_s, α, α′ and κ from a synthetic sweep with unequal coefficients per edge and state. The slope term now saturates (row 36). Over the 56 entries of each corner's model α lies between 0.97 and 1.004.
    * - 2
      - Dropping a21oi_4's drive-strength scaling scaled g by the same factor in the fit, the bench and the model, so no prediction moved and the fault could not be caught.
      - high
      - Each bench run measures C_in in its own deck and sizes its loads from that measurement. The load count is n = h·C_in/C_inv1.
-     - ``ep bench le`` measures C_in and C_inv1 in its own decks on signoff's header and sizes its loads from them. The fault entries a21oi_4_drive_strength and a21oi_4_drive_strength_gp patch the fit alone so that it loads a21oi_4 with h inv_1 gates, and ``signoff run`` caught them through le_unseen_a21oi_4 (12.4 of the bound) and le_gp_a21oi_4 (0.539 τ).
+     - ``ep bench le`` measures C_in and C_inv1 in its own decks on signoff's header and sizes its loads from them. The fault entries a21oi_4_drive_strength and a21oi_4_drive_strength_gp patch the fit alone so that it loads a21oi_4 with h inv_1 gates, and ``signoff run`` caught them through le_unseen_a21oi_4 (12.49 of the bound) and le_gp_a21oi_4 (1.456 τ).
    * - 3
      - With linear capacitor loads nand3_2's g was 0.948 against 0.764 with inv_1 loads, and inv_1 came out at g = 0.48 (fall) and 0.92 (rise). A bare inv_1 driver gave the pin a 46 ps edge instead of 89 ps.
      - high
@@ -120,7 +120,7 @@ A second reading of the design and specification found five more cases. Nothing 
    * - 19
      - τ from the inv_1 chains includes the growth of input slew with fanout while a step-input g does not, so inv_1 would not come out at g = 1.
      - fixed
-     - The hand-sizing g and p are the line through the model's delay at h = 1, 2, 3, 4, 6 and 8 with t_in = s_FO(h) of the arc's input edge, and g_s and p_s are kept apart. At 25 °C inv_1's step coefficients are g_s = 0.855 (rise) and 0.315 (fall), and its hand-sizing g are 1.151 and 0.660. tests/test_coefficients.py checks the line on a synthetic entry whose answer is worked by hand.
+     - The hand-sizing g and p are the least-squares line through the measured delays at h = 1, 2, 4 and 8 with t_in = s_FO(h) of the arc's input edge, and g_s and p_s are kept apart. At 25 °C inv_1's step coefficients are g_s = 0.855 (rise) and 0.315 (fall), and its hand-sizing g are 1.180 and 0.763. The line through the model's delays carried the model's residuals into p, so it is kept only as a consistency figure (row 36). tests/test_coefficients.py checks the line on four delays worked by hand.
    * - 20
      - Removing a missed arc from model/CORNER.json lets the le_unseen row pass on the rest, and the planted mux2i_1 fault would vanish with its arc.
      - fixed
@@ -154,7 +154,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
    * - 24
      - A patch that exchanges only the printed p leaves le_unseen_mux2i_1 unchanged, and a patch of the fit changes nothing unless model/ is remade.
      - fixed
-     - The mux2i_1 patch exchanges p_s of the two edges after the step fit and before α, α′ and the hand-sizing line. Each of the four logical-effort fault entries rebuilds with ``ep fit``, which reruns only the sweeps whose decks changed. ``signoff run`` caught mux2i_1_p_exchanged through le_unseen_mux2i_1 (5.11 of the bound) and mux2i_1_p_exchanged_gp through le_gp_mux2i_1 (1.458 τ).
+     - The mux2i_1 patch exchanges the p of the two edges inside the fit, both p_s after the step fit and before α, α′ and κ, and the hand-sizing p of the sized-path line. Each of the four logical-effort fault entries rebuilds with ``ep fit``, which reruns only the sweeps whose decks changed. ``signoff run`` caught mux2i_1_p_exchanged through le_unseen_mux2i_1 (5.13 of the bound) and mux2i_1_p_exchanged_gp through le_gp_mux2i_1 (2.513 τ).
    * - 25
      - The budget allowed 85 to 205 points per table, while the tools/cost run of the first build (inv_1, inv_16 and nand3_2 at tt_025C_1v80) simulated about 350, and pricing every cell at the mean cost per point hides that inv_16 costs several times inv_1.
      - fixed
@@ -167,6 +167,32 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
      - partly built
      - rise_capacitance and fall_capacitance hold the full-swing charge per input edge, which tests/test_second_simulation.py and tests/figures/test_inv_1.py compare with a second simulation. The delay-matched capacitance per edge comes with the path bench.
+
+Review of the revised logical-effort fit
+----------------------------------------
+
+The landed fit missed its own held-out bound at 21 of 162 entries and corners and a random review draw at 26, so the fit was revised and reviewed again. Rows 34, 36 and 38 are taken up here. Row 34 concerns the datasheet, which comes with ``ep sheet``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 34
+     - A sheet that named its commit could never match a rebuild of the commit that holds it.
+     - not built yet
+     - The sheet and the records that it prints must name their inputs by content only. model/CORNER.json and the le bench records already name each run by its deck digest and the model by its sha256. ``ep sheet`` and the byte comparison in ``make test`` stand in signoff/pending as command:sheet and case:sheet_after_signoff.
+   * - 36
+     - The additive slope term could not follow a slope cost that grows with the load, and a saturating term alone still missed at h = 1 with a slewed input, where no held-out point lay.
+     - fixed, with listed misses
+     - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files 7a1e469d94cd, 07daae2a3f27 and 8c13843ac0d0 by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at about ±3·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 49 within the bound, and mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.015 and stands in signoff/pending with that point. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
+   * - 38
+     - A pending key without a corner removed its entry from the held-out figure at every corner.
+     - fixed
+     - Keys name the corner, as ``le_unseen:CORNER/CELL/ARC/STATE/EDGE`` and ``le_gp:CORNER/...``. The bench leaves an entry out only at its listed corner, and ``ep pending --check`` judges each corner on its own. tests/test_pending.py lists one corner and checks that a break at another is reported, and tests/test_bench.py excludes an entry at one corner and keeps it at the other two.
 
 Repairs to the tests
 --------------------
@@ -205,8 +231,8 @@ Findings of the logical-effort fit
 Four things came up while the gate-load sweeps and the le benches were built.
 
 * In ``ep fit``'s own capacitance runs o211ai_1's A1 presents 0.965 of inv_1's input capacitance at 25 °C and 0.955 at −55 °C, so its load at h = 1 holds no whole gate, and ngspice stops in BSIM4's parameter check on m = 0. A load of less than one gate is therefore one inv_1 with a fractional m on the kit devices. tests/test_gateload.py checks that the kit's nfet at m = 0.5 carries half the drain current of m = 1.
-* The fit's additive slope term cannot follow an input slope whose cost grows with h. 11 of the 54 flight-cell entries miss the held-out bound and 31 miss g or p by more than 0.1 at one corner or more, and inv_1's hand-sizing g averages 0.894 at 125 °C. Each stands in signoff/pending with its measured value.
-* Both entries of inv_16 miss g or p, so no entry is left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and the spec row le_gp_inv_16 stands in signoff/pending for want of a value.
+* The fit's additive slope term could not follow an input slope whose cost grows with h. On 824d7d1, 11 of the 54 flight-cell entries missed the held-out bound and 31 missed g or p by more than 0.1 at one corner or more. The slope term now saturates and the hand-sizing line runs through measured delays (row 36).
+* On 824d7d1 both entries of inv_16 missed g or p, so no entry was left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and signoff's row fails for want of a value. With the hand-sizing line through measured delays every entry meets g and p, and le_gp_inv_16 gives a value.
 * signoff plants each fault in a copy of the project at another path. The decks named the build's files by absolute path, so ``ep fit`` in the copy missed the cache and simulated every fit run again, and the faults check took 1,061 s of a clean clone's CI on two cores. The runner now names files under the build from the run folder, so a copy renders the same decks and reuses their raw files. tests/test_runner.py runs a deck in a build and in a copy of it.
 
 Repairs to the command lines and the tests

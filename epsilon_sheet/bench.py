@@ -1,23 +1,19 @@
 import json
-import os
 from pathlib import Path
 
 import numpy
 
-from . import coefficients, config, effort, gateload, manifest, pending
+from . import coefficients, effort, gateload, manifest, pending
 from .decks import input_edge
-from .config import Corner
 from .effort import FANOUTS, UNIT_CELL
 from .runner import Runner
+from .signoff_environment import bench_corner, environment
 
-HELD_OUT_FANOUTS = (1.5, 3, 6)
-# the held-out input slews are those of the inv_1 chain stages at these fanouts
-HELD_OUT_SLEW_FANOUTS = (2, 6)
-BOUND_SHARE = 0.05
-BOUND_FLOOR = 2e-12
+# (h, fanout of the chain stage whose input slew is t_in), fourteen per entry
+HELD_OUT_POINTS = (tuple((fanout, slew) for slew in (2, 6) for fanout in (1, 1.5, 3, 6, 8))
+                   + tuple((fanout, slew) for slew in (1, 8) for fanout in (1.5, 6)))
 UNSEEN_LIMIT = pending.LE_CHECKS["le_unseen"]["limit"]
 GP_LIMIT = pending.LE_CHECKS["le_gp"]["limit"]
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
 class BenchError(Exception):
@@ -32,15 +28,21 @@ def error_ratio(model, simulated):
     """|t_model - t_ngspice| / max(5% of t_ngspice, 2 ps)."""
     if not (numpy.isfinite(model) and numpy.isfinite(simulated)):
         raise BenchError(f"delay {model!r} against {simulated!r} is not a number")
-    return abs(model - simulated) / max(BOUND_SHARE * abs(simulated), BOUND_FLOOR)
+    return abs(model - simulated) / float(coefficients.bound(simulated))
 
 
-def listed(text, check, cell):
-    """Entry keys of one cell that signoff/pending names under le_unseen: or le_gp:."""
+def listed(text, check, cell, corner):
+    """Entry keys of one cell that signoff/pending names at one corner under le_unseen: or le_gp:."""
     prefix = f"{check}:"
     short = cell.split("__", 1)[-1]
-    return {key[len(prefix):] for key, _ in pending.parse(text)
-            if key.startswith(prefix) and key[len(prefix):].split("/", 1)[0] == short}
+    found = set()
+    for key, _ in pending.parse(text):
+        if not key.startswith(prefix):
+            continue
+        named_corner, _, entry = key[len(prefix):].partition("/")
+        if named_corner == corner and entry.split("/", 1)[0] == short:
+            found.add(entry)
+    return found
 
 
 def worst(values, excluded, what):
@@ -58,13 +60,27 @@ def worst(values, excluded, what):
     return key, kept[key]
 
 
-def held_out(entry, tau, points, delays):
-    """Each held-out point's error, from the model's entry and the bench's delays at the same h and t_in."""
+def held_out(entry, tau, points, delays, where):
+    """Each held-out point's error, from the model's entry and the bench's delays at the same h and t_in.
+
+    The document's additive form is judged at the same points and compared only.
+    """
+    document = entry.get("document")
+    if not isinstance(document, dict):
+        raise BenchError(f"{where}: the model entry holds no document block")
+    try:
+        numbers = [float(document[name]) for name in ("alpha", "alpha_prime_term")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{where}: the document block {document!r} is garbled: {error!r}") from error
+    if not all(numpy.isfinite(number) for number in numbers):
+        raise BenchError(f"{where}: the document block holds {numbers}, which are not all numbers")
     found = []
     for point, simulated in zip(points, delays):
         model = coefficients.predict(entry, tau, point.fanout, point.slew)
+        additive = coefficients.predict_document(entry, tau, point.fanout, point.slew)
         found.append({"h": point.fanout, "t_in_s": point.slew, "t_model_s": model, "t_ngspice_s": simulated,
-                      "ratio": error_ratio(model, simulated)})
+                      "ratio": error_ratio(model, simulated), "t_document_s": additive,
+                      "document_ratio": error_ratio(additive, simulated)})
     return found
 
 
@@ -87,7 +103,7 @@ def judge(cell, output, states, cell_model, tau, bench_tau, measured, where):
     """
     if cell_model is None:
         raise BenchError(f"{where} holds no entries of {cell}")
-    held = len(HELD_OUT_FANOUTS) * len(HELD_OUT_SLEW_FANOUTS)
+    held = len(HELD_OUT_POINTS)
     entries, missing, expected = {}, [], set()
     for output_edge, pairs in measured.items():
         for state in states:
@@ -99,14 +115,16 @@ def judge(cell, output, states, cell_model, tau, bench_tau, measured, where):
                 continue
             mine = [(point, delay) for point, delay in pairs if point.state == state]
             fanouts = [point.fanout for point, _ in mine]
-            planned = [fanout for fanout in HELD_OUT_FANOUTS for _ in HELD_OUT_SLEW_FANOUTS] + list(FANOUTS)
+            planned = [fanout for fanout, _ in HELD_OUT_POINTS] + list(FANOUTS)
             if fanouts != planned:
                 raise BenchError(f"{key}: bench points at h = {fanouts}, not the held-out points and the line's "
                                  f"in the order {planned}")
-            unseen = held_out(entry, tau, [point for point, _ in mine[:held]], [delay for _, delay in mine[:held]])
+            unseen = held_out(entry, tau, [point for point, _ in mine[:held]], [delay for _, delay in mine[:held]],
+                              key)
             entries[key] = {
                 "unseen": unseen,
                 "unseen_worst": max(item["ratio"] for item in unseen),
+                "document_unseen_worst": max(item["document_ratio"] for item in unseen),
                 "gp": line_difference(entry, bench_tau, [delay for _, delay in mine[held:]], key),
             }
     if missing:
@@ -115,25 +133,6 @@ def judge(cell, output, states, cell_model, tau, bench_tau, measured, where):
     if extra:
         raise BenchError(f"{where} holds entries {extra}, which the bench's logic run does not find")
     return entries
-
-
-def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
-    return {name: os.environ[name] for name in ENVIRONMENT}
-
-
-def bench_corner(values, configuration):
-    known = config.corner(values["SIGNOFF_CORNER"], configuration)
-    try:
-        vdd, temp = float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"])
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from error
-    if abs(vdd - known.vdd) > 1e-9 or abs(temp - known.temp) > 1e-9:
-        raise BenchError(f"signoff runs {values['SIGNOFF_CORNER']} at {vdd} V and {temp} C, where "
-                         f"{configuration} gives {known.vdd} V and {known.temp} C")
-    return Corner(known.name, known.process, vdd, temp)
 
 
 def read_model(path):
@@ -195,9 +194,8 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
         points = []
         for state in states:
             edge = input_edge(state, output_edge)
-            for fanout in HELD_OUT_FANOUTS:
-                for slew_fanout in HELD_OUT_SLEW_FANOUTS:
-                    points.append(gateload.LoadPoint(state, edge, slews[edge][slew_fanout], fanout, ratios[state.pin]))
+            for fanout, slew_fanout in HELD_OUT_POINTS:
+                points.append(gateload.LoadPoint(state, edge, slews[edge][slew_fanout], fanout, ratios[state.pin]))
             for fanout in FANOUTS:
                 points.append(gateload.LoadPoint(state, edge, slews[edge][fanout], fanout, ratios[state.pin]))
         planned[output_edge] = (gateload.gateload_deck(kit, corner, cell, output_edge, header, cell_netlist, points,
@@ -216,11 +214,13 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
     figures = {}
     for name, check, values, limit in (
         ("unseen_worst", "le_unseen", {key: item["unseen_worst"] for key, item in entries.items()}, UNSEEN_LIMIT),
+        ("document_unseen_worst", "le_unseen",
+         {key: item["document_unseen_worst"] for key, item in entries.items()}, None),
         ("gp_worst", "le_gp", {key: item["gp"]["worst"] for key, item in entries.items()}, GP_LIMIT),
     ):
         # With every entry listed the figure is left out, and signoff's row for it fails for want of a value.
         try:
-            key, value = worst(values, listed(text, check, cell), check)
+            key, value = worst(values, listed(text, check, cell, corner.name), check)
             figures[name] = {"value": value, "entry": key, "limit": limit}
         except NothingLeft as error:
             figures[name] = {"value": None, "entry": None, "limit": limit, "left_out": str(error)}
@@ -233,7 +233,7 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
         "c_in_f": c_in,
         "unit_capacitance_f": unit_capacitance,
         **figures,
-        "listed": {"le_unseen": sorted(listed(text, "le_unseen", cell)), "le_gp": sorted(listed(text, "le_gp", cell))},
+        "listed": {check: sorted(listed(text, check, cell, corner.name)) for check in ("le_unseen", "le_gp")},
         "entries": entries,
         "runs": {result.deck.name: result.digest for result in list(first) + list(results.values()) + list(ran.values())},
     }

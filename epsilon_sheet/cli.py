@@ -136,10 +136,12 @@ def command_fit(arguments):
             print(f"  V_T {name} {entry['value']:.3f} V, 1 - 2|V_T|/V_DD {model['slope_term'][name]['value']:.3f}")
         for cell in model["cells"].values():
             for key, entry in cell["entries"].items():
+                kappa = "0 (the document's form)" if entry["kappa"] == 0 else f"{entry['kappa']:.4g}"
                 print(f"  {key}: g {entry['g']:.3f} p {entry['p']:.3f}, g_s {entry['g_s']:.3f} "
                       f"p_s {entry['p_s']:.3f}, alpha {entry['alpha']:.3f}, "
-                      f"alpha' term {entry['alpha_prime_term']:.3f}, "
-                      f"worst residual {entry['residual_worst_s'] * 1e12:.2f} ps")
+                      f"alpha' term {entry['alpha_prime_term']:.3f}, kappa {kappa}, "
+                      f"worst residual {entry['residual_worst_ratio']:.2f} of the bound "
+                      f"(document's form {entry['document']['residual_worst_ratio']:.2f})")
         if corner.extrapolated:
             print(f"  {corner.extrapolation_note}")
     return 0
@@ -193,10 +195,11 @@ def command_bench(arguments):
         raise ValueError("ep bench le needs --cell")
     record = bench.run(kit, arguments.cell, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
     for key, entry in record["entries"].items():
-        print(f"# {key}: held-out worst {entry['unseen_worst']:.3f} of the bound, "
+        print(f"# {key}: held-out worst {entry['unseen_worst']:.3f} of the bound "
+              f"(document's form {entry['document_unseen_worst']:.3f}), "
               f"g {entry['gp']['g_bench']:.3f} against {entry['gp']['g_model']:.3f}, "
               f"p {entry['gp']['p_bench']:.3f} against {entry['gp']['p_model']:.3f}")
-    for name in ("unseen_worst", "gp_worst"):
+    for name in ("unseen_worst", "document_unseen_worst", "gp_worst"):
         figure = record[name]
         if figure["value"] is None:
             print(f"# {name} is not given: {figure['left_out']}")

@@ -1,4 +1,5 @@
 import numpy
+import scipy.optimize
 
 from . import effort, gateload
 from .decks import input_edge
@@ -8,8 +9,20 @@ from .kitfiles import build_header, build_netlist
 STEP_FANOUTS = (1, 2, 4, 8)
 # the input slews of the slope sweep are those of the inv_1 chain stages at these fanouts
 SLOPE_FANOUTS = (1, 4, 8)
+# the sized-path line takes each h at the input slew of a chain stage of the same fanout
+SIZING_FANOUTS = (1, 2, 4, 8)
 # alpha' alone is given only where 1 - 2|V_T|/V_DD is at least this
 SLOPE_TERM_SHOWN = 0.15
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+# 0 is the document's additive form, then 0.001 to 100 at ten points a decade
+KAPPA_GRID = (0.0,) + tuple(10.0 ** (step / 10.0) for step in range(-30, 21))
+KAPPA_TOLERANCE = 1e-4
+
+
+def bound(delays):
+    """The held-out bound max(5% of t, 2 ps) of each delay."""
+    return numpy.maximum(BOUND_SHARE * numpy.abs(numpy.asarray(delays, dtype=float)), BOUND_FLOOR)
 
 
 def line(fanouts, delays, tau, where):
@@ -38,20 +51,69 @@ def fit_step(fanouts, delays, tau, where):
     return {"g_s": g_s, "p_s": p_s, "residual": residual}
 
 
-def fit_slope(t_out, t_in, delays, where):
-    """alpha and the slope product alpha' (1 - 2|V_T|/V_DD) of t = alpha t_out + product t_in."""
+def coupling(t_out, t_in, kappa):
+    """t_in t_out / (t_out + kappa t_in), which is t_in at kappa = 0 and saturates at t_out / kappa."""
+    return t_in * t_out / (t_out + kappa * t_in)
+
+
+def _slope_columns(t_out, t_in, delays, where):
     columns = [numpy.asarray(values, dtype=float) for values in (t_out, t_in, delays)]
     if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1:
         raise EffortError(f"{where}: {[column.size for column in columns]} values of t_out, t_in and t")
     if not all(numpy.all(numpy.isfinite(column)) for column in columns):
         raise EffortError(f"{where}: the sweep holds NaN or inf")
-    design = numpy.column_stack(columns[:2])
-    if numpy.linalg.matrix_rank(design) < 2:
+    if not (numpy.all(columns[0] > 0) and numpy.all(columns[1] > 0)):
+        raise EffortError(f"{where}: t_out and t_in must be positive times")
+    if numpy.linalg.matrix_rank(numpy.column_stack(columns[:2])) < 2:
         raise EffortError(f"{where}: t_out and t_in do not vary apart over the sweep, so alpha and alpha' "
                           f"cannot be told apart")
-    (alpha, product), *_ = numpy.linalg.lstsq(design, columns[2], rcond=None)
-    residual = columns[2] - design @ numpy.array([alpha, product])
-    return float(alpha), float(product), residual.tolist()
+    return columns
+
+
+def _weighted_fit(t_out, t_in, delays, kappa):
+    """alpha, the slope product and the residuals at one kappa, each residual weighted by 1 / bound."""
+    design = numpy.column_stack([t_out, coupling(t_out, t_in, kappa)])
+    weights = 1.0 / bound(delays)
+    (alpha, product), *_ = numpy.linalg.lstsq(design * weights[:, None], delays * weights, rcond=None)
+    residual = delays - design @ numpy.array([alpha, product])
+    return float(alpha), float(product), residual, float(numpy.sum((residual * weights) ** 2))
+
+
+def _slope_result(alpha, product, kappa, residual, delays):
+    ratio = numpy.abs(residual) / bound(delays)
+    return {"alpha": alpha, "product": product, "kappa": kappa, "residual": residual.tolist(),
+            "residual_worst_s": float(numpy.max(numpy.abs(residual))),
+            "residual_worst_ratio": float(numpy.max(ratio))}
+
+
+def fit_document(t_out, t_in, delays, where):
+    """The document's t = alpha t_out + product t_in, with the same weights as the saturating fit."""
+    t_out, t_in, delays = _slope_columns(t_out, t_in, delays, where)
+    alpha, product, residual, _ = _weighted_fit(t_out, t_in, delays, 0.0)
+    return _slope_result(alpha, product, 0.0, residual, delays)
+
+
+def fit_slope(t_out, t_in, delays, where):
+    """alpha, the slope product alpha' (1 - 2|V_T|/V_DD) and kappa of the saturating slope term.
+
+    kappa comes from the fixed grid and a bounded refinement between the grid points beside the best one,
+    so the fit needs no start values. A best kappa at the grid's top is not a measured kappa, and fails.
+    """
+    t_out, t_in, delays = _slope_columns(t_out, t_in, delays, where)
+    scores = [_weighted_fit(t_out, t_in, delays, kappa)[3] for kappa in KAPPA_GRID]
+    best = int(numpy.argmin(scores))
+    if best == len(KAPPA_GRID) - 1:
+        raise EffortError(f"{where}: the slope fit is best at the kappa grid's top ({KAPPA_GRID[-1]:g}), "
+                          f"so kappa is not measured")
+    kappa = KAPPA_GRID[best]
+    low, high = KAPPA_GRID[max(best - 1, 0)], KAPPA_GRID[best + 1]
+    refined = scipy.optimize.minimize_scalar(lambda value: _weighted_fit(t_out, t_in, delays, value)[3],
+                                             bounds=(low, high), method="bounded",
+                                             options={"xatol": KAPPA_TOLERANCE * high})
+    if refined.success and refined.fun < scores[best]:
+        kappa = float(refined.x)
+    alpha, product, residual, _ = _weighted_fit(t_out, t_in, delays, kappa)
+    return _slope_result(alpha, product, kappa, residual, delays)
 
 
 def alpha_prime(product, slope_term):
@@ -61,20 +123,46 @@ def alpha_prime(product, slope_term):
     return None
 
 
+def step_delay(entry, tau, fanout):
+    return tau * (entry["g_s"] * fanout + entry["p_s"])
+
+
 def predict(entry, tau, fanout, slew):
     """The model's delay at electrical effort fanout and input slew slew, in seconds."""
-    step = tau * (entry["g_s"] * fanout + entry["p_s"])
-    return entry["alpha"] * step + entry["alpha_prime_term"] * slew
+    t_out = step_delay(entry, tau, fanout)
+    return entry["alpha"] * t_out + entry["alpha_prime_term"] * coupling(t_out, slew, entry["kappa"])
 
 
-def hand_sizing(entry, tau, chain_slews, where):
-    """The line tau (g h + p) through the model's delay at the chain's fanouts, each at t_in = s_FO(h)."""
-    missing = [fanout for fanout in FANOUTS if fanout not in chain_slews]
-    if missing:
-        raise EffortError(f"{where}: the chain gives no slew at h = {missing}")
-    delays = [predict(entry, tau, fanout, chain_slews[fanout]) for fanout in FANOUTS]
-    g, p, residual = line(FANOUTS, delays, tau, where)
-    return {"g": g, "p": p, "delays": delays, "residual": residual}
+def predict_document(entry, tau, fanout, slew):
+    """The delay of the document's additive form kept beside the model."""
+    document = entry["document"]
+    return document["alpha"] * step_delay(entry, tau, fanout) + document["alpha_prime_term"] * slew
+
+
+def sizing_points(pairs, slews, where):
+    """The measured delays at h = 1, 2, 4 and 8, each at the input slew s_FO(h) of the chain."""
+    found = []
+    for fanout in SIZING_FANOUTS:
+        if fanout not in slews:
+            raise EffortError(f"{where}: the chain gives no slew at h = {fanout}")
+        delays = [delay for point, delay in pairs if point.fanout == fanout and point.slew == slews[fanout]]
+        if len(delays) != 1:
+            raise EffortError(f"{where}: {len(delays)} sweep points at h = {fanout} and t_in = s_FO{fanout}, not one")
+        found.append(delays[0])
+    return found
+
+
+def hand_sizing(delays, tau, where):
+    """The sized-path line tau (g h + p) through measured delays at h = 1, 2, 4 and 8."""
+    g, p, residual = line(SIZING_FANOUTS, delays, tau, where)
+    return {"g": g, "p": p, "delay_s": list(delays), "residual_s": residual}
+
+
+def model_line(entry, tau, slews, where):
+    """The slope model's own line over the sized-path points, kept as a consistency figure."""
+    delays = [predict(entry, tau, fanout, slews[fanout]) for fanout in SIZING_FANOUTS]
+    g, p, _ = line(SIZING_FANOUTS, delays, tau, where)
+    return {"g": g, "p": p, "delay_s": delays}
 
 
 def slope_devices(kit, cell):
@@ -92,11 +180,12 @@ def slope_devices(kit, cell):
 
 
 def sweep_points(conventions, states, output_edge, ratios, chain_slews):
-    """The step and slope sweeps of every side state for one output edge."""
+    """The step and slope sweeps of every side state for one output edge, and h = 2 at s_FO2."""
     points = []
+    needed = sorted(set(SLOPE_FANOUTS) | set(SIZING_FANOUTS))
     for state in states:
         edge = input_edge(state, output_edge)
-        missing = [fanout for fanout in SLOPE_FANOUTS if fanout not in chain_slews.get(edge, {})]
+        missing = [fanout for fanout in needed if fanout not in chain_slews.get(edge, {})]
         if missing:
             raise EffortError(f"{state.pin} {state.when or ''} output {output_edge}: the chain gives no input "
                               f"{edge} slew at h = {missing}")
@@ -104,12 +193,15 @@ def sweep_points(conventions, states, output_edge, ratios, chain_slews):
         for slew in slews:
             for fanout in STEP_FANOUTS:
                 points.append(gateload.LoadPoint(state, edge, slew, fanout, ratios[state.pin]))
+        for fanout in SIZING_FANOUTS:
+            if fanout not in SLOPE_FANOUTS:
+                points.append(gateload.LoadPoint(state, edge, chain_slews[edge][fanout], fanout, ratios[state.pin]))
     return points
 
 
 def fit_cell(cell, output, states, measured, tau, chain_slews, slope_terms, conventions):
     """Entries keyed as signoff/pending names them, from measured[output_edge] = [(point, delay), ...]."""
-    step = {}
+    step, sizing = {}, {}
     for output_edge, pairs in measured.items():
         for state in states:
             edge = input_edge(state, output_edge)
@@ -121,16 +213,20 @@ def fit_cell(cell, output, states, measured, tau, chain_slews, slope_terms, conv
                 raise EffortError(f"{where}: step points at h = {[fanout for fanout, _ in stepped]}, "
                                   f"not {list(STEP_FANOUTS)}")
             step[(state, output_edge)] = fit_step([f for f, _ in stepped], [d for _, d in stepped], tau, where)
+            sizing[(state, output_edge)] = hand_sizing(sizing_points(mine, chain_slews[edge], where), tau, where)
 
     entries = {}
     for (state, output_edge), coefficients in step.items():
         edge = input_edge(state, output_edge)
         where = gateload.entry_key(cell, output, state, output_edge)
         mine = [(point, delay) for point, delay in measured[output_edge] if point.state == state]
-        t_out = [tau * (coefficients["g_s"] * point.fanout + coefficients["p_s"]) for point, _ in mine]
+        t_out = [step_delay(coefficients, tau, point.fanout) for point, _ in mine]
         t_in = [point.slew for point, _ in mine]
-        alpha, product, residual = fit_slope(t_out, t_in, [delay for _, delay in mine], where)
+        delays = [delay for _, delay in mine]
+        slope = fit_slope(t_out, t_in, delays, where)
+        document = fit_document(t_out, t_in, delays, where)
         slope_term = slope_terms[output_edge]
+        sized = sizing[(state, output_edge)]
         entry = {
             "pin": state.pin,
             "output": output,
@@ -141,18 +237,29 @@ def fit_cell(cell, output, states, measured, tau, chain_slews, slope_terms, conv
             "g_s": coefficients["g_s"],
             "p_s": coefficients["p_s"],
             "step_residual_s": coefficients["residual"],
-            "alpha": alpha,
-            "alpha_prime_term": product,
+            "alpha": slope["alpha"],
+            "alpha_prime_term": slope["product"],
+            "kappa": slope["kappa"],
             "slope_term": slope_term,
-            "alpha_prime": alpha_prime(product, slope_term),
-            "residual_s": residual,
-            "residual_worst_s": float(numpy.max(numpy.abs(residual))),
+            "alpha_prime": alpha_prime(slope["product"], slope_term),
+            "residual_s": slope["residual"],
+            "residual_worst_s": slope["residual_worst_s"],
+            "residual_worst_ratio": slope["residual_worst_ratio"],
+            "document": {
+                "alpha": document["alpha"],
+                "alpha_prime_term": document["product"],
+                "alpha_prime": alpha_prime(document["product"], slope_term),
+                "residual_s": document["residual"],
+                "residual_worst_s": document["residual_worst_s"],
+                "residual_worst_ratio": document["residual_worst_ratio"],
+            },
             "sweep": [{"h": point.fanout, "t_in_s": point.slew, "delay_s": delay} for point, delay in mine],
+            "g": sized["g"],
+            "p": sized["p"],
+            "line": {"h": list(SIZING_FANOUTS), "t_in_s": [chain_slews[edge][f] for f in SIZING_FANOUTS],
+                     "delay_s": sized["delay_s"], "residual_s": sized["residual_s"]},
         }
-        sizing = hand_sizing(entry, tau, chain_slews[edge], where)
-        entry.update(g=sizing["g"], p=sizing["p"],
-                     line={"h": list(FANOUTS), "t_in_s": [chain_slews[edge][f] for f in FANOUTS],
-                           "delay_s": sizing["delays"]})
+        entry["model_line"] = model_line(entry, tau, chain_slews[edge], where)
         entries[where] = entry
     return entries
 

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy
 
-from . import bench, cells, decks, manifest, measure, raw
+from . import cells, decks, manifest, measure, raw
 from .effort import EffortError, polarity, spice_number
 from .kit import device_lines, subcircuit_in
 from .kitfiles import build_header, build_netlist
 from .runner import RAW_NAME, Deck, Runner
+from .signoff_environment import bench_corner, environment
 
 CELL = "sky130_fd_sc_hd__inv_16"
 SPLITS = (1, 4, 16, 64)
@@ -661,8 +662,8 @@ def build_records(kit, cell, corners, build, runner, splits, branches):
 
 def run_bench(kit, cell, build, configuration, splits, branches, jobs=None):
     """The ladders on signoff's header and netlist, written to bench/gate_rc/CORNER.json."""
-    values = bench.environment()
-    corner = bench.bench_corner(values, configuration)
+    values = environment()
+    corner = bench_corner(values, configuration)
     header, netlist = Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"])
     if not header.is_file() or not netlist.is_file():
         raise GateRcError(f"signoff's header {header} or netlist {netlist} is missing")

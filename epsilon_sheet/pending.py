@@ -125,12 +125,40 @@ LE_CHECKS = {
 }
 
 
+def review_text(index, ratio):
+    """How a le_unseen row cites a missed point of the committed review draw."""
+    return f"review point {index}: {ratio:.3f} of the bound"
+
+
+REVIEW_CITATION = re.compile(r"review point \d+: \d+\.\d{3} of the bound")
+
+
+def review_verdict(text, corner, entry, index, ratio, limit):
+    """'pass' for a review point inside its bound, 'listed' for a miss that its entry's row cites with the value.
+
+    A missed point's entry stands under le_unseen at that corner. A row that cites the point while it passes
+    must drop the citation.
+    """
+    reasons = dict(parse(text))
+    key = f"le_unseen:{corner}/{entry}"
+    reason = reasons.get(key, "")
+    cited = f"review point {index}:" in reason
+    measured = review_text(index, ratio)
+    if ratio > limit:
+        if measured not in reason:
+            raise PendingError(f"{key} must stand in signoff/pending giving {measured!r}, since the point misses")
+        return "listed"
+    if cited:
+        raise PendingError(f"{key} cites review point {index}, which is inside its bound ({measured})")
+    return "pass"
+
+
 def entry_figure(check, entry):
     return entry["unseen_worst"] if check == "le_unseen" else entry["gp"]["worst"]
 
 
-def bench_worsts(records):
-    """Per check and entry key, the worst value over the bench records and the corner that set it."""
+def bench_figures(records):
+    """Per check, each entry's figure at each corner, keyed by CORNER/ENTRY as its row names it."""
     found = {check: {} for check in LE_CHECKS}
     for record in records:
         corner = record["corner"]["name"]
@@ -142,8 +170,7 @@ def bench_worsts(records):
                     raise PendingError(f"the {check} figure of {key} at {corner} cannot be read: {error!r}") from error
                 if not math.isfinite(value):
                     raise PendingError(f"the {check} figure of {key} at {corner} is {value}, not a number")
-                if key not in found[check] or value > found[check][key][0]:
-                    found[check][key] = (value, corner)
+                found[check][f"{corner}/{key}"] = (value, corner)
     return found
 
 
@@ -174,15 +201,18 @@ def read_bench_records(bench_folder, model_folder, expected):
 
 
 def check_benches(text, records):
-    """Every entry that misses a logical-effort check is listed with its measured value, and no other is."""
+    """Every entry that misses a logical-effort check at a corner is listed there with its measured value.
+
+    A row names one corner, so an entry listed at one corner is still judged at the others.
+    """
     rows = dict(parse(text))
     try:
-        worsts = bench_worsts(records)
+        figures = bench_figures(records)
     except PendingError as error:
         return [str(error)]
     problems = []
     for check, settings in LE_CHECKS.items():
-        for key, (value, corner) in sorted(worsts[check].items()):
+        for key, (value, corner) in sorted(figures[check].items()):
             row = f"{check}:{key}"
             measured = settings["text"].format(value=value, corner=corner)
             missed = value > settings["limit"]
@@ -191,12 +221,14 @@ def check_benches(text, records):
                     problems.append(f"{row} misses ({measured}) but is not listed")
                 continue
             if not missed:
-                problems.append(f"{row} is listed but meets its bound ({measured}), so the row must go")
+                # the review points' figure test judges a row that cites one of them
+                if not (check == "le_unseen" and REVIEW_CITATION.search(rows[row])):
+                    problems.append(f"{row} is listed but meets its bound ({measured}), so the row must go")
             elif measured not in rows[row]:
                 problems.append(f"{row} is listed as {rows[row]!r}, which does not give the measured {measured}")
         for row in sorted(rows):
-            if row.startswith(f"{check}:") and row[len(check) + 1:] not in worsts[check]:
-                problems.append(f"{row} names no entry of the le benches")
+            if row.startswith(f"{check}:") and row[len(check) + 1:] not in figures[check]:
+                problems.append(f"{row} names no entry of the le benches at a corner that they ran")
     return problems
 
 

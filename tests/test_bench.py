@@ -6,7 +6,6 @@ import pytest
 from epsilon_sheet import bench
 from epsilon_sheet.bench import BenchError
 from epsilon_sheet.cells import State
-from epsilon_sheet.config import ConfigError, Corner
 from epsilon_sheet.effort import FANOUTS
 from epsilon_sheet.gateload import LoadPoint
 
@@ -22,14 +21,15 @@ WHERE = "model/tt_025C_1v80.json"
 # synthetic model and bench
 TAU = 10 * PICO
 BENCH_TAU = 12 * PICO
-SLEWS = {2: 20 * PICO, 6: 50 * PICO}
+SLEWS = {1: 15 * PICO, 2: 20 * PICO, 6: 50 * PICO, 8: 60 * PICO}
 LINE_SLEWS = {1: 15 * PICO, 2: 20 * PICO, 3: 30 * PICO, 4: 40 * PICO, 6: 50 * PICO, 8: 60 * PICO}
 # off the line, with zero sum and zero sum over h, so the least-squares line ignores it
 WOBBLE = {1: 0.1, 2: 0.0, 3: -0.1, 4: 0.0, 6: -0.1, 8: 0.1}
 
 
 def entry(g=1.2, p=2.0):
-    return {"g_s": 1.0, "p_s": 1.0, "alpha": 1.0, "alpha_prime_term": 0.5, "g": g, "p": p}
+    return {"g_s": 1.0, "p_s": 1.0, "alpha": 1.0, "alpha_prime_term": 0.5, "kappa": 0.0, "g": g, "p": p,
+            "document": {"alpha": 1.1, "alpha_prime_term": 0.4}}
 
 
 def model_delay(fanout, slew):
@@ -38,14 +38,13 @@ def model_delay(fanout, slew):
 
 
 def sweep(state, errors=None, g=1.25, p=2.2):
-    """Six held-out points with the model's delay plus errors[(h, slew fanout)], then the line's six points."""
+    """Fourteen held-out points with the model's delay plus errors[(h, slew fanout)], then the line's six."""
     errors = errors or {}
     pairs = []
-    for fanout in bench.HELD_OUT_FANOUTS:
-        for slew_fanout in bench.HELD_OUT_SLEW_FANOUTS:
-            slew = SLEWS[slew_fanout]
-            delay = model_delay(fanout, slew) + errors.get((fanout, slew_fanout), 0.0)
-            pairs.append((LoadPoint(state, "fall", slew, fanout, 1.0), delay))
+    for fanout, slew_fanout in bench.HELD_OUT_POINTS:
+        slew = SLEWS[slew_fanout]
+        delay = model_delay(fanout, slew) + errors.get((fanout, slew_fanout), 0.0)
+        pairs.append((LoadPoint(state, "fall", slew, fanout, 1.0), delay))
     for fanout in FANOUTS:
         delay = BENCH_TAU * (g * fanout + p + WOBBLE[fanout])
         pairs.append((LoadPoint(state, "fall", LINE_SLEWS[fanout], fanout, 1.0), delay))
@@ -109,18 +108,29 @@ def test_excluding_every_entry_fails():
 
 # listed
 
-def test_listed_takes_only_its_check_and_cell():
-    text = ("le_unseen:inv_1/A-Y/none/rise  1.20 of the bound at tt_025C_1v80\n"
-            "le_unseen:inv_1/A-Y/none/fall  1.10 of the bound at ss_100C_1v60\n"
-            "le_gp:inv_1/A-Y/none/fall  0.140 tau at tt_025C_1v80\n"
-            "le_unseen:inv_16/A-Y/none/rise  1.30 of the bound at tt_025C_1v80\n"
-            "le_unseen:nand2_1/A-Y/B/rise  1.05 of the bound at tt_025C_1v80\n"
+def test_listed_takes_only_its_check_cell_and_corner():
+    text = ("le_unseen:tt_025C_1v80/inv_1/A-Y/none/rise  1.20 of the bound at tt_025C_1v80\n"
+            "le_unseen:tt_n55C_1v80/inv_1/A-Y/none/fall  1.10 of the bound at tt_n55C_1v80\n"
+            "le_gp:tt_025C_1v80/inv_1/A-Y/none/fall  0.140 tau at tt_025C_1v80\n"
+            "le_unseen:tt_025C_1v80/inv_16/A-Y/none/rise  1.30 of the bound at tt_025C_1v80\n"
+            "le_unseen:tt_025C_1v80/nand2_1/A-Y/B/rise  1.05 of the bound at tt_025C_1v80\n"
             "hd:spec:le_unseen_inv_1  not built yet\n")
     cell = "sky130_fd_sc_hd__inv_1"
-    assert bench.listed(text, "le_unseen", cell) == {"inv_1/A-Y/none/rise", "inv_1/A-Y/none/fall"}
-    assert bench.listed(text, "le_gp", cell) == {"inv_1/A-Y/none/fall"}
-    assert bench.listed(text, "le_gp", "sky130_fd_sc_hd__inv_16") == set()
-    assert bench.listed(text, "le_unseen", "sky130_fd_sc_hd__inv_16") == {"inv_16/A-Y/none/rise"}
+    assert bench.listed(text, "le_unseen", cell, "tt_025C_1v80") == {"inv_1/A-Y/none/rise"}
+    assert bench.listed(text, "le_unseen", cell, "tt_n55C_1v80") == {"inv_1/A-Y/none/fall"}
+    assert bench.listed(text, "le_unseen", cell, "tt_125C_1v80") == set()
+    assert bench.listed(text, "le_gp", cell, "tt_025C_1v80") == {"inv_1/A-Y/none/fall"}
+    assert bench.listed(text, "le_gp", cell, "tt_n55C_1v80") == set()
+    assert bench.listed(text, "le_gp", "sky130_fd_sc_hd__inv_16", "tt_025C_1v80") == set()
+    assert bench.listed(text, "le_unseen", "sky130_fd_sc_hd__inv_16", "tt_025C_1v80") == {"inv_16/A-Y/none/rise"}
+
+
+def test_an_entry_listed_at_one_corner_is_still_judged_at_the_others():
+    unseen = {KEY_A: 1.4, KEY_B: 0.3}
+    text = f"le_unseen:tt_n55C_1v80/{KEY_A}  1.400 of the bound at tt_n55C_1v80\n"
+    assert bench.worst(unseen, bench.listed(text, "le_unseen", CELL, "tt_n55C_1v80"), "le_unseen") == (KEY_B, 0.3)
+    for corner in ("tt_025C_1v80", "tt_125C_1v80"):
+        assert bench.worst(unseen, bench.listed(text, "le_unseen", CELL, corner), "le_unseen") == (KEY_A, 1.4)
 
 
 # judge
@@ -132,13 +142,39 @@ def test_held_out_ratio_by_hand():
     found = judge({"entries": {KEY_A: entry()}}, {"rise": sweep(STATE_A, errors)})
     assert list(found) == [KEY_A]
     unseen = {(item["h"], item["t_in_s"]): item for item in found[KEY_A]["unseen"]}
-    assert len(unseen) == 6
+    assert len(unseen) == 14
     assert unseen[(3, 20 * PICO)]["t_model_s"] / PICO == pytest.approx(50.0, abs=1e-9)
     assert unseen[(3, 20 * PICO)]["t_ngspice_s"] / PICO == pytest.approx(48.0, abs=1e-9)
     assert unseen[(3, 20 * PICO)]["ratio"] == pytest.approx(2 / 2.4, abs=1e-9)
     assert unseen[(1.5, 20 * PICO)]["ratio"] == pytest.approx(0.5, abs=1e-9)
     assert unseen[(6, 50 * PICO)]["ratio"] == pytest.approx(0.0, abs=1e-9)
     assert found[KEY_A]["unseen_worst"] == pytest.approx(2 / 2.4, abs=1e-9)
+
+
+def test_the_documents_form_is_judged_at_the_same_points_by_hand():
+    # 3 at s_FO2: the document's form gives 1.1 x 40 ps + 0.4 x 20 ps = 52 ps against ngspice's 48 ps
+    # 8 at s_FO6: it gives 1.1 x 90 ps + 0.4 x 50 ps = 119 ps against the model's 115 ps
+    errors = {(3, 2): -2 * PICO}
+    found = judge({"entries": {KEY_A: entry()}}, {"rise": sweep(STATE_A, errors)})[KEY_A]
+    unseen = {(item["h"], item["t_in_s"]): item for item in found["unseen"]}
+    assert unseen[(3, 20 * PICO)]["t_document_s"] / PICO == pytest.approx(52.0, abs=1e-9)
+    assert unseen[(3, 20 * PICO)]["document_ratio"] == pytest.approx(4 / 2.4, abs=1e-9)
+    assert unseen[(8, 50 * PICO)]["document_ratio"] == pytest.approx(4 / 5.75, abs=1e-9)
+    assert found["document_unseen_worst"] == max(item["document_ratio"] for item in found["unseen"])
+    assert found["unseen_worst"] == pytest.approx(2 / 2.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("document", [None, "kept", {"alpha": 1.1}, {"alpha": "one", "alpha_prime_term": 0.4},
+                                      {"alpha": math.nan, "alpha_prime_term": 0.4}])
+def test_a_missing_or_garbled_document_block_is_refused(document):
+    garbled = entry()
+    if document is None:
+        del garbled["document"]
+    else:
+        garbled["document"] = document
+    message = "the model entry holds no document block" if document in (None, "kept") else "the document block"
+    with pytest.raises(BenchError, match=f"{KEY_A}: {message}"):
+        judge({"entries": {KEY_A: garbled}}, {"rise": sweep(STATE_A)})
 
 
 def test_line_difference_by_hand():
@@ -208,16 +244,17 @@ def test_a_listed_gp_miss_still_counts_in_unseen_worst():
     found = judge({"entries": {KEY_A: entry(), KEY_B: entry()}}, measured, (STATE_A, STATE_B))
     unseen = {key: item["unseen_worst"] for key, item in found.items()}
     gp = {key: item["gp"]["worst"] for key, item in found.items()}
-    assert bench.worst(gp, bench.listed("", "le_gp", CELL), "le_gp") == (KEY_A, pytest.approx(0.2, abs=1e-9))
-    text = f"le_gp:{KEY_A}  0.200 tau at tt_025C_1v80\n"
-    gp_key, gp_value = bench.worst(gp, bench.listed(text, "le_gp", CELL), "le_gp")
+    corner = "tt_025C_1v80"
+    assert bench.worst(gp, bench.listed("", "le_gp", CELL, corner), "le_gp") == (KEY_A, pytest.approx(0.2, abs=1e-9))
+    text = f"le_gp:{corner}/{KEY_A}  0.200 tau at {corner}\n"
+    gp_key, gp_value = bench.worst(gp, bench.listed(text, "le_gp", CELL, corner), "le_gp")
     assert gp_key == KEY_B and gp_value == pytest.approx(0.03, abs=1e-9)
-    before = bench.worst(unseen, bench.listed("", "le_unseen", CELL), "le_unseen")
-    after = bench.worst(unseen, bench.listed(text, "le_unseen", CELL), "le_unseen")
+    before = bench.worst(unseen, bench.listed("", "le_unseen", CELL, corner), "le_unseen")
+    after = bench.worst(unseen, bench.listed(text, "le_unseen", CELL, corner), "le_unseen")
     assert before == after == (KEY_A, pytest.approx(2 / 2.4, abs=1e-9))
 
 
-# model file, environment and corner
+# model file
 
 def test_model_file_missing_garbled_or_without_cells_fails(tmp_path):
     with pytest.raises(BenchError, match="is missing"):
@@ -239,50 +276,7 @@ def test_model_file_missing_garbled_or_without_cells_fails(tmp_path):
     assert bench.read_model(good)["cells"] == {}
 
 
-SIGNOFF = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "tt_025C_1v80",
-           "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
-
-
-def test_environment_with_a_variable_missing_fails(monkeypatch):
-    for name, value in SIGNOFF.items():
-        monkeypatch.setenv(name, value)
-    assert bench.environment() == SIGNOFF
-    monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(BenchError, match="SIGNOFF_VDD is not set"):
-        bench.environment()
-    monkeypatch.setenv("SIGNOFF_VDD", "")
-    with pytest.raises(BenchError, match="SIGNOFF_VDD is not set"):
-        bench.environment()
-
-
-@pytest.fixture
-def configuration(tmp_path, monkeypatch):
-    (tmp_path / "hd.toml").write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25.0\n')
-    monkeypatch.chdir(tmp_path)
-    return "hd.toml"
-
-
-def test_bench_corner_matching_the_configuration(configuration):
-    assert bench.bench_corner(SIGNOFF, configuration) == Corner("tt_025C_1v80", "tt", 1.8, 25.0)
-
-
-def test_bench_corner_with_another_vdd_or_temperature_fails(configuration):
-    with pytest.raises(BenchError, match="at 1.6 V and 25.0 C, where hd.toml gives 1.8 V"):
-        bench.bench_corner(dict(SIGNOFF, SIGNOFF_VDD="1.6"), configuration)
-    with pytest.raises(BenchError, match="at 1.800001 V"):
-        bench.bench_corner(dict(SIGNOFF, SIGNOFF_VDD="1.800001"), configuration)
-    with pytest.raises(BenchError, match="and 100.0 C, where"):
-        bench.bench_corner(dict(SIGNOFF, SIGNOFF_TEMP="100"), configuration)
-
-
-def test_bench_corner_garbled_or_unknown_fails(configuration):
-    with pytest.raises(BenchError, match="not a number"):
-        bench.bench_corner(dict(SIGNOFF, SIGNOFF_VDD="1v8"), configuration)
-    with pytest.raises(ConfigError, match="nokit_025C_1v80 is not in hd.toml"):
-        bench.bench_corner(dict(SIGNOFF, SIGNOFF_CORNER="nokit_025C_1v80"), configuration)
-
-
 def test_points_in_another_order_fail():
     pairs = sweep(STATE_A)
     with pytest.raises(BenchError, match="not the held-out points and the line's"):
-        judge({"entries": {KEY_A: entry()}}, {"rise": pairs[6:] + pairs[:6]})
+        judge({"entries": {KEY_A: entry()}}, {"rise": pairs[14:] + pairs[:14]})

@@ -27,28 +27,19 @@ CHAIN = {edge: {fanout: offset + slope * fanout for fanout in FANOUTS}
          for edge, (offset, slope) in SLEW_LINE.items()}
 
 KNOWN = {
-    (INVERTING, "rise"): {"g_s": 1.9, "p_s": 2.4, "alpha": 1.02, "product": 0.31},
-    (INVERTING, "fall"): {"g_s": 1.4, "p_s": 2.9, "alpha": 0.97, "product": 0.05},
-    (FOLLOWING, "rise"): {"g_s": 2.3, "p_s": 4.1, "alpha": 1.05, "product": 0.22},
-    (FOLLOWING, "fall"): {"g_s": 2.1, "p_s": 4.6, "alpha": 0.94, "product": 0.12},
+    (INVERTING, "rise"): {"g_s": 1.9, "p_s": 2.4, "alpha": 1.0, "product": 0.31, "kappa": 0.8},
+    (INVERTING, "fall"): {"g_s": 1.4, "p_s": 2.9, "alpha": 1.0, "product": 0.05, "kappa": 0.0},
+    (FOLLOWING, "rise"): {"g_s": 2.3, "p_s": 4.1, "alpha": 1.0, "product": 0.22, "kappa": 2.5},
+    (FOLLOWING, "fall"): {"g_s": 2.1, "p_s": 4.6, "alpha": 1.0, "product": 0.12, "kappa": 0.15},
 }
 
 
 def synthetic_delay(known, point):
-    """The step points lie on t_out and the ramps follow alpha t_out + product t_in, plus a residual.
-
-    The step points miss the model by (1 - alpha) t_out - product t_step. The same miss is added at the
-    s_FO1 and s_FO8 ramps of each h with weights that add to -1 and whose slew-weighted sum is -t_step.
-    The residual is then orthogonal to both columns, so least squares returns alpha and the product exactly.
-    """
-    step = gateload.step_slew(CONVENTIONS, point.edge)
-    first, last = CHAIN[point.edge][1], CHAIN[point.edge][8]
+    """The step points lie on t_out and the ramps on the saturating form with the known coefficients."""
     t_out = TAU * (known["g_s"] * point.fanout + known["p_s"])
-    if point.slew == step:
+    if point.slew == gateload.step_slew(CONVENTIONS, point.edge):
         return t_out
-    miss = (1 - known["alpha"]) * t_out - known["product"] * step
-    weight = {first: -(last - step) / (last - first), last: -(step - first) / (last - first)}.get(point.slew, 0.0)
-    return known["alpha"] * t_out + known["product"] * point.slew + weight * miss
+    return known["alpha"] * t_out + known["product"] * coefficients.coupling(t_out, point.slew, known["kappa"])
 
 
 def measured(known=KNOWN):
@@ -64,18 +55,20 @@ def fit(found=None, terms=None):
                                  terms or {"rise": 0.15, "fall": 0.149}, CONVENTIONS)
 
 
-def close(value):
-    return pytest.approx(value, rel=1e-9, abs=0)
+def close(value, rel=1e-9):
+    return pytest.approx(value, rel=rel, abs=0)
 
 
 # sweep
 
-def test_the_sweep_holds_the_step_and_the_chain_slews_of_the_input_edge():
+def test_the_sweep_holds_the_step_the_chain_slews_and_h_2_at_s_fo2():
     points = coefficients.sweep_points(CONVENTIONS, STATES, "rise", RATIOS, CHAIN)
-    assert len(points) == 2 * 4 * 4
+    assert len(points) == 2 * (4 * 4 + 1)
     inverting = [point for point in points if point.state == INVERTING]
     assert {point.edge for point in inverting} == {"fall"}
-    assert sorted({round(point.slew / PICO, 9) for point in inverting}) == [0.6, 37.0, 70.0, 114.0]
+    assert sorted({round(point.slew / PICO, 9) for point in inverting}) == [0.6, 37.0, 48.0, 70.0, 114.0]
+    assert [(point.fanout, round(point.slew / PICO, 9)) for point in inverting if point.slew == CHAIN["fall"][2]] \
+        == [(2, 48.0)]
     assert sorted({point.fanout for point in inverting}) == [1, 2, 4, 8]
     assert all(point.gates == pytest.approx(1.8 * point.fanout, abs=0) for point in points)
 
@@ -89,45 +82,90 @@ def test_a_synthetic_sweep_gives_back_its_coefficients(terms):
     for (state, edge), known in KNOWN.items():
         entry = entries[gateload.entry_key(CELL, "Y", state, edge)]
         assert entry["edge"] == edge and entry["input_edge"] == input_edge(state, edge)
+        # With alpha at 1 the step points lie off the saturating curve only by the term of a 0.6 ps ramp, so the
+        # fit comes near the known coefficients but not onto them.
         assert entry["g_s"] == close(known["g_s"])
         assert entry["p_s"] == close(known["p_s"])
-        assert entry["alpha"] == close(known["alpha"])
-        assert entry["alpha_prime_term"] == close(known["product"])
+        assert entry["alpha"] == close(known["alpha"], rel=1e-2)
+        assert entry["alpha_prime_term"] == close(known["product"], rel=5e-2)
+        assert entry["kappa"] == pytest.approx(known["kappa"], rel=0.1, abs=0.02)
+        sweep = entry["sweep"]
+        t_out = [TAU * (entry["g_s"] * point["h"] + entry["p_s"]) for point in sweep]
+        alone = coefficients.fit_slope(t_out, [point["t_in_s"] for point in sweep],
+                                       [point["delay_s"] for point in sweep], "alone")
+        assert (entry["alpha"], entry["alpha_prime_term"], entry["kappa"]) == (alone["alpha"], alone["product"],
+                                                                               alone["kappa"])
+        document = coefficients.fit_document(t_out, [point["t_in_s"] for point in sweep],
+                                             [point["delay_s"] for point in sweep], "alone")
+        assert (entry["document"]["alpha"], entry["document"]["alpha_prime_term"]) == (document["alpha"],
+                                                                                       document["product"])
         assert entry["slope_term"] == terms[edge]
         if terms[edge] == 0.15:
-            assert entry["alpha_prime"] == close(known["product"] / 0.15)
+            assert entry["alpha_prime"] == close(entry["alpha_prime_term"] / 0.15)
         else:
             assert entry["alpha_prime"] is None
-        assert entry["residual_worst_s"] > 0.1 * PICO
-        assert len(entry["sweep"]) == 16
+        assert len(entry["sweep"]) == 17
+        assert set(entry["document"]) >= {"alpha", "alpha_prime_term", "residual_s", "residual_worst_ratio"}
 
 
-def test_the_hand_sizing_line_of_each_entry_uses_the_slews_of_its_input_edge():
-    entries = fit()
-    for (state, edge), known in KNOWN.items():
-        entry = entries[gateload.entry_key(CELL, "Y", state, edge)]
-        offset, slope = SLEW_LINE[input_edge(state, edge)]
-        assert entry["g"] == close(known["alpha"] * known["g_s"] + known["product"] * slope / TAU)
-        assert entry["p"] == close(known["alpha"] * known["p_s"] + known["product"] * offset / TAU)
-        assert entry["line"]["h"] == list(FANOUTS)
-        assert entry["line"]["t_in_s"] == [CHAIN[input_edge(state, edge)][fanout] for fanout in FANOUTS]
+def test_kappa_0_is_the_documents_form_exactly():
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 3
+    t_in = [slew * PICO for slew in (1, 60, 150) for _ in range(4)]
+    delays = [0.9 * out + 0.2 * slew for out, slew in zip(t_out, t_in)]
+    found = coefficients.fit_slope(t_out, t_in, delays, "additive")
+    assert found["kappa"] == 0.0
+    assert found["alpha"] == close(0.9) and found["product"] == close(0.2)
+    document = coefficients.fit_document(t_out, t_in, delays, "additive")
+    assert document["alpha"] == close(0.9) and document["product"] == close(0.2) and document["kappa"] == 0.0
 
 
-@pytest.mark.parametrize("shift", [0.5 * PICO, -0.5 * PICO])
-def test_the_worst_residual_is_the_largest_of_either_sign(shift):
-    plain = {key: dict(known, alpha=1.0, product=0.0) for key, known in KNOWN.items()}
-    found = measured(plain)
-    pairs = found["fall"]
-    first = next(index for index, (point, _) in enumerate(pairs)
-                 if point.state == FOLLOWING and point.fanout == 2 and point.slew == CHAIN["fall"][4])
-    second = next(index for index, (point, _) in enumerate(pairs)
-                  if point.state == FOLLOWING and point.fanout == 8 and point.slew == CHAIN["fall"][8])
-    pairs[first] = (pairs[first][0], pairs[first][1] + shift)
-    pairs[second] = (pairs[second][0], pairs[second][1] - 0.6 * shift)
-    entry = fit(found)["xnor2_1/A-Y/B/fall"]
-    worst = max(entry["residual_s"], key=abs)
-    assert entry["residual_worst_s"] == abs(worst) and entry["residual_worst_s"] > 0.4 * PICO
-    assert (worst > 0) == (shift > 0)
+@pytest.mark.parametrize("kappa", [0.0123, 0.8, 37.0])
+def test_the_kappa_search_finds_a_known_kappa_between_grid_points(kappa):
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 3
+    t_in = [slew * PICO for slew in (1, 60, 150) for _ in range(4)]
+    delays = [0.9 * out + 0.3 * coefficients.coupling(out, slew, kappa) for out, slew in zip(t_out, t_in)]
+    found = coefficients.fit_slope(t_out, t_in, delays, "known kappa")
+    assert found["kappa"] == close(kappa, rel=2e-3)
+    assert found["alpha"] == close(0.9, rel=1e-4) and found["product"] == close(0.3, rel=1e-3)
+
+
+def test_a_kappa_past_the_grids_top_fails_by_name():
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 3
+    t_in = [slew * PICO for slew in (1, 60, 150) for _ in range(4)]
+    delays = [0.9 * out + 0.3 * coefficients.coupling(out, slew, 1e4) for out, slew in zip(t_out, t_in)]
+    with pytest.raises(EffortError, match=re.escape("far/A-Y/none/fall: the slope fit is best at the kappa grid's top "
+                                                    "(100)")):
+        coefficients.fit_slope(t_out, t_in, delays, "far/A-Y/none/fall")
+
+
+@pytest.mark.parametrize("heavier_first", [True, False])
+def test_the_fit_weights_each_point_by_its_bound(heavier_first):
+    # Two places, each measured twice. The fit meets each place at the mean of its two delays weighted by
+    # 1 / bound squared: 30 ps has the 2 ps floor and 50 ps a bound of 2.5 ps.
+    places = [(30 * PICO, 1 * PICO), (30 * PICO, 100 * PICO)]
+    pairs = [(30 * PICO, 50 * PICO), (60 * PICO, 100 * PICO)]
+    t_out, t_in, delays = [], [], []
+    for (out, slew), (light, heavy) in zip(places, pairs):
+        for delay in ((heavy, light) if heavier_first else (light, heavy)):
+            t_out.append(out)
+            t_in.append(slew)
+            delays.append(delay)
+    found = coefficients.fit_document(t_out, t_in, delays, "weighted")
+    first = found["alpha"] * 30 * PICO + found["product"] * 1 * PICO
+    second = found["alpha"] * 30 * PICO + found["product"] * 100 * PICO
+    assert first / PICO == pytest.approx((30 / 4 + 50 / 6.25) / (1 / 4 + 1 / 6.25), rel=1e-9, abs=0)
+    assert second / PICO == pytest.approx((60 / 9 + 100 / 25) / (1 / 9 + 1 / 25), rel=1e-9, abs=0)
+
+
+def test_the_worst_residual_is_given_in_units_of_the_bound():
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 3
+    t_in = [slew * PICO for slew in (1, 60, 150) for _ in range(4)]
+    delays = [0.9 * out + 0.2 * slew for out, slew in zip(t_out, t_in)]
+    delays[5] += 3 * PICO
+    found = coefficients.fit_document(t_out, t_in, delays, "one off")
+    ratios = [abs(value) / max(0.05 * delay, 2 * PICO) for value, delay in zip(found["residual"], delays)]
+    assert found["residual_worst_ratio"] == close(max(ratios))
+    assert found["residual_worst_s"] == close(max(abs(value) for value in found["residual"]))
 
 
 def test_a_missing_step_point_fails_with_the_entry_key():
@@ -139,40 +177,70 @@ def test_a_missing_step_point_fails_with_the_entry_key():
         fit(found)
 
 
+def test_a_missing_sized_path_point_fails_with_the_entry_key():
+    found = measured()
+    found["fall"] = [(point, delay) for point, delay in found["fall"]
+                     if not (point.state == FOLLOWING and point.fanout == 2 and point.slew == CHAIN["fall"][2])]
+    with pytest.raises(EffortError, match=re.escape("xnor2_1/A-Y/B/fall: 0 sweep points at h = 2 and t_in = s_FO2")):
+        fit(found)
+
+
 def test_a_nan_delay_fails_with_the_entry_key():
     found = measured()
     point, _ = found["fall"][-1]
     found["fall"][-1] = (point, float("nan"))
-    with pytest.raises(EffortError, match=re.escape("xnor2_1/A-Y/B/fall: the sweep holds NaN")):
+    with pytest.raises(EffortError, match=re.escape("xnor2_1/A-Y/B/fall:")):
         fit(found)
 
 
 # hand sizing
 
-def test_without_a_slope_term_the_hand_sizing_line_is_the_step_line():
-    entry = {"g_s": 1.7, "p_s": 3.2, "alpha": 1.0, "alpha_prime_term": 0.0}
-    slews = {fanout: (30 + 5 * fanout ** 2) * PICO for fanout in FANOUTS}
-    found = coefficients.hand_sizing(entry, TAU, slews, "step only")
-    assert found["g"] == pytest.approx(1.7, abs=1e-9)
-    assert found["p"] == pytest.approx(3.2, abs=1e-9)
+def test_the_sized_path_line_by_hand_on_four_points():
+    # delays / tau of 3, 4, 7 and 10 at h = 1, 2, 4, 8: mean h 3.75, Sxx 28.75 and Sxy 29
+    found = coefficients.hand_sizing([TAU * value for value in (3, 4, 7, 10)], TAU, "by hand")
+    assert found["g"] == pytest.approx(29 / 28.75, rel=1e-12, abs=0)
+    assert found["p"] == pytest.approx(6 - 3.75 * 29 / 28.75, rel=1e-12, abs=0)
+    assert found["delay_s"] == [TAU * value for value in (3, 4, 7, 10)]
 
 
-def test_slews_growing_with_h_steepen_the_hand_sizing_line():
-    entry = {"g_s": 1.7, "p_s": 3.2, "alpha": 0.9, "alpha_prime_term": 0.3}
-    slews = {fanout: (20 + 15 * fanout) * PICO for fanout in FANOUTS}
-    found = coefficients.hand_sizing(entry, TAU, slews, "sloped")
-    # t(h) = 0.9 tau (1.7 h + 3.2) + 0.3 (20 ps + 15 ps h) with tau = 16 ps
-    #      = tau ((1.53 + 4.5 / 16) h + (2.88 + 6 / 16)) = tau (1.81125 h + 3.255), a line the fit meets exactly
-    assert found["g"] == pytest.approx(1.81125, abs=1e-9)
-    assert found["p"] == pytest.approx(3.255, abs=1e-9)
-    assert max(abs(value) for value in found["residual"]) / PICO < 1e-6
+def test_the_hand_sizing_line_runs_through_the_measured_diagonal():
+    found = measured()
+    offsets = {1: 1.5, 2: -2.0, 4: 0.5, 8: 3.0}
+    for edge, pairs in found.items():
+        for index, (point, delay) in enumerate(pairs):
+            if point.state == INVERTING and point.slew == CHAIN[point.edge].get(point.fanout):
+                pairs[index] = (point, delay + offsets[point.fanout] * PICO)
+    entries = fit(found)
+    for (state, edge), known in KNOWN.items():
+        entry = entries[gateload.entry_key(CELL, "Y", state, edge)]
+        slews = CHAIN[input_edge(state, edge)]
+        diagonal = [synthetic_delay(known, gateload.LoadPoint(state, input_edge(state, edge), slews[fanout], fanout,
+                                                              1.8))
+                    + (offsets[fanout] * PICO if state == INVERTING else 0.0) for fanout in (1, 2, 4, 8)]
+        g, p, _ = coefficients.line([1, 2, 4, 8], diagonal, TAU, "diagonal")
+        assert entry["g"] == close(g) and entry["p"] == close(p)
+        assert entry["line"]["h"] == [1, 2, 4, 8]
+        assert entry["line"]["t_in_s"] == [slews[fanout] for fanout in (1, 2, 4, 8)]
+        model = entry["model_line"]
+        assert model["delay_s"] == [coefficients.predict(entry, TAU, fanout, slews[fanout]) for fanout in (1, 2, 4, 8)]
+        if state == FOLLOWING:
+            assert model["g"] == close(g, rel=5e-3) and model["p"] == close(p, rel=5e-3)
 
 
-def test_a_chain_without_a_slew_at_some_h_fails():
-    entry = {"g_s": 1.7, "p_s": 3.2, "alpha": 1.0, "alpha_prime_term": 0.1}
-    slews = {fanout: 40 * PICO for fanout in FANOUTS if fanout != 6}
-    with pytest.raises(EffortError, match=re.escape("short chain: the chain gives no slew at h = [6]")):
-        coefficients.hand_sizing(entry, TAU, slews, "short chain")
+def test_a_chain_without_a_slew_at_h_2_fails():
+    found = measured()
+    with pytest.raises(EffortError, match=re.escape("sized: the chain gives no slew at h = 2")):
+        coefficients.sizing_points(found["rise"], {fanout: CHAIN["fall"][fanout] for fanout in (1, 4, 8)}, "sized")
+
+
+def test_the_model_and_the_documents_form_by_hand_at_one_point():
+    entry = {"g_s": 1.5, "p_s": 2.0, "alpha": 0.9, "alpha_prime_term": 0.3, "kappa": 0.5,
+             "document": {"alpha": 1.1, "alpha_prime_term": 0.1}}
+    # t_out = 16 ps (1.5 4 + 2) = 128 ps, and t_in = 64 ps
+    assert coefficients.predict(entry, TAU, 4, 64 * PICO) / PICO == pytest.approx(
+        0.9 * 128 + 0.3 * 64 * 128 / (128 + 0.5 * 64), rel=1e-12, abs=0)
+    assert coefficients.predict_document(entry, TAU, 4, 64 * PICO) / PICO == pytest.approx(
+        1.1 * 128 + 0.1 * 64, rel=1e-12, abs=0)
 
 
 # line
@@ -223,14 +291,6 @@ def test_a_step_delay_that_barely_grows_is_fitted():
 def test_a_nan_step_delay_fails():
     with pytest.raises(EffortError, match="not all finite"):
         coefficients.fit_step([1, 2, 4, 8], [20 * PICO, float("nan"), 50 * PICO, 90 * PICO], TAU, "nan")
-
-
-def test_the_slope_fit_gives_back_alpha_and_the_product():
-    t_out = [30 * PICO, 50 * PICO, 30 * PICO, 80 * PICO]
-    t_in = [1 * PICO, 1 * PICO, 100 * PICO, 60 * PICO]
-    delays = [1.1 * out + 0.07 * slew for out, slew in zip(t_out, t_in)]
-    alpha, product, residual = coefficients.fit_slope(t_out, t_in, delays, "known")
-    assert alpha == close(1.1) and product == close(0.07)
 
 
 def test_t_out_and_t_in_in_proportion_fail():
@@ -287,5 +347,5 @@ def test_two_pfets_beside_an_nfet_fail():
 
 def test_a_chain_without_a_slope_sweep_slew_fails():
     short = {"rise": CHAIN["rise"], "fall": {1: CHAIN["fall"][1], 8: CHAIN["fall"][8]}}
-    with pytest.raises(EffortError, match=r"no input fall slew at h = \[4\]"):
+    with pytest.raises(EffortError, match=r"no input fall slew at h = \[2, 4\]"):
         coefficients.sweep_points(CONVENTIONS, STATES, "rise", RATIOS, short)

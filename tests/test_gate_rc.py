@@ -190,6 +190,15 @@ def test_the_fingers_of_inv_16_merge_into_one_n_and_one_p_device(devices):
     assert p.length_um == pytest.approx(0.15, rel=1e-12, abs=0)
 
 
+def test_the_gate_resistance_of_the_merged_devices_by_hand(devices):
+    # Rsh W/L: 48.2 ohm/sq x 10.4 um / 0.15 um and 48.2 ohm/sq x 16 um / 0.15 um
+    assert gate_rc.gate_resistance(48.2, devices["n"]) == pytest.approx(3341.8666666667, rel=1e-12, abs=0)
+    assert gate_rc.gate_resistance(48.2, devices["p"]) == pytest.approx(5141.3333333333, rel=1e-12, abs=0)
+    # one link of N = 64, I = 2 is the branch's resistance over N
+    assert gate_rc.link_resistance(48.2, devices["n"], 64, 2) == pytest.approx(48.2 * 10.4 / 128 / 0.15, rel=1e-12,
+                                                                                abs=0)
+
+
 def test_the_netlist_devices_of_the_kit_netlist_are_the_merged_devices(kit, devices):
     assert gate_rc.netlist_devices(kit.spice_path, CELL) == devices
 

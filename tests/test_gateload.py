@@ -137,6 +137,23 @@ def test_the_pin_capacitance_of_the_rc_case_is_its_capacitor(tmp_path):
     assert found["in"]["rise"] / FEMTO == pytest.approx(CASE_CAPACITANCE / FEMTO, abs=0.1)
 
 
+def test_the_pin_capacitance_is_the_mean_of_both_edges():
+    found = {"A": {"rise": 2.0 * FEMTO, "fall": 3.0 * FEMTO}, "B": {"rise": 5.0 * FEMTO, "fall": 1.0 * FEMTO}}
+    assert gateload.mean_capacitance(found, "A", "mean") / FEMTO == pytest.approx(2.5, rel=1e-12, abs=0)
+    assert gateload.mean_capacitance(found, "B", "mean") / FEMTO == pytest.approx(3.0, rel=1e-12, abs=0)
+    with pytest.raises(EffortError, match=r"pin A has capacitance for \['rise'\], not both edges"):
+        gateload.mean_capacitance({"A": {"rise": 2.0 * FEMTO}}, "A", "one edge")
+
+
+def test_a_charge_of_the_wrong_sign_fails(tmp_path):
+    # the rc case charges its capacitor on a rising input, so read as a falling input its charge has the wrong sign
+    path = tmp_path / "renamed.raw"
+    path.write_bytes(CASE.read_bytes().replace(b"\ti(vin)\t", b"\ti(vin_in)\t"))
+    by_edge = {"fall": [Point(FOLLOWER, "fall", 30 * PICO, 2 * FEMTO)] * 3}
+    with pytest.raises(EffortError, match="in input fall: pin capacitance -.* F is not positive"):
+        gateload.read_capacitance({"fall": result(path)}, by_edge, VDD)
+
+
 def test_a_capacitance_run_without_the_pin_current_fails():
     by_edge = {"rise": [Point(FOLLOWER, "rise", 30 * PICO, 2 * FEMTO)] * 3}
     with pytest.raises(EffortError, match=r"in input rise: .*no variable 'i\(vin_in\)'"):

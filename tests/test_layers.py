@@ -4,7 +4,8 @@ import pytest
 
 from epsilon_sheet.manifest import ROOT
 
-BESIDE_THE_CHARACTERISATION = ("effort", "gateload", "coefficients", "bench", "kitfiles", "decks", "gate_rc")
+BESIDE_THE_CHARACTERISATION = ("effort", "gateload", "coefficients", "bench", "kitfiles", "decks", "gate_rc",
+                               "signoff_environment")
 
 
 def imported(module):
@@ -27,3 +28,9 @@ def test_the_fit_and_the_benches_do_not_import_the_characterisation(module):
 
 def test_the_import_reader_sees_a_relative_import():
     assert "characterize" in imported("cli")
+
+
+def test_the_ladder_and_the_le_bench_stand_side_by_side():
+    assert "bench" not in imported("gate_rc")
+    assert "gate_rc" not in imported("bench")
+    assert not {"bench", "gate_rc"} & imported("signoff_environment")

@@ -124,9 +124,18 @@ def bench_record(corner="tt_025C_1v80", unseen=0.5, gp=0.05, key=ENTRY, digest="
             "entries": {key: {"unseen_worst": unseen, "gp": {"worst": gp}}}}
 
 
+TYPICAL = "tt_025C_1v80"
+HOT = "tt_125C_1v80"
+COLD = "tt_n55C_1v80"
+
+
+def row(check, corner=TYPICAL, key=ENTRY):
+    return f"{check}:{corner}/{key}"
+
+
 def test_an_unlisted_held_out_miss_fails():
     problems = pending.check_benches("", [bench_record(unseen=1.001)])
-    assert problems == [f"le_unseen:{ENTRY} misses (1.001 of the bound at tt_025C_1v80) but is not listed"]
+    assert problems == [f"{row('le_unseen')} misses (1.001 of the bound at {TYPICAL}) but is not listed"]
 
 
 def test_an_unlisted_entry_inside_both_bounds_passes():
@@ -134,72 +143,86 @@ def test_an_unlisted_entry_inside_both_bounds_passes():
 
 
 def test_a_listed_held_out_miss_with_its_value_stands():
-    text = f"le_unseen:{ENTRY}  1.001 of the bound at tt_025C_1v80, the B input's late turn-on\n"
+    text = f"{row('le_unseen')}  1.001 of the bound at {TYPICAL}, the B input's late turn-on\n"
     assert pending.check_benches(text, [bench_record(unseen=1.001)]) == []
 
 
 def test_a_listed_held_out_entry_inside_its_bound_must_go():
-    text = f"le_unseen:{ENTRY}  1.001 of the bound at tt_025C_1v80\n"
+    text = f"{row('le_unseen')}  1.001 of the bound at {TYPICAL}\n"
     problems = pending.check_benches(text, [bench_record(unseen=0.999)])
     assert len(problems) == 1 and "must go" in problems[0]
 
 
 def test_a_listed_held_out_miss_with_a_stale_value_fails():
-    text = f"le_unseen:{ENTRY}  1.200 of the bound at tt_025C_1v80\n"
+    text = f"{row('le_unseen')}  1.200 of the bound at {TYPICAL}\n"
     problems = pending.check_benches(text, [bench_record(unseen=1.001)])
-    assert len(problems) == 1 and "does not give the measured 1.001 of the bound at tt_025C_1v80" in problems[0]
+    assert len(problems) == 1 and f"does not give the measured 1.001 of the bound at {TYPICAL}" in problems[0]
 
 
 def test_le_gp_follows_its_own_limit():
     assert pending.check_benches("", [bench_record(gp=0.0999)]) == []
     problems = pending.check_benches("", [bench_record(gp=0.1001)])
-    assert problems == [f"le_gp:{ENTRY} misses (0.100 tau at tt_025C_1v80) but is not listed"]
-    listed = f"le_gp:{ENTRY}  0.100 tau at tt_025C_1v80, the bench's line is steeper\n"
+    assert problems == [f"{row('le_gp')} misses (0.100 tau at {TYPICAL}) but is not listed"]
+    listed = f"{row('le_gp')}  0.100 tau at {TYPICAL}, the bench's line is steeper\n"
     assert pending.check_benches(listed, [bench_record(gp=0.1001)]) == []
     problems = pending.check_benches(listed, [bench_record(gp=0.0999)])
     assert len(problems) == 1 and "must go" in problems[0]
-    stale = f"le_gp:{ENTRY}  0.140 tau at tt_025C_1v80\n"
+    stale = f"{row('le_gp')}  0.140 tau at {TYPICAL}\n"
     problems = pending.check_benches(stale, [bench_record(gp=0.1001)])
     assert len(problems) == 1 and "does not give the measured 0.100 tau" in problems[0]
 
 
 def test_a_listed_gp_miss_leaves_the_held_out_check_alone():
-    text = f"le_gp:{ENTRY}  0.150 tau at tt_025C_1v80\n"
+    text = f"{row('le_gp')}  0.150 tau at {TYPICAL}\n"
     problems = pending.check_benches(text, [bench_record(unseen=1.3, gp=0.15)])
-    assert problems == [f"le_unseen:{ENTRY} misses (1.300 of the bound at tt_025C_1v80) but is not listed"]
+    assert problems == [f"{row('le_unseen')} misses (1.300 of the bound at {TYPICAL}) but is not listed"]
 
 
-def test_the_worst_corner_sets_the_measured_value():
-    typical, hot = bench_record("tt_025C_1v80", 1.3, 0.12), bench_record("tt_125C_1v80", 1.5, 0.17)
+def test_each_corner_is_judged_on_its_own():
+    typical, hot = bench_record(TYPICAL, 1.3, 0.12), bench_record(HOT, 1.5, 0.17)
     for records in ([typical, hot], [hot, typical]):
         problems = pending.check_benches("", records)
-        assert problems == [f"le_unseen:{ENTRY} misses (1.500 of the bound at tt_125C_1v80) but is not listed",
-                            f"le_gp:{ENTRY} misses (0.170 tau at tt_125C_1v80) but is not listed"]
-    typical, hot = bench_record("tt_025C_1v80", 1.5, 0.17), bench_record("tt_125C_1v80", 1.3, 0.12)
-    for records in ([typical, hot], [hot, typical]):
-        problems = pending.check_benches("", records)
-        assert "1.500 of the bound at tt_025C_1v80" in problems[0] and "0.170 tau at tt_025C_1v80" in problems[1]
+        assert sorted(problems) == sorted([
+            f"{row('le_unseen', TYPICAL)} misses (1.300 of the bound at {TYPICAL}) but is not listed",
+            f"{row('le_unseen', HOT)} misses (1.500 of the bound at {HOT}) but is not listed",
+            f"{row('le_gp', TYPICAL)} misses (0.120 tau at {TYPICAL}) but is not listed",
+            f"{row('le_gp', HOT)} misses (0.170 tau at {HOT}) but is not listed"])
 
 
-def test_a_miss_at_one_corner_keeps_the_row_although_another_corner_passes():
-    text = f"le_unseen:{ENTRY}  1.100 of the bound at tt_125C_1v80\n"
-    typical, hot = bench_record("tt_025C_1v80", 0.4), bench_record("tt_125C_1v80", 1.1)
-    assert pending.check_benches(text, [typical, hot]) == []
-    assert pending.check_benches(text, [hot, typical]) == []
+def test_a_key_at_one_corner_leaves_the_other_two_judged():
+    text = f"{row('le_unseen', COLD)}  1.100 of the bound at {COLD}\n"
+    records = [bench_record(TYPICAL, 0.4), bench_record(HOT, 0.7), bench_record(COLD, 1.1)]
+    assert pending.check_benches(text, records) == []
+    assert pending.check_benches(text, records[::-1]) == []
+    broken = [bench_record(TYPICAL, 1.02), bench_record(HOT, 0.7), bench_record(COLD, 1.1)]
+    assert pending.check_benches(text, broken) == [
+        f"{row('le_unseen', TYPICAL)} misses (1.020 of the bound at {TYPICAL}) but is not listed"]
+    passing = [bench_record(TYPICAL, 0.4), bench_record(HOT, 0.7), bench_record(COLD, 0.9)]
+    problems = pending.check_benches(text, passing)
+    assert len(problems) == 1 and problems[0].startswith(f"{row('le_unseen', COLD)} is listed but meets its bound")
+
+
+def test_a_key_without_a_corner_names_no_entry():
+    text = f"le_unseen:{ENTRY}  1.100 of the bound at {TYPICAL}\n"
+    problems = pending.check_benches(text, [bench_record(TYPICAL, 1.1)])
+    assert f"le_unseen:{ENTRY} names no entry of the le benches at a corner that they ran" in problems
 
 
 def test_a_figure_that_is_not_a_number_fails():
     problems = pending.check_benches("", [bench_record(unseen=float("nan"))])
     assert problems and "le_unseen" in problems[0]
-    typical, hot = bench_record("tt_025C_1v80", float("nan")), bench_record("tt_125C_1v80", 1.5)
+    typical, hot = bench_record(TYPICAL, float("nan")), bench_record(HOT, 1.5)
     assert pending.check_benches("", [typical, hot]) != []
 
 
 def test_a_row_that_names_no_entry_fails():
-    text = f"le_unseen:{OTHER}  1.100 of the bound at tt_025C_1v80\nle_gp:{OTHER}  0.120 tau at tt_025C_1v80\n"
+    text = (f"{row('le_unseen', key=OTHER)}  1.100 of the bound at {TYPICAL}\n"
+            f"{row('le_gp', key=OTHER)}  0.120 tau at {TYPICAL}\n"
+            f"{row('le_unseen', HOT)}  1.100 of the bound at {HOT}\n")
     problems = pending.check_benches(text, [bench_record()])
-    assert problems == [f"le_unseen:{OTHER} names no entry of the le benches",
-                        f"le_gp:{OTHER} names no entry of the le benches"]
+    assert problems == [f"{row('le_unseen', key=OTHER)} names no entry of the le benches at a corner that they ran",
+                        f"{row('le_unseen', HOT)} names no entry of the le benches at a corner that they ran",
+                        f"{row('le_gp', key=OTHER)} names no entry of the le benches at a corner that they ran"]
 
 
 # bench records
@@ -340,3 +363,38 @@ def test_ladder_records_are_read_and_checked_against_the_tree(tmp_path):
     assert "does not hold" in problems[1]
     assert "holds no figures of ff_n40C_1v95" in problems[2]
     assert "missing" in problems[3] and "ss_100C_1v60" in problems[3]
+
+
+# review points
+
+REVIEWED = "mux2i_1/A1-Y/!A0&S/fall"
+
+
+def test_a_missed_review_point_stands_with_its_value():
+    text = f"le_unseen:{COLD}/{REVIEWED}  {pending.review_text(47, 1.015)}, ngspice 62.98 ps\n"
+    assert pending.review_verdict(text, COLD, REVIEWED, 47, 1.015, 1.0) == "listed"
+    with pytest.raises(pending.PendingError, match="must stand in signoff/pending giving 'review point 47: 1.020"):
+        pending.review_verdict(text, COLD, REVIEWED, 47, 1.02, 1.0)
+    with pytest.raises(pending.PendingError, match="must stand"):
+        pending.review_verdict(text, TYPICAL, REVIEWED, 47, 1.015, 1.0)
+
+
+def test_a_review_point_just_past_and_just_inside_the_bound():
+    assert pending.review_verdict("", COLD, REVIEWED, 3, 0.9999, 1.0) == "pass"
+    with pytest.raises(pending.PendingError, match="must stand"):
+        pending.review_verdict("", COLD, REVIEWED, 3, 1.0001, 1.0)
+
+
+def test_a_row_that_cites_a_passing_review_point_fails():
+    text = f"le_unseen:{COLD}/{REVIEWED}  {pending.review_text(47, 1.015)}\n"
+    with pytest.raises(pending.PendingError, match="cites review point 47, which is inside its bound"):
+        pending.review_verdict(text, COLD, REVIEWED, 47, 0.98, 1.0)
+    assert pending.review_verdict(text, COLD, REVIEWED, 12, 0.98, 1.0) == "pass"
+
+
+def test_a_row_that_cites_a_review_point_may_stand_while_the_bench_passes():
+    record = bench_record(COLD, 0.9, key=REVIEWED)
+    cited = f"le_unseen:{COLD}/{REVIEWED}  {pending.review_text(47, 1.015)}\n"
+    assert pending.check_benches(cited, [record]) == []
+    bare = f"le_unseen:{COLD}/{REVIEWED}  0.900 of the bound at {COLD}\n"
+    assert "must go" in pending.check_benches(bare, [record])[0]
