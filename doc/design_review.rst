@@ -188,7 +188,7 @@ The landed fit missed its own held-out bound at 21 of 162 entries and corners an
    * - 36
      - The additive slope term could not follow a slope cost that grows with the load, and a saturating term alone still missed at h = 1 with a slewed input, where no held-out point lay.
      - fixed, with listed misses
-     - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files 7a1e469d94cd, 07daae2a3f27 and 8c13843ac0d0 by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at about ±3·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 49 within the bound, and mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.015 and stands in signoff/pending with that point. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
+     - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files d7ad27833504, ccf18807126f and 6f7c8862284a by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at up to ±3.8·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 49 within the bound, and mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.016 and stands in signoff/pending with that point. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
    * - 38
      - A pending key without a corner removed its entry from the held-out figure at every corner.
      - fixed
@@ -228,11 +228,12 @@ Three things came up while ``ep fit`` was built.
 Findings of the logical-effort fit
 ----------------------------------
 
-Four things came up while the gate-load sweeps and the le benches were built.
+Five things came up while the gate-load sweeps and the le benches were built.
 
 * In ``ep fit``'s own capacitance runs o211ai_1's A1 presents 0.965 of inv_1's input capacitance at 25 °C and 0.955 at −55 °C, so its load at h = 1 holds no whole gate, and ngspice stops in BSIM4's parameter check on m = 0. A load of less than one gate is therefore one inv_1 with a fractional m on the kit devices. tests/test_gateload.py checks that the kit's nfet at m = 0.5 carries half the drain current of m = 1.
 * The fit's additive slope term could not follow an input slope whose cost grows with h. On 824d7d1, 11 of the 54 flight-cell entries missed the held-out bound and 31 missed g or p by more than 0.1 at one corner or more. The slope term now saturates and the hand-sizing line runs through measured delays (row 36).
 * On 824d7d1 both entries of inv_16 missed g or p, so no entry was left for gp_worst. The bench then prints no gp_worst rather than a worst over listed entries, and signoff's row fails for want of a value. With the hand-sizing line through measured delays every entry meets g and p, and le_gp_inv_16 gives a value.
+* With fourteen held-out points per entry a clean clone's CI of e38c0c4 took 63.8 minutes on two cores, 3.8 over its budget, and the gate-load decks of the fit, the le benches and their faults held about 2,700 CPU-seconds of it. Each point's maximum step is now a thousandth of its window and never under 1 ps, where it was 1 ps at every point. In a fit of all three corners this cut the gate-load decks from 873 to 481 CPU-seconds and moved no sweep delay by more than 0.096 ps. tests/test_gateload.py runs an inv_1 point at h = 8 with both steps and holds the two delays within 0.1 ps.
 * signoff plants each fault in a copy of the project at another path. The decks named the build's files by absolute path, so ``ep fit`` in the copy missed the cache and simulated every fit run again, and the faults check took 1,061 s of a clean clone's CI on two cores. The runner now names files under the build from the run folder, so a copy renders the same decks and reuses their raw files. tests/test_runner.py runs a deck in a build and in a copy of it.
 
 Repairs to the command lines and the tests

@@ -15,6 +15,9 @@ MAX_STEP = 1e-12
 SETTLE = 0.4e-9
 SETTLE_PER_FANOUT = 0.25e-9
 SETTLED = 0.02
+# A point's maximum step is its window over this count, and never below MAX_STEP. This halves the cost
+# of the heavy loads, and moved no sweep delay by more than 0.1 ps against a 1 ps step everywhere.
+STEPS_PER_WINDOW = 1000
 
 
 @dataclass(frozen=True)
@@ -140,7 +143,7 @@ def mean_capacitance(found, pin, where):
 
 def window(point, ramp_time):
     stop = decks.START + ramp_time + SETTLE + SETTLE_PER_FANOUT * point.fanout
-    return stop, MAX_STEP
+    return stop, max(MAX_STEP, stop / STEPS_PER_WINDOW)
 
 
 def gateload_deck(kit, corner, cell, output_edge, header, netlist, points, unit_capacitance, label):

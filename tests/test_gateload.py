@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epsilon_sheet import effort, gateload, raw
+from epsilon_sheet import decks, effort, gateload, raw
 from epsilon_sheet.cells import State
 from epsilon_sheet.decks import Point
 from epsilon_sheet.effort import EffortError
@@ -198,3 +198,43 @@ def test_half_a_load_draws_half_the_current(tmp_path):
     half, single = -plot["i(vhalf)"][0], -plot["i(vsingle)"][0]
     assert single > 100e-6
     assert half / single == pytest.approx(0.5, rel=1e-3, abs=0)
+
+
+# window of a gate-load point
+
+def test_the_maximum_step_is_1_ps_up_to_a_1_ns_window_and_a_thousandth_above():
+    point = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 1, 1.0)
+    stop, step = gateload.window(point, 50 * PICO)
+    assert stop / PICO == pytest.approx(20 + 50 + 400 + 250, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(1.0, rel=1e-12, abs=0)
+    heavy = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 8, 1.0)
+    stop, step = gateload.window(heavy, 300 * PICO)
+    assert stop / PICO == pytest.approx(2720, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(2.72, rel=1e-12, abs=0)
+    # a window just past 1 ns takes a step just past 1 ps
+    edge = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 2, 1.0)
+    stop, step = gateload.window(edge, 80.1 * PICO)
+    assert stop / PICO == pytest.approx(1000.1, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(1.0001, rel=1e-9, abs=0)
+
+
+def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(tmp_path, monkeypatch):
+    kit = Kit()
+    header = tmp_path / "tt.spice"
+    header.write_text(kit.model_header("tt"))
+    netlist = tmp_path / "inv_1.spice"
+    netlist.write_text(kit.subcircuit(effort.UNIT_CELL)[1] + "\n")
+    corner = type("Corner", (), {"name": "tt_025C_1v80", "temp": 25.0, "vdd": VDD})()
+    state = State("A", (), "negative_unate")
+    points = [gateload.LoadPoint(state, "fall", 150 * PICO, 8, 1.0)]
+    unit = 2.06 * FEMTO
+    delays = {}
+    for label in ("scaled", "fine"):
+        if label == "fine":
+            monkeypatch.setattr(gateload, "STEPS_PER_WINDOW", 1e9)
+        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, unit, label)
+        step = 2.67 * PICO if label == "scaled" else 1 * PICO
+        assert f"tran {decks.number(step)} " in deck.text
+        result = Runner(tmp_path / label, 1).run([deck])[0]
+        delays[label] = gateload.read_delays(kit, result, points, "Y", "rise", VDD)[0]
+    assert delays["scaled"] / PICO == pytest.approx(delays["fine"] / PICO, abs=0.1)

@@ -75,7 +75,7 @@ The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at
 
 ## Logical-effort coefficients
 
-`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Such loads occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points.
+`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Such loads occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points. Each point runs for 0.4 ns plus 0.25 ns per unit of h after its ramp, and its maximum step is a thousandth of that window but never under 1 ps. Against a 1 ps step at every point this moved no sweep delay by more than 0.1 ps, and it halves the cost of the heavy loads, which the le benches and their faults run again under signoff.
 
 | sweep | h | input slew t_in |
 |---|---|---|
