@@ -161,12 +161,29 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - tools/cost prints points per arc-state table for every stage and prices each built cell at its own points per table and its own CPU per point, at every corner of signoff/hd.toml. A library cell that was not built is named as not priced. tests/test_cost.py checks the pricing on two cells of unequal cost in both orders.
    * - 26
      - The path_delay and ladder rows read figures that no bench printed.
-     - partly built
-     - ``ep bench gate-rc`` is the bench gate_rc of signoff/hd.toml, which signoff runs at every corner, and it landed with ``ep gate-rc``. ``ep pending --check`` reads its records and fails when a ladder row misses unlisted, when a listed row meets its limit, or when the row does not state every corner's measured value (tests/test_pending.py). ``ep bench paths`` comes with the timed paths and stands in signoff/pending as view:paths.
+     - fixed
+     - ``ep bench gate-rc`` and ``ep bench paths`` are the benches gate_rc and paths of signoff/hd.toml, which signoff runs at every corner, and each landed with the part that it judges. ``ep pending --check`` reads their records. It fails when a ladder row misses unlisted, when a listed row meets its limit, or when the row does not state every corner's measured value, and when a vector that OpenSTA could not time is not listed as ``path:CORNER/VECTOR`` or a listed one is timed (tests/test_pending.py, tests/test_paths.py).
    * - 27
      - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
-     - partly built
-     - rise_capacitance and fall_capacitance hold the full-swing charge per input edge, which tests/test_second_simulation.py and tests/figures/test_inv_1.py compare with a second simulation. The delay-matched capacitance per edge comes with the path bench.
+     - fixed
+     - ``ep sim`` drives 1, 2, 4 and 8 copies of every pin from an inv_1 at the kit's middle slew and reads the delay-matched capacitance off a sweep of 100 lumped capacitors. rise_capacitance and fall_capacitance hold whichever of the charge and the delay-matched figure at four copies keeps the driver's delay closer at all four counts, and capacitance keeps the charge, which tests/figures/test_inv_1.py compares with a second simulation. The rule picks the delay-matched figure at 128 of 132 pin edges over the three corners, and tests/test_fanout.py checks it on unequal errors in both orders. tests/figures/test_fanout.py drives six copies of inv_16 A, a count that the fanout decks never ran, and holds the delay into six times the written figure within 5% on both edges (the charge misses by 17% and 22%). The path bench records both tools' arrival at every pin of a path, so each stage's error can be read from bench/paths/CORNER.json.
+   * - 30
+     - The lowest-side-value rule sent every vector through the two xnor2_2 instances with the other input low, so the ``when B`` and ``when A`` arcs were never timed.
+     - fixed
+     - The vector list adds, for every xnor2_2 and mux2i_1 instance, pin, side state and pin edge that no vector covers, the lowest side vector that sensitises it. On the comparator the rule adds 8 vectors to 48, among them ``a3_rise_eq_0001000`` through ``_43_`` A with B high. tests/test_vectors.py checks the rule on a synthetic netlist with a known answer, including an input that reaches no output, a reconvergent pair and an xnor whose second side state only a higher side vector reaches. ``ep bench paths`` finds the list again and fails when a side state has no vector.
+   * - 32
+     - Choosing the written pin capacitance by the smaller path error would tune the figure on the vectors that path_delay judges.
+     - fixed
+     - The rule of row 27 runs on the fanout decks only, and the lib's header comment states it. On this tree the paths bench gave a worst error of 6.76%, 7.72% and 6.12% at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 with the written figures, and 6.71%, 7.60% and 6.32% with the charge written for both edges (``signoff sim signoff/hd.toml paths`` on a copy whose Liberty writer wrote the charge). The delay-matched figures make OpenSTA fast by up to 7.7%, and the charge makes it slow by up to 7.6%. The written figures must still pass signoff's capacitance comparison within a factor of 1.35, and the largest gap is mux2i_1 A1 fall at 25 °C, 1.59 fF against 2.06 fF of charge.
+   * - 33
+     - OpenSTA made a cell that was removed from a Liberty copy into a black box, reported no path through it and exited 0.
+     - fixed
+     - ``ep write`` names the mapped cells that a corner's lib lacks, and accepts their black-box warning only. A vector that OpenSTA then does not time must toggle an instance of such a cell, and ``ep bench paths`` fails when it is not listed as ``path:CORNER/VECTOR``. tests/figures/test_paths.py times the vectors on a copy of the tt_025C_1v80 lib without xnor2_2 and checks both.
+
+Two causes of path error came to light on the first paths bench runs, and both were fixed before path_delay was judged.
+
+- OpenSTA 3.1.0 merges into each pin the worst slew of every arc that reaches it, also from inputs that the case analysis holds or that toggle in the same vector. On a2_rise_lt_0000001 at tt_025C_1v80 it put o211ai_1's A1→Y slew of 96 ps on a B1→Y edge whose own slew is 49 ps, and the graph-based worst was 13.3% against ngspice. sta/paths.tcl now disables the held inputs and the other inputs of each cell on the path, invalidates the delays and reports the path again, which is a path-based timing of the vector. tests/test_sta.py times a handwritten pair end to end with a held side input, and tests/figures/test_sta_lookup.py holds one vector through an xnor2_2 instance to the sum of the lib's table lookups within 0.1 ps.
+- A pin whose side states differ in delay had one timing group holding its slowest state. o211ai_1 B1→Y fall is 77.1 ps with A1 high and A2 low, and 61.6 ps with A2 high, at 125 °C, 55 ps of input slew and 2.2 fF, because with A2 low Y also charges the node between the series pull-ups. a2_fall_lt_0000001 holds A2 high at that instance, and the path-based worst at tt_125C_1v80 was 11.5%. Every side state now has a group of its own with its ``when`` where its pin has several states, so case analysis picks the state that a path holds (tests/test_characterize.py).
 
 Review of the revised logical-effort fit
 ----------------------------------------

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, coefficients, config, effort, gate_rc, manifest, pending
+from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -114,6 +114,15 @@ def command_write(arguments):
             print(f"  {corner.extrapolation_note}")
         for miss in misses:
             print(f"  left out: {pending.miss_key(miss)}  {pending.miss_reason(miss)}")
+    if getattr(arguments, "liberty", False):
+        return 0
+    finding, timed = paths.write_views(build, selected_corners(arguments))
+    added = sum(vector.reason != paths.vectors.LOWEST for vector in finding.vectors)
+    print(f"{paths.netlist_path(build)}: {len(finding.vectors)} vectors ({added} for conditional side states), "
+          f"{len(finding.unreached)} inputs reach no output, {len(finding.uncovered)} side states uncovered")
+    for corner_name, (count, timed_count, black_boxes) in timed.items():
+        boxes = f", black boxes {', '.join(black_boxes)}" if black_boxes else ""
+        print(f"  {corner_name}: OpenSTA times {timed_count} of {count} vectors{boxes}")
     return 0
 
 
@@ -191,6 +200,15 @@ def command_bench(arguments):
             print(f"# {name} set at N = {figure['splits']}, I = {figure['branches']}, output {figure['edge']}")
             print(f"{name} = {figure['value']:.6g}")
         return 0
+    if arguments.kind == "paths":
+        record = paths.run_bench(kit, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
+        for name, entry in record["vectors"].items():
+            sta_text = "untimed" if entry["sta_s"] is None else f"{entry['sta_s'] * 1e12:.2f} ps"
+            print(f"# {name}: ngspice {entry['ngspice_s'] * 1e12:.2f} ps, OpenSTA {sta_text}")
+        figure = record["sta_vs_spice_worst_pct"]
+        print(f"# sta_vs_spice_worst_pct set by {figure['vector']} over {record['timed']} timed vectors")
+        print(f"sta_vs_spice_worst_pct = {figure['value']:.6g}")
+        return 0
     if not arguments.cell:
         raise ValueError("ep bench le needs --cell")
     record = bench.run(kit, arguments.cell, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
@@ -233,6 +251,10 @@ def command_pending(arguments):
         ladders, missing = pending.read_ladder_records(build / "bench" / "gate_rc", corners, manifest.source_digest())
         problems += missing + pending.check_ladders(text, ladders, config.spec_limits(arguments.config),
                                                     Path(arguments.config).stem)
+    if "paths" in config.benches(arguments.config):
+        corners = [corner.name for corner in config.corners(arguments.config) if corner.lib]
+        timed, missing = pending.read_path_records(build / "bench" / "paths", build / "lib", corners)
+        problems += missing + pending.check_paths(text, timed)
     for problem in problems:
         print(f"pending: {problem}")
     return 1 if problems else 0
@@ -267,13 +289,14 @@ def parser():
             item.add_argument("--cells", nargs="+",
                               help="cell names and cell-list files (default: cells/flight.txt and cells/support.txt)")
         if name == "write":
-            item.add_argument("--liberty", action="store_true", help="write lib/CORNER.lib (the default)")
+            item.add_argument("--liberty", action="store_true",
+                              help="write lib/CORNER.lib alone (without a flag, the timed paths too)")
             item.add_argument("--specify", action="store_true", help="Verilog models with specify blocks")
             item.add_argument("--sdf", metavar="DESIGN", help="the SDF of DESIGN mapped onto each corner's lib")
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
     item = sub.add_parser("bench", help="judge model/CORNER.json against fresh runs under signoff")
-    item.add_argument("kind", choices=["le", "gate-rc"])
+    item.add_argument("kind", choices=["le", "gate-rc", "paths"])
     item.add_argument("--cell", help="the cell's full name (gate-rc: default sky130_fd_sc_hd__inv_16)")
     item.add_argument("--split", type=counts, default=list(gate_rc.SPLITS), help="gate-rc: the slice counts N")
     item.add_argument("--branches", type=counts, default=list(gate_rc.BRANCHES), help="gate-rc: the branch counts I")

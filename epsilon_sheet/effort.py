@@ -87,14 +87,15 @@ def device_sizes(kit, cell_names):
     return sizes
 
 
-def _copies(kit, cell, label, nodes, multiplier):
+def _copies(kit, cell, label, nodes, multiplier, shared_inner=False):
     ports, text = kit.subcircuit(cell)
     lines = []
     for name, terminals, model, parameters in device_lines(text):
         inner = [terminal for terminal in terminals if terminal not in ports]
-        if inner:
+        if inner and not shared_inner:
             raise EffortError(f"{cell} device {name} reaches inner nodes {inner}, so it cannot be copied by m")
-        mapped = " ".join(nodes.get(terminal, terminal) for terminal in terminals)
+        mapped = " ".join(nodes.get(terminal, terminal if terminal in ports else f"{label}_{terminal}")
+                          for terminal in terminals)
         sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
         lines.append(f"x{label}_{name.lower()} {mapped} {model} {sizes} m={multiplier}")
     return lines
@@ -112,15 +113,17 @@ def scaled_copies(kit, cell, label, nodes, count):
     return _copies(kit, cell, label, nodes, count)
 
 
-def counted_copies(kit, cell, label, nodes, parameter):
+def counted_copies(kit, cell, label, nodes, parameter, shared_inner=False):
     """Copies as scaled_copies makes them, counted by a deck parameter that alterparam can step.
 
     The parameter must stay above 0, because m = 0 stops BSIM4's parameter check. A fractional value is
-    applied exactly on the kit's device subcircuits.
+    applied exactly on the kit's device subcircuits. With shared_inner, a cell's inner nodes are named after
+    the label and shared by all copies, which is exact because copies that see the same inputs and loads
+    hold them at the same voltages.
     """
     if not re.fullmatch(r"[a-z]\w*", parameter):
         raise EffortError(f"{label}: {parameter!r} is not a parameter name")
-    return _copies(kit, cell, label, nodes, "{" + parameter + "}")
+    return _copies(kit, cell, label, nodes, "{" + parameter + "}", shared_inner)
 
 
 def unit_pins(kit):

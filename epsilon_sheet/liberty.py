@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .fanout import RULE as CAPACITANCE_RULE
+
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 EDGES = ("rise", "fall")
 DELAY_TEMPLATE = "delay_template"
@@ -51,6 +53,7 @@ def render_library(library_name, corner, conventions, cells) -> str:
     )
     if corner["extrapolated"]:
         text.line(f"/* {corner['extrapolated']} */")
+    text.line(f"/* {CAPACITANCE_RULE} */")
     text.open(f'library ("{library_name}")')
     _header(text, corner, conventions, units)
     _templates(text, body.shapes)
@@ -352,22 +355,26 @@ def _pg_pins(text):
 
 
 def _input_pins(text, cell, name, inputs, units):
-    capacitance = _field(cell, "capacitance", name)
+    charge = _field(cell, "capacitance", name)
+    written = _field(cell, "fanout_capacitance", name)
     max_transition = _finite(_field(cell, "max_transition_s", name), f"{name} max_transition_s")
     if max_transition <= 0:
         raise ValueError(f"{name} max_transition_s: {max_transition} is not positive")
     for pin in inputs:
-        where = f"{name} capacitance {pin}"
-        edges = _field(capacitance, pin, f"{name} capacitance")
-        rise = _finite(_field(edges, "rise_f", where), f"{where} rise_f") / units["capacitance"]
-        fall = _finite(_field(edges, "fall_f", where), f"{where} fall_f") / units["capacitance"]
-        if rise <= 0 or fall <= 0:
-            raise ValueError(f"{where}: capacitance must be positive")
+        figures = {}
+        for kind, source in (("capacitance", charge), ("fanout_capacitance", written)):
+            where = f"{name} {kind} {pin}"
+            edges = _field(source, pin, f"{name} {kind}")
+            for edge in EDGES:
+                value = _finite(_field(edges, f"{edge}_f", where), f"{where} {edge}_f") / units["capacitance"]
+                if value <= 0:
+                    raise ValueError(f"{where}: {edge}_f must be positive")
+                figures[(kind, edge)] = value
         text.open(f'pin ("{pin}")')
         text.string("direction", "input")
-        text.number("capacitance", (rise + fall) / 2)
-        text.number("rise_capacitance", rise)
-        text.number("fall_capacitance", fall)
+        text.number("capacitance", (figures[("capacitance", "rise")] + figures[("capacitance", "fall")]) / 2)
+        text.number("rise_capacitance", figures[("fanout_capacitance", "rise")])
+        text.number("fall_capacitance", figures[("fanout_capacitance", "fall")])
         text.number("max_transition", max_transition / units["time"])
         text.string("related_power_pin", "VPWR")
         text.string("related_ground_pin", "VGND")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 NAME = "manifest.json"
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("epsilon_sheet/*.py", "decks/*.sp", "cells/*.txt", "signoff/*.toml")
+SOURCES = ("epsilon_sheet/*.py", "decks/*.sp", "cells/*.txt", "signoff/*.toml", "synth/*.tcl", "sta/*.tcl", "sta/*.sdc",
+           "demo/*.v")
 
 _lock = threading.Lock()
 

@@ -304,3 +304,50 @@ def check_ladders(text, records, limits, name):
         if absent:
             problems.append(f"{key} is listed as {rows[key]!r}, which does not give the measured {', '.join(absent)}")
     return problems
+
+
+def read_path_records(folder, lib_folder, corners):
+    """The paths bench record of every corner, each judged on the corner's current Liberty."""
+    records, problems = [], []
+    for corner in corners:
+        path = Path(folder) / f"{corner}.json"
+        if not path.exists():
+            problems.append(f"{path} is missing: signoff run writes it through ep bench paths")
+            continue
+        try:
+            record = json.loads(path.read_text())
+            name, liberty, entries = record["corner"]["name"], record["liberty"]["sha256"], record["vectors"]
+            untimed = {vector for vector, entry in entries.items() if entry["sta_s"] is None}
+        except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+            problems.append(f"{path} does not hold a paths bench record: {error!r}")
+            continue
+        if name != corner:
+            problems.append(f"{path} holds the paths of {name}, not of {corner}")
+            continue
+        lib = Path(lib_folder) / f"{corner}.lib"
+        if not lib.exists() or file_digest(lib) != liberty:
+            problems.append(f"{path} timed another Liberty than {lib}, so it is stale")
+            continue
+        records.append({"corner": corner, "vectors": set(entries), "untimed": untimed})
+    return records, problems
+
+
+def check_paths(text, records):
+    """A path row stands while its vector is untimed at its corner, and only then."""
+    problems = []
+    keys = [key for key, _ in parse(text) if key.startswith("path:")]
+    by_corner = {record["corner"]: record for record in records}
+    for key in keys:
+        corner, _, vector = key[len("path:"):].partition("/")
+        record = by_corner.get(corner)
+        if record is None:
+            problems.append(f"{key} names a corner that no paths bench record holds")
+        elif vector not in record["vectors"]:
+            problems.append(f"{key} names a vector that the paths bench does not hold")
+        elif vector not in record["untimed"]:
+            problems.append(f"{key} is listed but OpenSTA times the vector, so the row must go")
+    for record in records:
+        for vector in sorted(record["untimed"]):
+            if f"path:{record['corner']}/{vector}" not in keys:
+                problems.append(f"path:{record['corner']}/{vector} is not timed by OpenSTA but is not listed")
+    return problems

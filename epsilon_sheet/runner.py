@@ -146,11 +146,14 @@ class Runner:
         produced = folder / RAW_NAME
         if not produced.exists():
             raise RunError(f"ngspice wrote no raw file on {where}:\n{tail(text)}")
+        # Two workers may run the same deck at once, as the cells of a corner do with its lumped loads,
+        # so each moves its files in under a name of its own and replaces the cached ones whole.
         raw = self.cache / f"{digest}.raw"
-        partial = raw.with_suffix(".part")
+        partial = self.cache / f"{digest}.{folder.name}.part"
         shutil.move(produced, partial)
         os.replace(partial, raw)
-        shutil.copyfile(folder / "ngspice.log", self.cache / f"{digest}.log")
+        shutil.copyfile(folder / "ngspice.log", partial)
+        os.replace(partial, self.cache / f"{digest}.log")
         record = {
             "deck": deck.name,
             "points": deck.points,
@@ -158,7 +161,8 @@ class Runner:
             "peak_mb": peak_mb,
             "finished": time.time(),
         }
-        (self.cache / f"{digest}.json").write_text(json.dumps(record))
+        partial.write_text(json.dumps(record))
+        os.replace(partial, self.cache / f"{digest}.json")
         return Result(deck, digest, raw, False, record["cpu_s"], record["peak_mb"])
 
 

@@ -1,4 +1,4 @@
-# Maps $::env(DESIGN) onto the cells of $::env(LIBERTY) and writes $::env(NETLIST) as JSON.
+# Maps $::env(DESIGN) onto the cells of $::env(LIBERTY) and writes $::env(NETLIST) as structural Verilog.
 yosys -import
 
 read_liberty -lib $::env(LIBERTY)
@@ -7,4 +7,4 @@ synth -top $::env(TOP) -flatten
 abc -liberty $::env(LIBERTY)
 opt_clean -purge
 stat -liberty $::env(LIBERTY)
-write_json $::env(NETLIST)
+write_verilog -noattr -noexpr -nohex -nodec $::env(NETLIST)

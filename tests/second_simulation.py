@@ -259,3 +259,40 @@ def ladder_delays(folder, splits, branches, links, ramp, temp, vdd=1.8):
             ".options method=gear\n" + "\n".join(lines) + "\n.tran 0.25p 2n 0 0.25p\n.end\n")
     values = run(deck, folder, f"ladder_{splits}_{branches}")
     return {edge: values[f"{edge}_ladder"] - values[f"{edge}_shorted"] for edge in ("rise", "fall")}
+
+
+def fanout_delay(folder, cell, pin, sides, copies, pin_edge, slew, load, lumped=None, temp=25.0, vdd=1.8):
+    """inv_1's delay into copies of a cell's pin, each copy loaded by load, or into the capacitor lumped instead.
+
+    The copies are separate instances, because ngspice can drop m= on a subcircuit.
+    """
+    ramp = slew / SLEW_SHARE
+    start = 50e-12
+    low, high = (vdd, 0.0) if pin_edge == "rise" else (0.0, vdd)
+    step = min(ramp / 50, 1e-12)
+    stop = 6e-9
+    ports = cell_netlist(cell).splitlines()[0].split()[2:]
+    lines = [f"inv_1 into {copies} copies of {cell} pin {pin}, pin {pin_edge}", header(temp, vdd).rstrip(),
+             inv_1_netlist(), "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+             f"va a 0 pwl(0 {low:g} {start:g} {low:g} {start + ramp:g} {high:g})",
+             "xdriver a vgnd vnb vpb vpwr fan sky130_fd_sc_hd__inv_1"]
+    if lumped is None:
+        lines.append(cell_netlist(cell))
+        for index in range(copies):
+            nodes = {pin: "fan", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+            nodes.update({side: f"side_{side.lower()}" for side in sides})
+            output = [port for port in ports if port not in nodes]
+            if len(output) != 1:
+                raise SecondSimulationError(f"{cell} has ports {output} left after its inputs and supplies")
+            nodes[output[0]] = f"out{index}"
+            lines.append(f"xcopy{index} {' '.join(nodes[port] for port in ports)} {cell}")
+            lines.append(f"cout{index} out{index} 0 {load:g}")
+        lines += [f"vside_{side.lower()} side_{side.lower()} 0 {level * vdd:g}" for side, level in sides.items()]
+    else:
+        lines.append(f"cfan fan 0 {lumped:g}")
+    input_edge = "fall" if pin_edge == "rise" else "rise"
+    lines += [f".tran {step:g} {stop:g} 0 {step:g}",
+              f".meas tran delay trig v(a) val={vdd / 2:g} {input_edge}=1 targ v(fan) val={vdd / 2:g} {pin_edge}=1",
+              ".end"]
+    values = run("\n".join(lines) + "\n", folder, f"fanout_{cell}_{pin}_{pin_edge}_{copies}_{'lumped' if lumped else 'copies'}")
+    return values["delay"]

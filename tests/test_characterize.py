@@ -423,6 +423,8 @@ def full_run(tmp_path, bumps, name="fake_inv"):
     sweep = SyntheticSweep(bumps)
     cell.sweep = sweep
     cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
+    # the fanout decks drive the pin from the kit's inv_1, which the fake kit does not hold
+    cell.fanout_capacitance = lambda charge: {pin: dict(edges) for pin, edges in charge.items()}
     return cell.run(), sweep
 
 
@@ -549,8 +551,10 @@ def test_a_pin_that_changes_sense_gets_one_group_per_side_state_with_its_when(tm
                      ("B", "!A", "negative_unate", ["!A"]), ("B", "A", "positive_unate", ["A"])]
 
 
-def test_a_pin_of_one_sense_gets_one_group_over_its_side_states(tmp_path):
+def test_a_pin_of_several_side_states_gets_a_group_with_its_when_for_each(tmp_path):
     data, _ = full_run(tmp_path, {}, "fake_aoi")
     found = [(arc["related_pin"], arc["when"], arc["sense"], arc["states"]) for arc in data["arcs"]]
     assert found == [("A1", None, "negative_unate", ["A2&!B1"]), ("A2", None, "negative_unate", ["A1&!B1"]),
-                     ("B1", None, "negative_unate", ["!A1&!A2", "!A1&A2", "A1&!A2"])]
+                     ("B1", "!A1&!A2", "negative_unate", ["!A1&!A2"]),
+                     ("B1", "!A1&A2", "negative_unate", ["!A1&A2"]),
+                     ("B1", "A1&!A2", "negative_unate", ["A1&!A2"])]

@@ -122,3 +122,32 @@ def test_the_le_bench_needs_its_cell(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(ROOT)
     assert main(["--build", str(tmp_path), "bench", "le"]) == 1
     assert "needs --cell" in capsys.readouterr().err
+
+
+def test_the_paths_bench_runs_only_under_signoff(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["--build", str(tmp_path), "bench", "paths"]) == 1
+    assert "is not set" in capsys.readouterr().err
+    assert not (tmp_path / "bench").exists()
+
+
+@pytest.mark.parametrize("flags, timed", [(["--liberty"], False), ([], True)])
+def test_the_paths_are_timed_unless_the_lib_alone_is_asked_for(monkeypatch, tmp_path, flags, timed):
+    from epsilon_sheet import cli
+
+    monkeypatch.chdir(ROOT)
+    called = []
+    monkeypatch.setattr(cli, "write_library", lambda *arguments: None)
+    monkeypatch.setattr(cli.manifest, "record", lambda *arguments: None)
+    finding = cli.paths.vectors.Finding((), (), (), (), ())
+    monkeypatch.setattr(cli.paths, "write_views", lambda *arguments: called.append(arguments) or (finding, {}))
+    monkeypatch.setattr(cli.json, "loads", lambda text: {"misses": [], "arcs": []})
+    for corner in ("tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"):
+        for cell in config.cell_list():
+            target = tmp_path / "char" / corner / f"{cell}.json"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text("{}")
+    assert main(["--build", str(tmp_path), "write"] + flags) == 0
+    assert len(called) == (1 if timed else 0)

@@ -6,6 +6,7 @@ import pytest
 
 from epsilon_sheet import decks, effort, gateload, raw
 from epsilon_sheet.cells import State
+from epsilon_sheet.config import Corner
 from epsilon_sheet.decks import Point
 from epsilon_sheet.effort import EffortError
 from epsilon_sheet.kit import Kit
@@ -224,7 +225,7 @@ def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(tmp_path
     header.write_text(kit.model_header("tt"))
     netlist = tmp_path / "inv_1.spice"
     netlist.write_text(kit.subcircuit(effort.UNIT_CELL)[1] + "\n")
-    corner = type("Corner", (), {"name": "tt_025C_1v80", "temp": 25.0, "vdd": VDD})()
+    corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
     state = State("A", (), "negative_unate")
     points = [gateload.LoadPoint(state, "fall", 150 * PICO, 8, 1.0)]
     unit = 2.06 * FEMTO

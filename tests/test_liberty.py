@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from epsilon_sheet.liberty import render_library, write_library
+from epsilon_sheet.liberty import CAPACITANCE_RULE, render_library, write_library
 
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25.0}
 
@@ -55,6 +55,7 @@ def inverter():
         "function": {"Y": "(!A)"},
         "leakage": [{"when": "A", "power_w": 7.3e-12}, {"when": "!A", "power_w": 0.42e-12}],
         "capacitance": {"A": {"rise_f": 2.37e-15, "fall_f": 2.21e-15}},
+        "fanout_capacitance": {"A": {"rise_f": 2.61e-15, "fall_f": 1.93e-15}},
         "max_capacitance_f": {"Y": 0.17e-12},
         "max_transition_s": 1.5e-9,
         "arcs": [{"related_pin": "A", "pin": "Y", "sense": "negative_unate", "when": None,
@@ -81,6 +82,9 @@ def nand3():
         "leakage": [{"when": when, "power_w": (3.1 + 1.7 * index) * 1e-12} for index, when in enumerate(states)],
         "capacitance": {"A": {"rise_f": 4.41e-15, "fall_f": 4.23e-15}, "B": {"rise_f": 4.52e-15, "fall_f": 4.36e-15},
                         "C": {"rise_f": 4.63e-15, "fall_f": 4.47e-15}},
+        "fanout_capacitance": {"A": {"rise_f": 4.71e-15, "fall_f": 3.62e-15},
+                               "B": {"rise_f": 4.83e-15, "fall_f": 3.74e-15},
+                               "C": {"rise_f": 4.95e-15, "fall_f": 3.86e-15}},
         "max_capacitance_f": {"Y": 0.0845e-12},
         "max_transition_s": 1.5e-9,
         "arcs": arcs,
@@ -126,8 +130,8 @@ def test_tables_read_back_in_library_units(tmp_path):
 
     pin = library.get_group("cell", "sky130_fd_sc_hd__inv_1").get_group("pin", "A")
     assert pin["capacitance"] == pytest.approx(0.00229, abs=1e-9)
-    assert pin["rise_capacitance"] == pytest.approx(0.00237, abs=1e-9)
-    assert pin["fall_capacitance"] == pytest.approx(0.00221, abs=1e-9)
+    assert pin["rise_capacitance"] == pytest.approx(0.00261, abs=1e-9)
+    assert pin["fall_capacitance"] == pytest.approx(0.00193, abs=1e-9)
     assert output["max_capacitance"] == pytest.approx(0.17, abs=1e-9)
 
 
@@ -297,6 +301,14 @@ BAD_CELLS = [
      "sky130_fd_sc_hd__nand3_2 arcs: B->Y when None is given twice"),
     ("missing pin capacitance", 1, lambda cell: cell["capacitance"].pop("C"),
      "sky130_fd_sc_hd__nand3_2 capacitance: missing field 'C'"),
+    ("missing fanout figures", 0, lambda cell: cell.pop("fanout_capacitance"),
+     "sky130_fd_sc_hd__inv_1: missing field 'fanout_capacitance'"),
+    ("missing fanout pin", 1, lambda cell: cell["fanout_capacitance"].pop("B"),
+     "sky130_fd_sc_hd__nand3_2 fanout_capacitance: missing field 'B'"),
+    ("nan fanout figure", 1, lambda cell: cell["fanout_capacitance"]["A"].__setitem__("rise_f", math.nan),
+     "sky130_fd_sc_hd__nand3_2 fanout_capacitance A rise_f: value nan is not finite"),
+    ("negative fanout figure", 0, lambda cell: cell["fanout_capacitance"]["A"].__setitem__("fall_f", -1e-15),
+     "sky130_fd_sc_hd__inv_1 fanout_capacitance A: fall_f must be positive"),
     ("no leakage states", 0, lambda cell: cell.__setitem__("leakage", []),
      "sky130_fd_sc_hd__inv_1 leakage: no input states given"),
 ]
@@ -334,3 +346,9 @@ def test_axis_just_ascending_passes():
     loads = cell["arcs"][1]["rise"]["loads_f"]
     loads[3] = loads[2] * (1 + 1e-9)
     render(cells=[cell])
+
+
+def test_header_states_which_capacitance_the_pins_hold():
+    head = render().split("library (", 1)[0]
+    assert f"/* {CAPACITANCE_RULE} */" in head
+    assert "whichever of two figures" in CAPACITANCE_RULE and "*/" not in CAPACITANCE_RULE

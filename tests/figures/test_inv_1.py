@@ -55,8 +55,7 @@ def test_pin_capacitance_is_the_second_simulation_pin_charge(inv_1, independent)
     pin = inv_1.get_group("pin", "A")
     rising = independent["fall"]["input_charge"] / VDD
     falling = -independent["rise"]["input_charge"] / VDD
-    assert pin["rise_capacitance"] * PICOFARAD / FEMTO == pytest.approx(rising / FEMTO, rel=0.02, abs=0)
-    assert pin["fall_capacitance"] * PICOFARAD / FEMTO == pytest.approx(falling / FEMTO, rel=0.02, abs=0)
+    assert pin["capacitance"] * PICOFARAD / FEMTO == pytest.approx((rising + falling) / 2 / FEMTO, rel=0.02, abs=0)
 
 
 def test_internal_power_at_the_middle_point_is_the_second_simulation_energy(inv_1, middle, independent):

@@ -1,0 +1,442 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import config, decks, manifest, measure, netlist, pending, raw, sta, vectors
+from .manifest import ROOT
+from .runner import RAW_NAME, Deck, Runner
+from .signoff_environment import bench_corner, environment
+
+DESIGN = ROOT / "demo" / "cmp4.v"
+TOP = "cmp4"
+MAPPING_CORNER = "tt_025C_1v80"
+MAPPING = ROOT / "synth" / "map.tcl"
+SDC = ROOT / "sta" / "cmp4.sdc"
+SETTLE = 1e-9
+# Against a 1 ps step, a 10 ps step moved no path delay by more than 0.13 ps and took a quarter of the points.
+MAX_STEP = 10e-12
+SETTLED = 0.1
+CHECK = "path"
+SPEC_ROW = "path_delay"
+POWER = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+
+
+class PathError(Exception):
+    pass
+
+
+def folder(build):
+    return Path(build) / "paths"
+
+
+def netlist_path(build):
+    return folder(build) / f"{TOP}.v"
+
+
+def vectors_path(build):
+    return folder(build) / "vectors.json"
+
+
+def sta_path(build, corner_name):
+    return folder(build) / f"{corner_name}.sta.json"
+
+
+def record_path(build, corner_name):
+    return Path(build) / "bench" / "paths" / f"{corner_name}.json"
+
+
+# constraints
+
+def read_constraints(text, conventions):
+    """The input transition in seconds and the output load in farads that the SDC sets."""
+    found = {}
+    patterns = {"transition_s": (r"set_input_transition\s+(\S+)\s+\[all_inputs\]", "seconds_per_time_unit"),
+                "load_f": (r"set_load\s+(\S+)\s+\[all_outputs\]", "farads_per_cap_unit")}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        for key, (pattern, unit) in patterns.items():
+            match = re.fullmatch(pattern, line)
+            if match:
+                if key in found:
+                    raise PathError(f"SDC line {number} sets {key} a second time")
+                try:
+                    value = float(match.group(1)) * conventions[unit]
+                except ValueError as error:
+                    raise PathError(f"SDC line {number}: {match.group(1)!r} is not a number") from error
+                if not math.isfinite(value) or value <= 0:
+                    raise PathError(f"SDC line {number}: {key} must be positive")
+                found[key] = value
+                break
+        else:
+            raise PathError(f"SDC line {number} is not read by the path bench: {line!r}")
+    missing = sorted(set(patterns) - set(found))
+    if missing:
+        raise PathError(f"the SDC sets no {', '.join(missing)}")
+    return found
+
+
+# mapping
+
+def map_design(liberty, target):
+    """The comparator mapped onto liberty's cells by synth/map.tcl, as structural Verilog."""
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    environment_variables = dict(os.environ, LIBERTY=str(Path(liberty).resolve()), DESIGN=str(DESIGN), TOP=TOP,
+                                 NETLIST=str(target.resolve()))
+    result = subprocess.run(["yosys", "-q", "-c", str(MAPPING)], cwd=target.parent, env=environment_variables,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    target.with_suffix(".yosys.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise PathError(f"yosys could not map {DESIGN.name} onto {liberty}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def library_cells(liberty):
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([A-Za-z_]\w*)"?\s*\)', Path(liberty).read_text(), re.MULTILINE))
+
+
+def used_cells(design):
+    return sorted({instance.cell for instance in design.instances})
+
+
+def write_views(build, corners):
+    """Maps the comparator, finds its vectors and times them at every corner with OpenSTA."""
+    build = Path(build)
+    mapping_lib = build / "lib" / f"{MAPPING_CORNER}.lib"
+    if not mapping_lib.is_file():
+        raise PathError(f"{mapping_lib} is missing, and the comparator is mapped onto it")
+    target = map_design(mapping_lib, netlist_path(build))
+    design = netlist.read_verilog(target.read_text())
+    cells = used_cells(design)
+    functions = netlist.read_functions(build / "char" / MAPPING_CORNER, cells)
+    finding = vectors.find_vectors(design, functions)
+    digest = manifest.file_digest(target)
+    vectors_path(build).write_text(json.dumps(vectors.write_vectors(finding, digest), indent=1))
+    written = [target, vectors_path(build)]
+    summary = {}
+    for corner in corners:
+        liberty = build / "lib" / f"{corner.name}.lib"
+        black_boxes = sorted(set(cells) - library_cells(liberty))
+        work = folder(build) / "sta" / corner.name
+        shutil.rmtree(work, ignore_errors=True)
+        found = sta.run_sta(liberty, target, TOP, SDC, finding.vectors, work, black_boxes)
+        boxed_vectors(design, finding.vectors, found, black_boxes)
+        record = {"corner": corner.name, "top": TOP,
+                  "liberty": {"path": str(liberty.relative_to(build)), "sha256": manifest.file_digest(liberty)},
+                  "netlist_sha256": digest, "black_boxes": black_boxes, "paths": sta.record(found)}
+        sta_path(build, corner.name).write_text(json.dumps(record, indent=1))
+        written.append(sta_path(build, corner.name))
+        summary[corner.name] = (len(found), sum(path is not None for path in found.values()), black_boxes)
+    for path in written:
+        manifest.record(build, path)
+    return finding, summary
+
+
+# bench deck
+
+def spice_net(net):
+    """A node name that ngspice reads, such as a_3 for a[3] and n_05_ for _05_."""
+    match = re.fullmatch(r"([A-Za-z]\w*)\[(\d+)\]", net)
+    if match:
+        return f"{match.group(1)}_{match.group(2)}"
+    if re.fullmatch(r"[A-Za-z]\w*", net):
+        return net
+    if re.fullmatch(r"_\w*", net):
+        return f"n{net}"
+    raise PathError(f"net {net!r} has no ngspice name")
+
+
+def spice_nets(design):
+    if design.assigns:
+        raise PathError(f"{design.module} holds assign statements, which the path deck does not draw")
+    nets = set(design.inputs) | set(design.outputs)
+    for instance in design.instances:
+        nets.update(net for _, net in instance.pins)
+    names = {net: spice_net(net) for net in sorted(nets)}
+    taken = [name.lower() for name in names.values()] + [name.lower() for name in POWER] + ["0"]
+    clashes = sorted({name for name in taken if taken.count(name) > 1})
+    if clashes:
+        raise PathError(f"nets share the ngspice names {clashes}")
+    return names
+
+
+def subcircuit_ports(text, cells):
+    """Each cell's port order from the .subckt lines of a netlist."""
+    ports = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    missing = [cell for cell in cells if cell not in ports]
+    if missing:
+        raise PathError(f"the netlist holds no subcircuit of {', '.join(missing)}")
+    return {cell: ports[cell] for cell in cells}
+
+
+def instance_lines(design, ports, names):
+    lines = []
+    for instance in design.instances:
+        pins = dict(instance.pins)
+        nodes = []
+        for port in ports[instance.cell]:
+            if port in POWER:
+                nodes.append(POWER[port])
+            elif port in pins:
+                nodes.append(names[pins[port]])
+            else:
+                raise PathError(f"instance {instance.name} leaves port {port} of {instance.cell} open")
+        extra = sorted(set(pins) - set(ports[instance.cell]))
+        if extra:
+            raise PathError(f"instance {instance.name} connects {extra}, which {instance.cell} does not have")
+        lines.append(f"x{spice_net(instance.name)} {' '.join(nodes)} {instance.cell}")
+    return lines
+
+
+def vector_levels(vector, design):
+    """The from and to level of every input bit, in units of VDD."""
+    held = dict(vector.held)
+    levels = {}
+    for bit in design.inputs:
+        if bit == vector.input:
+            levels[bit] = (0, 1) if vector.edge == "rise" else (1, 0)
+        elif bit in held:
+            levels[bit] = (held[bit], held[bit])
+        else:
+            raise PathError(f"vector {vector.name} neither holds nor toggles {bit}")
+    return levels
+
+
+def bench_deck(design, chosen, corner, header, cell_netlist, conventions, constraints):
+    names = spice_nets(design)
+    ports = subcircuit_ports(Path(cell_netlist).read_text(), used_cells(design))
+    ramp_time = decks.ramp(constraints["transition_s"], conventions, "rise")
+    stop = decks.START + ramp_time + SETTLE
+    sources, defaults = [], []
+    for bit in design.inputs:
+        low, high = parameter(bit, "from"), parameter(bit, "to")
+        defaults += [f"{low}=0", f"{high}=0"]
+        sources.append(f"v{names[bit]} {names[bit]} 0 pwl(0 {{{low}}} {{start}} {{{low}}} {{start+ramp}} {{{high}}})")
+    loads = [f"c{names[bit]} {names[bit]} 0 {decks.number(constraints['load_f'])}" for bit in design.outputs]
+    lines = []
+    for vector in chosen:
+        for bit, (start, end) in vector_levels(vector, design).items():
+            lines.append(f"alterparam {parameter(bit, 'from')}={decks.number(start * corner.vdd)}")
+            lines.append(f"alterparam {parameter(bit, 'to')}={decks.number(end * corner.vdd)}")
+        # a plain write takes the saved nets, and a write line that names them all does not parse
+        lines += ["reset", f"tran {decks.number(MAX_STEP)} {decks.number(stop)} 0 {decks.number(MAX_STEP)}",
+                  f"write {RAW_NAME}", "destroy all"]
+    text = decks.template("paths").substitute(
+        top=TOP, corner=corner.name, header=str(header), netlist=str(cell_netlist), temp=decks.number(corner.temp),
+        options=decks.OPTIONS, step_control=decks.STEP_CONTROL, vdd=decks.number(corner.vdd),
+        start=decks.number(decks.START), ramp=decks.number(ramp_time), levels=" ".join(defaults),
+        sources="\n".join(sources), instances="\n".join(instance_lines(design, ports, names)),
+        loads="\n".join(loads), saved=" ".join(f"v({name})" for name in sorted(set(names.values()))),
+        points="\n".join(lines))
+    return Deck(f"{TOP}/{corner.name}/paths", text, [Path(header), Path(cell_netlist)], len(chosen)), names
+
+
+def parameter(bit, end):
+    return f"{spice_net(bit)}_{end}"
+
+
+# measurement
+
+def pin_net(design, pin):
+    """The net of a point that OpenSTA reports, a port such as a[3] or an instance pin such as _31_/Y."""
+    if "/" not in pin:
+        if pin in design.inputs or pin in design.outputs:
+            return pin
+        raise PathError(f"OpenSTA reports {pin}, which is no port of {design.module}")
+    name, port = pin.rsplit("/", 1)
+    for instance in design.instances:
+        if instance.name == name:
+            pins = dict(instance.pins)
+            if port not in pins:
+                raise PathError(f"OpenSTA reports {pin}, and {name} has no pin {port}")
+            return pins[port]
+    raise PathError(f"OpenSTA reports {pin}, and {design.module} has no instance {name}")
+
+
+def measure_vector(plot, vector, design, names, vdd, conventions, sta_path_found, where):
+    """ngspice's delay of the vector, and its arrival at every point of OpenSTA's path."""
+    try:
+        time = plot["time"]
+        trace = {net: plot[f"v({name})"] for net, name in names.items()}
+    except raw.RawError as error:
+        raise PathError(f"{where}: {error}") from error
+    try:
+        for bit, (start, end) in vector_levels(vector, design).items():
+            for moment, level in ((0, start), (-1, end)):
+                if abs(trace[bit][moment] - level * vdd) > SETTLED * vdd:
+                    raise PathError(f"{where}: input {bit} is at {trace[bit][moment]:.3f} V, not at logic {level}")
+        before = 1 if vector.output_edge == "fall" else 0
+        initial = float(trace[vector.output][0])
+        if abs(initial - before * vdd) > SETTLED * vdd:
+            raise PathError(f"{where}: {vector.output} starts at {initial:.3f} V, not at logic {before}")
+        measure.settled(trace[vector.output], (1 - before) * vdd, vdd, f"{where} output {vector.output}", SETTLED)
+        start = measure.crossing(time, trace[vector.input],
+                                 conventions[f"input_threshold_pct_{vector.edge}"] / 100 * vdd, vector.edge,
+                                 f"{where} input {vector.input}")
+        finish = measure.crossing(time, trace[vector.output],
+                                  conventions[f"output_threshold_pct_{vector.output_edge}"] / 100 * vdd,
+                                  vector.output_edge, f"{where} output {vector.output}")
+        arrivals = []
+        if sta_path_found is not None:
+            for point in sta_path_found.points:
+                net = pin_net(design, point.pin)
+                crossed = measure.crossing(time, trace[net], conventions[f"output_threshold_pct_{point.edge}"] / 100
+                                           * vdd, point.edge, f"{where} at {point.pin}")
+                arrivals.append({"pin": point.pin, "edge": point.edge, "sta_s": point.time_s,
+                                 "ngspice_s": crossed - start})
+    except measure.MeasureError as error:
+        raise PathError(f"{where}: {error}") from error
+    delay = finish - start
+    if not delay > 0:
+        raise PathError(f"{where}: the output crosses {-delay * 1e12:.2f} ps before the input")
+    return delay, arrivals
+
+
+def error_pct(sta_delay, spice_delay):
+    return 100.0 * abs(sta_delay - spice_delay) / spice_delay
+
+
+def worst(errors, limit):
+    """The vector with the largest error, its error and whether it meets the limit."""
+    if not errors:
+        raise PathError("no vector is timed, so the path figure has no value")
+    if limit is None:
+        raise PathError(f"the configuration gives no limit for {SPEC_ROW}")
+    name = max(sorted(errors), key=lambda key: errors[key])
+    return {"value": errors[name], "vector": name, "limit": limit, "passes": errors[name] <= limit}
+
+
+def listed(text, corner_name):
+    """The vectors that signoff/pending lists at the corner."""
+    found = set()
+    for key, _ in pending.parse(text):
+        if key.startswith(f"{CHECK}:{corner_name}/"):
+            found.add(key.split("/", 1)[1])
+    return found
+
+
+def untimed_vectors(found, rows, corner_name):
+    """The vectors that OpenSTA did not time, each of which signoff/pending must list, and no other."""
+    unknown = sorted(rows - set(found))
+    if unknown:
+        raise PathError(f"signoff/pending lists {', '.join(f'{CHECK}:{corner_name}/{name}' for name in unknown)}, "
+                        "which the vector list does not hold")
+    untimed = sorted(name for name, path in found.items() if path is None)
+    unlisted = [name for name in untimed if name not in rows]
+    if unlisted:
+        raise PathError(f"OpenSTA times no path for {', '.join(unlisted)} at {corner_name}, and signoff/pending "
+                        f"does not list them as {CHECK}:{corner_name}/VECTOR")
+    return untimed
+
+
+def boxed_vectors(design, chosen, found, black_boxes):
+    """Checks that each vector OpenSTA left untimed toggles an instance of a cell that the Liberty lacks."""
+    cells_of = {instance.name: instance.cell for instance in design.instances}
+    for vector in chosen:
+        if found[vector.name] is not None:
+            continue
+        toggled = {cells_of[pin.split("/")[0]] for pin in vector.toggles}
+        if not toggled & set(black_boxes):
+            raise PathError(f"OpenSTA times no path for {vector.name}, which toggles no cell that the Liberty lacks")
+
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise PathError(f"{what} {path} is missing: run ep write") from error
+    except json.JSONDecodeError as error:
+        raise PathError(f"{what} {path} does not parse: {error}") from error
+
+
+def timed_set(build, corner_name):
+    """The netlist, vectors and OpenSTA paths that ep write left, each checked against the files it timed."""
+    build = Path(build)
+    target = netlist_path(build)
+    if not target.is_file():
+        raise PathError(f"{target} is missing: run ep write")
+    digest = manifest.file_digest(target)
+    design = netlist.read_verilog(target.read_text())
+    finding = vectors.read_vectors(read_json(vectors_path(build), "the vector list"))
+    record = read_json(sta_path(build, corner_name), "the OpenSTA record")
+    liberty = build / "lib" / f"{corner_name}.lib"
+    try:
+        if record["netlist_sha256"] != digest:
+            raise PathError(f"{sta_path(build, corner_name)} timed another netlist than {target}: run ep write")
+        if not liberty.is_file() or record["liberty"]["sha256"] != manifest.file_digest(liberty):
+            raise PathError(f"{sta_path(build, corner_name)} timed another Liberty than {liberty}: run ep write")
+        found = sta.read_record(record["paths"])
+    except (KeyError, TypeError) as error:
+        raise PathError(f"{sta_path(build, corner_name)} lacks {error}") from error
+    return design, finding, found, record
+
+
+def run_bench(kit, build, configuration, pending_path, jobs=None):
+    values = environment()
+    corner = bench_corner(values, configuration)
+    build = Path(build)
+    design, finding, found, sta_record = timed_set(build, corner.name)
+    conventions = kit.conventions()
+    constraints = read_constraints(SDC.read_text(), conventions)
+
+    # the vector list again
+    functions = netlist.read_functions(build / "char" / MAPPING_CORNER, used_cells(design))
+    fresh = vectors.find_vectors(design, functions)
+    if fresh.uncovered:
+        raise PathError(f"no vector sensitises {', '.join(fresh.uncovered)}")
+    names = [vector.name for vector in fresh.vectors]
+    if names != [vector.name for vector in finding.vectors] or fresh.vectors != finding.vectors:
+        missing = sorted(set(names) - {vector.name for vector in finding.vectors})
+        raise PathError(f"the vector list of ep write differs from the netlist's own (missing {missing}): "
+                        "run ep write")
+    if sorted(found) != sorted(names):
+        raise PathError(f"OpenSTA timed {len(found)} vectors of {len(names)}: run ep write")
+    rows = listed(Path(pending_path).read_text(), corner.name)
+    untimed_vectors(found, rows, corner.name)
+
+    # transistor-level paths
+    header, cell_netlist = Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"])
+    if not header.is_file() or not cell_netlist.is_file():
+        raise PathError(f"signoff's header {header} or netlist {cell_netlist} is missing")
+    deck, spice_names = bench_deck(design, fresh.vectors, corner, header, cell_netlist, conventions, constraints)
+    work = Path(values["SIGNOFF_DIR"]).resolve()
+    result = Runner(work / "ep", jobs or 1).run([deck])[0]
+    try:
+        plots = raw.read(result.raw)
+    except raw.RawError as error:
+        raise PathError(f"the raw file of {deck.name} does not read: {error}") from error
+    if len(plots) != len(fresh.vectors):
+        raise PathError(f"{deck.name} holds {len(plots)} plots for {len(fresh.vectors)} vectors")
+    entries, errors = {}, {}
+    for plot, vector in zip(plots, fresh.vectors):
+        path = found[vector.name]
+        spice_delay, arrivals = measure_vector(plot, vector, design, spice_names, corner.vdd, conventions, path,
+                                               f"{vector.name} at {corner.name}")
+        entry = {"input": vector.input, "edge": vector.edge, "output": vector.output,
+                 "output_edge": vector.output_edge, "held": dict(vector.held), "ngspice_s": spice_delay,
+                 "sta_s": None if path is None else path.delay_s, "arrivals": arrivals}
+        if path is not None:
+            entry["error_pct"] = errors[vector.name] = error_pct(path.delay_s, spice_delay)
+        else:
+            entry["listed"] = f"{CHECK}:{corner.name}/{vector.name}"
+        entries[vector.name] = entry
+    record = {"corner": corner.as_dict(), "top": TOP, "netlist_sha256": sta_record["netlist_sha256"],
+              "liberty": sta_record["liberty"], "constraints": constraints,
+              "sta_vs_spice_worst_pct": worst(errors, config.spec_limits(configuration).get(SPEC_ROW)),
+              "timed": len(errors), "listed": sorted(rows), "vectors": entries,
+              "runs": {deck.name: result.digest}}
+    target = record_path(build, corner.name)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(record, indent=1))
+    return record

@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document. The datasheet and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, and it times a mapped 4-bit comparator in OpenSTA against the same paths in ngspice. The datasheet and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -30,12 +30,13 @@ The project needs the `signoff` command. It judges the written Liberty against f
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
 | `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
-| `ep write` | char/CORNER/*.json | lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`, the only view built so far) |
+| `ep write` | char/CORNER/*.json, demo/cmp4.v, synth/map.tcl, sta/paths.tcl and sta/cmp4.sdc | lib/CORNER.lib and lib/CORNER.misses.json, the only view built so far, and then, unless `--liberty` asks for the lib alone, the mapped comparator paths/cmp4.v, its vectors paths/vectors.json and OpenSTA's path of each vector at each corner in paths/CORNER.sta.json |
 | `ep gate-rc` | the kit's inv_16 netlist, the poly sheet resistance and its temperature coefficients in the kit's model files | gate_rc/CORNER.json and gate_rc/report.md |
 | `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit, gate-rc and write, in that order |
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst, document_unseen_worst and gp_worst on standard output; signoff runs it at every corner |
 | `ep bench gate-rc` | signoff's header and inv_16 netlist | bench/gate_rc/CORNER.json, and the figures closed_form_worst_pct and branch_scaling_worst_pct on standard output; signoff runs it at every corner |
-| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
+| `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, signoff/pending | bench/paths/CORNER.json, and the figure sta_vs_spice_worst_pct on standard output; signoff runs it at every corner |
+| `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json, bench/paths/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
 
 The specification writes the command lines as below, and they run as written.
 
@@ -47,19 +48,21 @@ The specification writes the command lines as below, and they run as written.
 | `ep gate-rc --cell sky130_fd_sc_hd__inv_16 --split 1,4,16,64 --branches 1,2,4` | gate_rc/CORNER.json at every corner with a lib, and gate_rc/report.md |
 | `ep write --liberty --specify --sdf demo/cmp4.v` | nothing yet: the specify and SDF views are not built, and the command stops with that message. signoff/pending lists them as view:specify and view:sdf |
 
-`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far, and the timed paths. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
 
-Every file that `ep sim`, `ep fit`, `ep gate-rc` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells and signoff/*.toml). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
+Every file that `ep sim`, `ep fit`, `ep gate-rc` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells, signoff/*.toml, synth, sta and demo). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
 ## Method
 
 The kit's tt Liberty supplies the thresholds (50% delay, 20% to 80% slew), slew derate, units and each cell's index grid. No table value is read from it. The input edge is a straight ramp whose full swing takes the table slew divided by 0.6. Devices come from the continuous parameter and model files of the corner's section of libs.tech/combined/sky130.lib.spice, and cells from the kit's plain SPICE netlist, which is the netlist that signoff simulates.
 
-A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses, 33 arc states over the ten cells. Every state is simulated. xnor2_2 and mux2i_1 have pins whose sense turns with the side state, so they get one timing group per state, with its `when` and sense (xnor2_2 A→Y is negative_unate when !B and positive_unate when B). Every other arc gets one group whose tables hold the slowest state at each point, with that state's slew and energy, since signoff requires a group's delay to be that of the slowest state its `when` allows. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
+A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses, 33 arc states over the ten cells. Every state is simulated. Every side state gets a timing group of its own. Where a pin has more than one state, the group carries the state's `when` and sense (xnor2_2 A→Y is negative_unate when !B and positive_unate when B), so that case analysis picks the state that a path holds. A pin's states can differ a good deal in delay. o211ai_1 B1→Y fall at 125 °C is 25% slower with A1 high than with A2 high, because Y then also charges the node between the series pull-ups, and a single group holding the slowest state put 22 ps too much on one stage of a timed path. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
 
 Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
-Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. Pin capacitance is the charge drawn from the input ramp over the swing, in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library. Transients run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. With ngspice's default chgtol the step that suits a slow input ramp was also taken across a buffer's fast output edge, which made buf_1's fall transition 3.8 ps slow at the slowest grid slew and lightest load.
+Pin capacitance is written two ways. `capacitance` is the charge drawn from the input ramp over the swing, averaged over both edges, which is the figure that signoff measures. `rise_capacitance` and `fall_capacitance` follow a rule on fanout decks of their own, which the lib's header comment states. Each deck drives 1, 2, 4 and 8 copies of the pin, each in its first sensitising state and loaded by the kit grid's middle load, from an inv_1 at the kit's middle slew, and a second deck drives 100 capacitors from 0.5 fF to 400 fF from the same inv_1. The delay-matched capacitance is the capacitor that gives the driver the same delay as the copies do. For each edge the lib holds whichever of the full-swing charge and the delay-matched capacitance at four copies gives the driver the delay closer to the copies' at all four counts. A rising input draws more of its charge before the driver's 50% point than a falling one, so the delay-matched figure of most pins lies 5% to 10% under the charge on the rise and about 20% under it on the fall.
+
+Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. The pin's charge is taken in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library. Transients run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. With ngspice's default chgtol the step that suits a slow input ramp was also taken across a buffer's fast output edge, which made buf_1's fall transition 3.8 ps slow at the slowest grid slew and lightest load.
 
 ## The unit of effort
 
@@ -125,9 +128,21 @@ gate_rc/CORNER.json keeps every Δt with both forms, the energies, the gate char
 
 Unit tests recompute the document's sums (0.17456·RC at N = 64, 4.7% above RC/6, and a quarter at I = 2) against the code that the command uses, and run both kit devices at m = 0.25 and the kit's poly resistor at 125 and −55 °C in ngspice. The figure tests compare the N = 4, I = 2 ladder with a second simulation that draws its two branches apart, the supply energy with the load's C·V_DD², and the N = 1 ladder with ln2·R·C of its single link.
 
-## Mapping
+## Timed paths
 
-Every lib that the build writes, one per corner, maps demo/cmp4.v, a 4-bit comparator, in Yosys with synth/map.tcl, and a figure test holds at each corner that no cell is left unmapped. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
+`ep write` maps demo/cmp4.v, a 4-bit comparator, onto the tt_025C_1v80 lib in Yosys with synth/map.tcl and writes build/paths/cmp4.v, 34 cells (9 inv_1, 6 nand2_1, 12 nor2_1, 5 o211ai_1 and 2 xnor2_2). Every corner times this one netlist. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
+
+A logic evaluation of the netlist, on the cells' truth tables from the build's own logic runs, gives the fixed list of vectors in build/paths/vectors.json. For every input bit, input edge and output that the bit can toggle, the list holds the side vector (the seven other bits, most significant first) of lowest binary value under which it does. Then, for every xnor2_2 or mux2i_1 instance, pin, side state and pin edge that no vector covers yet, it adds the lowest side vector that sensitises it. A vector is named after its input, edge, output and side bits, as `a3_rise_eq_0001000`. The comparator has 56 vectors, 8 of them for the side states of its two xnor2_2 instances.
+
+OpenSTA times each vector at each corner with sta/paths.tcl and sta/cmp4.sdc (a 50 ps transition on every input and 5 fF on every output). The seven held inputs are set by case analysis. OpenSTA merges into each pin the worst slew of every arc that reaches it, even from an input that the case analysis holds or that toggles in the same vector, so the script times each path path-based. It disables the held inputs and the other inputs of every cell on the path, invalidates the delays, and reports the path again. build/paths/CORNER.sta.json keeps each vector's delay and the arrival and slew at every pin on its path, with the sha256 of the lib and netlist that it timed. A report line that does not parse, an empty or truncated report and any OpenSTA warning fail, except the black-box warning of a cell that the corner's lib leaves out.
+
+`ep bench paths` plays the same vectors in ngspice on signoff's header, with the kit's cell subcircuits from signoff's netlist. One session holds a transient per vector, with the held inputs at their levels, the toggled input as a 50/0.6 ps ramp and 5 fF on each output, at a maximum step of 10 ps. Each delay runs from the input's 50% crossing to the output's. The bench finds the vectors again from the netlist and fails when they differ from ep write's list, when a side state of an xnor2_2 or mux2i_1 instance has no vector, when an output does not toggle or starts at the wrong level, or when the raw file does not read. A vector that OpenSTA could not time, because a cell on it is left out of the corner's lib, must stand in signoff/pending as `path:CORNER/VECTOR`, and a vector that is neither timed nor listed fails. It prints
+
+| figure | meaning | limit |
+|---|---|---|
+| sta_vs_spice_worst_pct | worst \|t_STA − t_ngspice\| / t_ngspice over the timed vectors | 10% |
+
+and writes both delays and both tools' arrival times at every pin of each vector's path to bench/paths/CORNER.json.
 
 ## Faults
 
@@ -135,7 +150,7 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 
 | fault | patch | rebuilt by | must fail |
 |---|---|---|---|
-| xnor2_2_wrong_sense | xnor2_wrong_sense.patch writes positive_unate for xnor2_2 A→Y under !B, and negative_unate under B | `ep write` | liberty:sky130_fd_sc_hd__xnor2_2/tt_025C_1v80/senses |
+| xnor2_2_wrong_sense | xnor2_wrong_sense.patch writes positive_unate for xnor2_2 A→Y under !B, and negative_unate under B | `ep write --liberty`, since OpenSTA finds no path for a vector through the wrong sense and the full `ep write` stops there | liberty:sky130_fd_sc_hd__xnor2_2/tt_025C_1v80/senses |
 | a21oi_4_drive_strength, a21oi_4_drive_strength_gp | a21oi_4_drive_strength.patch loads a21oi_4 in the fit with h inv_1 gates instead of h·C_in/C_inv1 | `ep fit` | spec:le_unseen_a21oi_4, and spec:le_gp_a21oi_4 |
 | mux2i_1_p_exchanged, mux2i_1_p_exchanged_gp | mux2i_1_p_exchanged.patch exchanges the rise and fall p of every mux2i_1 entry inside the fit, both p_s before α, α′ and κ are fitted and the hand-sizing p | `ep fit` | spec:le_unseen_mux2i_1, and spec:le_gp_mux2i_1 |
 | gate_rc_one_over_i | gate_rc_one_over_i.patch divides the closed form by I instead of I² | nothing | its command, the test of the branching sums in tests/test_gate_rc.py, which must print "where equation (12) gives a quarter" |
