@@ -10,10 +10,16 @@ CELL_STAGES = ("logic", *EDGES)
 FIT_STAGES = ("chain", "ring", "threshold")
 SWEEP_STAGES = ("capacitance", "gateload")
 LADDER = "ladder"
+FANOUT = "fanout"
+LUMPED = "lumped"
+PATHS = "paths"
+BUILD_SINGLES = ("logic", *FIT_STAGES, LADDER, LUMPED)
 LE_BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
-BENCH_KINDS = ("le", "gate-rc")
+BENCH_STAGES = {"le": LE_BENCH_STAGES, "gate-rc": (LADDER,), "paths": (PATHS,)}
+BENCH_KINDS = tuple(BENCH_STAGES)
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
 ROUND = re.compile(r"round\d+")
+PIN = re.compile(r"[A-Za-z]\w*")
 
 
 class CostError(Exception):
@@ -37,19 +43,23 @@ class CellPrice:
     cpu_per_point: float
     logic_points: float
     logic_cpu_s: float
+    fanout_points: float = 0.0
+    fanout_cpu_s: float = 0.0
 
     @property
     def points(self):
-        return self.corners * (self.tables * self.points_per_table + self.logic_points)
+        return self.corners * (self.tables * self.points_per_table + self.logic_points + self.fanout_points)
 
     @property
     def cpu_s(self):
-        return self.corners * (self.tables * self.points_per_table * self.cpu_per_point + self.logic_cpu_s)
+        return self.corners * (self.tables * self.points_per_table * self.cpu_per_point + self.logic_cpu_s
+                               + self.fanout_cpu_s)
 
 
 @dataclass(frozen=True)
 class RunPrice:
-    """A fit stage, a cell's fit sweep or ladder run, or a bench, at its mean per built corner times the corners."""
+    """A fit stage, the lumped loads, a cell's fit sweep or ladder run, or a bench, at its mean per built corner
+    times the corners."""
     stage: str
     corners: int
     points_per_corner: float
@@ -74,14 +84,19 @@ class Prediction:
     sweeps: tuple = ()
     benches: tuple = ()
     ladders: tuple = ()
+    lumped: tuple = ()
+
+    @property
+    def build(self):
+        return (*self.cells, *self.lumped, *self.fits, *self.sweeps, *self.ladders)
 
     @property
     def build_points(self):
-        return sum(item.points for item in (*self.cells, *self.fits, *self.sweeps, *self.ladders))
+        return sum(item.points for item in self.build)
 
     @property
     def build_cpu_s(self):
-        return sum(item.cpu_s for item in (*self.cells, *self.fits, *self.sweeps, *self.ladders))
+        return sum(item.cpu_s for item in self.build)
 
     @property
     def bench_points(self):
@@ -100,15 +115,20 @@ class Prediction:
         return self.build_cpu_s + self.bench_cpu_s
 
 
-def split_deck(deck, sweeps):
-    """(corner, subject, stage) of a deck name, or None when it has none of the known forms."""
+def split_deck(deck, singles, sweeps, pins=False):
+    """(corner, subject, stage) of a deck name, or None when it has none of the known forms.
+
+    singles are the stages named alone after the corner, sweeps those named after an edge.
+    """
     parts = str(deck).split("/")
-    if len(parts) == 3 and parts[2] in ("logic", *FIT_STAGES, LADDER):
+    if len(parts) == 3 and parts[2] in singles:
         subject, corner, stage = parts
     elif len(parts) == 4 and parts[2] in EDGES and ROUND.fullmatch(parts[3]):
         subject, corner, stage = parts[:3]
     elif len(parts) == 4 and parts[2] in EDGES and parts[3] in sweeps:
         subject, corner, _, stage = parts
+    elif pins and len(parts) == 4 and parts[2] == FANOUT and PIN.fullmatch(parts[3]):
+        subject, corner, stage = parts[:3]
     else:
         return None
     if not subject or not corner:
@@ -117,23 +137,25 @@ def split_deck(deck, sweeps):
 
 
 def stage_of(deck):
-    """Corner, subject and stage of a build deck. A transition table's stage is its edge."""
-    found = split_deck(deck, SWEEP_STAGES)
+    """Corner, subject and stage of a build deck. A transition table's stage is its edge, and all the fanout decks
+    of a cell share the stage fanout."""
+    found = split_deck(deck, BUILD_SINGLES, SWEEP_STAGES, pins=True)
     if found is None:
         raise CostError(f"deck name {deck!r} is not CELL/CORNER/logic, CELL/CORNER/EDGE/ROUND "
                         f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}, "
                         f"nor SUBJECT/CORNER/{LADDER}, "
-                        f"nor CELL/CORNER/EDGE/SWEEP with SWEEP one of {', '.join(SWEEP_STAGES)}")
+                        f"nor CELL/CORNER/EDGE/SWEEP with SWEEP one of {', '.join(SWEEP_STAGES)}, "
+                        f"nor CELL/CORNER/{FANOUT}/PIN, nor SUBJECT/CORNER/{LUMPED}")
     return found
 
 
 def bench_stage_of(deck):
-    """Corner, subject and stage of a deck that an le bench or the gate-rc bench runs."""
-    found = split_deck(deck, ("capacitance", "bench"))
-    if found is None or found[2] not in (*LE_BENCH_STAGES, LADDER):
+    """Corner, subject and stage of a deck that an le bench, the gate-rc bench or the paths bench runs."""
+    found = split_deck(deck, ("logic", "chain", LADDER, PATHS), ("capacitance", "bench"))
+    if found is None or found[2] not in {stage for stages in BENCH_STAGES.values() for stage in stages}:
         raise CostError(f"deck name {deck!r} is not an le bench deck, which is CELL/CORNER/logic, "
                         f"SUBJECT/CORNER/chain, CELL/CORNER/EDGE/capacitance or CELL/CORNER/EDGE/bench, "
-                        f"nor the gate-rc bench's CELL/CORNER/{LADDER}")
+                        f"nor the gate-rc bench's CELL/CORNER/{LADDER}, nor the paths bench's SUBJECT/CORNER/{PATHS}")
     return found
 
 
@@ -166,6 +188,62 @@ def read_records(cache, bench=False):
     return [read_record(path, bench) for path in paths]
 
 
+def char_runs(char):
+    """The digests of the runs that each char/CORNER/CELL.json names, keyed by (corner, cell)."""
+    named = {}
+    for path in sorted(Path(char).glob("*/*.json")):
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise CostError(f"{path} does not read as JSON: {error}") from error
+        runs = data.get("runs") if isinstance(data, dict) else None
+        if not isinstance(runs, list) or not all(isinstance(run, dict) and isinstance(run.get("digest"), str)
+                                                 for run in runs):
+            raise CostError(f"{path} names no runs by digest")
+        named[(path.parent.name, path.stem)] = {run["digest"] for run in runs}
+    if not named:
+        raise CostError(f"no char files in {char}")
+    return named
+
+
+def build_runs(cache, char):
+    """The run records of the build that char describes, from a cache that may also hold earlier builds' runs,
+    and the count of records left out.
+
+    A run of ep sim counts only where a char file names it, and any other deck only at its latest run.
+    """
+    paths = sorted(Path(cache).glob("*.json"))
+    if not paths:
+        raise CostError(f"no run records in {cache}")
+    named = char_runs(char)
+    kept, latest, left = [], {}, 0
+    for path in paths:
+        data = read_record(path)
+        corner, subject, stage = stage_of(data["deck"])
+        if stage == LUMPED:
+            listed = set().union(*(digests for (at, _), digests in named.items() if at == corner))
+        elif stage in (*CELL_STAGES, FANOUT) and (corner, subject) in named:
+            listed = named[(corner, subject)]
+        else:
+            finished = data.get("finished")
+            if isinstance(finished, bool) or not isinstance(finished, (int, float)):
+                raise CostError(f"run record {path}: finished {finished!r} is not a time")
+            earlier = latest.get(data["deck"])
+            if earlier is not None:
+                left += 1
+            if earlier is None or earlier["finished"] < finished:
+                latest[data["deck"]] = data
+            continue
+        if path.stem in listed:
+            kept.append(data)
+        else:
+            left += 1
+    lacking = sorted({digest for digests in named.values() for digest in digests} - {path.stem for path in paths})
+    if lacking:
+        raise CostError(f"{char} names {len(lacking)} runs that {cache} lacks, such as {lacking[0]}")
+    return kept + list(latest.values()), left
+
+
 def tally(records):
     stages = {}
     for record in records:
@@ -184,11 +262,12 @@ def tally_benches(runs, kind="le"):
     benches = {}
     for (corner, cell), records in runs.items():
         row = benches.setdefault((corner, cell), Stage())
-        # an le bench also runs the unit inverter, and the gate-rc bench only its own cell's ladders
+        # an le bench also runs the unit inverter, the gate-rc bench only its own cell's ladders and the
+        # paths bench only its design
         subjects = (cell, UNIT_CELL) if kind == "le" else (cell,)
         for record in records:
             deck_corner, subject, stage = bench_stage_of(record["deck"])
-            if (stage == LADDER) != (kind == "gate-rc"):
+            if stage not in BENCH_STAGES[kind]:
                 raise CostError(f"the {kind} bench of {cell} at {corner} holds the run {record['deck']!r}, "
                                 f"which the {kind} bench does not run")
             if deck_corner != corner or subject not in subjects:
@@ -233,7 +312,9 @@ def points_per_table(stages, char):
     return result
 
 
-def price_cell(cell, stages, char, corners):
+def price_cell(cell, stages, char, corners, fanned=False):
+    """One built cell at its own points per table and CPU per point, with its logic run and, where the build is
+    fanned, its fanout decks at their mean per corner the cell was built."""
     built = sorted({corner for corner, name, stage in stages
                     if name == cell and stage in CELL_STAGES})
     tables = {corner: len(EDGES) * arc_state_tables(char, corner, cell) for corner in built}
@@ -245,8 +326,13 @@ def price_cell(cell, stages, char, corners):
             if row is None or row.points == 0:
                 raise CostError(f"{cell} at {corner}: no {stage} points recorded, "
                                 f"so its cost per point is unknown")
+        row = stages.get((corner, cell, FANOUT))
+        if fanned and (row is None or row.points == 0):
+            raise CostError(f"{cell} at {corner}: no {FANOUT} points recorded, though the build ran "
+                            f"{FANOUT} or {LUMPED} decks, so its {FANOUT} cost per corner is unknown")
     transition = [stages[(corner, cell, edge)] for corner in built for edge in EDGES]
     logic = [stages[(corner, cell, "logic")] for corner in built]
+    fanouts = [stages[(corner, cell, FANOUT)] for corner in built] if fanned else []
     points = sum(row.points for row in transition)
     return CellPrice(
         cell=cell,
@@ -256,6 +342,8 @@ def price_cell(cell, stages, char, corners):
         cpu_per_point=sum(row.cpu_s for row in transition) / points,
         logic_points=sum(row.points for row in logic) / len(built),
         logic_cpu_s=sum(row.cpu_s for row in logic) / len(built),
+        fanout_points=sum(row.points for row in fanouts) / len(built),
+        fanout_cpu_s=sum(row.cpu_s for row in fanouts) / len(built),
     )
 
 
@@ -288,6 +376,27 @@ def price_fits(stages, corners):
             cpu_per_corner=sum(row.cpu_s for row in at.values()) / len(built),
         ))
     return tuple(prices)
+
+
+def price_lumped(stages, corners):
+    """The lumped-load runs at their mean per corner where cells were built, at every corner.
+
+    A fanned build must hold them at each such corner, since every cell's fanout figures are read against them.
+    """
+    if not any(stage in (FANOUT, LUMPED) for _, _, stage in stages):
+        return ()
+    built = sorted({corner for corner, _, stage in stages if stage in EDGES})
+    at = {}
+    for (corner, _, stage), row in stages.items():
+        if stage == LUMPED:
+            totals = at.setdefault(corner, Stage())
+            totals.points += row.points
+            totals.cpu_s += row.cpu_s
+    stray = sorted(set(at) - set(built))
+    if stray:
+        raise CostError(f"{LUMPED} runs at {', '.join(stray)} have no transition tables beside them")
+    points, cpu = mean_per_corner(at, built, f"{LUMPED} run")
+    return (RunPrice(LUMPED, len(corners), points, cpu),)
 
 
 def mean_per_corner(at, built, what):
@@ -345,16 +454,16 @@ def price_benches(benches, built, corners, cells=None, kind="le"):
     return tuple(prices)
 
 
-def predict(stages, char, corners, library, benches=None, bench_cells=None, gate_rc=None):
-    """Each built cell at its own points per table and CPU per point, each fit stage, fit sweep, ladder run,
-    le bench and gate-rc bench at its mean per built corner, all at every corner.
+def predict(stages, char, corners, library, benches=None, bench_cells=None, gate_rc=None, paths=None):
+    """Each built cell at its own points per table and CPU per point, and its fanout decks, the lumped loads,
+    each fit stage, fit sweep, ladder run and bench at its mean per built corner, all at every corner.
 
-    benches and gate_rc are the tallies of the le and gate-rc benches, keyed by (corner, cell).
+    benches, gate_rc and paths are the tallies of the le, gate-rc and paths benches, keyed by (corner, subject).
     """
     if not corners:
         raise CostError("no corners to price")
     # Price a subject as a cell only when it has transition tables, because inv_1 also carries
-    # the chain and ring runs, devices the threshold runs, and ep fit runs the logic of every
+    # the chain, ring and lumped runs, devices the threshold runs, and ep fit runs the logic of every
     # flight cell even where ep sim did not build it.
     built = sorted({cell for _, cell, stage in stages if stage in EDGES})
     if not built:
@@ -364,7 +473,12 @@ def predict(stages, char, corners, library, benches=None, bench_cells=None, gate
     if orphans:
         raise CostError(f"logic runs of {', '.join(orphans)} have neither transition tables nor gate-load "
                         f"sweeps, so no stage prices them")
-    cells = tuple(price_cell(cell, stages, char, corners) for cell in built)
+    orphans = sorted({cell for _, cell, stage in stages if stage == FANOUT} - set(built))
+    if orphans:
+        raise CostError(f"{FANOUT} runs of {', '.join(orphans)} have no transition tables, so no stage prices them")
+    fanned = any(stage in (FANOUT, LUMPED) for _, _, stage in stages)
+    cells = tuple(price_cell(cell, stages, char, corners, fanned) for cell in built)
+    lumped = price_lumped(stages, corners)
     fits = price_fits(stages, corners)
     sweeps = price_sweeps(stages, corners)
     ladders = price_ladders(stages, corners)
@@ -374,5 +488,7 @@ def predict(stages, char, corners, library, benches=None, bench_cells=None, gate
         priced += price_benches(benches, made, corners, bench_cells)
     if gate_rc is not None:
         priced += price_benches(gate_rc, made, corners, kind="gate-rc")
+    if paths is not None:
+        priced += price_benches(paths, made, corners, kind="paths")
     not_priced = tuple(cell for cell in library if cell not in built)
-    return Prediction(tuple(corners), cells, fits, not_priced, sweeps, priced, ladders)
+    return Prediction(tuple(corners), cells, fits, not_priced, sweeps, priced, ladders, lumped)

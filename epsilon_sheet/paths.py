@@ -22,7 +22,7 @@ MAX_STEP = 10e-12
 SETTLED = 0.1
 CHECK = "path"
 SPEC_ROW = "path_delay"
-POWER = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+POWER = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class PathError(Exception):
@@ -187,7 +187,7 @@ def instance_lines(design, ports, names):
         nodes = []
         for port in ports[instance.cell]:
             if port in POWER:
-                nodes.append(POWER[port])
+                nodes.append(port)
             elif port in pins:
                 nodes.append(names[pins[port]])
             else:

@@ -772,7 +772,8 @@ def test_both_bench_kinds_are_printed(tmp_path, tool, capsys):
     assert printed[heading + 1].split() == [DEAR, "3", "12.00", "9", "0.60"]
     # 1.5 s of build, 27 s of le bench and 36 s of gate-rc bench
     assert "1.1 CPU minutes, 0.5 minutes on 2 cores, with the 1 le bench and 1 gate-rc bench at 3 corners" in printed
-    assert not any("not priced, because it was not run" in line for line in printed)
+    assert "gate-rc bench not priced, because it was not run" not in printed
+    assert "paths bench not priced, because it was not run" in printed
 
 
 def test_minutes_are_printed_with_and_without_the_benches(tmp_path, tool, capsys):
@@ -804,7 +805,7 @@ def test_benches_not_run_are_not_priced_as_zero(tmp_path, tool, capsys):
 FAKE_BENCH = """#!{python}
 import json, os, sys
 from pathlib import Path
-cell = sys.argv[sys.argv.index("--cell") + 1]
+cell = "cmp4" if "paths" in sys.argv else sys.argv[sys.argv.index("--cell") + 1]
 if {failing!r} in (cell, sys.argv[sys.argv.index("bench") + 1]):
     sys.exit(3)
 corner = os.environ["SIGNOFF_CORNER"]
@@ -814,6 +815,8 @@ seen = {{name: os.environ[name] for name in os.environ if name.startswith("SIGNO
 (Path(os.environ["SIGNOFF_DIR"]) / "seen.json").write_text(json.dumps(dict(seen, argv=sys.argv[1:])))
 if "gate-rc" in sys.argv:
     deck, figures = "/ladder", ["closed_form_worst_pct = 61.9", "branch_scaling_worst_pct = 16.2"]
+elif "paths" in sys.argv:
+    deck, figures = "/paths", ["sta_vs_spice_worst_pct = 6.8"]
 else:
     deck, figures = "/rise/bench", ["unseen_worst = 0.5", "gp_worst = 0.05"]
 (cache / "a.json").write_text(json.dumps({{"deck": cell + "/" + corner + deck, "points": 5, "cpu_s": 2.0,
@@ -833,9 +836,9 @@ def test_benches_run_on_the_build_header_at_each_built_corner(tmp_path, tool, ca
     build = tmp_path / "build"
     corner = Corner(CORNERS[2], "tt", 1.8, -55.0)
     arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
-    runs, ladders = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR])
+    runs, ladders, timed = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR])
     assert [item["deck"] for item in runs[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/rise/bench"]
-    assert ladders == {}
+    assert (ladders, timed) == ({}, {})
     seen = json.loads((build / "bench_runs" / CORNERS[2] / DEAR / "seen.json").read_text())
     assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
     assert seen["SIGNOFF_NETLIST"] == str(build / "netlist" / f"{DEAR}.spice")
@@ -864,8 +867,8 @@ def test_gate_rc_bench_runs_beside_the_le_benches(tmp_path, tool, capsys):
     build = tmp_path / "build"
     corner = Corner(CORNERS[2], "tt", 1.8, -55.0)
     arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
-    runs, ladders = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR],
-                                     (DEAR, GATE_RC_ARGUMENTS))
+    runs, ladders, timed = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [corner], [DEAR],
+                                            (DEAR, GATE_RC_ARGUMENTS))
     assert [item["deck"] for item in runs[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/rise/bench"]
     assert [item["deck"] for item in ladders[(CORNERS[2], DEAR)]] == [f"{DEAR}/{CORNERS[2]}/ladder"]
     folder = build / "bench_runs" / CORNERS[2] / "gate_rc"
@@ -914,3 +917,466 @@ def test_gate_rc_entry_without_a_cell_option_runs_its_cell(tmp_path, tool):
     (tmp_path / "hd.toml").write_text('[[bench]]\nname = "gate_rc"\ncell = "X"\n'
                                       'command = ".venv/bin/python -m epsilon_sheet.cli bench gate-rc --split 1,4"\n')
     assert tool.gate_rc_bench(str(tmp_path / "hd.toml")) == ("X", ["bench", "gate-rc", "--split", "1,4", "--cell", "X"])
+
+
+PINS = {CHEAP: ("A",), DEAR: ("A",), SWEPT: ("A", "B", "C")}
+
+
+def fanout_record(cell, corner, pin, cpu_s):
+    return {"deck": f"{cell}/{corner}/fanout/{pin}", "points": 8, "cpu_s": cpu_s, "peak_mb": 26.0, "finished": 0.0}
+
+
+def lumped_record(corner, cpu_s):
+    return {"deck": f"{CHEAP}/{corner}/lumped", "points": 200, "cpu_s": cpu_s, "peak_mb": 19.8, "finished": 0.0}
+
+
+def build_fanout(records, cell, corner, cpu_s):
+    for pin in PINS[cell]:
+        records.append(fanout_record(cell, corner, pin, cpu_s / len(PINS[cell])))
+
+
+@pytest.mark.parametrize("deck, stage", [
+    (f"{SWEPT}/{CORNERS[0]}/fanout/A", (CORNERS[0], SWEPT, "fanout")),
+    (f"{SWEPT}/{CORNERS[0]}/fanout/C1", (CORNERS[0], SWEPT, "fanout")),
+    (f"{CHEAP}/{CORNERS[1]}/lumped", (CORNERS[1], CHEAP, "lumped")),
+])
+def test_fanout_and_lumped_decks_are_stages_of_their_own(tmp_path, deck, stage):
+    assert cost.stage_of(deck) == stage
+    (tmp_path / "run.json").write_text(json.dumps(dict(fanout_record(SWEPT, CORNERS[0], "A", 1.0), deck=deck)))
+    assert [item["deck"] for item in cost.read_records(tmp_path)] == [deck]
+    with pytest.raises(cost.CostError, match="is not an le bench deck"):
+        cost.bench_stage_of(deck)
+
+
+def test_fanout_decks_of_a_cell_share_one_row():
+    records = []
+    build_fanout(records, SWEPT, CORNERS[0], 3.0)
+    records.append(lumped_record(CORNERS[0], 4.6))
+    stages = cost.tally(records)
+    fanout = stages[(CORNERS[0], SWEPT, "fanout")]
+    assert (fanout.decks, fanout.points, fanout.cpu_s * 1000) == (3, 24, pytest.approx(3000.0))
+    lumped = stages[(CORNERS[0], CHEAP, "lumped")]
+    assert (lumped.decks, lumped.points, lumped.cpu_s * 1000) == (1, 200, pytest.approx(4600.0))
+    assert set(stages) == {(CORNERS[0], SWEPT, "fanout"), (CORNERS[0], CHEAP, "lumped")}
+
+
+@pytest.mark.parametrize("deck", [
+    f"{DEAR}/{CORNERS[0]}/fanout",
+    f"{DEAR}/{CORNERS[0]}/fanout/",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/round00",
+    f"{DEAR}/{CORNERS[0]}/Fanout/A",
+    f"{DEAR}/{CORNERS[0]}/fanout/1A",
+    f"{DEAR}/{CORNERS[0]}/fanout/A-B",
+    f"{DEAR}//fanout/A",
+    f"/{CORNERS[0]}/fanout/A",
+    f"{DEAR}/{CORNERS[0]}/rise/fanout",
+    f"{DEAR}/{CORNERS[0]}/fanouts/A",
+    f"{CHEAP}/{CORNERS[0]}/lumped/round00",
+    f"{CHEAP}/{CORNERS[0]}/fall/lumped",
+    f"{CHEAP}/{CORNERS[0]}/Lumped",
+    f"{CHEAP}/lumped",
+    f"/{CORNERS[0]}/lumped",
+])
+def test_garbled_fanout_or_lumped_deck_is_rejected(tmp_path, deck):
+    with pytest.raises(cost.CostError, match="nor CELL/CORNER/fanout/PIN, nor SUBJECT/CORNER/lumped"):
+        cost.stage_of(deck)
+    (tmp_path / "good.json").write_text(json.dumps(fanout_record(DEAR, CORNERS[0], "A", 1.0)))
+    (tmp_path / "bad.json").write_text(json.dumps(dict(fanout_record(DEAR, CORNERS[0], "A", 1.0), deck=deck)))
+    with pytest.raises(cost.CostError, match="deck name"):
+        cost.read_records(tmp_path)
+
+
+def fanned_build(tmp_path, dear, cheap, reverse=False):
+    """inv_1 and inv_16 built at two corners, with fanout decks and lumped loads dearer at one than at the other."""
+    char = tmp_path / "char"
+    records = []
+    for corner in (dear, cheap):
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+        build_cell(char, records, DEAR, corner, DEAR_RUNS)
+    build_fanout(records, CHEAP, dear, 0.7)
+    build_fanout(records, CHEAP, cheap, 0.3)
+    build_fanout(records, DEAR, dear, 14.0)
+    build_fanout(records, DEAR, cheap, 2.0)
+    records += [lumped_record(dear, 10.0), lumped_record(cheap, 4.0)]
+    if reverse:
+        records.reverse()
+    return char, records
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fanout_and_lumped_are_priced_at_every_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    char, records = fanned_build(tmp_path, dear, cheap, reverse)
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+    cells = {cell.cell: cell for cell in prediction.cells}
+    # the means 0.5 s and 8.0 s, where either corner alone would give 0.7 s or 0.3 s and 14 s or 2 s
+    assert cells[CHEAP].fanout_cpu_s * 1000 == pytest.approx(500.0)
+    assert cells[DEAR].fanout_cpu_s * 1000 == pytest.approx(8000.0)
+    assert (cells[CHEAP].fanout_points, cells[DEAR].fanout_points) == (8.0, 8.0)
+    # 3 corners of 0.5 s and 0.5 s of cell, and of 21.2 s and 8.0 s
+    assert cells[CHEAP].cpu_s * 1000 == pytest.approx(3000.0)
+    assert cells[DEAR].cpu_s * 1000 == pytest.approx(87600.0)
+    assert cells[DEAR].cpu_s * 1000 != pytest.approx(3 * 35200.0, abs=1.0)
+    assert cells[DEAR].cpu_s * 1000 != pytest.approx(3 * 23200.0, abs=1.0)
+    (lumped,) = prediction.lumped
+    assert (lumped.stage, lumped.corners, lumped.points) == ("lumped", 3, 600.0)
+    assert lumped.cpu_per_corner * 1000 == pytest.approx(7000.0)
+    assert lumped.cpu_s * 1000 != pytest.approx(30000.0, abs=1.0)
+    assert lumped.cpu_s * 1000 != pytest.approx(12000.0, abs=1.0)
+    assert prediction.build_cpu_s * 1000 == pytest.approx(3000.0 + 87600.0 + 21000.0)
+    assert prediction.build_points == pytest.approx(3 * (42 + 8) + 3 * (308 + 8) + 600, abs=1e-9)
+    assert [cell.cell for cell in prediction.cells] == [CHEAP, DEAR]
+
+
+def test_unfanned_build_is_priced_as_before(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+    assert prediction.lumped == ()
+    assert prediction.cells[0].fanout_cpu_s == 0
+    assert prediction.cpu_s * 1000 == pytest.approx(1500.0)
+
+
+@pytest.mark.parametrize("lacks", [CORNERS[0], CORNERS[1]])
+def test_fanout_missing_at_a_built_corner_fails(tmp_path, lacks):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    records = [item for item in records if item["deck"] != f"{DEAR}/{lacks}/fanout/A"]
+    with pytest.raises(cost.CostError, match=f"{DEAR} at {lacks}: no fanout points recorded, though the build"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+
+
+def test_fanout_of_no_points_fails(tmp_path):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    records = [dict(item, points=0) if item["deck"] == f"{CHEAP}/{CORNERS[1]}/fanout/A" else item
+               for item in records]
+    with pytest.raises(cost.CostError, match=f"{CHEAP} at {CORNERS[1]}: no fanout points"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+
+
+@pytest.mark.parametrize("ran, lacks", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+def test_lumped_missing_at_a_built_corner_fails(tmp_path, ran, lacks):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    records = [item for item in records if item["deck"] != f"{CHEAP}/{lacks}/lumped"]
+    message = f"no lumped run at {lacks}, a corner that the build made, though it ran at {ran}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+
+
+def test_lumped_without_fanout_fails(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    records.append(lumped_record(CORNERS[0], 4.0))
+    with pytest.raises(cost.CostError, match=f"{CHEAP} at {CORNERS[0]}: no fanout points"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_lumped_at_a_corner_without_tables_fails(tmp_path):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    records.append(lumped_record(CORNERS[2], 4.0))
+    with pytest.raises(cost.CostError, match=f"lumped runs at {CORNERS[2]} have no transition tables"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
+
+
+def test_fanout_of_a_cell_without_tables_fails(tmp_path):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    build_fanout(records, SWEPT, CORNERS[0], 3.0)
+    with pytest.raises(cost.CostError, match=f"fanout runs of {SWEPT} have no transition tables"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR, SWEPT])
+
+
+def test_fanout_and_lumped_are_printed_in_the_build(tmp_path, tool, capsys):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    tool.print_prediction(cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR]))
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].endswith("CPU per point and each cell's fanout decks and lumped-load run at its mean CPU per "
+                               "built corner")
+    assert printed[1].split()[-4:] == ["s", "points", "CPU", "min"]
+    assert printed[2].split() == [CHEAP, "2", "20.0", "10.0", "0.10", "0.50", "150", "0.05"]
+    assert printed[3].split() == [DEAR, "6", "50.0", "70.0", "0.20", "8.00", "948", "1.46"]
+    heading = printed.index(next(line for line in printed if line.startswith("lumped loads")))
+    assert printed[heading + 1].split() == ["lumped", "3", "7.00", "600", "0.35"]
+    assert printed[heading + 2].split() == ["total", "8", "1698", "1.86"]
+    assert "1.9 CPU minutes, 0.9 minutes on 2 cores, for the build of 2 cells and the lumped loads at 3 corners" in printed
+    assert "fanout and lumped-load runs not priced, because none were built" not in printed
+
+
+def paths_record(corner, cpu_s, subject="cmp4"):
+    return {"deck": f"{subject}/{corner}/paths", "points": 56, "cpu_s": cpu_s, "peak_mb": 61.5, "finished": 0.0}
+
+
+def test_paths_bench_is_tallied_as_its_own_kind(tmp_path):
+    assert cost.bench_stage_of(f"cmp4/{CORNERS[0]}/paths") == (CORNERS[0], "cmp4", "paths")
+    (tmp_path / "paths.json").write_text(json.dumps(paths_record(CORNERS[0], 60.2)))
+    records = cost.read_records(tmp_path, bench=True)
+    timed = cost.tally_benches({(CORNERS[0], "cmp4"): records}, "paths")
+    row = timed[(CORNERS[0], "cmp4")]
+    assert (row.decks, row.points, row.cpu_s * 1000, row.peak_mb) == (1, 56, pytest.approx(60200.0), 61.5)
+    with pytest.raises(cost.CostError, match="which the le bench does not run"):
+        cost.tally_benches({(CORNERS[0], "cmp4"): records})
+    with pytest.raises(cost.CostError, match="which the gate-rc bench does not run"):
+        cost.tally_benches({(CORNERS[0], "cmp4"): records}, "gate-rc")
+    with pytest.raises(cost.CostError, match="deck name"):
+        cost.read_records(tmp_path)
+
+
+@pytest.mark.parametrize("deck, message", [
+    (f"cmp4/{CORNERS[1]}/paths", "belongs to another corner or cell"),
+    (f"cmp2/{CORNERS[0]}/paths", "belongs to another corner or cell"),
+    (f"cmp4/{CORNERS[0]}/ladder", "which the paths bench does not run"),
+    (f"cmp4/{CORNERS[0]}/logic", "which the paths bench does not run"),
+    (f"cmp4/{CORNERS[0]}/rise/bench", "which the paths bench does not run"),
+])
+def test_paths_bench_run_of_another_corner_or_kind_fails(deck, message):
+    records = [paths_record(CORNERS[0], 60.0), dict(paths_record(CORNERS[0], 1.0), deck=deck)]
+    with pytest.raises(cost.CostError, match=f"the paths bench of cmp4 at {CORNERS[0]} holds the run .*{message}"):
+        cost.tally_benches({(CORNERS[0], "cmp4"): records}, "paths")
+
+
+@pytest.mark.parametrize("deck", [
+    f"cmp4/{CORNERS[0]}/Paths",
+    f"cmp4/{CORNERS[0]}/paths/round00",
+    f"cmp4//paths",
+    f"cmp4/paths",
+    f"cmp4/{CORNERS[0]}/rise/paths",
+])
+def test_garbled_paths_deck_is_rejected(deck):
+    with pytest.raises(cost.CostError, match="nor the paths bench's SUBJECT/CORNER/paths"):
+        cost.bench_stage_of(deck)
+    with pytest.raises(cost.CostError, match="is not an le bench deck"):
+        cost.tally_benches({(CORNERS[0], "cmp4"): [dict(paths_record(CORNERS[0], 1.0), deck=deck)]}, "paths")
+
+
+def test_unknown_bench_kind_fails():
+    with pytest.raises(cost.CostError, match="bench kind 'path' is not one of le, gate-rc, paths"):
+        cost.tally_benches({}, "path")
+
+
+@pytest.mark.parametrize("dear, cheap", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_paths_bench_is_added_at_every_corner_in_both_orders(tmp_path, dear, cheap, reverse):
+    char = tmp_path / "char"
+    records = []
+    for corner in CORNERS[:2]:
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+    le = {(corner, DEAR): bench_records(DEAR, corner, 30.0) for corner in CORNERS[:2]}
+    ladders = {(corner, DEAR): [ladder_record(corner, 10.0)] for corner in CORNERS[:2]}
+    timed = {(dear, "cmp4"): [paths_record(dear, 72.0)], (cheap, "cmp4"): [paths_record(cheap, 48.0)]}
+    if reverse:
+        timed = dict(reversed(list(timed.items())))
+    prediction = cost.predict(cost.tally(records), char, CORNERS, [CHEAP], cost.tally_benches(le), None,
+                              cost.tally_benches(ladders, "gate-rc"), cost.tally_benches(timed, "paths"))
+    assert [(bench.stage, bench.cell) for bench in prediction.benches] == [
+        ("le bench", DEAR), ("gate-rc bench", DEAR), ("paths bench", "cmp4")]
+    paths = prediction.benches[2]
+    # 3 corners of the mean 60 s, where either corner alone would give 216 s or 144 s
+    assert paths.corners == 3
+    assert paths.cpu_per_corner * 1000 == pytest.approx(60000.0)
+    assert paths.cpu_s * 1000 == pytest.approx(180000.0)
+    assert paths.cpu_s * 1000 != pytest.approx(216000.0, abs=1.0)
+    assert paths.cpu_s * 1000 != pytest.approx(144000.0, abs=1.0)
+    assert paths.points == pytest.approx(3 * 56, abs=1e-9)
+    assert prediction.build_cpu_s * 1000 == pytest.approx(1500.0)
+    assert prediction.bench_cpu_s * 1000 == pytest.approx(90000.0 + 30000.0 + 180000.0)
+    assert prediction.cpu_s * 1000 == pytest.approx(1500.0 + 90000.0 + 30000.0 + 180000.0)
+    assert prediction.points == pytest.approx(3 * 42 + 3 * 18 + 9 + 168, abs=1e-9)
+
+
+@pytest.mark.parametrize("ran, lacks", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
+def test_paths_bench_missing_at_a_built_corner_fails(tmp_path, ran, lacks):
+    char = tmp_path / "char"
+    records = []
+    for corner in CORNERS[:2]:
+        build_cell(char, records, CHEAP, corner, CHEAP_RUNS)
+    timed = cost.tally_benches({(ran, "cmp4"): [paths_record(ran, 60.0)]}, "paths")
+    message = f"no paths bench of cmp4 at {lacks}, a corner that the build made, though it ran at {ran}"
+    with pytest.raises(cost.CostError, match=message):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP], paths=timed)
+
+
+def test_paths_bench_at_a_corner_the_build_did_not_make_fails(tmp_path):
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    timed = cost.tally_benches({(corner, "cmp4"): [paths_record(corner, 60.0)] for corner in CORNERS[:2]}, "paths")
+    with pytest.raises(cost.CostError, match=f"paths benches ran at {CORNERS[1]}, where the build made nothing"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP], paths=timed)
+
+
+def test_paths_bench_is_printed_with_the_others(tmp_path, tool, capsys):
+    le = cost.tally_benches({(CORNERS[0], DEAR): bench_records(DEAR, CORNERS[0], 9.0)})
+    ladders = cost.tally_benches({(CORNERS[0], DEAR): [ladder_record(CORNERS[0], 12.0)]}, "gate-rc")
+    timed = cost.tally_benches({(CORNERS[0], "cmp4"): [paths_record(CORNERS[0], 60.0)]}, "paths")
+    tool.print_benches({"le": le, "gate-rc": ladders, "paths": timed})
+    char = tmp_path / "char"
+    records = []
+    build_cell(char, records, CHEAP, CORNERS[0], CHEAP_RUNS)
+    tool.print_prediction(cost.predict(cost.tally(records), char, CORNERS, [CHEAP], le, None, ladders, timed))
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "le, gate-rc and paths benches, apart from the build"
+    assert printed[4].split() == [CORNERS[0], "paths", "cmp4", "1", "56", "60.0", "61.5"]
+    assert printed[5].split() == ["total", "11", "77", "81.0", "133.6"]
+    heading = printed.index(next(line for line in printed if line.startswith("paths bench ")))
+    assert printed[heading + 1].split() == ["cmp4", "3", "60.00", "168", "3.00"]
+    assert printed[heading + 2].split() == ["build", "and", "benches", "357", "4.08"]
+    # 1.5 s of build, 27 s of le bench, 36 s of gate-rc bench and 180 s of paths bench
+    assert ("4.1 CPU minutes, 2.0 minutes on 2 cores, with the 1 le bench, 1 gate-rc bench and 1 paths bench "
+            "at 3 corners") in printed
+    assert not any("not priced, because it was not run" in line for line in printed)
+
+
+def write_netlists(build, cells):
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (build / "netlist" / f"{cell}.spice").write_text(f".subckt {cell} A VGND VNB VPB VPWR Y\n.ends")
+
+
+def test_paths_bench_runs_on_every_cell_at_each_built_corner(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    write_netlists(build, [CHEAP, DEAR])
+    corners = [Corner(CORNERS[0], "tt", 1.8, 25.0), Corner(CORNERS[2], "tt", 1.8, -55.0)]
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=2)
+    runs, ladders, timed = tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, corners, [], None,
+                                            ((DEAR, CHEAP), ["bench", "paths"]))
+    assert (runs, ladders) == ({}, {})
+    assert {key: [item["deck"] for item in records] for key, records in timed.items()} == {
+        (CORNERS[0], "cmp4"): [f"cmp4/{CORNERS[0]}/paths"], (CORNERS[2], "cmp4"): [f"cmp4/{CORNERS[2]}/paths"]}
+    folder = build / "bench_runs" / CORNERS[2] / "paths"
+    seen = json.loads((folder / "seen.json").read_text())
+    assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
+    assert seen["SIGNOFF_DIR"] == str(folder)
+    assert (seen["SIGNOFF_CORNER"], float(seen["SIGNOFF_VDD"]), float(seen["SIGNOFF_TEMP"])) == (CORNERS[2], 1.8, -55.0)
+    assert seen["argv"] == ["--config", "signoff/hd.toml", "--build", str(build), "bench", "paths", "--jobs", "2"]
+    netlist = Path(seen["SIGNOFF_NETLIST"])
+    assert [line for line in netlist.read_text().splitlines() if line.startswith(".subckt")] == [
+        f".subckt {DEAR} A VGND VNB VPB VPWR Y", f".subckt {CHEAP} A VGND VNB VPB VPWR Y"]
+    assert f"paths bench cmp4 at {CORNERS[2]}: sta_vs_spice_worst_pct = 6.8" in capsys.readouterr().out
+    assert cost.tally_benches(timed, "paths")[(CORNERS[2], "cmp4")].points == 5
+
+
+def test_failing_paths_bench_fails_the_cost_by_corner(tmp_path, tool, capsys):
+    build = tmp_path / "build"
+    write_netlists(build, [CHEAP])
+    corners = [Corner(CORNERS[0], "tt", 1.8, 25.0), Corner(CORNERS[1], "tt", 1.8, 125.0)]
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=None)
+    with pytest.raises(SystemExit, match=f"cost: the paths bench at {CORNERS[0]}, {CORNERS[1]} failed"):
+        tool.run_benches(fake_ep(tmp_path, "paths"), arguments, build, corners, [DEAR], None,
+                         ((CHEAP,), ["bench", "paths"]))
+    assert (build / "bench_runs" / CORNERS[1] / DEAR / "ep" / "cache" / "a.json").exists()
+    assert f"paths bench cmp4 at {CORNERS[1]} exited 3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "needs"),
+    ("* nothing here\n", f"holds no subcircuit of {DEAR}"),
+    (f".subckt {DEAR}_2 A Y\n.ends\n", f"holds no subcircuit of {DEAR}"),
+])
+def test_paths_bench_without_a_cell_netlist_runs_nothing(tmp_path, tool, text, message):
+    build = tmp_path / "build"
+    write_netlists(build, [CHEAP])
+    if text is not None:
+        (build / "netlist" / f"{DEAR}.spice").write_text(text)
+    arguments = argparse.Namespace(config="signoff/hd.toml", jobs=None)
+    with pytest.raises(cost.CostError, match=message):
+        tool.run_benches(fake_ep(tmp_path, "none"), arguments, build, [Corner(CORNERS[0], "tt", 1.8, 25.0)],
+                         [CHEAP], None, ((CHEAP, DEAR), ["bench", "paths"]))
+    assert not (build / "bench_runs" / CORNERS[0]).exists()
+
+
+def test_paths_bench_is_found_in_the_configuration(tool):
+    cells, arguments = tool.paths_bench("signoff/hd.toml")
+    assert arguments == ["bench", "paths"]
+    assert len(cells) == 10
+    assert {DEAR, CHEAP, SWEPT, "sky130_fd_sc_hd__nor2_1"} <= set(cells)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('name = "gate_rc"\ncell = "X"\ncommand = "ep bench gate-rc --cell X"', "no single \\[\\[bench\\]\\] named paths"),
+    ('name = "paths"\ncommand = "ep bench paths"', "no single \\[\\[bench\\]\\] named paths"),
+    ('name = "paths"\ncell = []\ncommand = "ep bench paths"', "no single \\[\\[bench\\]\\] named paths"),
+    ('name = "paths"\ncell = ["X"]\ncommand = "ep bench le --cell X"', "is not ep bench paths"),
+    ('name = "paths"\ncell = "X"\ncommand = "ep bench paths"', "is not a list of distinct cell names"),
+    ('name = "paths"\ncell = ["X", "X"]\ncommand = "ep bench paths"', "is not a list of distinct cell names"),
+    ('name = "paths"\ncell = ["X", 3]\ncommand = "ep bench paths"', "is not a list of distinct cell names"),
+])
+def test_unusable_paths_entry_fails_plainly(tmp_path, tool, entry, message):
+    (tmp_path / "hd.toml").write_text(f"[[bench]]\n{entry}\n")
+    with pytest.raises(cost.CostError, match=message):
+        tool.paths_bench(str(tmp_path / "hd.toml"))
+
+
+def test_gate_rc_entry_with_a_list_of_cells_fails(tmp_path, tool):
+    (tmp_path / "hd.toml").write_text('[[bench]]\nname = "gate_rc"\ncell = ["X", "Y"]\n'
+                                      'command = "ep bench gate-rc --cell X"\n')
+    with pytest.raises(cost.CostError, match="is not one cell name"):
+        tool.gate_rc_bench(str(tmp_path / "hd.toml"))
+
+
+def cache_run(cache, digest, deck, finished, cpu_s=1.0, points=8):
+    cache.mkdir(parents=True, exist_ok=True)
+    (cache / f"{digest}.json").write_text(json.dumps({"deck": deck, "points": points, "cpu_s": cpu_s,
+                                                      "peak_mb": 30.0, "finished": finished}))
+
+
+def named_char(char, corner, cell, digests):
+    target = char / corner / f"{cell}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps({"cell": cell, "runs": [{"deck": "", "digest": digest} for digest in digests]}))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_built_cache_keeps_the_runs_of_the_last_build(tmp_path, reverse):
+    cache, char = tmp_path / "cache", tmp_path / "char"
+    corner = CORNERS[0]
+    # an earlier build's round and fanout runs, a round it no longer runs, and a fit run it ran again
+    runs = [("old_round", f"{CHEAP}/{corner}/rise/round00", 1.0), ("new_round", f"{CHEAP}/{corner}/rise/round00", 2.0),
+            ("stale_round", f"{CHEAP}/{corner}/rise/round03", 1.5),
+            ("old_fanout", f"{CHEAP}/{corner}/fanout/A", 1.0), ("new_fanout", f"{CHEAP}/{corner}/fanout/A", 2.0),
+            ("old_lumped", f"{CHEAP}/{corner}/lumped", 1.0), ("new_lumped", f"{CHEAP}/{corner}/lumped", 2.0),
+            ("old_chain", f"{CHEAP}/{corner}/chain", 1.0), ("new_chain", f"{CHEAP}/{corner}/chain", 2.0)]
+    if reverse:
+        runs.reverse()
+    for digest, deck, finished in runs:
+        cache_run(cache, digest, deck, finished, cpu_s=finished)
+    named_char(char, corner, CHEAP, ["new_round", "new_fanout", "new_lumped"])
+    records, left = cost.build_runs(cache, char)
+    assert left == 5
+    assert sorted((item["deck"], item["finished"]) for item in records) == [
+        (f"{CHEAP}/{corner}/chain", 2.0), (f"{CHEAP}/{corner}/fanout/A", 2.0), (f"{CHEAP}/{corner}/lumped", 2.0),
+        (f"{CHEAP}/{corner}/rise/round00", 2.0)]
+
+
+def test_built_cache_lacking_a_named_run_fails(tmp_path):
+    cache, char = tmp_path / "cache", tmp_path / "char"
+    cache_run(cache, "round", f"{CHEAP}/{CORNERS[0]}/rise/round00", 1.0)
+    named_char(char, CORNERS[0], CHEAP, ["round", "gone"])
+    with pytest.raises(cost.CostError, match="names 1 runs that .* lacks, such as gone"):
+        cost.build_runs(cache, char)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "does not read as JSON"),
+    ('{"cell": "X"}', "names no runs by digest"),
+    ('{"runs": [{"deck": "X"}]}', "names no runs by digest"),
+])
+def test_built_cache_with_a_garbled_char_file_fails(tmp_path, text, message):
+    cache, char = tmp_path / "cache", tmp_path / "char"
+    cache_run(cache, "round", f"{CHEAP}/{CORNERS[0]}/rise/round00", 1.0)
+    (char / CORNERS[0]).mkdir(parents=True)
+    (char / CORNERS[0] / f"{CHEAP}.json").write_text(text)
+    with pytest.raises(cost.CostError, match=message):
+        cost.build_runs(cache, char)
+
+
+def test_built_cache_without_char_files_or_times_fails(tmp_path):
+    cache, char = tmp_path / "cache", tmp_path / "char"
+    cache_run(cache, "chain", f"{CHEAP}/{CORNERS[0]}/chain", 1.0)
+    with pytest.raises(cost.CostError, match="no char files"):
+        cost.build_runs(cache, char)
+    named_char(char, CORNERS[0], CHEAP, [])
+    cache_run(cache, "chain", f"{CHEAP}/{CORNERS[0]}/chain", None)
+    with pytest.raises(cost.CostError, match="finished None is not a time"):
+        cost.build_runs(cache, char)
+    with pytest.raises(cost.CostError, match="no run records"):
+        cost.build_runs(tmp_path / "empty", char)
