@@ -1,10 +1,7 @@
-import os
-import subprocess
-
 import pytest
 from liberty.parser import parse_liberty
 
-from epsilon_sheet import config, netlist
+from epsilon_sheet import config, netlist, paths
 from epsilon_sheet.manifest import ROOT
 
 CORNERS = [corner.name for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib]
@@ -14,12 +11,7 @@ CORNERS = [corner.name for corner in config.corners(ROOT / "signoff" / "hd.toml"
 def test_yosys_maps_the_comparator_with_no_unmapped_cell(built, tmp_path, corner):
     library = built(f"lib/{corner}.lib")
     cells = {group.args[0] for group in parse_liberty(library.read_text()).get_groups("cell")}
-    target = tmp_path / "cmp4.v"
-    environment = dict(os.environ, LIBERTY=str(library), DESIGN=str(ROOT / "demo" / "cmp4.v"), TOP="cmp4",
-                       NETLIST=str(target))
-    result = subprocess.run(["yosys", "-q", "-c", str(ROOT / "synth" / "map.tcl")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    target = paths.map_design(library, tmp_path / "cmp4.v")
     design = netlist.read_verilog(target.read_text())
     used = [instance.cell for instance in design.instances]
     assert used, "the mapped comparator holds no cell"

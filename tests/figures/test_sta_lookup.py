@@ -1,6 +1,4 @@
 import itertools
-import os
-import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -39,17 +37,9 @@ def library(library_path):
 
 
 @pytest.fixture(scope="module")
-def mapped(library_path, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("map")
-    path = folder / "cmp4.v"
-    environment = dict(os.environ, LIBERTY=str(library_path), DESIGN=str(ROOT / "demo" / "cmp4.v"), TOP="cmp4",
-                       NETLIST=str(path))
-    result = subprocess.run(["yosys", "-q", "-c", str(ROOT / "synth" / "map.tcl")], cwd=folder,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    text = path.read_text()
-    assert text.lstrip().startswith(("/*", "module")), "synth/map.tcl did not write Verilog"
-    return path, netlist.read_verilog(text)
+def mapped(built):
+    path = built("paths/cmp4.v")
+    return path, netlist.read_verilog(path.read_text())
 
 
 @pytest.fixture(scope="module")
