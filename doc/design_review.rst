@@ -174,7 +174,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
    * - 32
      - Choosing the written pin capacitance by the smaller path error would tune the figure on the vectors that path_delay judges.
      - fixed
-     - The rule of row 27 runs on the fanout decks only, and the lib's header comment states it. On this tree the paths bench gave a worst error of 6.76%, 7.72% and 6.12% at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 with the written figures, and 6.71%, 7.60% and 6.32% with the charge written for both edges (``signoff sim signoff/hd.toml paths`` on a copy whose Liberty writer wrote the charge). The delay-matched figures make OpenSTA fast by up to 7.7%, and the charge makes it slow by up to 7.6%. The written figures must still pass signoff's capacitance comparison within a factor of 1.35, and the largest gap is mux2i_1 A1 fall at 25 °C, 1.59 fF against 2.06 fF of charge.
+     - The rule of row 27 runs on the fanout decks only, and the lib's header comment states it. On this tree the paths bench gave a worst error of 6.76%, 7.72% and 6.12% at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 with the written figures (``signoff sim signoff/hd.toml paths``, decks da05fe2b77aa, c6d9c797a839 and a122a15d1bfd), and 6.71%, 7.60% and 6.32% with the charge written for both edges (the same command on a copy whose Liberty writer wrote the charge, decks 2dcf35254f63, aa0cf64ca1cb and 38dbb0dbfcdc). The delay-matched figures make OpenSTA fast by up to 7.7%, and the charge makes it slow by up to 7.6%. The written figures must still pass signoff's capacitance comparison within a factor of 1.35, and the largest gap is mux2i_1 A1 fall at 25 °C, 1.59 fF against 2.06 fF of charge.
    * - 33
      - OpenSTA made a cell that was removed from a Liberty copy into a black box, reported no path through it and exited 0.
      - fixed
