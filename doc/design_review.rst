@@ -33,8 +33,8 @@ Review of the design
    * - 4
      - OpenSTA writes xnor2_2's conditional arcs as COND. Icarus 13 rejects ``COND !B`` while vvp exits 0, ignores ``COND B``, and applies a plain IOPATH to both states.
      - high
-     - Playback uses one SDF per side state with COND removed, ``write_sdf -include_typ`` and ``-ginterconnect``. An unannotated file or an annotation warning fails.
-     - Later step (SDF view). The sdf_playback row and a test that an unannotated run fails. Not built yet.
+     - Playback gives each vector its own SDF, in which each arc of a conditional instance keeps one IOPATH without COND, and runs ``iverilog -gspecify -Tmax`` on ``write_sdf -include_typ -digits 6``. The INTERCONNECT entries are dropped once each is checked to be zero, so ``-ginterconnect`` is not needed. An unannotated run and any annotation message fail.
+     - The sdf_playback row of ``ep bench paths``. tests/test_sdf.py plays an xnor with ``COND B`` left in and shows that Icarus keeps the specify delay, plays the filtered file in both side states, and fails an unannotated run.
    * - 5
      - The budget counted kept points, while refinement simulates every trial centre whatever it keeps. One table reached 344 points, and a rule of two repeats allowed 25 points per axis.
      - medium
@@ -167,10 +167,22 @@ The revised design was read once more by arithmetic, with a probe of timed paths
      - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
      - fixed
      - ``ep sim`` drives 1, 2, 4 and 8 copies of every pin from an inv_1 at the kit's middle slew and reads the delay-matched capacitance off a sweep of 100 lumped capacitors. rise_capacitance and fall_capacitance hold whichever of the charge and the delay-matched figure at four copies keeps the driver's delay closer at all four counts, and capacitance keeps the charge, which tests/figures/test_inv_1.py compares with a second simulation. The rule picks the delay-matched figure at 128 of 132 pin edges over the three corners, and tests/test_fanout.py checks it on unequal errors in both orders. tests/figures/test_fanout.py drives six copies of inv_16 A, a count that the fanout decks never ran, and holds the delay into six times the written figure within 5% on both edges (the charge misses by 17% and 22%). The path bench records both tools' arrival at every pin of a path, so each stage's error can be read from bench/paths/CORNER.json.
+   * - 28
+     - Icarus reads the SDF's values in the annotated module's time unit whatever the TIMESCALE says. At ``timescale 1ps`` an IOPATH of 0.047 ns played as 0.047 ps, and vvp exited 0.
+     - fixed
+     - Models, netlist and testbench are compiled at ``timescale 1ns/1fs``, a model file without a timescale fails on iverilog's warning, and the per-vector writer fails on any TIMESCALE but 1 ns. tests/test_sdf.py plays an inverter and an xnor with known IOPATH entries and checks each delay in fs, on both input edges and both side states.
+   * - 29
+     - ``-include_typ`` writes typ as the mean of min and max, Icarus plays typ, and OpenSTA reports max. At three digits one vector played 12.41 ps off.
+     - fixed
+     - sta/sdf.tcl writes with ``-include_typ -digits 6`` and Icarus runs with ``-Tmax``. tests/test_sdf.py plays an IOPATH of 10, 20 and 30 ps as min, typ and max and checks that 30 ps is played.
    * - 30
      - The lowest-side-value rule sent every vector through the two xnor2_2 instances with the other input low, so the ``when B`` and ``when A`` arcs were never timed.
      - fixed
      - The vector list adds, for every xnor2_2 and mux2i_1 instance, pin, side state and pin edge that no vector covers, the lowest side vector that sensitises it. On the comparator the rule adds 8 vectors to 48, among them ``a3_rise_eq_0001000`` through ``_43_`` A with B high. tests/test_vectors.py checks the rule on a synthetic netlist with a known answer, including an input that reaches no output, a reconvergent pair and an xnor whose second side state only a higher side vector reaches. ``ep bench paths`` finds the list again and fails when a side state has no vector.
+   * - 31
+     - With ``-ginterconnect``, zero INTERCONNECT entries on top-level ports logged "SDF ERROR: Could not find intermodpath" and VPI errors while vvp exited 0, so a strict log check failed every vector and a filtered one would hide a real unmatched entry.
+     - fixed
+     - The per-vector SDF drops INTERCONNECT entries after checking that each is zero, and every log line but the testbench's own fails the vector. tests/test_sdf.py fails a file with a renamed IOPATH pin on Icarus's "SDF ERROR", a nonzero INTERCONNECT in the writer, and the zero entries left in on the playback's log.
    * - 32
      - Choosing the written pin capacitance by the smaller path error would tune the figure on the vectors that path_delay judges.
      - fixed
@@ -258,7 +270,7 @@ Repairs to the command lines and the tests
 
 On a fresh clone the specification's own line ``ep sim --cells cells/flight.txt --corner tt --temp -55,25,125`` stopped, first on ``--temp`` and then on a cell-list file given as a cell. These repairs followed.
 
-* ``--cells`` reads a path as a cell list, and ``--corner`` takes a process that ``--temp`` narrows to the configured corners at those temperatures, in ``ep sim``, ``ep fit``, ``ep write`` and ``ep all``. A process or temperature that no configured corner has stops the command with the configured corners named, before any run folder is made. argparse takes a value such as -55,25,125 for an option, so the command joins it to its ``--temp`` first. ``ep write --specify`` and ``--sdf`` stop with the message that the view is not built yet. tests/test_cli.py covers each case with −40 °C as the missing temperature, and ``make test`` runs the specification's ``ep sim`` line before ``ep all``.
+* ``--cells`` reads a path as a cell list, and ``--corner`` takes a process that ``--temp`` narrows to the configured corners at those temperatures, in ``ep sim``, ``ep fit``, ``ep write`` and ``ep all``. A process or temperature that no configured corner has stops the command with the configured corners named, before any run folder is made. argparse takes a value such as -55,25,125 for an option, so the command joins it to its ``--temp`` first. ``ep write`` takes ``--liberty``, ``--specify`` and ``--sdf demo/cmp4.v`` as the views to write, and writes all three without a flag. tests/test_cli.py covers each case with −40 °C as the missing temperature, and ``make test`` runs the specification's ``ep sim`` line before ``ep all``.
 * The fit, the benches and the effort runs took ``build_header``, ``build_netlist`` and ``input_edge`` from the characterisation. The first two now live in their own module and ``input_edge`` with the deck builders, and tests/test_layers.py holds that none of these modules imports the characterisation.
 * Twelve behaviours that a change could break without failing any test now each have a case: the settle tolerance just past its limit, window ends between samples in the charge and energy integrals, axis values 1e-4 apart, a one-point axis, a centre that misses by exactly half the bound and one just past it, an unknown unit in the kit's header, a cell whose cell_rise and cell_fall grids differ, a corner without a name, each alternative of the runner's error pattern, the slew derate and the per-edge output threshold of the chain stage, and the ring's start-up periods with a ring one edge short. Each case was run once against a copy of the product with that behaviour broken, and each failed there.
 
@@ -270,3 +282,12 @@ Three things came up while ``ep gate-rc`` was built.
 * Every instance of a kit device carries its own copy of the device's 48 model bins, about 650 kB in ngspice. The 12 ladders of a corner with their I branches drawn one by one, each beside a shorted twin, held 2,380 such instances, and a probe of that deck took 1.6 GB in one session, eight times what a session may use. The I branches of a ladder are alike and driven from the input, so they switch together. The deck therefore draws them as one branch whose slices carry I times the m of a branch's slice and whose links carry 1/I of a branch's link, steps the links through I with alterparam, and takes the merged device as the shorted ladder. A figure test draws the two branches of the N = 4, I = 2 ladder apart in a second simulation, measured by ngspice's own ``.meas``, and holds Δt within 1% of the ladder's.
 * The kit's poly resistor gives its R element tc1 and tc2 without a tnom, so they act about ngspice's nominal 27 °C. tests/test_gate_rc_devices.py holds the sheet's ratio at 125 and −55 °C to that of the kit's resistor in ngspice within 1e-5.
 * The single link of the N = 1 ladder does not set its Δt as ln2·R·C. Against ln2·R·C of the device that turns on, the ladder lags 2.0 times on the rise and 1.5 times on the fall at 25 °C (run 7013a93f5f45), because the gate's charge is not linear in its voltage and the output moves only once that device is well on. The figure test allows 25%, and its three corners stand in signoff/pending under figure:gate_rc_single_link keys with their measured values.
+
+Findings of the specify and SDF views
+-------------------------------------
+
+Three things came up while the views and their playback were built. The figures come from ``signoff sim signoff/hd.toml paths`` on this tree, whose SDF files have the sha256 prefixes d24911d38943, d2b1b1193291 and 09e3c38ad537 at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80.
+
+* ``write_sdf`` writes each arc at the worst slew that reaches the cell's input, as the graph-based timing of the path bench did before it became path-based. Timed on the SDF, b1_rise_eq_0000000 is 20.8, 20.1 and 22.4 ps slower than its path-based timing on the lib at the three corners, and the SDF's delays miss ngspice by up to 10.65%, 8.77% and 12.48% (a3_rise_lt_0000001), against the path-based worst of 6.76%, 7.72% and 6.12%. path_delay judges the path-based timing. sdf_playback judges only that Icarus plays the SDF as OpenSTA reads it, so the SDF stands as the pessimistic view that a gate-level simulation gets.
+* The toggling input leaves a side pin of some conditional instance unknown in 54 of the 56 vectors, nearly always off the timed path. OpenSTA's case analysis then keeps every ``when`` arc open that the unknown pin does not rule out and takes the largest, so the per-vector SDF keeps the largest of each value over those COND entries. A COND whose value the vector fixes keeps only its own entry. With that rule Icarus played every vector at all three corners within 0 fs of OpenSTA on the SDF.
+* The unannotated check compares each annotated run with a second run on the specify delays alone, and fails a delay that lies nearer the specify delay than OpenSTA's. A run annotated in part, such as an xnor whose ``COND B`` entry Icarus passes over while the cell before it is annotated, can lie nearer OpenSTA's and pass that check. Its difference (10 ps in tests/test_sdf.py) is then caught by the 1 ps limit of sdf_playback.

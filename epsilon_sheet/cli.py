@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending
+from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending, verilog
 from .characterize import characterize
 from .kit import Kit
 from .liberty import write_library
@@ -81,10 +81,21 @@ def command_sim(arguments):
     return 0
 
 
+def written_views(arguments):
+    """The views that ep write writes, every one when no flag names any."""
+    design = getattr(arguments, "sdf", None)
+    views = {"liberty": getattr(arguments, "liberty", False), "specify": getattr(arguments, "specify", False),
+             "sdf": design is not None}
+    if not any(views.values()):
+        views = dict.fromkeys(views, True)
+    if design is not None and Path(design).resolve() != paths.DESIGN:
+        raise ValueError(f"ep write --sdf writes the SDF of {paths.DESIGN.relative_to(manifest.ROOT)}, "
+                         f"not of {design}")
+    return views
+
+
 def command_write(arguments):
-    for view in ("specify", "sdf"):
-        if getattr(arguments, view, None):
-            raise NotImplementedError(f"the {view} view is not built yet, and signoff/pending lists it as view:{view}")
+    views = written_views(arguments)
     kit = Kit()
     build = Path(arguments.build)
     conventions = kit.conventions()
@@ -101,20 +112,26 @@ def command_write(arguments):
             for miss in data["misses"]:
                 misses.append(dict(miss, cell=name, corner=corner.name))
             cells.append(dict(data, arcs=kept))
-        target = build / "lib" / f"{corner.name}.lib"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        write_library(target, LIBRARY_PREFIX + corner.name, corner.as_dict(), conventions, cells)
-        record = build / "lib" / f"{corner.name}.misses.json"
-        record.write_text(json.dumps(misses, indent=1))
-        manifest.record(build, target)
-        manifest.record(build, record)
-        print(f"{target}: {len(cells)} cells, {sum(len(cell['arcs']) for cell in cells)} arcs, "
-              f"{len(misses)} left out")
-        if corner.extrapolated:
-            print(f"  {corner.extrapolation_note}")
-        for miss in misses:
-            print(f"  left out: {pending.miss_key(miss)}  {pending.miss_reason(miss)}")
-    if getattr(arguments, "liberty", False):
+        if views["liberty"]:
+            target = build / "lib" / f"{corner.name}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            write_library(target, LIBRARY_PREFIX + corner.name, corner.as_dict(), conventions, cells)
+            record = build / "lib" / f"{corner.name}.misses.json"
+            record.write_text(json.dumps(misses, indent=1))
+            manifest.record(build, target)
+            manifest.record(build, record)
+            print(f"{target}: {len(cells)} cells, {sum(len(cell['arcs']) for cell in cells)} arcs, "
+                  f"{len(misses)} left out")
+            if corner.extrapolated:
+                print(f"  {corner.extrapolation_note}")
+            for miss in misses:
+                print(f"  left out: {pending.miss_key(miss)}  {pending.miss_reason(miss)}")
+        if views["specify"]:
+            grids = {cell["cell"]: kit.index_grid(cell["cell"]) for cell in cells}
+            target = verilog.write_models(paths.models_path(build, corner.name), corner.name, cells, grids)
+            manifest.record(build, target)
+            print(f"{target}: {len(cells)} models, {sum(len(cell['arcs']) for cell in cells)} specify paths")
+    if not views["sdf"]:
         return 0
     finding, timed = paths.write_views(build, selected_corners(arguments))
     added = sum(vector.reason != paths.vectors.LOWEST for vector in finding.vectors)
@@ -122,7 +139,8 @@ def command_write(arguments):
           f"{len(finding.unreached)} inputs reach no output, {len(finding.uncovered)} side states uncovered")
     for corner_name, (count, timed_count, black_boxes) in timed.items():
         boxes = f", black boxes {', '.join(black_boxes)}" if black_boxes else ""
-        print(f"  {corner_name}: OpenSTA times {timed_count} of {count} vectors{boxes}")
+        print(f"  {corner_name}: OpenSTA times {timed_count} of {count} vectors{boxes}, "
+              f"SDF {paths.sdf_path(build, corner_name)} read back")
     return 0
 
 
@@ -205,9 +223,14 @@ def command_bench(arguments):
         for name, entry in record["vectors"].items():
             sta_text = "untimed" if entry["sta_s"] is None else f"{entry['sta_s'] * 1e12:.2f} ps"
             print(f"# {name}: ngspice {entry['ngspice_s'] * 1e12:.2f} ps, OpenSTA {sta_text}")
-        figure = record["sta_vs_spice_worst_pct"]
-        print(f"# sta_vs_spice_worst_pct set by {figure['vector']} over {record['timed']} timed vectors")
-        print(f"sta_vs_spice_worst_pct = {figure['value']:.6g}")
+            if "playback" in entry:
+                played = entry["playback"]
+                print(f"#   Icarus {played['icarus_s'] * 1e12:.3f} ps against OpenSTA on the SDF "
+                      f"{played['sta_sdf_s'] * 1e12:.3f} ps, specify models alone {played['specify_s'] * 1e12:.3f} ps")
+        for name in ("sta_vs_spice_worst_pct", "icarus_vs_sta_worst_ps"):
+            figure = record[name]
+            print(f"# {name} set by {figure['vector']} over {record['timed']} timed vectors")
+            print(f"{name} = {figure['value']:.6g}")
         return 0
     if not arguments.cell:
         raise ValueError("ep bench le needs --cell")
@@ -274,7 +297,7 @@ def parser():
     for name, handler, text in (
         ("sim", command_sim, "simulate the cells and write char/CORNER/CELL.json"),
         ("fit", command_fit, "run the inv_1 chains, ring and threshold sweeps and write model/CORNER.json"),
-        ("write", command_write, "write lib/CORNER.lib from char/"),
+        ("write", command_write, "write the Liberty, the specify models and the SDF from char/"),
         ("gate-rc", command_gate_rc, "run the gate-resistance ladders and write gate_rc/CORNER.json and its report"),
         ("all", command_all, "sim, fit, gate-rc and write"),
     ):
@@ -289,10 +312,10 @@ def parser():
             item.add_argument("--cells", nargs="+",
                               help="cell names and cell-list files (default: cells/flight.txt and cells/support.txt)")
         if name == "write":
-            item.add_argument("--liberty", action="store_true",
-                              help="write lib/CORNER.lib alone (without a flag, the timed paths too)")
-            item.add_argument("--specify", action="store_true", help="Verilog models with specify blocks")
-            item.add_argument("--sdf", metavar="DESIGN", help="the SDF of DESIGN mapped onto each corner's lib")
+            item.add_argument("--liberty", action="store_true", help="lib/CORNER.lib (without a flag, every view)")
+            item.add_argument("--specify", action="store_true", help="verilog/CORNER.v, models with specify blocks")
+            item.add_argument("--sdf", metavar="DESIGN",
+                              help="DESIGN mapped, its vectors timed and sdf/CORNER.sdf written at every corner")
         item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
         item.set_defaults(handler=handler)
     item = sub.add_parser("bench", help="judge model/CORNER.json against fresh runs under signoff")

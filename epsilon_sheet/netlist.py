@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 from dataclasses import dataclass
@@ -462,19 +463,38 @@ def topological_order(netlist, functions):
 
 def evaluate(netlist, functions, values):
     """The level of every net for one input state."""
+    for bit, value in values.items():
+        if _level(value) is None:
+            raise NetlistError(f"input {bit} is set to {value!r}, not 0 or 1")
+    return evaluate_unknown(netlist, functions, values)
+
+
+def evaluate_unknown(netlist, functions, values):
+    """The level of every net, None where it depends on an input given as None.
+
+    Each cell is evaluated over every value of its unknown inputs, as OpenSTA's case analysis leaves a net
+    unknown that a toggling input reaches."""
     missing = [bit for bit in netlist.inputs if bit not in values]
     extra = [bit for bit in values if bit not in netlist.inputs]
     if missing or extra:
         raise NetlistError(f"input values missing for {missing}, given for unknown bits {extra}")
     for bit, value in values.items():
-        if _level(value) is None:
-            raise NetlistError(f"input {bit} is set to {value!r}, not 0 or 1")
+        if value is not None and _level(value) is None:
+            raise NetlistError(f"input {bit} is set to {value!r}, not 0, 1 or unknown")
     levels = dict(values)
     used = {net for node in _nodes(netlist, functions) for net in node.reads if net in CONSTANTS}
     levels.update({net: CONSTANTS[net] for net in used})
     for node in _schedule(netlist, functions):
+        reads = [levels[net] for net in node.reads]
         if node.instance is None:
-            levels[node.drives] = levels[node.reads[0]]
-        else:
-            levels[node.drives] = node.function.truth[tuple(levels[net] for net in node.reads)]
+            levels[node.drives] = reads[0]
+            continue
+        unknown = [position for position, level in enumerate(reads) if level is None]
+        outcomes = set()
+        for trial in itertools.product((0, 1), repeat=len(unknown)):
+            filled = list(reads)
+            for position, level in zip(unknown, trial):
+                filled[position] = level
+            outcomes.add(node.function.truth[tuple(filled)])
+        levels[node.drives] = outcomes.pop() if len(outcomes) == 1 else None
     return levels

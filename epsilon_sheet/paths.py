@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import config, decks, manifest, measure, netlist, pending, raw, sta, vectors
+from . import config, decks, manifest, measure, netlist, pending, raw, sdf, sta, vectors
 from .manifest import ROOT
 from .runner import RAW_NAME, Deck, Runner
 from .signoff_environment import bench_corner, environment
@@ -22,6 +22,7 @@ MAX_STEP = 10e-12
 SETTLED = 0.1
 CHECK = "path"
 SPEC_ROW = "path_delay"
+PLAYBACK_ROW = "sdf_playback"
 POWER = ("VPWR", "VGND", "VPB", "VNB")
 
 
@@ -47,6 +48,14 @@ def sta_path(build, corner_name):
 
 def record_path(build, corner_name):
     return Path(build) / "bench" / "paths" / f"{corner_name}.json"
+
+
+def sdf_path(build, corner_name):
+    return Path(build) / "sdf" / f"{corner_name}.sdf"
+
+
+def models_path(build, corner_name):
+    return Path(build) / "verilog" / f"{corner_name}.v"
 
 
 # constraints
@@ -107,7 +116,7 @@ def used_cells(design):
 
 
 def write_views(build, corners):
-    """Maps the comparator, finds its vectors and times them at every corner with OpenSTA."""
+    """Maps the comparator, finds its vectors, and times them and writes the SDF at every corner with OpenSTA."""
     build = Path(build)
     mapping_lib = build / "lib" / f"{MAPPING_CORNER}.lib"
     if not mapping_lib.is_file():
@@ -126,13 +135,20 @@ def write_views(build, corners):
         black_boxes = sorted(set(cells) - library_cells(liberty))
         work = folder(build) / "sta" / corner.name
         shutil.rmtree(work, ignore_errors=True)
-        found = sta.run_sta(liberty, target, TOP, SDC, finding.vectors, work, black_boxes)
+        found = sta.run_sta(liberty, target, TOP, SDC, finding.vectors, work / "paths", black_boxes)
         boxed_vectors(design, finding.vectors, found, black_boxes)
+        delays = sdf.write(liberty, target, TOP, SDC, sdf_path(build, corner.name), work / "sdf", black_boxes)
+        annotated = sta.run_sta(liberty, target, TOP, SDC, finding.vectors, work / "read_sdf", black_boxes, delays)
+        differing = sorted(name for name in found if (found[name] is None) != (annotated[name] is None))
+        if differing:
+            raise PathError(f"OpenSTA times {', '.join(differing)} on the Liberty or on its SDF alone")
         record = {"corner": corner.name, "top": TOP,
                   "liberty": {"path": str(liberty.relative_to(build)), "sha256": manifest.file_digest(liberty)},
-                  "netlist_sha256": digest, "black_boxes": black_boxes, "paths": sta.record(found)}
+                  "netlist_sha256": digest, "black_boxes": black_boxes, "paths": sta.record(found),
+                  "sdf": {"path": str(delays.relative_to(build)), "sha256": manifest.file_digest(delays)},
+                  "sdf_paths": sta.record(annotated)}
         sta_path(build, corner.name).write_text(json.dumps(record, indent=1))
-        written.append(sta_path(build, corner.name))
+        written += [delays, sta_path(build, corner.name)]
         summary[corner.name] = (len(found), sum(path is not None for path in found.values()), black_boxes)
     for path in written:
         manifest.record(build, path)
@@ -309,12 +325,10 @@ def error_pct(sta_delay, spice_delay):
 
 def worst(errors, limit):
     """The vector with the largest error, its error and whether it meets the limit."""
-    if not errors:
-        raise PathError("no vector is timed, so the path figure has no value")
-    if limit is None:
-        raise PathError(f"the configuration gives no limit for {SPEC_ROW}")
-    name = max(sorted(errors), key=lambda key: errors[key])
-    return {"value": errors[name], "vector": name, "limit": limit, "passes": errors[name] <= limit}
+    try:
+        return sdf.worst(errors, limit, SPEC_ROW, "no vector is timed, so the path figure has no value")
+    except sdf.SdfError as error:
+        raise PathError(str(error)) from None
 
 
 def listed(text, corner_name):
@@ -382,6 +396,56 @@ def timed_set(build, corner_name):
     return design, finding, found, record
 
 
+def playback(build, corner_name, design, functions, chosen, sta_record, work):
+    """Plays every timed vector in Icarus on its own SDF, and again on the specify models alone."""
+    build = Path(build)
+    delays, models = sdf_path(build, corner_name), models_path(build, corner_name)
+    for path, what in ((delays, "SDF"), (models, "specify models")):
+        if not path.is_file():
+            raise PathError(f"the {what} {path} is missing: run ep write")
+    try:
+        if sta_record["sdf"]["sha256"] != manifest.file_digest(delays):
+            raise PathError(f"{delays} is not the SDF that ep write timed: run ep write")
+        annotated = sta.read_record(sta_record["sdf_paths"])
+    except (KeyError, TypeError) as error:
+        raise PathError(f"the OpenSTA record of {corner_name} lacks {error}: run ep write") from error
+    if sta_record["black_boxes"]:
+        raise PathError(f"Icarus cannot play {corner_name}, whose models lack {', '.join(sta_record['black_boxes'])}")
+    tree = sdf.parse(delays.read_text())
+    work = Path(work)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    bench_file = work / "playback.v"
+    bench_file.write_text(sdf.testbench(design))
+    simulation = sdf.compile_playback(models, netlist_path(build), bench_file, work / "playback.vvp")
+    played = {}
+    for vector in chosen:
+        if vector.name not in annotated:
+            raise PathError(f"OpenSTA did not time {vector.name} on the SDF: run ep write")
+        path = annotated[vector.name]
+        if path is None:
+            continue
+        where = f"{vector.name} at {corner_name}"
+        levels = vector_levels(vector, design)
+        start = {bit: low for bit, (low, _) in levels.items()}
+        finish = {bit: high for bit, (_, high) in levels.items()}
+        held = {bit: None if bit == vector.input else low for bit, low in start.items()}
+        tree_of_vector, kept = sdf.vector_file(tree, design, netlist.evaluate_unknown(design, functions, held), where)
+        vector_sdf = work / f"{vector.name}.sdf"
+        vector_sdf.write_text(sdf.render(tree_of_vector) + "\n")
+        arguments = sdf.plusargs(design, start, finish)
+        before = 1 if vector.output_edge == "fall" else 0
+        times = {}
+        for label, annotation in (("annotated", vector_sdf), ("specify", None)):
+            log = sdf.play(simulation, arguments, annotation, work, f"{vector.name}.{label}")
+            times[label] = sdf.played_delay(log, vector.output, before, f"{where} ({label})")
+        difference = sdf.judge(times["annotated"], times["specify"], path.delay_s, where)
+        played[vector.name] = {"icarus_s": times["annotated"] * sdf.FEMTOSECOND,
+                               "specify_s": times["specify"] * sdf.FEMTOSECOND, "sta_sdf_s": path.delay_s,
+                               "difference_ps": difference / 1000, "conditions": [list(entry) for entry in kept]}
+    return played
+
+
 def run_bench(kit, build, configuration, pending_path, jobs=None):
     values = environment()
     corner = bench_corner(values, configuration)
@@ -404,6 +468,13 @@ def run_bench(kit, build, configuration, pending_path, jobs=None):
         raise PathError(f"OpenSTA timed {len(found)} vectors of {len(names)}: run ep write")
     rows = listed(Path(pending_path).read_text(), corner.name)
     untimed_vectors(found, rows, corner.name)
+
+    # Icarus playback
+    played = playback(build, corner.name, design, functions, fresh.vectors, sta_record,
+                      Path(values["SIGNOFF_DIR"]).resolve() / "ep" / "playback" / corner.name)
+    limits = config.spec_limits(configuration)
+    playback_worst = sdf.worst({name: entry["difference_ps"] for name, entry in played.items()},
+                               limits.get(PLAYBACK_ROW), PLAYBACK_ROW)
 
     # transistor-level paths
     header, cell_netlist = Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"])
@@ -428,14 +499,17 @@ def run_bench(kit, build, configuration, pending_path, jobs=None):
                  "sta_s": None if path is None else path.delay_s, "arrivals": arrivals}
         if path is not None:
             entry["error_pct"] = errors[vector.name] = error_pct(path.delay_s, spice_delay)
+            entry["playback"] = played[vector.name]
         else:
             entry["listed"] = f"{CHECK}:{corner.name}/{vector.name}"
         entries[vector.name] = entry
     record = {"corner": corner.as_dict(), "top": TOP, "netlist_sha256": sta_record["netlist_sha256"],
               "liberty": sta_record["liberty"], "constraints": constraints,
-              "sta_vs_spice_worst_pct": worst(errors, config.spec_limits(configuration).get(SPEC_ROW)),
-              "timed": len(errors), "listed": sorted(rows), "vectors": entries,
-              "runs": {deck.name: result.digest}}
+              "sta_vs_spice_worst_pct": worst(errors, limits.get(SPEC_ROW)),
+              "icarus_vs_sta_worst_ps": playback_worst, "timed": len(errors), "listed": sorted(rows),
+              "vectors": entries, "runs": {deck.name: result.digest},
+              "views": {"sdf_sha256": sta_record["sdf"]["sha256"],
+                        "models_sha256": manifest.file_digest(models_path(build, corner.name))}}
     target = record_path(build, corner.name)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(record, indent=1))

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from .manifest import file_digest
 
-ACCURACY_SPEC = {"path_delay": "paths"}
+ACCURACY_SPEC = {"path_delay": "paths", "sdf_playback": "paths"}
 ACCURACY_SPEC_PATTERN = re.compile(r"^le_unseen_(?P<cell>\w+)$")
 KNOWN_SPEC_ROWS = (
     [f"le_unseen_{cell}" for cell in ("inv_16", "nand3_2", "a21oi_4", "o211ai_1", "mux2i_1", "xnor2_2")]
-    + ["path_delay"]
+    + ["path_delay", "sdf_playback"]
 )
 
 

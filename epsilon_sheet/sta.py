@@ -303,11 +303,15 @@ def _path(block, vector, units, name):
     return Path(float(arrival.group(1)) * time_scale, tuple(points))
 
 
-def run_sta(liberty, netlist, top, sdc, vectors, folder, black_boxes=()) -> dict:
-    """Times the vectors with sta/paths.tcl in an empty run folder, which keeps the vector file and the log."""
+def run_sta(liberty, netlist, top, sdc, vectors, folder, black_boxes=(), sdf=None) -> dict:
+    """Times the vectors with sta/paths.tcl in an empty run folder, which keeps the vector file and the log.
+
+    With sdf, the session reads that SDF back first and times the vectors on its delays."""
     vectors = list(vectors)
     text = vector_lines(vectors)
     files = {"LIBERTY": liberty, "NETLIST": netlist, "SDC": sdc}
+    if sdf is not None:
+        files["SDF"] = sdf
     for key, path in files.items():
         if not pathlib.Path(path).is_file():
             raise StaError(f"{key} file {path} is missing")
@@ -320,8 +324,9 @@ def run_sta(liberty, netlist, top, sdc, vectors, folder, black_boxes=()) -> dict
 
     vector_file = folder / "vectors.txt"
     vector_file.write_text(text)
-    environment = dict(os.environ, TOP=top, VECTORS=str(vector_file.resolve()),
-                       **{key: str(pathlib.Path(path).resolve()) for key, path in files.items()})
+    environment = dict(os.environ, TOP=top, VECTORS=str(vector_file.resolve()))
+    environment.pop("SDF", None)
+    environment.update({key: str(pathlib.Path(path).resolve()) for key, path in files.items()})
     try:
         result = subprocess.run(COMMAND, cwd=folder, env=environment, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True)

@@ -8,6 +8,10 @@ link_design $::env(TOP)
 # set_units warns when those differ, and the report reader fails on the warning.
 set_units -time ns -capacitance pF
 read_sdc $::env(SDC)
+# a second session times the SDF that the first wrote
+if {[info exists ::env(SDF)]} {
+    read_sdf $::env(SDF)
+}
 report_units
 
 # A pattern that matches a neighbour or a whole bus would time some other path, so match the name exactly.

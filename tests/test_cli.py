@@ -1,7 +1,7 @@
 import pytest
 
 from epsilon_sheet import config
-from epsilon_sheet.cli import main, parser, joined_temperatures, selected_cells, selected_corners
+from epsilon_sheet.cli import joined_temperatures, main, parser, selected_cells, selected_corners, written_views
 from epsilon_sheet.config import ConfigError, Corner
 from epsilon_sheet.manifest import ROOT
 
@@ -86,13 +86,33 @@ def test_a_missing_or_empty_cell_list_fails(tmp_path):
         config.named_cells([str(empty)])
 
 
-@pytest.mark.parametrize("flags, view", [(["--specify"], "specify"), (["--liberty", "--sdf", "demo/cmp4.v"], "sdf")])
-def test_views_not_built_yet_fail_and_stand_in_pending(flags, view, tmp_path, capsys):
-    assert main(["--build", str(tmp_path), "write"] + flags) == 1
-    assert f"the {view} view is not built yet" in capsys.readouterr().err
-    assert not any(tmp_path.iterdir())
+@pytest.mark.parametrize("flags, views", [
+    ([], {"liberty": True, "specify": True, "sdf": True}),
+    (["--liberty"], {"liberty": True, "specify": False, "sdf": False}),
+    (["--specify"], {"liberty": False, "specify": True, "sdf": False}),
+    (["--liberty", "--specify", "--sdf", "demo/cmp4.v"], {"liberty": True, "specify": True, "sdf": True}),
+])
+def test_write_takes_its_views_as_flags(flags, views, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert written_views(parsed(["write"] + flags)) == views
+
+
+def test_ep_all_writes_every_view(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert written_views(parsed(["all"])) == {"liberty": True, "specify": True, "sdf": True}
+
+
+def test_the_sdf_of_another_design_is_refused(tmp_path, capsys):
+    other = tmp_path / "other.v"
+    other.write_text("module other; endmodule\n")
+    assert main(["--build", str(tmp_path / "build"), "write", "--sdf", str(other)]) == 1
+    assert "writes the SDF of demo/cmp4.v" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_the_views_no_longer_stand_in_pending():
     keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
-    assert f"view:{view}" in keys
+    assert not {"view:specify", "view:sdf", "hd:spec:sdf_playback"} & set(keys)
 
 
 def test_the_specification_gate_rc_line_parses_its_counts(monkeypatch):
@@ -133,21 +153,28 @@ def test_the_paths_bench_runs_only_under_signoff(monkeypatch, tmp_path, capsys):
     assert not (tmp_path / "bench").exists()
 
 
-@pytest.mark.parametrize("flags, timed", [(["--liberty"], False), ([], True)])
-def test_the_paths_are_timed_unless_the_lib_alone_is_asked_for(monkeypatch, tmp_path, flags, timed):
+@pytest.mark.parametrize("flags, written", [
+    (["--liberty"], {"liberty"}), (["--specify"], {"specify"}), (["--sdf", "demo/cmp4.v"], {"sdf"}),
+    ([], {"liberty", "specify", "sdf"})])
+def test_each_view_is_written_when_asked_for(monkeypatch, tmp_path, flags, written):
     from epsilon_sheet import cli
 
     monkeypatch.chdir(ROOT)
-    called = []
-    monkeypatch.setattr(cli, "write_library", lambda *arguments: None)
+    called = {"liberty": [], "specify": [], "sdf": []}
+    monkeypatch.setattr(cli, "write_library", lambda *arguments: called["liberty"].append(arguments))
+    monkeypatch.setattr(cli.verilog, "write_models", lambda *arguments: called["specify"].append(arguments)
+                        or tmp_path / "models.v")
     monkeypatch.setattr(cli.manifest, "record", lambda *arguments: None)
     finding = cli.paths.vectors.Finding((), (), (), (), ())
-    monkeypatch.setattr(cli.paths, "write_views", lambda *arguments: called.append(arguments) or (finding, {}))
-    monkeypatch.setattr(cli.json, "loads", lambda text: {"misses": [], "arcs": []})
+    monkeypatch.setattr(cli.paths, "write_views",
+                        lambda *arguments: called["sdf"].append(arguments) or (finding, {}))
+    monkeypatch.setattr(cli.json, "loads", lambda text: {"cell": "unit", "misses": [], "arcs": []})
+    monkeypatch.setattr(cli.Kit, "index_grid", lambda kit, cell: ([1e-10], [1e-15]))
     for corner in ("tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"):
         for cell in config.cell_list():
             target = tmp_path / "char" / corner / f"{cell}.json"
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text("{}")
     assert main(["--build", str(tmp_path), "write"] + flags) == 0
-    assert len(called) == (1 if timed else 0)
+    assert {view for view, calls in called.items() if calls} == written
+    assert len(called["sdf"]) == (1 if "sdf" in written else 0)

@@ -1,6 +1,8 @@
+import shutil
+
 import pytest
 
-from epsilon_sheet import paths, pending
+from epsilon_sheet import manifest, paths, pending
 
 CONVENTIONS = {"seconds_per_time_unit": 1e-9, "farads_per_cap_unit": 1e-12}
 SDC = "# cmp4\nset_input_transition 0.05 [all_inputs]\nset_load 0.005 [all_outputs]\n"
@@ -248,3 +250,45 @@ def test_an_untimed_vector_must_toggle_a_cell_that_the_liberty_lacks():
     paths.boxed_vectors(design, [VECTOR], {VECTOR.name: None}, ["sky130_fd_sc_hd__nand2_1"])
     with pytest.raises(paths.PathError, match="toggles no cell that the Liberty lacks"):
         paths.boxed_vectors(design, [VECTOR], {VECTOR.name: None}, ["sky130_fd_sc_hd__xnor2_2"])
+
+
+# playback inputs
+
+def playback_build(tmp_path, black_boxes=()):
+    build = tmp_path / "build"
+    (build / "sdf").mkdir(parents=True)
+    (build / "verilog").mkdir()
+    delays = paths.sdf_path(build, "tt_025C_1v80")
+    delays.write_text("(DELAYFILE (TIMESCALE 1ns))\n")
+    paths.models_path(build, "tt_025C_1v80").write_text("`timescale 1ns/1fs\n")
+    record = {"sdf": {"sha256": manifest.file_digest(delays)}, "sdf_paths": {"vector": None},
+              "black_boxes": list(black_boxes)}
+    return build, record
+
+
+@pytest.mark.parametrize("missing", ["sdf", "verilog"])
+def test_playback_without_its_sdf_or_models_fails(tmp_path, missing):
+    build, record = playback_build(tmp_path)
+    shutil.rmtree(build / missing)
+    with pytest.raises(paths.PathError, match="is missing: run ep write"):
+        paths.playback(build, "tt_025C_1v80", None, {}, (), record, tmp_path / "work")
+
+
+def test_playback_of_another_sdf_than_the_timed_one_fails(tmp_path):
+    build, record = playback_build(tmp_path)
+    paths.sdf_path(build, "tt_025C_1v80").write_text("(DELAYFILE (TIMESCALE 1ps))\n")
+    with pytest.raises(paths.PathError, match="is not the SDF that ep write timed"):
+        paths.playback(build, "tt_025C_1v80", None, {}, (), record, tmp_path / "work")
+
+
+def test_playback_without_the_annotated_paths_fails(tmp_path):
+    build, record = playback_build(tmp_path)
+    del record["sdf_paths"]
+    with pytest.raises(paths.PathError, match="lacks 'sdf_paths'"):
+        paths.playback(build, "tt_025C_1v80", None, {}, (), record, tmp_path / "work")
+
+
+def test_playback_at_a_corner_with_black_boxes_fails(tmp_path):
+    build, record = playback_build(tmp_path, ["sky130_fd_sc_hd__xnor2_2"])
+    with pytest.raises(paths.PathError, match="models lack sky130_fd_sc_hd__xnor2_2"):
+        paths.playback(build, "tt_025C_1v80", None, {}, (), record, tmp_path / "work")

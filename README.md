@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, and it times a mapped 4-bit comparator in OpenSTA against the same paths in ngspice. The datasheet and the Verilog specify and SDF views are still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator in OpenSTA against the same paths in ngspice and, through OpenSTA's SDF, in Icarus. The datasheet is still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -30,12 +30,12 @@ The project needs the `signoff` command. It judges the written Liberty against f
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
 | `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
-| `ep write` | char/CORNER/*.json, demo/cmp4.v, synth/map.tcl, sta/paths.tcl and sta/cmp4.sdc | lib/CORNER.lib and lib/CORNER.misses.json, the only view built so far, and then, unless `--liberty` asks for the lib alone, the mapped comparator paths/cmp4.v, its vectors paths/vectors.json and OpenSTA's path of each vector at each corner in paths/CORNER.sta.json |
+| `ep write` | char/CORNER/*.json, demo/cmp4.v, synth/map.tcl, sta/paths.tcl, sta/sdf.tcl and sta/cmp4.sdc | the views that its flags name, every one without a flag: lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`), the specify models verilog/CORNER.v (`--specify`), and (`--sdf demo/cmp4.v`) the mapped comparator paths/cmp4.v, its vectors paths/vectors.json, sdf/CORNER.sdf, and OpenSTA's path of each vector on the Liberty and on the SDF in paths/CORNER.sta.json |
 | `ep gate-rc` | the kit's inv_16 netlist, the poly sheet resistance and its temperature coefficients in the kit's model files | gate_rc/CORNER.json and gate_rc/report.md |
 | `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit, gate-rc and write, in that order |
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst, document_unseen_worst and gp_worst on standard output; signoff runs it at every corner |
 | `ep bench gate-rc` | signoff's header and inv_16 netlist | bench/gate_rc/CORNER.json, and the figures closed_form_worst_pct and branch_scaling_worst_pct on standard output; signoff runs it at every corner |
-| `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, signoff/pending | bench/paths/CORNER.json, and the figure sta_vs_spice_worst_pct on standard output; signoff runs it at every corner |
+| `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, verilog/CORNER.v, sdf/CORNER.sdf, signoff/pending | bench/paths/CORNER.json, and the figures sta_vs_spice_worst_pct and icarus_vs_sta_worst_ps on standard output; signoff runs it at every corner |
 | `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json, bench/paths/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
 
 The specification writes the command lines as below, and they run as written.
@@ -46,9 +46,9 @@ The specification writes the command lines as below, and they run as written.
 | `ep fit --corner tt --temp -55,25,125` | model/CORNER.json at the same three corners |
 | `ep write --liberty` | lib/CORNER.lib at every corner with a lib, from the char files of the flight and support cells |
 | `ep gate-rc --cell sky130_fd_sc_hd__inv_16 --split 1,4,16,64 --branches 1,2,4` | gate_rc/CORNER.json at every corner with a lib, and gate_rc/report.md |
-| `ep write --liberty --specify --sdf demo/cmp4.v` | nothing yet: the specify and SDF views are not built, and the command stops with that message. signoff/pending lists them as view:specify and view:sdf |
+| `ep write --liberty --specify --sdf demo/cmp4.v` | lib/CORNER.lib, verilog/CORNER.v, the timed comparator in paths/ and sdf/CORNER.sdf at every corner with a lib |
 
-`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes every view that is built, which is the Liberty so far, and the timed paths. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes all three views. `--sdf` takes only demo/cmp4.v, the design that sta/cmp4.sdc constrains. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
 
 Every file that `ep sim`, `ep fit`, `ep gate-rc` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells, signoff/*.toml, synth, sta and demo). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
@@ -143,6 +143,20 @@ OpenSTA times each vector at each corner with sta/paths.tcl and sta/cmp4.sdc (a 
 | sta_vs_spice_worst_pct | worst \|t_STA − t_ngspice\| / t_ngspice over the timed vectors | 10% |
 
 and writes both delays and both tools' arrival times at every pin of each vector's path to bench/paths/CORNER.json.
+
+## Specify models and SDF
+
+`ep write --specify` writes verilog/CORNER.v at `timescale 1ns/1fs`, a module for every cell in the corner's lib. Each module gives the cell's function from the project's own truth table as an `assign`, and a specify block with one path per timing group of the lib, so a pin with several side states has one conditional path per state, such as `if (!B) (A -=> Y)` and `if (B) (A +=> Y)` on xnor2_2. Each delay is the lib's cell_rise and cell_fall entry at the kit grid's middle slew and load, and the comment above the path names that entry. tests/figures/test_specify.py reads every path back and compares it with the entry that it names in the lib.
+
+`ep write --sdf demo/cmp4.v` has OpenSTA read the corner's lib and the mapped comparator, apply sta/cmp4.sdc and write sdf/CORNER.sdf with `write_sdf -include_typ -digits 6` (sta/sdf.tcl). Any message fails the step. A fresh session reads the SDF back with `read_sdf` and times every vector on its delays with sta/paths.tcl, where any warning fails as well. OpenSTA writes each timing group with a `when` as a COND entry. It also writes each arc at the worst slew that reaches the cell's input, so a vector timed on the SDF can be slower than the same vector timed path-based on the lib.
+
+`ep bench paths` then plays every timed vector in Icarus 13. The models, the netlist and a testbench are compiled once per corner with `iverilog -gspecify -Tmax`, and any compiler message fails. Icarus reads the SDF's values in the models' time unit whatever the TIMESCALE says, plays typ unless told `-Tmax`, and passes over COND entries without a word, so each vector gets its own SDF. The writer fails on a TIMESCALE other than 1 ns, drops the INTERCONNECT entries after checking that each is zero (there is no SPEF), and leaves each arc of a conditional instance one IOPATH without COND. That is the entry whose COND holds under the vector's held inputs. Where the toggling input leaves the side state unknown, as OpenSTA's case analysis does, it is the largest of each value over the entries left open, which is the delay that OpenSTA's max path takes. Each vector is played twice, with `$sdf_annotate` and on the specify delays alone, and the delay runs from the input's toggle to the output's change, in whole fs. A log line other than the toggle and the output changes (such as "SDF ERROR", "VPI error" or "Warning"), an output that changes other than once, and a played delay that lies nearer the specify delay than OpenSTA's all fail the vector. The bench prints
+
+| figure | meaning | limit |
+|---|---|---|
+| icarus_vs_sta_worst_ps | worst \|t_Icarus − t_STA\| over the timed vectors, with t_STA timed by OpenSTA on the same SDF | 1 ps |
+
+and writes each vector's played, specify and OpenSTA delays and the COND entries kept to bench/paths/CORNER.json.
 
 ## Faults
 
