@@ -485,3 +485,41 @@ def test_a_controlling_side_value_settles_an_unknown_input():
                                          False)}
     assert netlist.evaluate_unknown(gate, nand, {"a": None, "b": 0})["y"] == 1
     assert netlist.evaluate_unknown(gate, nand, {"a": None, "b": 1})["y"] is None
+
+
+# the comparator's xnor2_2
+
+COMPARATOR = ROOT / "tests" / "fixtures" / "paths"
+XNOR_FILE = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "cmp4")
+ (DIVIDER /)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__xnor2_2")
+  (INSTANCE _43_)
+  (DELAY
+   (ABSOLUTE
+    (COND B
+     (IOPATH A Y (0.068394:0.068394:0.068394) (0.081160:0.081160:0.081160)))
+    (COND !B
+     (IOPATH A Y (0.090836:0.090836:0.090836) (0.041834:0.041834:0.041834)))
+    (COND A
+     (IOPATH B Y (0.065942:0.065942:0.065942) (0.076941:0.076941:0.076941)))
+    (COND !A
+     (IOPATH B Y (0.076620:0.076620:0.076620) (0.034543:0.034543:0.034543)))))))
+"""
+
+
+@pytest.mark.parametrize("b3, rise, fall", [(0, "0.090836:0.090836:0.090836", "0.041834:0.041834:0.041834"),
+                                            (1, "0.068394:0.068394:0.068394", "0.081160:0.081160:0.081160")])
+def test_the_comparator_xnor_keeps_the_state_that_b3_holds(b3, rise, fall):
+    comparator = netlist.read_verilog((COMPARATOR / "cmp4.v").read_text())
+    functions = netlist.read_functions(COMPARATOR / "char", {item.cell for item in comparator.instances})
+    held = {bit: 0 for bit in comparator.inputs}
+    held.update({"a[3]": None, "b[3]": b3})
+    tree, kept = sdf.vector_file(sdf.parse(XNOR_FILE), comparator,
+                                 netlist.evaluate_unknown(comparator, functions, held), "a3_rise")
+    assert kept_values(tree)[("_43_", "A", "Y")] == (rise, fall)
+    assert ("_43_", "A", "Y", ["B" if b3 else "!B"]) in kept
+    assert "COND" not in sdf.render(tree)
