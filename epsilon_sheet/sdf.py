@@ -1,8 +1,8 @@
+import itertools
 import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 from .manifest import ROOT
@@ -29,7 +29,7 @@ class SdfError(Exception):
 
 def parse(text):
     """The SDF as nested lists of atoms, failing on unbalanced parentheses or stray text."""
-    stack, top = [[]], None
+    stack = [[]]
     position = 0
     while position < len(text):
         character = text[position]
@@ -66,7 +66,7 @@ def render(tree, indent=0):
     pad = " " * indent
     if _depth(tree) <= 2:
         return pad + _flat(tree)
-    head = [item for item in tree if isinstance(item, str)]
+    head = list(itertools.takewhile(lambda item: isinstance(item, str), tree))
     lines = [pad + "(" + " ".join(head)]
     lines += [render(item, indent + 1) if isinstance(item, list) else pad + " " + item
               for item in tree[len(head):]]

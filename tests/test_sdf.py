@@ -112,6 +112,11 @@ def test_the_file_round_trips_through_render(design):
     assert sdf.parse(sdf.render(tree)) == tree
 
 
+def test_render_keeps_an_atom_that_follows_a_list():
+    tree = ["CELL", "first", ["X", "1"], "tail", ["DELAY", ["ABSOLUTE", ["IOPATH", "A", "Y", ["1"], ["2"]]]]]
+    assert sdf.parse(f"(DELAYFILE {sdf.render(tree)})")[1] == tree
+
+
 @pytest.mark.parametrize("text, message", [
     (delay_file()[:-3], "ends inside an open parenthesis"),
     (delay_file() + ")", "has no opening one"),
