@@ -1,10 +1,14 @@
 import functools
+import hashlib
+import importlib.metadata
 import itertools
+import json
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -26,6 +30,9 @@ HEADER_STRINGS = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
     "delay_model", "in_place_swap_mode",
 )
+
+
+_header_lock = threading.Lock()
 
 
 class KitError(Exception):
@@ -64,6 +71,79 @@ def device_lines(text):
 @functools.cache
 def _parsed(path):
     return parse_liberty(Path(path).read_text())
+
+
+def _digest(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+@functools.cache
+def reader_digest():
+    """A hash of this reader and of the Liberty parser that it runs."""
+    version = importlib.metadata.version("liberty-parser")
+    return _digest(Path(__file__).read_bytes() + b"\0liberty-parser " + version.encode())
+
+
+def read_header(path):
+    """The conventions, index grids and max_capacitance of every cell of a Liberty file, as plain data."""
+    library = _parsed(str(path))
+    conventions = {}
+    for key in HEADER_NUMBERS + HEADER_STRINGS:
+        value = library[key]
+        if value is None:
+            raise KitError(f"{path} has no {key}")
+        conventions[key] = float(value) if key in HEADER_NUMBERS else unquote(value)
+    capacitance = library.get_attributes("capacitive_load_unit")
+    if not capacitance:
+        raise KitError(f"{path} has no capacitive_load_unit")
+    value, unit = capacitance[0]
+    conventions["capacitive_load_unit"] = [float(value), unquote(unit)]
+    conventions["voltage_map"] = {unquote(net): float(volts) for net, volts in library.get_attributes("voltage_map")}
+    conventions["seconds_per_time_unit"] = scale(conventions["time_unit"], "time unit")
+    conventions["watts_per_leakage_unit"] = scale(conventions["leakage_power_unit"], "leakage power unit")
+    conventions["farads_per_cap_unit"] = float(value) * scale(f"1{unquote(unit)}", "capacitive load unit")
+    cells = {}
+    for group in library.get_groups("cell"):
+        grid, limits = None, {}
+        for pin in group.get_groups("pin"):
+            limit = pin["max_capacitance"]
+            limits[unquote(pin.args[0])] = None if limit is None else float(limit) * conventions["farads_per_cap_unit"]
+            for timing in pin.get_groups("timing"):
+                for table in timing.get_groups("cell_rise"):
+                    if grid is None:
+                        grid = [[item * conventions["seconds_per_time_unit"] for item in numbers(table["index_1"])],
+                                [item * conventions["farads_per_cap_unit"] for item in numbers(table["index_2"])]]
+        name = unquote(group.args[0])
+        if name in cells:
+            raise KitError(f"cell {name} stands twice in {path}")
+        cells[name] = {"index_grid": grid, "max_capacitance": limits}
+    return {"conventions": conventions, "cells": cells}
+
+
+def cached_header(path, folder):
+    """The header of a Liberty file from its copy in folder, parsed again when the file or this reader changed.
+
+    A copy that does not parse fails with its path, since a build that cannot trust its own files must stop.
+    """
+    path = Path(path)
+    key = {"liberty": str(path), "liberty_sha256": _digest(path.read_bytes()), "reader_sha256": reader_digest()}
+    target = Path(folder) / f"{path.stem}.json"
+    if target.exists():
+        try:
+            kept = json.loads(target.read_text())
+            if not isinstance(kept, dict) or not isinstance(kept.get("conventions"), dict) \
+                    or not isinstance(kept.get("cells"), dict):
+                raise ValueError("it holds no conventions or no cells")
+        except (ValueError, UnicodeDecodeError) as error:
+            raise KitError(f"the kit header cache {target} does not parse: {error}") from error
+        if all(kept.get(name) == value for name, value in key.items()):
+            return kept
+    header = dict(key, **read_header(path))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}.part")
+    partial.write_text(json.dumps(header, indent=1, sort_keys=True))
+    os.replace(partial, target)
+    return header
 
 
 @functools.cache
@@ -106,10 +186,12 @@ def _macro_sizes(path):
 
 
 class Kit:
-    def __init__(self, name=None, root=None, library="sky130_fd_sc_hd"):
+    def __init__(self, name=None, root=None, library="sky130_fd_sc_hd", header_cache=None):
         self.name = name or os.environ.get("PDK") or "sky130A"
         self.root = Path(root or os.environ.get("PDK_ROOT") or "/opt/pdk")
         self.library = library
+        self.header_cache = None if header_cache is None else Path(header_cache)
+        self._header = None
         kit = self.root / self.name
         if not kit.is_dir():
             raise KitError(f"kit {self.name} not found at {kit}")
@@ -147,53 +229,37 @@ class Kit:
     def models_path(self):
         return self.root / self.name / "libs.tech" / "combined" / "sky130.lib.spice"
 
-    def _library(self):
-        return _parsed(str(self.liberty_path))
+    def header(self):
+        with _header_lock:
+            if self._header is None:
+                if self.header_cache is None:
+                    self._header = read_header(self.liberty_path)
+                else:
+                    self._header = cached_header(self.liberty_path, self.header_cache)
+        return self._header
 
     def conventions(self):
-        library = self._library()
-        result = {}
-        for key in HEADER_NUMBERS + HEADER_STRINGS:
-            value = library[key]
-            if value is None:
-                raise KitError(f"{self.liberty_path} has no {key}")
-            result[key] = float(value) if key in HEADER_NUMBERS else unquote(value)
-        capacitance = library.get_attributes("capacitive_load_unit")
-        if not capacitance:
-            raise KitError(f"{self.liberty_path} has no capacitive_load_unit")
-        value, unit = capacitance[0]
-        result["capacitive_load_unit"] = (float(value), unquote(unit))
-        result["voltage_map"] = {unquote(net): float(volts)
-                                 for net, volts in library.get_attributes("voltage_map")}
-        result["seconds_per_time_unit"] = scale(result["time_unit"], "time unit")
-        result["watts_per_leakage_unit"] = scale(result["leakage_power_unit"], "leakage power unit")
-        result["farads_per_cap_unit"] = float(value) * scale(f"1{unquote(unit)}", "capacitive load unit")
-        return result
+        return json.loads(json.dumps(self.header()["conventions"]))
 
     def _cell(self, cell):
-        groups = self._library().get_groups("cell", cell)
-        if len(groups) != 1:
+        found = self.header()["cells"].get(cell)
+        if found is None:
             raise KitError(f"cell {cell} is not in {self.liberty_path}")
-        return groups[0]
+        return found
 
     def index_grid(self, cell):
-        conventions = self.conventions()
-        for pin in self._cell(cell).get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                for table in timing.get_groups("cell_rise"):
-                    slews = [value * conventions["seconds_per_time_unit"] for value in numbers(table["index_1"])]
-                    loads = [value * conventions["farads_per_cap_unit"] for value in numbers(table["index_2"])]
-                    return slews, loads
-        raise KitError(f"cell {cell} has no cell_rise table in {self.liberty_path}")
+        grid = self._cell(cell)["index_grid"]
+        if grid is None:
+            raise KitError(f"cell {cell} has no cell_rise table in {self.liberty_path}")
+        return list(grid[0]), list(grid[1])
 
     def max_capacitance(self, cell, pin):
-        for group in self._cell(cell).get_groups("pin"):
-            if unquote(group.args[0]) == pin:
-                value = group["max_capacitance"]
-                if value is None:
-                    raise KitError(f"pin {pin} of {cell} has no max_capacitance")
-                return float(value) * self.conventions()["farads_per_cap_unit"]
-        raise KitError(f"cell {cell} has no pin {pin}")
+        limits = self._cell(cell)["max_capacitance"]
+        if pin not in limits:
+            raise KitError(f"cell {cell} has no pin {pin}")
+        if limits[pin] is None:
+            raise KitError(f"pin {pin} of {cell} has no max_capacitance")
+        return limits[pin]
 
     def subcircuit(self, cell):
         return subcircuit_in(self.spice_path, cell)

@@ -1,8 +1,11 @@
+import hashlib
+import json
 import re
 import subprocess
 
 import pytest
 
+from epsilon_sheet import kit as kit_module
 from epsilon_sheet.kit import HEADER_NUMBERS, HEADER_STRINGS, Kit, KitError
 
 PICOSECOND = 1e-12
@@ -252,3 +255,91 @@ def test_a_functional_output_of_x_fails(tmp_path):
     assert kit.functional_outputs("sky130_fd_sc_hd__fake_inverter", ["A"], "Y") == {(0,): 1, (1,): 0}
     with pytest.raises(KitError, match=re.escape("fake_unknown: the functional Verilog gave ['1', 'x']")):
         kit.functional_outputs("sky130_fd_sc_hd__fake_unknown", ["A"], "Y")
+
+
+# header cache
+
+FAKE_CELL = """    cell ("sky130_fd_sc_hd__fake_inverter") {
+        pin ("Y") {
+            direction : output;
+            max_capacitance : 0.05;
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.02, 0.75");
+                    index_2 ("0.001, 0.09");
+                    values ("0.1, 0.2", "0.3, 0.4");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def kit_with_cell(root, cache):
+    kit = build_kit(root)
+    text = kit.liberty_path.read_text()
+    kit.liberty_path.write_text(text[:text.rindex("}")] + FAKE_CELL)
+    return Kit("nokit", root, header_cache=cache)
+
+
+def test_the_cached_header_is_the_parsed_one_and_is_read_without_parsing(tmp_path, monkeypatch):
+    cache = tmp_path / "build" / "kit"
+    first = kit_with_cell(tmp_path, cache)
+    parsed = Kit("nokit", tmp_path)
+    assert first.conventions() == parsed.conventions()
+    assert first.index_grid("sky130_fd_sc_hd__fake_inverter") == parsed.index_grid("sky130_fd_sc_hd__fake_inverter")
+    assert first.max_capacitance("sky130_fd_sc_hd__fake_inverter", "Y") / FEMTOFARAD == pytest.approx(50.0, abs=1e-9)
+    assert (cache / "sky130_fd_sc_hd__tt_025C_1v80.json").is_file()
+
+    def refuse(path):
+        raise AssertionError(f"{path} was parsed again")
+
+    monkeypatch.setattr(kit_module, "read_header", refuse)
+    again = Kit("nokit", tmp_path, header_cache=cache)
+    assert again.conventions() == parsed.conventions()
+    assert again.index_grid("sky130_fd_sc_hd__fake_inverter") == parsed.index_grid("sky130_fd_sc_hd__fake_inverter")
+
+
+def test_a_cache_of_another_liberty_digest_is_rebuilt(tmp_path):
+    cache = tmp_path / "build" / "kit"
+    kit = kit_with_cell(tmp_path, cache)
+    assert kit.conventions()["slew_derate_from_library"] == 0.5
+    kit.liberty_path.write_text(kit.liberty_path.read_text().replace("slew_derate_from_library : 0.5",
+                                                                     "slew_derate_from_library : 0.75"))
+    kit_module._parsed.cache_clear()
+    assert Kit("nokit", tmp_path, header_cache=cache).conventions()["slew_derate_from_library"] == 0.75
+    kept = json.loads((cache / "sky130_fd_sc_hd__tt_025C_1v80.json").read_text())
+    assert kept["liberty_sha256"] == hashlib.sha256(kit.liberty_path.read_bytes()).hexdigest()
+
+
+def test_a_cache_of_another_reader_digest_is_rebuilt(tmp_path, monkeypatch):
+    cache = tmp_path / "build" / "kit"
+    kit_with_cell(tmp_path, cache).conventions()
+    target = cache / "sky130_fd_sc_hd__tt_025C_1v80.json"
+    kept = json.loads(target.read_text())
+    kept["conventions"]["slew_derate_from_library"] = 0.25
+    target.write_text(json.dumps(kept))
+    assert Kit("nokit", tmp_path, header_cache=cache).conventions()["slew_derate_from_library"] == 0.25
+    monkeypatch.setattr(kit_module, "reader_digest", lambda: "0" * 64)
+    assert Kit("nokit", tmp_path, header_cache=cache).conventions()["slew_derate_from_library"] == 0.5
+    assert json.loads(target.read_text())["reader_sha256"] == "0" * 64
+
+
+@pytest.mark.parametrize("garbled", ["{\"conventions\": {", "[]", "{\"cells\": {}}", "\xff\xfe"])
+def test_a_garbled_cache_fails_with_its_path(tmp_path, garbled):
+    cache = tmp_path / "build" / "kit"
+    target = cache / "sky130_fd_sc_hd__tt_025C_1v80.json"
+    target.parent.mkdir(parents=True)
+    target.write_bytes(garbled.encode("latin-1"))
+    with pytest.raises(KitError, match=re.escape(f"the kit header cache {target} does not parse")):
+        kit_with_cell(tmp_path, cache).conventions()
+
+
+def test_a_cell_or_pin_that_the_header_lacks_fails_by_name(tmp_path):
+    kit = kit_with_cell(tmp_path, tmp_path / "build" / "kit")
+    with pytest.raises(KitError, match="cell sky130_fd_sc_hd__nocell is not in"):
+        kit.index_grid("sky130_fd_sc_hd__nocell")
+    with pytest.raises(KitError, match="has no pin Z"):
+        kit.max_capacitance("sky130_fd_sc_hd__fake_inverter", "Z")
