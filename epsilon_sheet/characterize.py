@@ -49,11 +49,13 @@ class Cell:
                 f"{deck.name}: raw file {result.raw} holds {len(plots)} plots for {deck.points} points")
         return plots
 
+    def logic_deck(self):
+        return decks.logic_deck(self.name, self.corner, self.header, self.netlist, self.ports, self.inputs)
+
     # truth table and leakage
     def logic(self):
         vdd = self.corner.vdd
-        deck = decks.logic_deck(self.name, self.corner, self.header, self.netlist, self.ports, self.inputs)
-        plots = self._run(deck)
+        plots = self._run(self.logic_deck())
         truth, leakage = {}, {}
         for vector, plot in zip(cells.vectors(self.inputs), plots):
             bits = tuple(vector[pin] for pin in self.inputs)
@@ -114,12 +116,14 @@ class Cell:
             "capacitance": (charge if point.edge == "rise" else -charge) / vdd,
         }
 
-    def sweep(self, output_edge, points, label):
-        deck = decks.transition_deck(
+    def transition_deck(self, output_edge, points, label):
+        return decks.transition_deck(
             self.name, self.corner, output_edge, self.header, self.netlist, self.ports, self.inputs,
             self.output, points, self.conventions, self.max_load, label,
         )
-        plots = self._run(deck)
+
+    def sweep(self, output_edge, points, label):
+        plots = self._run(self.transition_deck(output_edge, points, label))
         return {point: self.measure_point(plot, point, output_edge) for plot, point in zip(plots, points)}
 
     def merged(self, group, output_edge, measured, slews, loads):
@@ -139,35 +143,72 @@ class Cell:
         return {"delay": worst, "transition": pick("transition"), "energy": pick("energy"),
                 "state": index}
 
-    def characterize_edge(self, output_edge):
+    def first_axes(self):
         base_slews, base_loads = self.kit.index_grid(self.name)
-        axes = {id(group): (list(base_slews), list(base_loads)) for group in self.groups}
+        return {id(group): (list(base_slews), list(base_loads)) for group in self.groups}
+
+    def round_points(self, output_edge, axes, active, measured):
+        """The grid points and centres of the active groups that no earlier round simulated."""
+        wanted, seen = [], set()
+        for group in self.groups:
+            if id(group) not in active:
+                continue
+            slews, loads = axes[id(group)]
+            spots = [(slew, load) for slew in slews for load in loads] + tables.centres(slews, loads)
+            for state in group:
+                edge = input_edge(state, output_edge)
+                for slew, load in spots:
+                    point = decks.Point(state, edge, slew, load)
+                    if point not in measured and point not in seen:
+                        seen.add(point)
+                        wanted.append(point)
+        return wanted
+
+    def characterize_edge(self, output_edge):
+        axes = self.first_axes()
         active = {id(group) for group in self.groups}
         measured = {}
         round_index = 0
         while active:
-            wanted, seen = [], set()
-            for group in self.groups:
-                if id(group) not in active:
-                    continue
-                slews, loads = axes[id(group)]
-                spots = [(slew, load) for slew in slews for load in loads] + tables.centres(slews, loads)
-                for state in group:
-                    edge = input_edge(state, output_edge)
-                    for slew, load in spots:
-                        point = decks.Point(state, edge, slew, load)
-                        if point not in measured and point not in seen:
-                            seen.add(point)
-                            wanted.append(point)
+            wanted = self.round_points(output_edge, axes, active, measured)
             if not wanted:
                 break
             measured.update(self.sweep(output_edge, wanted, f"round{round_index:02d}"))
+            worst = {}
             for group in self.groups:
                 if id(group) not in active:
                     continue
                 slews, loads = axes[id(group)]
                 misses = self.centre_misses(group, output_edge, measured, slews, loads, share=0.5)
-                wider = tables.extend(slews, loads, [miss for _, miss in misses[:1]])
+                if misses and min(len(slews), len(loads)) < tables.LIMIT:
+                    worst[id(group)] = misses[0]
+                else:
+                    active.discard(id(group))
+            # edge midpoints of each worst centre
+            edges, seen = [], set()
+            for group in self.groups:
+                if id(group) not in worst:
+                    continue
+                slews, loads = axes[id(group)]
+                _, miss = worst[id(group)]
+                spots = tables.edge_midpoints(slews, loads, miss.slew, miss.load)
+                for state in group:
+                    edge = input_edge(state, output_edge)
+                    for slew, load in spots["slew"] + spots["load"]:
+                        point = decks.Point(state, edge, slew, load)
+                        if point not in measured and point not in seen:
+                            seen.add(point)
+                            edges.append(point)
+            if edges:
+                measured.update(self.sweep(output_edge, edges, f"round{round_index:02d}edges"))
+            for group in self.groups:
+                if id(group) not in worst:
+                    continue
+                slews, loads = axes[id(group)]
+                quantity, miss = worst[id(group)]
+                chosen = tables.needed_axes(self.axis_ratios(group, output_edge, measured, slews, loads, quantity,
+                                                             miss), share=0.5)
+                wider = tables.extend(slews, loads, miss, chosen)
                 if (list(wider[0]), list(wider[1])) == (slews, loads):
                     active.discard(id(group))
                 else:
@@ -180,6 +221,14 @@ class Cell:
             residual = self.centre_misses(group, output_edge, measured, slews, loads, share=0.0)
             results[id(group)] = (slews, loads, table, residual)
         return results, measured
+
+    def axis_ratios(self, group, output_edge, measured, slews, loads, quantity, miss):
+        """Each axis's error at the edge midpoints of the missed centre's grid cell, on the slowest state."""
+        table = self.merged(group, output_edge, measured, slews, loads)
+        spots = tables.edge_midpoints(slews, loads, miss.slew, miss.load)
+        simulated = {(slew, load): float(self.merged(group, output_edge, measured, [slew], [load])[quantity][0][0])
+                     for slew, load in spots["slew"] + spots["load"]}
+        return tables.axis_ratios(slews, loads, table[quantity], miss.slew, miss.load, simulated)
 
     def centre_misses(self, group, output_edge, measured, slews, loads, share):
         centres = tables.centres(slews, loads)
@@ -218,20 +267,41 @@ class Cell:
         vdd = self.corner.vdd
         where = f"{self.name} at {self.corner.name}"
         try:
-            lumped = fanout.read_lumped(self._run(fanout.lumped_deck(self.kit, self.corner, self.header)), vdd,
-                                        self.conventions, f"lumped loads at {self.corner.name}")
+            lumped_deck, pins = self.fanout_decks(charge)
+            lumped = fanout.read_lumped(self._run(lumped_deck), vdd, self.conventions,
+                                        f"lumped loads at {self.corner.name}")
             result = {}
-            for pin in self.inputs:
-                state = fanout.pin_state(self.states, pin)
-                largest = max(charge[pin].values())
-                deck, points = fanout.fanout_deck(self.kit, self.corner, self.name, self.header, state,
-                                                  self.output, largest)
+            for pin, (state, deck, points) in pins.items():
                 delays = fanout.read_fanout(self._run(deck), points, state, vdd, self.conventions,
                                             f"{where} fanout of {pin}")
                 result[pin] = fanout.matched_capacitance(lumped, delays, charge[pin], f"{where} pin {pin}")
         except fanout.FanoutError as error:
             raise CharacterizationError(str(error)) from error
         return result
+
+    def fanout_decks(self, charge):
+        """The corner's lumped-load deck, and each pin's state, fanout deck and points."""
+        lumped = fanout.lumped_deck(self.kit, self.corner, self.header)
+        pins = {}
+        for pin in self.inputs:
+            state = fanout.pin_state(self.states, pin)
+            deck, points = fanout.fanout_deck(self.kit, self.corner, self.name, self.header, state, self.output,
+                                              max(charge[pin].values()))
+            pins[pin] = (state, deck, points)
+        return lumped, pins
+
+    def stated_decks(self, data):
+        """The decks that a char file's own figures fix, rendered again: the logic run, each edge's first
+        round, the lumped loads and the fanout decks. Later rounds follow from the first ones' results."""
+        self.truth = {tuple(row["inputs"][pin] for pin in self.inputs): row[self.output] for row in data["truth"]}
+        self.states = cells.sensitising_states(self.inputs, self.truth)
+        self.groups = self.group_states()
+        self.max_load = self.kit.max_capacitance(self.name, self.output)
+        active = {id(group) for group in self.groups}
+        firsts = [self.transition_deck(edge, self.round_points(edge, self.first_axes(), active, {}), "round00")
+                  for edge in EDGES]
+        lumped, pins = self.fanout_decks(data["capacitance"])
+        return [self.logic_deck(), *firsts, lumped, *(deck for _, deck, _ in pins.values())]
 
     def run(self):
         self.logic()
@@ -298,10 +368,41 @@ class Cell:
         }
 
 
+def char_path(build, corner, name):
+    return Path(build) / "char" / corner.name / f"{name}.json"
+
+
+def reused(kit, corner, name, runner, build):
+    """A char file as it stands, or None and the reason why it must be built again from its decks.
+
+    It is reused when its manifest entry and the sources' hash match, and when every deck that its own figures
+    fix renders to the digest that it records, which covers ngspice, the model files, the netlist and the kit's
+    conventions and grids. No raw file is read.
+    """
+    path = char_path(build, corner, name)
+    if not path.exists():
+        return None, f"{path} does not exist"
+    try:
+        manifest.verified(build, path.resolve().relative_to(Path(build).resolve()))
+        data = json.loads(path.read_text())
+        recorded = {run["deck"]: run["digest"] for run in data["runs"]}
+        rendered = Cell(kit, corner, name, runner, build).stated_decks(data)
+    except (manifest.ManifestError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        return None, f"{path}: {error}"
+    for deck in rendered:
+        if deck.name not in recorded:
+            return None, f"{path} names no run of the deck {deck.name}"
+        digest = runner.digest(deck)
+        if recorded[deck.name] != digest:
+            return None, (f"{path} names the run {recorded[deck.name][:12]} of the deck {deck.name}, "
+                          f"which now renders as {digest[:12]}")
+    return data, f"{path}: its manifest entry, the sources and {len(rendered)} deck digests match"
+
+
 def characterize(kit, corner, name, runner, build):
     cell = Cell(kit, corner, name, runner, build)
     data = cell.run()
-    target = Path(build) / "char" / corner.name / f"{name}.json"
+    target = char_path(build, corner, name)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(data, indent=1))
     manifest.record(build, target)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending, verilog
-from .characterize import characterize
+from .characterize import characterize, reused
 from .kit import Kit
 from .liberty import write_library
 from .runner import Runner
@@ -54,7 +54,7 @@ def joined_temperatures(argv):
 
 
 def command_sim(arguments):
-    kit = Kit()
+    kit = Kit(header_cache=Path(arguments.build) / "kit")
     build = Path(arguments.build)
     jobs = [(corner, cell) for corner in selected_corners(arguments) for cell in selected_cells(arguments)]
     runner = Runner(build, arguments.jobs)
@@ -64,6 +64,10 @@ def command_sim(arguments):
 
     def one(job):
         corner, cell = job
+        data, reason = reused(kit, corner, cell, runner, build)
+        if data is not None:
+            print(f"{corner.name} {cell}: reused, {reason}", flush=True)
+            return data
         started = time.time()
         data, stats = characterize(kit, corner, cell, runner, build)
         points = sum(run["points"] for run in data["runs"])
@@ -96,10 +100,11 @@ def written_views(arguments):
 
 def command_write(arguments):
     views = written_views(arguments)
-    kit = Kit()
+    kit = Kit(header_cache=Path(arguments.build) / "kit")
     build = Path(arguments.build)
+    corners = selected_corners(arguments)
     conventions = kit.conventions()
-    for corner in selected_corners(arguments):
+    for corner in corners:
         cells, misses = [], []
         for name in selected_cells(arguments):
             source = build / "char" / corner.name / f"{name}.json"
@@ -133,7 +138,7 @@ def command_write(arguments):
             print(f"{target}: {len(cells)} models, {sum(len(cell['arcs']) for cell in cells)} specify paths")
     if not views["sdf"]:
         return 0
-    finding, timed = paths.write_views(build, selected_corners(arguments))
+    finding, timed = paths.write_views(build, corners)
     added = sum(vector.reason != paths.vectors.LOWEST for vector in finding.vectors)
     print(f"{paths.netlist_path(build)}: {len(finding.vectors)} vectors ({added} for conditional side states), "
           f"{len(finding.unreached)} inputs reach no output, {len(finding.uncovered)} side states uncovered")
@@ -145,7 +150,7 @@ def command_write(arguments):
 
 
 def command_fit(arguments):
-    kit = Kit()
+    kit = Kit(header_cache=Path(arguments.build) / "kit")
     build = Path(arguments.build)
     corners = selected_corners(arguments)
     runner = Runner(build, arguments.jobs)
@@ -175,7 +180,7 @@ def command_fit(arguments):
 
 
 def command_gate_rc(arguments):
-    kit = Kit()
+    kit = Kit(header_cache=Path(arguments.build) / "kit")
     build = Path(arguments.build)
     corners = selected_corners(arguments)
     runner = Runner(build, arguments.jobs)
@@ -203,7 +208,7 @@ def command_gate_rc(arguments):
 
 
 def command_bench(arguments):
-    kit = Kit()
+    kit = Kit(header_cache=Path(arguments.build) / "kit")
     if arguments.kind == "gate-rc":
         record = gate_rc.run_bench(kit, arguments.cell or gate_rc.CELL, Path(arguments.build), arguments.config,
                                    arguments.split, arguments.branches, arguments.jobs)

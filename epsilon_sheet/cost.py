@@ -18,7 +18,7 @@ LE_BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
 BENCH_STAGES = {"le": LE_BENCH_STAGES, "gate-rc": (LADDER,), "paths": (PATHS,)}
 BENCH_KINDS = tuple(BENCH_STAGES)
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
-ROUND = re.compile(r"round\d+")
+ROUND = re.compile(r"round\d+(edges)?")
 PIN = re.compile(r"[A-Za-z]\w*")
 
 

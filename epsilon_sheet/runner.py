@@ -99,6 +99,9 @@ class Runner:
         text = deck.text.replace(f"{self.build}/", "../../")
         return Deck(deck.name, text, deck.depends, deck.points)
 
+    def digest(self, deck):
+        return self.portable(deck).digest()
+
     def _one(self, deck):
         portable = self.portable(deck)
         digest = portable.digest()

@@ -120,15 +120,83 @@ def centre_misses(slews, loads, table, simulated, share=0.5):
     return sorted(misses, key=lambda miss: miss.ratio, reverse=True)
 
 
-def extend(slews, loads, misses, limit=13):
-    new_slews = [float(value) for value in _axis(slews, "slew")]
-    new_loads = [float(value) for value in _axis(loads, "load")]
-    # largest ratio first
-    for miss in sorted(misses, key=lambda miss: miss.ratio, reverse=True):
-        for axis, value in ((new_slews, miss.slew), (new_loads, miss.load)):
-            if len(axis) < limit and not any(_close(value, point) for point in axis):
-                axis.append(float(value))
-    return sorted(new_slews), sorted(new_loads)
+AXES = ("slew", "load")
+LIMIT = 13
+TIE = 1e-6
+
+
+def _cell_index(axis, centre, name):
+    """The interval of an axis whose midpoint is a centre's coordinate."""
+    midpoints = (axis[:-1] + axis[1:]) / 2
+    found = [index for index, value in enumerate(midpoints) if _close(float(value), centre)]
+    if len(found) != 1:
+        raise ValueError(f"{name} {centre:.6g} is the midpoint of no interval of the axis {axis.tolist()}")
+    return found[0]
+
+
+def edge_midpoints(slews, loads, slew, load):
+    """The midpoints of the four edges of the grid cell centred at (slew, load), by the axis that each lies on.
+
+    The two at the centre's slew join the table's new row when the slew axis takes that slew, and the two at
+    the centre's load its new column when the load axis takes that load.
+    """
+    slew_axis = _axis(slews, "slew")
+    load_axis = _axis(loads, "load")
+    row = _cell_index(slew_axis, slew, "slew")
+    column = _cell_index(load_axis, load, "load")
+    return {
+        "slew": [(float(slew), float(load_axis[column])), (float(slew), float(load_axis[column + 1]))],
+        "load": [(float(slew_axis[row]), float(load)), (float(slew_axis[row + 1]), float(load))],
+    }
+
+
+def axis_ratios(slews, loads, table, slew, load, simulated):
+    """Each axis's worst interpolation error at the edge midpoints of one grid cell, in units of the bound."""
+    slew_axis, load_axis, values = _table(slews, loads, table)
+    ratios = {}
+    for axis, spots in edge_midpoints(slew_axis, load_axis, slew, load).items():
+        worst = 0.0
+        for spot_slew, spot_load in spots:
+            value = _lookup(simulated, spot_slew, spot_load)
+            if not isinstance(value, numbers.Real) or not numpy.isfinite(value):
+                raise ValueError(f"simulated value at slew {spot_slew:.6g} s, load {spot_load:.6g} F is {value!r}")
+            interpolated = bilinear(slew_axis, load_axis, values, spot_slew, spot_load)
+            worst = max(worst, abs(interpolated - float(value)) / bound(float(value)))
+        ratios[axis] = worst
+    return ratios
+
+
+def needed_axes(ratios, share=0.5):
+    """The axes whose edge midpoints miss by more than the share, or else the axis that misses more.
+
+    When both edges interpolate within the share, the centre's miss is the sum of the two curvatures, so the
+    larger one is taken out. Ratios within a millionth of the bound of each other give no reason to prefer one
+    axis, so both are taken. A plane with a twist term interpolates exactly, and its two ratios then differ only
+    by rounding.
+    """
+    values = {axis: ratios[axis] for axis in AXES}
+    if not all(isinstance(value, numbers.Real) and numpy.isfinite(value) and value >= 0
+               for value in values.values()):
+        raise ValueError(f"axis ratios {ratios!r} are not all non-negative numbers")
+    over = [axis for axis in AXES if values[axis] > share]
+    if over:
+        return over
+    top = max(values.values())
+    return [axis for axis in AXES if values[axis] >= top - TIE]
+
+
+def extend(slews, loads, miss, axes, limit=LIMIT):
+    """The axes with the miss's slew or load added on the named axes that hold fewer than limit points."""
+    grown = {"slew": [float(value) for value in _axis(slews, "slew")],
+             "load": [float(value) for value in _axis(loads, "load")]}
+    unknown = sorted(set(axes) - set(AXES))
+    if unknown:
+        raise ValueError(f"no axis named {unknown}")
+    for axis, value in (("slew", miss.slew), ("load", miss.load)):
+        points = grown[axis]
+        if axis in axes and len(points) < limit and not any(_close(value, point) for point in points):
+            points.append(float(value))
+    return sorted(grown["slew"]), sorted(grown["load"])
 
 
 def slowest(tables):

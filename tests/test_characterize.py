@@ -341,14 +341,15 @@ def plane(slew, load):
 
 
 class SyntheticSweep:
-    """Bilinear delays with bumps at chosen points, so that only the bumps miss."""
+    """Bilinear delays with bumps at chosen points, so that only the bumps miss, and an optional curve."""
 
-    def __init__(self, bumps):
+    def __init__(self, bumps, curve=None):
         self.bumps = bumps
+        self.curve = curve
         self.calls = []
 
     def delay(self, slew, load):
-        value = plane(slew, load)
+        value = plane(slew, load) + (self.curve(slew, load) if self.curve else 0.0)
         for (bump_slew, bump_load), size in self.bumps.items():
             if tables._close(slew, bump_slew) and tables._close(load, bump_load):
                 value += size
@@ -361,11 +362,11 @@ class SyntheticSweep:
                 for point in points}
 
 
-def inverter_with_sweep(tmp_path, kit, bumps):
+def inverter_with_sweep(tmp_path, kit, bumps, curve=None):
     cell = open_cell(tmp_path, kit=kit)
     cell.states = cells.sensitising_states(cell.inputs, {(0,): 1, (1,): 0})
     cell.groups = cell.group_states()
-    sweep = SyntheticSweep(bumps)
+    sweep = SyntheticSweep(bumps, curve)
     cell.sweep = sweep
     return cell, sweep
 
@@ -399,8 +400,7 @@ def test_refinement_adds_the_worst_centre_first(tmp_path, larger_first):
     bumps = {worst: bump_for(0.9, *worst), other: bump_for(0.7, *other)}
     cell, sweep = inverter_with_sweep(tmp_path, FakeKit(SLEWS, LOADS), bumps)
     cell.characterize_edge("fall")
-    label, second_round = sweep.calls[1]
-    assert label == "round01"
+    second_round = next(points for label, points in sweep.calls if label == "round01")
 
     # the worst centre's slew and load join the axes, and the other centre's do not
     def on_row(slew):
@@ -411,6 +411,41 @@ def test_refinement_adds_the_worst_centre_first(tmp_path, larger_first):
 
     assert on_row(worst[0]) and on_column(worst[1])
     assert not on_row(other[0]) and not on_column(other[1])
+
+
+def slew_parabola(slew, load):
+    return 40 * PICO * (slew / SLEWS[-1]) ** 2
+
+
+def load_parabola(slew, load):
+    return 40 * PICO * (load / LOADS[-1]) ** 2
+
+
+@pytest.mark.parametrize("curve, slews_grow, loads_grow", [
+    (slew_parabola, True, False),
+    (load_parabola, False, True),
+    (lambda slew, load: slew_parabola(slew, load) + load_parabola(slew, load), True, True),
+])
+def test_a_centre_miss_adds_only_the_axis_that_is_curved(tmp_path, curve, slews_grow, loads_grow):
+    cell, sweep = inverter_with_sweep(tmp_path, FakeKit(SLEWS, LOADS), {}, curve)
+    results, _ = cell.characterize_edge("fall")
+    slews, loads, _, residual = results[id(cell.groups[0])]
+    assert (len(slews) > len(SLEWS)) == slews_grow and (len(loads) > len(LOADS)) == loads_grow
+    assert residual[0][1].ratio <= 0.5
+    # every edge midpoint that was simulated lies on the final grid
+    for label, points in sweep.calls:
+        if label.endswith("edges"):
+            for point in points:
+                assert point.slew in slews or point.load in loads
+
+
+def test_the_edge_midpoints_of_the_worst_centre_run_after_its_round(tmp_path):
+    centre = tables.centres(SLEWS, LOADS)[1]
+    cell, sweep = inverter_with_sweep(tmp_path, FakeKit(SLEWS, LOADS), {centre: bump_for(0.9, *centre)})
+    cell.characterize_edge("fall")
+    assert [label for label, _ in sweep.calls][:3] == ["round00", "round00edges", "round01"]
+    expected = {spot for pair in tables.edge_midpoints(SLEWS, LOADS, *centre).values() for spot in pair}
+    assert {(point.slew, point.load) for point in sweep.calls[1][1]} == expected
 
 
 # Thirteen points on each axis leave refinement no room, so the bumps stay in the residual.

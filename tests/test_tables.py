@@ -223,53 +223,151 @@ def miss(slew, load, ratio):
 
 
 def test_extend_adds_slew_and_load_sorted():
-    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], [miss(55 * PICO, 4.5 * FEMTO, 0.7)])
+    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], miss(55 * PICO, 4.5 * FEMTO, 0.7),
+                                 ("slew", "load"))
     assert slews == [10 * PICO, 55 * PICO, 100 * PICO]
     assert loads == [1 * FEMTO, 4.5 * FEMTO, 8 * FEMTO]
 
 
+@pytest.mark.parametrize("axes, slew_added, load_added", [(("slew",), True, False), (("load",), False, True)])
+def test_extend_adds_only_the_named_axis(axes, slew_added, load_added):
+    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], miss(55 * PICO, 4.5 * FEMTO, 0.7),
+                                 axes)
+    assert (55 * PICO in slews) == slew_added and len(slews) == 2 + slew_added
+    assert (4.5 * FEMTO in loads) == load_added and len(loads) == 2 + load_added
+
+
+@pytest.mark.parametrize("count, grows", [(12, True), (13, False)])
+def test_extend_count_limit_at_twelve_and_thirteen_points(count, grows):
+    slews, loads = tables.extend(axis(count), axis(count, FEMTO), miss(15 * PICO, 1.5 * FEMTO, 0.7), ("slew", "load"))
+    assert len(slews) == len(loads) == count + grows
+    assert (15 * PICO in slews) == grows and (1.5 * FEMTO in loads) == grows
+
+
 def test_extend_limit_on_each_axis():
-    slews, loads = tables.extend(axis(12), axis(13, FEMTO), [miss(15 * PICO, 1.5 * FEMTO, 0.7)])
+    slews, loads = tables.extend(axis(12), axis(13, FEMTO), miss(15 * PICO, 1.5 * FEMTO, 0.7), ("slew", "load"))
     assert len(slews) == 13 and 15 * PICO in slews
     assert loads == axis(13, FEMTO)
 
 
-@pytest.mark.parametrize("larger_first", [True, False])
-def test_extend_takes_largest_ratio_at_the_limit(larger_first):
-    small = miss(15 * PICO, 1.5 * FEMTO, 0.6)
-    large = miss(25 * PICO, 2.5 * FEMTO, 0.9)
-    ordered = [large, small] if larger_first else [small, large]
-    slews, loads = tables.extend(axis(12), axis(12, FEMTO), ordered)
-    assert 25 * PICO in slews and 15 * PICO not in slews
-    assert 2.5 * FEMTO in loads and 1.5 * FEMTO not in loads
+def test_extend_adds_nothing_when_the_named_axis_is_full():
+    slews, loads = tables.extend(axis(13), axis(7, FEMTO), miss(15 * PICO, 1.5 * FEMTO, 0.7), ("slew",))
+    assert (slews, loads) == (axis(13), axis(7, FEMTO))
 
 
-def test_extend_skips_values_already_on_axis():
-    existing = [10 * PICO, 100 * PICO]
-    misses = [
-        miss(55 * PICO, 4 * FEMTO, 0.9),
-        miss(55 * PICO * (1 + 1e-7), 6 * FEMTO, 0.8),
-        miss(100 * PICO * (1 - 1e-7), 2 * FEMTO, 0.7),
-    ]
-    slews, loads = tables.extend(existing, [1 * FEMTO, 8 * FEMTO], misses)
+def test_extend_skips_a_value_already_on_the_axis():
+    slews, loads = tables.extend([10 * PICO, 55 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO],
+                                 miss(55 * PICO * (1 + 1e-7), 4 * FEMTO, 0.9), ("slew", "load"))
     assert slews == [10 * PICO, 55 * PICO, 100 * PICO]
-    assert loads == [1 * FEMTO, 2 * FEMTO, 4 * FEMTO, 6 * FEMTO, 8 * FEMTO]
+    assert loads == [1 * FEMTO, 4 * FEMTO, 8 * FEMTO]
 
 
 def test_extend_keeps_values_a_ten_thousandth_apart_as_two_points():
     near_slew, near_load = 100 * PICO * (1 - 1e-4), 8 * FEMTO * (1 + 1e-4)
-    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], [miss(near_slew, near_load, 0.7)])
+    slews, loads = tables.extend([10 * PICO, 100 * PICO], [1 * FEMTO, 8 * FEMTO], miss(near_slew, near_load, 0.7),
+                                 ("slew", "load"))
     assert slews == [10 * PICO, near_slew, 100 * PICO]
     assert loads == [1 * FEMTO, 8 * FEMTO, near_load]
 
 
-def test_extend_adds_nothing_without_misses():
-    assert tables.extend(SLEWS, LOADS, []) == (SLEWS, LOADS)
+def test_extend_adds_nothing_without_an_axis():
+    assert tables.extend(SLEWS, LOADS, miss(55 * PICO, 4.5 * FEMTO, 0.7), ()) == (SLEWS, LOADS)
 
 
-def test_extend_unsorted_axis():
+def test_extend_garbled():
     with pytest.raises(ValueError, match="load axis"):
-        tables.extend(SLEWS, [4 * FEMTO, 1 * FEMTO], [])
+        tables.extend(SLEWS, [4 * FEMTO, 1 * FEMTO], miss(55 * PICO, 2 * FEMTO, 0.7), ("slew",))
+    with pytest.raises(ValueError, match="no axis named"):
+        tables.extend(SLEWS, LOADS, miss(55 * PICO, 4.5 * FEMTO, 0.7), ("temperature",))
+
+
+# axis choice
+
+GRID_SLEWS = [10 * PICO, 100 * PICO, 400 * PICO]
+GRID_LOADS = [1 * FEMTO, 10 * FEMTO, 50 * FEMTO]
+
+
+def curved(slew_curve, load_curve):
+    """A delay that is a plane plus a parabola in slew, in load or in both."""
+    def value(slew, load):
+        return (20 * PICO + 0.05 * slew + 200 * load + slew_curve * (slew / (400 * PICO)) ** 2
+                + load_curve * (load / (50 * FEMTO)) ** 2)
+    return value
+
+
+def evaluated_at(function, spots):
+    return {spot: function(*spot) for spot in spots}
+
+
+def grid_table(function):
+    return [[function(slew, load) for load in GRID_LOADS] for slew in GRID_SLEWS]
+
+
+@pytest.mark.parametrize("slew_curve, load_curve, expected", [
+    (60 * PICO, 0.0, ["slew"]),
+    (0.0, 60 * PICO, ["load"]),
+    (60 * PICO, 60 * PICO, ["slew", "load"]),
+])
+def test_the_axis_that_the_curvature_lies_on_is_added(slew_curve, load_curve, expected):
+    function = curved(slew_curve, load_curve)
+    slew, load = 250 * PICO, 30 * FEMTO
+    spots = [spot for pair in tables.edge_midpoints(GRID_SLEWS, GRID_LOADS, slew, load).values() for spot in pair]
+    ratios = tables.axis_ratios(GRID_SLEWS, GRID_LOADS, grid_table(function), slew, load,
+                                evaluated_at(function, spots))
+    assert tables.needed_axes(ratios) == expected
+    slews, loads = tables.extend(GRID_SLEWS, GRID_LOADS, miss(slew, load, 2.0), tables.needed_axes(ratios))
+    assert (slew in slews) == ("slew" in expected) and (load in loads) == ("load" in expected)
+
+
+def test_edge_midpoints_lie_on_the_new_row_and_column():
+    found = tables.edge_midpoints(GRID_SLEWS, GRID_LOADS, 250 * PICO, 5.5 * FEMTO)
+    assert found["slew"] == [(250 * PICO, 1 * FEMTO), (250 * PICO, 10 * FEMTO)]
+    assert found["load"] == [(100 * PICO, 5.5 * FEMTO), (400 * PICO, 5.5 * FEMTO)]
+
+
+def test_edge_midpoints_of_a_point_that_is_no_centre():
+    with pytest.raises(ValueError, match="midpoint of no interval"):
+        tables.edge_midpoints(GRID_SLEWS, GRID_LOADS, 200 * PICO, 5.5 * FEMTO)
+
+
+def test_axis_ratios_by_hand():
+    # 1 ps over a 2 ps bound on the slew edge, 3 ps over a 2 ps bound on the load edge
+    table = [[10 * PICO, 10 * PICO], [10 * PICO, 10 * PICO]]
+    slews, loads = [10 * PICO, 30 * PICO], [1 * FEMTO, 3 * FEMTO]
+    simulated = {(20 * PICO, 1 * FEMTO): 11 * PICO, (20 * PICO, 3 * FEMTO): 10 * PICO,
+                 (10 * PICO, 2 * FEMTO): 10 * PICO, (30 * PICO, 2 * FEMTO): 13 * PICO}
+    ratios = tables.axis_ratios(slews, loads, table, 20 * PICO, 2 * FEMTO, simulated)
+    assert ratios["slew"] == pytest.approx(0.5, rel=1e-9, abs=0)
+    assert ratios["load"] == pytest.approx(1.5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ({"slew": 0.51, "load": 0.1}, ["slew"]),
+    ({"slew": 0.1, "load": 0.51}, ["load"]),
+    ({"slew": 0.51, "load": 0.52}, ["slew", "load"]),
+    ({"slew": 0.5, "load": 0.2}, ["slew"]),
+    ({"slew": 0.2, "load": 0.5}, ["load"]),
+    ({"slew": 0.3, "load": 0.3}, ["slew", "load"]),
+    ({"slew": 0.0, "load": 0.0}, ["slew", "load"]),
+    ({"slew": 3e-16, "load": 0.0}, ["slew", "load"]),
+    ({"slew": 0.3, "load": 0.3 - 2e-6}, ["slew"]),
+    ({"slew": 0.3 - 2e-6, "load": 0.3}, ["load"]),
+])
+def test_needed_axes_past_the_share_or_else_the_larger_in_both_orders(ratios, expected):
+    assert tables.needed_axes(ratios) == expected
+
+
+@pytest.mark.parametrize("ratios", [{"slew": math.nan, "load": 0.1}, {"slew": -0.1, "load": 0.1}, {"slew": 0.2}])
+def test_needed_axes_garbled(ratios):
+    with pytest.raises((ValueError, KeyError)):
+        tables.needed_axes(ratios)
+
+
+def test_axis_ratios_missing_midpoint():
+    table = [[10 * PICO, 10 * PICO], [10 * PICO, 10 * PICO]]
+    with pytest.raises(ValueError, match="no simulated value"):
+        tables.axis_ratios([10 * PICO, 30 * PICO], [1 * FEMTO, 3 * FEMTO], table, 20 * PICO, 2 * FEMTO,
+                           {(20 * PICO, 1 * FEMTO): 10 * PICO})
 
 
 @pytest.mark.parametrize("swapped", [False, True])
