@@ -1,8 +1,8 @@
 import math
 import numbers
-import os
 import pathlib
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 
@@ -10,6 +10,8 @@ from epsilon_sheet.manifest import ROOT
 
 SCRIPT = ROOT / "sta" / "paths.tcl"
 COMMAND = ("sta", "-no_splash", "-exit", str(SCRIPT))
+VECTORS = "vectors.txt"
+LINKED = {"LIBERTY": "library.lib", "NETLIST": "netlist.v", "SDC": "constraints.sdc", "SDF": "delays.sdf"}
 EDGES = {"^": "rise", "v": "fall"}
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 OTHER_UNITS = ("resistance", "voltage", "current", "power", "distance")
@@ -322,14 +324,21 @@ def run_sta(liberty, netlist, top, sdc, vectors, folder, black_boxes=(), sdf=Non
     if any(folder.iterdir()):
         raise StaError(f"run folder {folder} is not empty")
 
-    vector_file = folder / "vectors.txt"
-    vector_file.write_text(text)
-    environment = dict(os.environ, TOP=top, VECTORS=str(vector_file.resolve()))
-    environment.pop("SDF", None)
-    environment.update({key: str(pathlib.Path(path).resolve()) for key, path in files.items()})
+    (folder / VECTORS).write_text(text)
+    # OpenSTA 3.1.0 has aborted on an assertion in a black-box run under one caller's environment and passed
+    # under another, with the same inputs. So every session gets the same environment and the same argument
+    # strings: the inputs are linked into the run folder under fixed names, and only PATH is passed on.
+    for key, path in files.items():
+        (folder / LINKED[key]).symlink_to(pathlib.Path(path).resolve())
+    (folder / SCRIPT.name).symlink_to(SCRIPT)
+    program = shutil.which(COMMAND[0])
+    if program is None:
+        raise StaError(f"cannot run {COMMAND[0]}: it is not on PATH")
+    environment = {"PATH": str(pathlib.Path(program).parent), "TOP": top, "VECTORS": VECTORS,
+                   **{key: LINKED[key] for key in files}}
     try:
-        result = subprocess.run(COMMAND, cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
+        result = subprocess.run([*COMMAND[:-1], SCRIPT.name], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise StaError(f"cannot run {COMMAND[0]}: {error}") from None
     log = folder / "sta.log"

@@ -1,6 +1,7 @@
 import json
 import math
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -514,6 +515,28 @@ def test_sta_with_a_falling_input_uses_the_other_tables(handmade, tmp_path):
     #   (1 - 0.296875) * (22 + 0.5 * 24) + 0.296875 * (34 + 0.5 * 32) = 38.75 ps
     assert picoseconds(path.points[2].slew_s) == pytest.approx(33.75, abs=1e-6)
     assert picoseconds(path.delay_s) == pytest.approx(44.0 + 38.75, abs=1e-6)
+
+
+def test_every_session_gets_the_same_environment_and_arguments(handmade, tmp_path, monkeypatch):
+    sessions = []
+    real = subprocess.run
+
+    def recorded(command, **options):
+        sessions.append((list(command), dict(options["env"]), sorted(path.name for path in options["cwd"].iterdir())))
+        return real(command, **options)
+
+    monkeypatch.setattr(sta.subprocess, "run", recorded)
+    monkeypatch.setenv("SDF", "/nowhere/left.sdf")
+    run(*handmade, tmp_path / "short")
+    monkeypatch.setenv("CALLER_NOISE", "x" * 4096)
+    run(*handmade, tmp_path / ("a much longer run folder name" * 3))
+    first, second = sessions
+    assert first == second
+    command, environment, files = first
+    assert command == ["sta", "-no_splash", "-exit", "paths.tcl"]
+    assert sorted(environment) == ["LIBERTY", "NETLIST", "PATH", "SDC", "TOP", "VECTORS"]
+    assert environment["LIBERTY"] == "library.lib" and environment["TOP"] == "pair"
+    assert files == ["constraints.sdc", "library.lib", "netlist.v", "paths.tcl", "vectors.txt"]
 
 
 def test_run_folder_is_used_once(handmade, tmp_path):
