@@ -255,13 +255,13 @@ def tally(records):
     return stages
 
 
-def tally_benches(runs, kind="le"):
-    """Decks, points, CPU and peak memory of each bench of one kind, from runs[(corner, cell)] = records."""
+def tally_bench_stages(runs, kind="le"):
+    """Decks, points, CPU and peak memory of each stage of each bench of one kind, keyed (corner, cell, stage),
+    from runs[(corner, cell)] = records. The unit inverter's runs in an le bench count in its cell's stages."""
     if kind not in BENCH_KINDS:
         raise CostError(f"bench kind {kind!r} is not one of {', '.join(BENCH_KINDS)}")
-    benches = {}
+    stages = {}
     for (corner, cell), records in runs.items():
-        row = benches.setdefault((corner, cell), Stage())
         # an le bench also runs the unit inverter, the gate-rc bench only its own cell's ladders and the
         # paths bench only its design
         subjects = (cell, UNIT_CELL) if kind == "le" else (cell,)
@@ -273,10 +273,23 @@ def tally_benches(runs, kind="le"):
             if deck_corner != corner or subject not in subjects:
                 raise CostError(f"the {kind} bench of {cell} at {corner} holds the run {record['deck']!r}, "
                                 f"which belongs to another corner or cell")
+            row = stages.setdefault((corner, cell, stage), Stage())
             row.decks += 1
             row.points += record["points"]
             row.cpu_s += record["cpu_s"]
             row.peak_mb = max(row.peak_mb, record["peak_mb"])
+    return stages
+
+
+def tally_benches(runs, kind="le"):
+    """Decks, points, CPU and peak memory of each bench of one kind, from runs[(corner, cell)] = records."""
+    benches = {key: Stage() for key in runs}
+    for (corner, cell, _), stage in tally_bench_stages(runs, kind).items():
+        row = benches[(corner, cell)]
+        row.decks += stage.decks
+        row.points += stage.points
+        row.cpu_s += stage.cpu_s
+        row.peak_mb = max(row.peak_mb, stage.peak_mb)
     return benches
 
 

@@ -644,6 +644,45 @@ def test_bench_run_of_another_corner_or_cell_fails(deck):
         cost.tally_benches({(CORNERS[0], DEAR): records})
 
 
+def test_bench_stages_are_tallied_apart_and_sum_to_the_bench():
+    records = bench_records(DEAR, CORNERS[0], 9.0)
+    runs = {(CORNERS[0], DEAR): records}
+    stages = cost.tally_bench_stages(runs)
+    assert sorted(stages) == [(CORNERS[0], DEAR, stage) for stage in sorted(cost.LE_BENCH_STAGES)]
+    # the unit inverter's logic and capacitance runs count in the bench's own stages
+    summary = {stage: (row.decks, row.points, row.cpu_s * 1000, row.peak_mb)
+               for (_, _, stage), row in stages.items()}
+    assert summary == {"logic": (2, 4, pytest.approx(2000.0), 36.0), "chain": (1, 2, pytest.approx(1000.0), 37.0),
+                       "capacitance": (4, 8, pytest.approx(4000.0), 41.0),
+                       "bench": (2, 4, pytest.approx(2000.0), 43.0)}
+    whole = cost.tally_benches(runs)[(CORNERS[0], DEAR)]
+    assert (whole.decks, whole.points, whole.cpu_s * 1000, whole.peak_mb) == (9, 18, pytest.approx(9000.0), 43.0)
+
+
+def test_bench_stage_peak_is_the_larger_in_both_orders():
+    first, second = bench_records(DEAR, CORNERS[0], 9.0)[-2:]
+    for records in ([first, second], [second, first]):
+        row = cost.tally_bench_stages({(CORNERS[0], DEAR): records})[(CORNERS[0], DEAR, "bench")]
+        assert row.peak_mb == 43.0
+
+
+def test_bench_stage_tally_rejects_another_kind_and_a_foreign_run():
+    with pytest.raises(cost.CostError, match="bench kind 'twin'"):
+        cost.tally_bench_stages({}, "twin")
+    records = [dict(bench_records(DEAR, CORNERS[0], 1.0)[0], deck=f"{DEAR}/{CORNERS[1]}/rise/bench")]
+    with pytest.raises(cost.CostError, match="belongs to another corner or cell"):
+        cost.tally_bench_stages({(CORNERS[0], DEAR): records})
+
+
+def test_bench_stages_are_printed(tool, capsys):
+    tool.print_bench_stages({"le": cost.tally_bench_stages({(CORNERS[0], DEAR): bench_records(DEAR, CORNERS[0],
+                                                                                                9.0)})})
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "bench stages"
+    assert [line.split()[3] for line in printed[2:]] == ["bench", "capacitance", "chain", "logic"]
+    assert printed[2].split() == [CORNERS[0], "le", DEAR, "bench", "2", "4", "2.0", "43.0"]
+
+
 def priced_benches(tmp_path, runs, built=CORNERS[:2], cells=None):
     char = tmp_path / "char"
     records = []
