@@ -11,12 +11,13 @@ from .runner import RAW_NAME, Deck
 EDGES = ("rise", "fall")
 # a step-like input, as the reference document's t_out assumes
 STEP_RAMP = 1e-12
-MAX_STEP = 1e-12
+MAX_STEP = 2.5e-12
 SETTLE = 0.4e-9
 SETTLE_PER_FANOUT = 0.25e-9
 SETTLED = 0.02
-# A point's maximum step is its window over this count, and never below MAX_STEP. This halves the cost
-# of the heavy loads, and moved no sweep delay by more than 0.1 ps against a 1 ps step everywhere.
+# A point's maximum step is its window over this count, and never below MAX_STEP, so every point under
+# h = 8 steps at 2.5 ps. Against a 1 ps step at every point this moved no fit sweep or le bench delay by
+# more than 0.1 ps.
 STEPS_PER_WINDOW = 1000
 
 

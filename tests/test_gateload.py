@@ -203,24 +203,48 @@ def test_half_a_load_draws_half_the_current(tmp_path):
 
 # window of a gate-load point
 
-def test_the_maximum_step_is_1_ps_up_to_a_1_ns_window_and_a_thousandth_above():
+def test_the_maximum_step_is_2_5_ps_up_to_a_2_5_ns_window_and_a_thousandth_above():
     point = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 1, 1.0)
     stop, step = gateload.window(point, 50 * PICO)
     assert stop / PICO == pytest.approx(20 + 50 + 400 + 250, rel=1e-12, abs=0)
-    assert step / PICO == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(2.5, rel=1e-12, abs=0)
     heavy = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 8, 1.0)
     stop, step = gateload.window(heavy, 300 * PICO)
     assert stop / PICO == pytest.approx(2720, rel=1e-12, abs=0)
     assert step / PICO == pytest.approx(2.72, rel=1e-12, abs=0)
-    # a window just past 1 ns takes a step just past 1 ps
-    edge = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 2, 1.0)
+    # a window just past 2.5 ns takes a step just past 2.5 ps, and one just short of it the floor
+    edge = gateload.LoadPoint(FOLLOWER, "rise", 30 * PICO, 8, 1.0)
     stop, step = gateload.window(edge, 80.1 * PICO)
-    assert stop / PICO == pytest.approx(1000.1, rel=1e-12, abs=0)
-    assert step / PICO == pytest.approx(1.0001, rel=1e-9, abs=0)
+    assert stop / PICO == pytest.approx(2500.1, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(2.5001, rel=1e-9, abs=0)
+    stop, step = gateload.window(edge, 79.9 * PICO)
+    assert stop / PICO == pytest.approx(2499.9, rel=1e-12, abs=0)
+    assert step / PICO == pytest.approx(2.5, rel=1e-12, abs=0)
 
 
-def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(tmp_path, monkeypatch):
-    kit = Kit()
+def test_the_floor_gives_the_delay_of_a_1_ps_step_at_a_light_load_and_a_step_input(kit, tmp_path, monkeypatch):
+    header = tmp_path / "tt.spice"
+    header.write_text(kit.model_header("tt"))
+    netlist = tmp_path / "inv_1.spice"
+    netlist.write_text(kit.subcircuit(effort.UNIT_CELL)[1] + "\n")
+    corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
+    state = State("A", (), "negative_unate")
+    points = [gateload.LoadPoint(state, "fall", gateload.step_slew(kit.conventions(), "fall"), 1, 1.0)]
+    unit = 2.06 * FEMTO
+    delays = {}
+    for label in ("floor", "fine"):
+        if label == "fine":
+            monkeypatch.setattr(gateload, "MAX_STEP", 1 * PICO)
+        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, unit, label)
+        step = 2.5 * PICO if label == "floor" else 1 * PICO
+        assert f"tran {decks.number(step)} " in deck.text
+        result = Runner(tmp_path / label, 1).run([deck])[0]
+        delays[label] = gateload.read_delays(kit, result, points, "Y", "rise", VDD)[0]
+    assert delays["floor"] / PICO == pytest.approx(delays["fine"] / PICO, abs=0.1)
+    assert delays["floor"] != delays["fine"]
+
+
+def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(kit, tmp_path, monkeypatch):
     header = tmp_path / "tt.spice"
     header.write_text(kit.model_header("tt"))
     netlist = tmp_path / "inv_1.spice"
@@ -233,6 +257,7 @@ def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(tmp_path
     for label in ("scaled", "fine"):
         if label == "fine":
             monkeypatch.setattr(gateload, "STEPS_PER_WINDOW", 1e9)
+            monkeypatch.setattr(gateload, "MAX_STEP", 1 * PICO)
         deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, unit, label)
         step = 2.67 * PICO if label == "scaled" else 1 * PICO
         assert f"tran {decks.number(step)} " in deck.text
