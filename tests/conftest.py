@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from epsilon_sheet import manifest
+from epsilon_sheet.kit import Kit
 
 BUILD = Path(os.environ.get("EP_BUILD") or manifest.ROOT / "build")
 
@@ -14,3 +15,9 @@ def built():
     def open_built(relative):
         return manifest.verified(BUILD, relative)
     return open_built
+
+
+@pytest.fixture(scope="session")
+def kit():
+    """One kit for the session, so that the tt Liberty is parsed once."""
+    return Kit()

@@ -9,7 +9,6 @@ import second_simulation
 from epsilon_sheet import effort
 from epsilon_sheet.config import ConfigError, Corner, flight_cells
 from epsilon_sheet.effort import EffortError
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.runner import Deck, Result
 
 PICO = 1e-12
@@ -358,11 +357,6 @@ def test_the_model_file_is_written_and_recorded(tmp_path):
 
 
 # decks
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
 
 def deck_lines(text):
     return [line for line in text.splitlines() if line and line[0] in "xX"]

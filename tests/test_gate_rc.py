@@ -7,7 +7,6 @@ import pytest
 from epsilon_sheet import gate_rc, raw
 from epsilon_sheet.config import Corner
 from epsilon_sheet.gate_rc import GateRcError
-from epsilon_sheet.kit import Kit
 
 # an arbitrary gate, with N and P parts far apart so that a swapped share shows
 R_N, R_P = 1000.0, 3000.0
@@ -50,11 +49,6 @@ PICO, FEMTO = 1e-12, 1e-15
 VDD = 1.8
 CELL = "sky130_fd_sc_hd__inv_16"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 @pytest.fixture(scope="module")

@@ -5,17 +5,11 @@ import pytest
 from epsilon_sheet import cli, manifest
 from epsilon_sheet.characterize import Cell, char_path, reused
 from epsilon_sheet.config import Corner
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.runner import Runner
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 INV_1 = "sky130_fd_sc_hd__inv_1"
 FEMTO = 1e-15
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 def never(decks):

@@ -3,7 +3,6 @@ import pytest
 import second_simulation
 from epsilon_sheet import config, decks
 from epsilon_sheet.characterize import Cell, input_edge
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.runner import Runner
 
 INV_1 = "sky130_fd_sc_hd__inv_1"
@@ -15,9 +14,8 @@ VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def bench(tmp_path_factory, kit):
     build = tmp_path_factory.mktemp("build")
-    kit = Kit()
     corner = config.corner("tt_025C_1v80")
     runner = Runner(build, 2)
     opened = {}

@@ -1,6 +1,10 @@
+import os
+from pathlib import Path
+
 import pytest
 
 from epsilon_sheet import pending
+from epsilon_sheet.kit import Kit
 from epsilon_sheet.manifest import ROOT
 
 
@@ -18,3 +22,9 @@ def judge():
             pytest.xfail(f"{key} stands in signoff/pending. {message}")
 
     return verdict
+
+
+@pytest.fixture(scope="session")
+def kit():
+    """The kit with the build's header cache, so that the tests do not parse the tt Liberty again."""
+    return Kit(header_cache=Path(os.environ.get("EP_BUILD") or ROOT / "build") / "kit")

@@ -5,15 +5,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from epsilon_sheet import cells, config
-from epsilon_sheet.kit import Kit
 
 CORNERS = [corner for corner in config.corners() if corner.lib]
 CELLS = config.cell_list()
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 def characterised(built, corner, name):

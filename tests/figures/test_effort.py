@@ -5,7 +5,6 @@ import pytest
 import model_card
 import second_simulation
 from epsilon_sheet import config, effort
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.manifest import ROOT
 
 CORNERS = [corner for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib]
@@ -30,9 +29,8 @@ def test_the_ring_oscillator_stage_is_the_chain_line_at_fanout_one(models, judge
 
 @pytest.mark.parametrize("device", effort.read_devices())
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, judge, corner, device, tmp_path):
+def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, judge, kit, corner, device, tmp_path):
     entry = models[corner.name]["v_t"][device]
-    kit = Kit()
     card = model_card.bin_in_use(kit.header_files(corner.process), device, entry["width_um"], entry["length_um"])
     header = tmp_path / "models.spice"
     header.write_text(kit.model_header(corner.process))
@@ -51,9 +49,8 @@ def test_the_threshold_is_near_the_card_vth0_of_the_bin_in_use(models, judge, co
 
 @pytest.mark.parametrize("device", effort.read_devices())
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_threshold_is_bsim4_own_vth_at_the_largest_slope(models, corner, device, tmp_path):
+def test_the_threshold_is_bsim4_own_vth_at_the_largest_slope(models, kit, corner, device, tmp_path):
     entry = models[corner.name]["v_t"][device]
-    kit = Kit()
     header = tmp_path / "models.spice"
     header.write_text(kit.model_header(corner.process))
     vth = second_simulation.bsim4_threshold(tmp_path, header, device, entry["width_um"], entry["length_um"],

@@ -2,7 +2,6 @@ import pytest
 from liberty.parser import parse_liberty
 
 import second_simulation
-from epsilon_sheet.kit import Kit
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__inv_16"
@@ -24,8 +23,7 @@ def pin(built):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_the_written_capacitance_gives_the_driver_its_delay_into_the_gates(pin, tmp_path, edge):
-    kit = Kit()
+def test_the_written_capacitance_gives_the_driver_its_delay_into_the_gates(pin, kit, tmp_path, edge):
     slews, _ = kit.index_grid("sky130_fd_sc_hd__inv_1")
     _, loads = kit.index_grid(CELL)
     slew, load = slews[len(slews) // 2], loads[len(loads) // 2]

@@ -5,7 +5,6 @@ import pytest
 
 import second_simulation
 from epsilon_sheet import config, decks
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.manifest import ROOT
 
 CORNERS = [corner for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib]
@@ -56,11 +55,11 @@ def test_the_single_link_ladder_against_ln2_r_c_by_hand(records, judge, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_the_ladder_delay_matches_a_second_simulation_with_the_branches_drawn_apart(records, corner, tmp_path):
+def test_the_ladder_delay_matches_a_second_simulation_with_the_branches_drawn_apart(records, kit, corner, tmp_path):
     record = records[corner.name]
     found = entry(record, 4, 2)
     links = {side: link(corner.temp, side, 4, 2) for side in WIDTH}
-    ramp = decks.ramp(record["input_slew_s"], Kit().conventions(), "rise")
+    ramp = decks.ramp(record["input_slew_s"], kit.conventions(), "rise")
     second = second_simulation.ladder_delays(tmp_path, 4, 2, links, ramp, corner.temp, corner.vdd)
     for edge in ("rise", "fall"):
         assert found["dt_s"][edge] * 1e12 == pytest.approx(second[edge] * 1e12, rel=SECOND_SIMULATION_BOUND, abs=0), (

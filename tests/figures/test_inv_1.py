@@ -2,7 +2,6 @@ import pytest
 from liberty.parser import parse_liberty
 
 import second_simulation
-from epsilon_sheet.kit import Kit
 
 CORNER = "tt_025C_1v80"
 INV_1 = "sky130_fd_sc_hd__inv_1"
@@ -23,8 +22,8 @@ def inv_1(built):
 
 
 @pytest.fixture(scope="module")
-def middle():
-    slews, loads = Kit().index_grid(INV_1)
+def middle(kit):
+    slews, loads = kit.index_grid(INV_1)
     return slews[len(slews) // 2], loads[len(loads) // 2]
 
 

@@ -5,7 +5,6 @@ import pytest
 
 from epsilon_sheet import coefficients, config, gateload, pending
 from epsilon_sheet.cells import State
-from epsilon_sheet.kit import Kit
 from epsilon_sheet.kitfiles import build_header, build_netlist
 from epsilon_sheet.manifest import ROOT
 from epsilon_sheet.runner import Runner
@@ -25,9 +24,8 @@ def state_of(entry):
 
 
 @pytest.fixture(scope="module")
-def simulated(built, tmp_path_factory):
+def simulated(built, kit, tmp_path_factory):
     """Each review point simulated with the gate-load deck on the build's header, one deck per cell and edge."""
-    kit = Kit()
     files = {name: built(f"model/{name}.json") for name in CORNERS}
     models = {name: json.loads(path.read_text()) for name, path in files.items()}
     build = next(iter(files.values())).parent.parent
