@@ -48,7 +48,9 @@ The specification writes the command lines as below, and they run as written.
 | `ep gate-rc --cell sky130_fd_sc_hd__inv_16 --split 1,4,16,64 --branches 1,2,4` | gate_rc/CORNER.json at every corner with a lib, and gate_rc/report.md |
 | `ep write --liberty --specify --sdf demo/cmp4.v` | lib/CORNER.lib, verilog/CORNER.v, the timed comparator in paths/ and sdf/CORNER.sdf at every corner with a lib |
 
-`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes all three views. `--sdf` takes only demo/cmp4.v, the design that sta/cmp4.sdc constrains. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it, which reuses that line's raw files.
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes all three views. `--sdf` takes only demo/cmp4.v, the design that sta/cmp4.sdc constrains. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it. `ep sim` takes a char file as it stands when its manifest entry and the sources' hash match and every deck that its own figures fix (the logic run, each edge's first round, the lumped loads and the fanout decks) renders to the digest that it records, and it prints the cell as reused. A char file that fails any of these is built again from its decks, which reuses the raw files in build/cache.
+
+Every command that reads the kit's conventions keeps the tt Liberty's header in build/kit/: the thresholds, slew derate, units, and each cell's index grid and pin limits, keyed by the sha256 of the Liberty file and of the reader's own sources. The 12.8 MB Liberty is parsed again only when either changes, and a cache file that does not parse stops the command with its path.
 
 Every file that `ep sim`, `ep fit`, `ep gate-rc` and `ep write` write is entered in build/manifest.json with its sha256 and a hash of the product's sources (epsilon_sheet, decks, cells, signoff/*.toml, synth, sta and demo). The figure tests in tests/figures compare built figures with a second simulation, and they open a built file only when its entry matches, so they fail on a missing build, on a file changed after the build and on a build made from other sources.
 
@@ -58,7 +60,7 @@ The kit's tt Liberty supplies the thresholds (50% delay, 20% to 80% slew), slew 
 
 A DC operating point at every input vector gives each cell's truth table, which must match the kit's functional Verilog, and its leakage per state. The truth table gives every pin's sensitising side states and their senses, 33 arc states over the ten cells. Every state is simulated. Every side state gets a timing group of its own. Where a pin has more than one state, the group carries the state's `when` and sense (xnor2_2 A→Y is negative_unate when !B and positive_unate when B), so that case analysis picks the state that a path holds. A pin's states can differ a good deal in delay. o211ai_1 B1→Y fall at 125 °C is 25% slower with A1 high than with A2 high, because Y then also charges the node between the series pull-ups, and a single group holding the slowest state put 22 ps too much on one stage of a timed path. Each output edge of a cell is one deck that steps through its points (arc, side state, slew and load) in the `.control` block, with one copy of the cell per session. The runner hashes each deck into build/cache/, runs `ngspice -b` in a run folder per worker with one thread per run, and keeps one worker per core.
 
-Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), that centre's slew and load join the axes and the new points are simulated. This repeats until nothing misses or the axis holds 13 points. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
+Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), the worst such centre decides what the table gains. The midpoints of the four edges of its grid cell are simulated in a session of their own, and each axis is judged by interpolation at its two midpoints. The slew axis takes the centre's slew when the midpoints at that slew miss by more than half the bound, and the load axis likewise. When neither misses by that much, the axis that misses more is taken, since the centre's error is then the sum of the two curvatures, and both are taken when their errors lie within a millionth of the bound of each other. The midpoints then lie on the new grid line and join the table, and the new line's points and centres are simulated. This repeats until nothing misses or the axes hold 13 points. A table whose centre misses on an axis that is already full is not refined further. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
 Pin capacitance is written two ways. `capacitance` is the charge drawn from the input ramp over the swing, averaged over both edges, which is the figure that signoff measures. `rise_capacitance` and `fall_capacitance` follow a rule on fanout decks of their own, which the lib's header comment states. Each deck drives 1, 2, 4 and 8 copies of the pin, each in its first sensitising state and loaded by the kit grid's middle load, from an inv_1 at the kit's middle slew, and a second deck drives 100 capacitors from 0.5 fF to 400 fF from the same inv_1. The delay-matched capacitance is the capacitor that gives the driver the same delay as the copies do. For each edge the lib holds whichever of the full-swing charge and the delay-matched capacitance at four copies gives the driver the delay closer to the copies' at all four counts. A rising input draws more of its charge before the driver's 50% point than a falling one, so the delay-matched figure of most pins lies 5% to 10% under the charge on the rise and about 20% under it on the fall.
 
@@ -78,7 +80,7 @@ The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at
 
 ## Logical-effort coefficients
 
-`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Such loads occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points. Each point runs for 0.4 ns plus 0.25 ns per unit of h after its ramp, and its maximum step is a thousandth of that window but never under 1 ps. Against a 1 ps step at every point this moved no sweep delay by more than 0.1 ps, and it halves the cost of the heavy loads, which the le benches and their faults run again under signoff.
+`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Such loads occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points. Each point runs for 0.4 ns plus 0.25 ns per unit of h after its ramp, and its maximum step is a thousandth of that window but never under 2.5 ps, so every point below h = 8 steps at 2.5 ps. Against a 1 ps step at every point this moved no sweep delay of a three-corner fit by more than 0.094 ps and no le bench delay of nine benches by more than 0.099 ps, both at h = 8 on xnor2_2 B→Y at tt_n55C_1v80, where the step is the window's thousandth. It takes a fifth off the gate-load decks of the fit and of the le benches, which signoff runs again at every corner and for the faults.
 
 | sweep | h | input slew t_in |
 |---|---|---|
@@ -134,7 +136,7 @@ Unit tests recompute the document's sums (0.17456·RC at N = 64, 4.7% above RC/6
 
 A logic evaluation of the netlist, on the cells' truth tables from the build's own logic runs, gives the fixed list of vectors in build/paths/vectors.json. For every input bit, input edge and output that the bit can toggle, the list holds the side vector (the seven other bits, most significant first) of lowest binary value under which it does. Then, for every xnor2_2 or mux2i_1 instance, pin, side state and pin edge that no vector covers yet, it adds the lowest side vector that sensitises it. A vector is named after its input, edge, output and side bits, as `a3_rise_eq_0001000`. The comparator has 56 vectors, 8 of them for the side states of its two xnor2_2 instances.
 
-OpenSTA times each vector at each corner with sta/paths.tcl and sta/cmp4.sdc (a 50 ps transition on every input and 5 fF on every output). The seven held inputs are set by case analysis. OpenSTA merges into each pin the worst slew of every arc that reaches it, even from an input that the case analysis holds or that toggles in the same vector, so the script times each path path-based. It disables the held inputs and the other inputs of every cell on the path, invalidates the delays, and reports the path again. build/paths/CORNER.sta.json keeps each vector's delay and the arrival and slew at every pin on its path, with the sha256 of the lib and netlist that it timed. A report line that does not parse, an empty or truncated report and any OpenSTA warning fail, except the black-box warning of a cell that the corner's lib leaves out.
+OpenSTA times each vector at each corner with sta/paths.tcl and sta/cmp4.sdc (a 50 ps transition on every input and 5 fF on every output). The seven held inputs are set by case analysis. OpenSTA merges into each pin the worst slew of every arc that reaches it, even from an input that the case analysis holds or that toggles in the same vector, so the script times each path path-based. It disables the held inputs and the other inputs of every cell on the path, invalidates the delays, and reports the path again. build/paths/CORNER.sta.json keeps each vector's delay and the arrival and slew at every pin on its path, with the sha256 of the lib and netlist that it timed. A report line that does not parse, an empty or truncated report and any OpenSTA warning fail, except the black-box warning of a cell that the corner's lib leaves out. OpenSTA 3.1.0 aborted on an assertion in the test's black-box run under one caller's environment and passed under another, with the same inputs, so every session runs in its own folder with the inputs linked under fixed names and only PATH in its environment, and a session behaves alike from `ep write`, the tests and CI.
 
 `ep bench paths` plays the same vectors in ngspice on signoff's header, with the kit's cell subcircuits from signoff's netlist. One session holds a transient per vector, with the held inputs at their levels, the toggled input as a 50/0.6 ps ramp and 5 fF on each output, at a maximum step of 10 ps. Each delay runs from the input's 50% crossing to the output's. The bench finds the vectors again from the netlist and fails when they differ from ep write's list, when a side state of an xnor2_2 or mux2i_1 instance has no vector, when an output does not toggle or starts at the wrong level, or when the raw file does not read. A vector that OpenSTA could not time, because a cell on it is left out of the corner's lib, must stand in signoff/pending as `path:CORNER/VECTOR`, and a vector that is neither timed nor listed fails. It prints
 
@@ -171,6 +173,6 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 
 ## Cost
 
-`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit`, the fanout decks and the corner's lumped-load deck of `ep sim`, and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench, the gate-rc bench and the paths bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart. It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced. `--built DIR` prices a finished build instead, counting each `ep sim` run that a char file names and the latest run of every other deck, and `--bench KIND` runs only the named bench kinds. A run of `--built DIR --bench gate-rc --bench paths` on this tree's build priced the paths bench at 52.7, 57.5 and 57.6 CPU s at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, and the build's fanout decks at 0.39 to 5.26 CPU s per cell and corner and the lumped loads at 4.43 CPU s per corner.
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit`, the fanout decks and the corner's lumped-load deck of `ep sim`, and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench, the gate-rc bench and the paths bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart, each bench also by stage (an le bench's logic, chain, capacitance and gate-loaded bench runs, with the unit inverter's runs in its bench's stages). It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced. `--built DIR` prices a finished build instead, counting each `ep sim` run that a char file names and the latest run of every other deck, and `--bench KIND` runs only the named bench kinds. A run of `--built DIR --bench gate-rc --bench paths` on this tree's build priced the paths bench at 52.7, 57.5 and 57.6 CPU s at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, and the build's fanout decks at 0.39 to 5.26 CPU s per cell and corner and the lumped loads at 4.43 CPU s per corner.
 
 The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst.
