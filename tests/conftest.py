@@ -18,6 +18,7 @@ def built():
 
 
 @pytest.fixture(scope="session")
-def kit():
-    """One kit for the session, so that the tt Liberty is parsed once."""
-    return Kit()
+def kit(tmp_path_factory):
+    """One kit for the session, so that the tt Liberty is parsed once. A test that runs a command on a build of
+    its own copies the header cache into it."""
+    return Kit(header_cache=tmp_path_factory.mktemp("kit"))

@@ -156,10 +156,12 @@ def test_the_paths_bench_runs_only_under_signoff(monkeypatch, tmp_path, capsys):
 @pytest.mark.parametrize("flags, written", [
     (["--liberty"], {"liberty"}), (["--specify"], {"specify"}), (["--sdf", "demo/cmp4.v"], {"sdf"}),
     ([], {"liberty", "specify", "sdf"})])
-def test_each_view_is_written_when_asked_for(monkeypatch, tmp_path, flags, written):
+def test_each_view_is_written_when_asked_for(kit, monkeypatch, tmp_path, flags, written):
     from epsilon_sheet import cli
 
     monkeypatch.chdir(ROOT)
+    conventions = kit.conventions()
+    monkeypatch.setattr(cli.Kit, "conventions", lambda _: conventions)
     called = {"liberty": [], "specify": [], "sdf": []}
     monkeypatch.setattr(cli, "write_library", lambda *arguments: called["liberty"].append(arguments))
     monkeypatch.setattr(cli.verilog, "write_models", lambda *arguments: called["specify"].append(arguments)

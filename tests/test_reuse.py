@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import pytest
 
@@ -122,7 +123,9 @@ def test_a_missing_char_file_is_built(tmp_path, kit):
 
 
 @pytest.mark.parametrize("reusable", [True, False])
-def test_ep_sim_characterises_only_a_cell_whose_char_file_is_not_reused(tmp_path, monkeypatch, capsys, reusable):
+def test_ep_sim_characterises_only_a_cell_whose_char_file_is_not_reused(kit, tmp_path, monkeypatch, capsys, reusable):
+    kit.header()
+    shutil.copytree(kit.header_cache, tmp_path / "kit")
     built = []
     monkeypatch.setattr(cli, "reused", lambda kit, corner, name, runner, build: (
         ({"runs": [], "misses": []}, "all match") if reusable else (None, "its deck digest differs")))
