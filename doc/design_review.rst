@@ -217,7 +217,7 @@ The landed fit missed its own held-out bound at 21 of 162 entries and corners an
    * - 36
      - The additive slope term could not follow a slope cost that grows with the load, and a saturating term alone still missed at h = 1 with a slewed input, where no held-out point lay.
      - fixed, with listed misses
-     - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files d7ad27833504, ccf18807126f and 6f7c8862284a by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at up to ±3.8·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 49 within the bound, and mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.016 and stands in signoff/pending with that point. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
+     - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files d7ad27833504, ccf18807126f and 6f7c8862284a by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at up to ±3.8·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 48 within the bound. mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.014, and o211ai_1 C1→Y fall under A1&A2&B1 at 25 °C at 1.000 since the gate-load step's floor of row 48 moved it across the bound, and both stand in signoff/pending with their points. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
    * - 38
      - A pending key without a corner removed its entry from the held-out figure at every corner.
      - fixed
