@@ -198,16 +198,18 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
                 points.append(gateload.LoadPoint(state, edge, slews[edge][slew_fanout], fanout, ratios[state.pin]))
             for fanout in FANOUTS:
                 points.append(gateload.LoadPoint(state, edge, slews[edge][fanout], fanout, ratios[state.pin]))
-        planned[output_edge] = (gateload.gateload_deck(kit, corner, cell, output_edge, header, cell_netlist, points,
-                                                       unit_capacitance, "bench"), points)
+        # a line point that is also a held-out point is simulated once
+        planned[output_edge] = (gateload.gateload_deck(kit, corner, cell, output_edge, header, cell_netlist,
+                                                       gateload.distinct(points), unit_capacitance, "bench"), points)
     ran = dict(zip(gateload.EDGES, runner.run([planned[edge][0] for edge in gateload.EDGES])))
 
     # judge every entry
     measured = {}
     for output_edge in gateload.EDGES:
         _, points = planned[output_edge]
-        delays = gateload.read_delays(kit, ran[output_edge], points, output, output_edge, corner.vdd)
-        measured[output_edge] = list(zip(points, delays))
+        once = gateload.distinct(points)
+        delays = dict(zip(once, gateload.read_delays(kit, ran[output_edge], once, output, output_edge, corner.vdd)))
+        measured[output_edge] = [(point, delays[point]) for point in points]
     entries = judge(cell, output, states, model.get("cells", {}).get(cell), model["tau"]["value"], bench_tau,
                     measured, str(model_path))
 

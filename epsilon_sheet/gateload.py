@@ -57,6 +57,11 @@ def load_counts(gates, fanout, where):
     return whole, whole * fanout, max(0.0, gates - whole)
 
 
+def distinct(points):
+    """The points in their first order, each once."""
+    return list(dict.fromkeys(points))
+
+
 def entry_key(cell, output, state, output_edge):
     """CELL/ARC/STATE/EDGE, as signoff/pending names an entry under le_unseen: and le_gp:."""
     short = cell.split("__", 1)[-1]

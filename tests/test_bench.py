@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from epsilon_sheet import bench
+from epsilon_sheet import bench, gateload
 from epsilon_sheet.bench import BenchError
 from epsilon_sheet.cells import State
 from epsilon_sheet.effort import FANOUTS
@@ -280,3 +280,18 @@ def test_points_in_another_order_fail():
     pairs = sweep(STATE_A)
     with pytest.raises(BenchError, match="not the held-out points and the line's"):
         judge({"entries": {KEY_A: entry()}}, {"rise": pairs[14:] + pairs[:14]})
+
+
+# points simulated once
+
+def test_the_line_point_at_h_6_is_the_one_held_out_point_that_the_bench_simulates_once():
+    slews = {fanout: (10.0 + fanout) * 1e-12 for fanout in (1, 2, 3, 4, 6, 8)}
+    points = [LoadPoint(STATE_A, "fall", slews[slew_fanout], fanout, 1.0)
+              for fanout, slew_fanout in bench.HELD_OUT_POINTS]
+    points += [LoadPoint(STATE_A, "fall", slews[fanout], fanout, 1.0) for fanout in FANOUTS]
+    once = gateload.distinct(points)
+    assert len(points) == 20 and len(once) == 19
+    held = bench.HELD_OUT_POINTS.index((6, 6))
+    line = len(bench.HELD_OUT_POINTS) + FANOUTS.index(6)
+    assert [index for index, point in enumerate(points) if points.count(point) > 1] == [held, line]
+    assert once == points[:line] + points[line + 1:]

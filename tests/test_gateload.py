@@ -264,3 +264,14 @@ def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(kit, tmp
         result = Runner(tmp_path / label, 1).run([deck])[0]
         delays[label] = gateload.read_delays(kit, result, points, "Y", "rise", VDD)[0]
     assert delays["scaled"] / PICO == pytest.approx(delays["fine"] / PICO, abs=0.1)
+
+
+# points simulated once
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_distinct_keeps_the_first_order_and_drops_repeats(reverse):
+    state = State("A", (), "negative_unate")
+    heavy, light = (gateload.LoadPoint(state, "fall", 30 * PICO, fanout, 1.0) for fanout in (8, 1))
+    first, second = (light, heavy) if reverse else (heavy, light)
+    assert gateload.distinct([first, second, first, second, first]) == [first, second]
+    assert gateload.distinct([]) == []

@@ -18,7 +18,7 @@ The specification's next release adds the hdll twins of the cells and the kit's 
 | command | what it does |
 |---|---|
 | `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
-| `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending |
+| `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending, with each step's wall time as a line `step NAME: S s wall` |
 
 The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys with its `yosys-abc`, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
 
@@ -98,7 +98,7 @@ The saturating form was chosen on the build's own sweeps and the le benches' hel
 
 The hand-sizing g and p are the least-squares line τ(g·h + p) through the measured delays at h = 1, 2, 4 and 8, each at t_in = s_FO(h) of the arc's input edge, which is the sweep's diagonal. The slope model's own line over the same points is kept beside it as `model_line`, a consistency figure. model/CORNER.json keeps every entry with its C_in, its sweep, its residuals in seconds and in units of the bound, and the hash of every deck that made it.
 
-`ep bench le` judges the model under signoff, on signoff's header and netlist, with inv_1 taken from the kit's SPICE. It runs its own logic run, its own pin capacitance and its own inv_1 chain, sizes its loads from its own C_in, and simulates every entry at fourteen held-out points and at the chain's six h values with t_in = s_FO(h). The held-out points are h ∈ {1, 1.5, 3, 6, 8} at t_in ∈ {s_FO2, s_FO6} and h ∈ {1.5, 6} at t_in ∈ {s_FO1, s_FO8}, so the edges of the domain are judged as well as its inside. It prints
+`ep bench le` judges the model under signoff, on signoff's header and netlist, with inv_1 taken from the kit's SPICE. It runs its own logic run, its own pin capacitance and its own inv_1 chain, sizes its loads from its own C_in, and simulates every entry at fourteen held-out points and at the chain's six h values with t_in = s_FO(h). The held-out points are h ∈ {1, 1.5, 3, 6, 8} at t_in ∈ {s_FO2, s_FO6} and h ∈ {1.5, 6} at t_in ∈ {s_FO1, s_FO8}, so the edges of the domain are judged as well as its inside. The point h = 6 at s_FO6 is both a held-out point and a point of the line, and it is simulated once, so each entry and output edge takes 19 points. It prints
 
 | figure | meaning | limit |
 |---|---|---|
