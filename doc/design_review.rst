@@ -291,3 +291,63 @@ Three things came up while the views and their playback were built. The figures 
 * ``write_sdf`` writes each arc at the worst slew that reaches the cell's input, as the graph-based timing of the path bench did before it became path-based. Timed on the SDF, b1_rise_eq_0000000 is 20.8, 20.1 and 22.4 ps slower than its path-based timing on the lib at the three corners, and the SDF's delays miss ngspice by up to 10.65%, 8.77% and 12.48% (a3_rise_lt_0000001), against the path-based worst of 6.76%, 7.72% and 6.12%. path_delay judges the path-based timing. sdf_playback judges only that Icarus plays the SDF as OpenSTA reads it, so the SDF stands as the pessimistic view that a gate-level simulation gets.
 * The toggling input leaves a side pin of some conditional instance unknown in 54 of the 56 vectors, nearly always off the timed path. OpenSTA's case analysis then keeps every ``when`` arc open that the unknown pin does not rule out and takes the largest, so the per-vector SDF keeps the largest of each value over those COND entries. A COND whose value the vector fixes keeps only its own entry. With that rule Icarus played every vector at all three corners within 0 fs of OpenSTA on the SDF.
 * The unannotated check compares each annotated run with a second run on the specify delays alone, and fails a delay that lies nearer the specify delay than OpenSTA's. A run annotated in part, such as an xnor whose ``COND B`` entry Icarus passes over while the cell before it is annotated, can lie nearer OpenSTA's and pass that check. Its difference (10 ps in tests/test_sdf.py) is then caught by the 1 ps limit of sdf_playback.
+
+Review of the budget
+--------------------
+
+Rows 48 and 49 concern CI's time. Both figures below come from clean clones pinned to two cores with taskset on one eight-core machine, run one after the other with nothing else running: a6f9939, the tree before the levers, and e1f283b, the tree with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 48
+     - The samples priced at 10 minutes cost about 17.5 minutes on the faster two-core machine and about 27 on the slower one, so CI with the release's sample would overrun the hour on the slower kind.
+     - fixed
+     - ``make test`` prints each step's wall time. The tt Liberty's header is kept in build/kit/ and parsed again only when the Liberty or its reader changes, which spares every le bench, gate-rc bench, paths bench and fault rebuild under signoff a 12.8 MB parse. A char file whose manifest entry, sources and deck digests match is reused by ``ep all``. The gate-load step's floor is 2.5 ps, and the le bench simulates its point at h = 6 and s_FO6 once. CI fell from 2,281 s to 1,714 s, by 24.9% (table below). In signoff's own CI records the le benches' gate-load decks fell from 3,240 points and 352.0 CPU-seconds to 3,078 points and 273.5, and ``tools/cost --built`` priced the fit's gate-load decks at 300.5 CPU-seconds before and 219.9 after.
+   * - 49
+     - Starting a later corner's tables from the first corner's axes saves 7.5% to 12.2% of their points, and most tables that end at 13 points would start at the count limit.
+     - fixed
+     - That lever is dropped. A centre miss adds only the axis that its grid cell's edge midpoints need, and the count limit is counted at each corner from the kit grid. tests/test_tables.py and tests/test_characterize.py check the choice on tables curved in slew only, in load only and in both, and the limit at 12 and 13 points. ``tools/cost --built`` counted 17,457, 15,951 and 16,810 simulated transition points at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 before (264.5, 241.7 and 254.7 per table) and 14,705, 13,315 and 14,127 after (222.8, 201.7 and 214.0 per table), and tables with an axis at 13 points fell from 19, 10 and 14 to 15, 6 and 13. Their CPU fell only from 1,524.9 to 1,458.8 seconds, since each round now runs a session of edge midpoints and the CPU per simulated point rose from 30.4 to 34.6 ms. signoff's arcs check passed 990 of 990 items at the three corners both times, no table was left out, and the kit median at tt_025C_1v80 moved from 12.534% to 12.129%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - step of ``make test``
+     - a6f9939, s
+     - e1f283b, s
+   * - venv
+     - 29.8
+     - 31.0
+   * - unit tests
+     - 57.0
+     - 70.3
+   * - the specification's ``ep sim`` line
+     - 764.6
+     - 733.2
+   * - ``ep all``
+     - 309.1
+     - 223.7
+   * - figure tests
+     - 91.6
+     - 79.0
+   * - ``signoff run``
+     - 1,026.8
+     - 575.7
+   * - ``ep pending --check``
+     - 1.7
+     - 1.2
+   * - CI from start to end
+     - 2,281
+     - 1,714
+
+Note that the same round00 decks took 9% more CPU in the second run than in the first, so a machine's state alone moves these figures by about a tenth. Three more things came up while the levers were measured.
+
+* The one-axis refinement stops a table whose worst centre wants an axis that already holds 13 points. inv_16's fall table at tt_n55C_1v80 ended at 10 slews and 13 loads with its worst centre at 0.942 of the bound, where both axes at 13 points left it at 0.856. It is inside the bound, so nothing is left out, but it is the closest table to the bound at any corner.
+* OpenSTA 3.1.0 aborted on an assertion in tests/figures/test_paths.py's black-box run under one caller's environment and passed under another with the same inputs, and it stopped the first CI of a6f9939 in its figure tests. Each OpenSTA session now runs in its own folder with its inputs linked under fixed names and only PATH in its environment, and tests/test_sta.py checks that two callers with different environments start the same session.
+* The gate-load floor moved no fit sweep delay by more than 0.094 ps and no le bench delay by more than 0.099 ps against a 1 ps step at every point, but it carried review point 12 (o211ai_1 C1→Y fall under A1&A2&B1 at 25 °C) from inside the bound to 1.000 of it, and it stands in signoff/pending with that point.

@@ -175,4 +175,4 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 
 `.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit`, the fanout decks and the corner's lumped-load deck of `ep sim`, and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench, the gate-rc bench and the paths bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart, each bench also by stage (an le bench's logic, chain, capacitance and gate-loaded bench runs, with the unit inverter's runs in its bench's stages). It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced. `--built DIR` prices a finished build instead, counting each `ep sim` run that a char file names and the latest run of every other deck, and `--bench KIND` runs only the named bench kinds. A run of `--built DIR --bench gate-rc --bench paths` on this tree's build priced the paths bench at 52.7, 57.5 and 57.6 CPU s at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, and the build's fanout decks at 0.39 to 5.26 CPU s per cell and corner and the lumped loads at 4.43 CPU s per corner.
 
-The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst.
+The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst, and CI's step times before and after the budget's levers in rows 48 and 49.
