@@ -138,14 +138,15 @@ def command_write(arguments):
             print(f"{target}: {len(cells)} models, {sum(len(cell['arcs']) for cell in cells)} specify paths")
     if not views["sdf"]:
         return 0
-    finding, timed = paths.write_views(build, corners)
-    added = sum(vector.reason != paths.vectors.LOWEST for vector in finding.vectors)
-    print(f"{paths.netlist_path(build)}: {len(finding.vectors)} vectors ({added} for conditional side states), "
-          f"{len(finding.unreached)} inputs reach no output, {len(finding.uncovered)} side states uncovered")
-    for corner_name, (count, timed_count, black_boxes) in timed.items():
-        boxes = f", black boxes {', '.join(black_boxes)}" if black_boxes else ""
-        print(f"  {corner_name}: OpenSTA times {timed_count} of {count} vectors{boxes}, "
-              f"SDF {paths.sdf_path(build, corner_name)} read back")
+    for name, timed in paths.write_views(build, corners).items():
+        finding = timed["finding"]
+        added = sum(vector.reason != paths.vectors.LOWEST for vector in finding.vectors)
+        print(f"{timed['netlist']}: {len(finding.vectors)} vectors ({added} for conditional side states), "
+              f"{len(finding.unreached)} inputs reach no output, {len(finding.uncovered)} side states uncovered")
+        for (corner_name, case), (count, timed_count, black_boxes) in timed["corners"].items():
+            boxes = f", black boxes {', '.join(black_boxes)}" if black_boxes else ""
+            read_back = f", SDF {paths.sdf_path(build, corner_name)} read back" if name == paths.COMPARATOR.name else ""
+            print(f"  {corner_name} {case}: OpenSTA times {timed_count} of {count} vectors{boxes}{read_back}")
     return 0
 
 
@@ -225,16 +226,23 @@ def command_bench(arguments):
         return 0
     if arguments.kind == "paths":
         record = paths.run_bench(kit, Path(arguments.build), arguments.config, arguments.pending, arguments.jobs)
-        for name, entry in record["vectors"].items():
-            sta_text = "untimed" if entry["sta_s"] is None else f"{entry['sta_s'] * 1e12:.2f} ps"
-            print(f"# {name}: ngspice {entry['ngspice_s'] * 1e12:.2f} ps, OpenSTA {sta_text}")
-            if "playback" in entry:
-                played = entry["playback"]
-                print(f"#   Icarus {played['icarus_s'] * 1e12:.3f} ps against OpenSTA on the SDF "
-                      f"{played['sta_sdf_s'] * 1e12:.3f} ps, specify models alone {played['specify_s'] * 1e12:.3f} ps")
-        for name in ("sta_vs_spice_worst_pct", "icarus_vs_sta_worst_ps"):
+        for case, timed in record["designs"].items():
+            for name, entry in timed["vectors"].items():
+                sta_text = "untimed" if entry["sta_s"] is None else f"{entry['sta_s'] * 1e12:.2f} ps"
+                hand = f", hand sum {entry['hand']['delay_s'] * 1e12:.2f} ps" if "hand" in entry else ""
+                print(f"# {case}/{name}: ngspice {entry['ngspice_s'] * 1e12:.2f} ps, OpenSTA {sta_text}{hand}")
+                if "playback" in entry:
+                    played = entry["playback"]
+                    print(f"#   Icarus {played['icarus_s'] * 1e12:.3f} ps against OpenSTA on the SDF "
+                          f"{played['sta_sdf_s'] * 1e12:.3f} ps, specify models alone {played['specify_s'] * 1e12:.3f} ps")
+        for case, timed in record["designs"].items():
+            figure = timed["sta_vs_spice_worst_pct"]
+            print(f"# {case}: sta_vs_spice_worst_pct {figure['value']:.3f} set by {figure['vector']} over "
+                  f"{timed['timed']} timed vectors")
+            print(f"{case}_sta_vs_spice_worst_pct = {figure['value']:.6g}")
+        for name in ("sta_vs_spice_worst_pct", "icarus_vs_sta_worst_ps", paths.HAND_ROW):
             figure = record[name]
-            print(f"# {name} set by {figure['vector']} over {record['timed']} timed vectors")
+            print(f"# {name} set by {figure['vector']}")
             print(f"{name} = {figure['value']:.6g}")
         return 0
     if not arguments.cell:

@@ -316,7 +316,9 @@ def read_path_records(folder, lib_folder, corners):
             continue
         try:
             record = json.loads(path.read_text())
-            name, liberty, entries = record["corner"]["name"], record["liberty"]["sha256"], record["vectors"]
+            name, liberty = record["corner"]["name"], record["liberty"]["sha256"]
+            entries = {f"{case}/{vector}": entry for case, timed in record["designs"].items()
+                       for vector, entry in timed["vectors"].items()}
             untimed = {vector for vector, entry in entries.items() if entry["sta_s"] is None}
         except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
             problems.append(f"{path} does not hold a paths bench record: {error!r}")

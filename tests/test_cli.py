@@ -168,8 +168,8 @@ def test_each_view_is_written_when_asked_for(kit, monkeypatch, tmp_path, flags, 
                         or tmp_path / "models.v")
     monkeypatch.setattr(cli.manifest, "record", lambda *arguments: None)
     finding = cli.paths.vectors.Finding((), (), (), (), ())
-    monkeypatch.setattr(cli.paths, "write_views",
-                        lambda *arguments: called["sdf"].append(arguments) or (finding, {}))
+    timed = {"cmp4": {"netlist": tmp_path / "cmp4.v", "finding": finding, "corners": {}}}
+    monkeypatch.setattr(cli.paths, "write_views", lambda *arguments: called["sdf"].append(arguments) or timed)
     monkeypatch.setattr(cli.json, "loads", lambda text: {"cell": "unit", "misses": [], "arcs": []})
     monkeypatch.setattr(cli.Kit, "index_grid", lambda kit, cell: ([1e-10], [1e-15]))
     for corner in ("tt_025C_1v80", "tt_125C_1v80", "tt_n55C_1v80"):

@@ -27,7 +27,7 @@ def test_a_liberty_without_one_mapped_cell_leaves_its_vectors_to_the_pending_lis
     library.write_text(without_cell(built(f"lib/{CORNER}.lib").read_text(), LEFT_OUT))
     target = built("paths/cmp4.v")
     design = netlist.read_verilog(target.read_text())
-    finding = vectors.read_vectors(json.loads(built("paths/vectors.json").read_text()))
+    finding = vectors.read_vectors(json.loads(built("paths/cmp4.vectors.json").read_text()))
     assert LEFT_OUT not in paths.library_cells(library)
     found = sta.run_sta(library, target, paths.TOP, paths.SDC, finding.vectors, tmp_path / "sta", [LEFT_OUT])
     untimed = sorted(name for name, path in found.items() if path is None)
