@@ -1,5 +1,5 @@
-epsilon-sheet fanout of $cell pin $pin at $corner
-* an inv_1 driver into copies of the pin at its side state, each copy loaded by the kit's middle load
+epsilon-sheet fanout of $cell pin $pin from $driver_name with the $weight load at $corner
+* a driver into copies of the pin at its side state, each copy carrying the light or heavy load of its grid
 .include $header
 .temp $temp
 .options $options

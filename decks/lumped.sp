@@ -1,5 +1,5 @@
-epsilon-sheet lumped loads of the inv_1 driver at $corner
-* the driver of the fanout decks into a linear capacitor
+epsilon-sheet lumped loads of the $driver_name driver at $corner
+* a driver of the fanout decks into a linear capacitor
 .include $header
 .temp $temp
 .options $options

@@ -262,37 +262,87 @@ class Cell:
             result[pin] = values
         return result
 
-    def fanout_capacitance(self, charge):
-        """Each pin's delay-matched capacitance and written figure, from its fanout deck and the lumped loads."""
+    def fanout_capacitance(self, charge, by_edge=None):
+        """Each pin's delay-matched capacitance at every fanout deck and written figure, against each driver's
+        lumped loads."""
         vdd = self.corner.vdd
         where = f"{self.name} at {self.corner.name}"
         try:
-            lumped_deck, pins = self.fanout_decks(charge)
-            lumped = fanout.read_lumped(self._run(lumped_deck), vdd, self.conventions,
-                                        f"lumped loads at {self.corner.name}")
+            lumped_decks, pins = self.fanout_decks(charge)
+            ordered = [*lumped_decks.values(), *(deck for _, setups in pins.values() for _, deck, _ in setups)]
+            # one thread per worker, so that a cell's decks share the workers that other cells leave free
+            with ThreadPoolExecutor(max_workers=max(1, self.runner.workers)) as pool:
+                plots = dict(zip((deck.name for deck in ordered), pool.map(self._run, ordered)))
+            lumped = {driver.name: fanout.read_lumped(plots[deck.name], vdd, self.conventions,
+                                                      f"lumped loads of {driver.name} at {self.corner.name}")
+                      for driver, deck in lumped_decks.items()}
+            slews = {driver.name: fanout.read_lumped_slews(plots[deck.name], vdd, self.conventions,
+                                                           f"lumped loads of {driver.name} at {self.corner.name}")
+                     for driver, deck in lumped_decks.items()}
             result = {}
-            for pin, (state, deck, points) in pins.items():
-                delays = fanout.read_fanout(self._run(deck), points, state, vdd, self.conventions,
-                                            f"{where} fanout of {pin}")
-                result[pin] = fanout.matched_capacitance(lumped, delays, charge[pin], f"{where} pin {pin}")
+            for pin, (state, setups) in pins.items():
+                delays = {setup.label: fanout.read_fanout(plots[deck.name], points, state, vdd, self.conventions,
+                                                          f"{where} fanout of {pin} from {setup.label}")
+                          for setup, deck, points in setups}
+                through = None
+                if by_edge is not None:
+                    passing = {setup.label: fanout.read_through(plots[deck.name], points, state, vdd,
+                                                                self.conventions,
+                                                                f"{where} fanout of {pin} from {setup.label}")
+                               for setup, deck, points in setups}
+                    through = (slews, passing, self.copy_delay(state, by_edge))
+                result[pin] = fanout.matched_capacitance(lumped, delays, charge[pin], f"{where} pin {pin}", through)
+                for setup, _, _ in setups:
+                    result[pin]["decks"][setup.label]["load_f"] = fanout.receiver_load(self.kit, self.name,
+                                                                                      setup.weight)
         except fanout.FanoutError as error:
             raise CharacterizationError(str(error)) from error
         return result
 
+    def copy_delay(self, state, by_edge):
+        """The delay of a copy of the pin at a slew and at a deck's load, from this cell's own table.
+
+        The loads of the fanout decks are grid loads, which every refined table keeps, so only the slew is
+        interpolated, and a slew off the table's axis is extrapolated from its end interval, as a timing tool does.
+        """
+        group = next(group for group in self.groups if state in group)
+
+        def delay(weight, edge, slew):
+            output_edge = fanout.copy_edge(state, edge)
+            slews, loads, table, _ = by_edge[output_edge][id(group)]
+            load = fanout.receiver_load(self.kit, self.name, weight)
+            column = [index for index, value in enumerate(loads) if abs(value - load) <= 1e-9 * load]
+            if len(column) != 1:
+                raise fanout.FanoutError(f"{self.name} {state.pin}: the {output_edge} table holds no load "
+                                         f"{load * 1e15:.4g} fF")
+            values = numpy.asarray(table["delay"])[:, column[0]]
+            axis = numpy.asarray(slews)
+            low = min(max(int(numpy.searchsorted(axis, slew, side="right")) - 1, 0), axis.size - 2)
+            fraction = (slew - axis[low]) / (axis[low + 1] - axis[low])
+            return float(values[low] + fraction * (values[low + 1] - values[low]))
+
+        return delay
+
     def fanout_decks(self, charge):
-        """The corner's lumped-load deck, and each pin's state, fanout deck and points."""
-        lumped = fanout.lumped_deck(self.kit, self.corner, self.header)
+        """Each driver's lumped-load deck at the corner, and each pin's state with its fanout decks and points.
+
+        Every deck of a pin is as long as the larger of its two edges' charge needs.
+        """
+        lumped = {driver: fanout.lumped_deck(self.kit, self.corner, self.header, driver) for driver in fanout.DRIVERS}
         pins = {}
         for pin in self.inputs:
             state = fanout.pin_state(self.states, pin)
-            deck, points = fanout.fanout_deck(self.kit, self.corner, self.name, self.header, state, self.output,
-                                              max(charge[pin].values()))
-            pins[pin] = (state, deck, points)
+            setups = []
+            for setup in fanout.SETUPS:
+                deck, points = fanout.fanout_deck(self.kit, self.corner, self.name, self.header, state, self.output,
+                                                  max(charge[pin].values()), setup)
+                setups.append((setup, deck, points))
+            pins[pin] = (state, setups)
         return lumped, pins
 
     def stated_decks(self, data):
         """The decks that a char file's own figures fix, rendered again: the logic run, each edge's first
-        round, the lumped loads and the fanout decks. Later rounds follow from the first ones' results."""
+        round, every driver's lumped loads and every fanout deck. Later rounds follow from the first ones' results."""
         self.truth = {tuple(row["inputs"][pin] for pin in self.inputs): row[self.output] for row in data["truth"]}
         self.states = cells.sensitising_states(self.inputs, self.truth)
         self.groups = self.group_states()
@@ -301,7 +351,8 @@ class Cell:
         firsts = [self.transition_deck(edge, self.round_points(edge, self.first_axes(), active, {}), "round00")
                   for edge in EDGES]
         lumped, pins = self.fanout_decks(data["capacitance"])
-        return [self.logic_deck(), *firsts, lumped, *(deck for _, deck, _ in pins.values())]
+        return [self.logic_deck(), *firsts, *lumped.values(),
+                *(deck for _, setups in pins.values() for _, deck, _ in setups)]
 
     def run(self):
         self.logic()
@@ -312,7 +363,7 @@ class Cell:
         by_edge = {edge: finished[edge][0] for edge in EDGES}
         measured_by_edge = {edge: finished[edge][1] for edge in EDGES}
         charge = self.capacitance(measured_by_edge)
-        fanout_figures = self.fanout_capacitance(charge)
+        fanout_figures = self.fanout_capacitance(charge, by_edge)
         arcs, misses = [], []
         for group in self.groups:
             state = group[0]

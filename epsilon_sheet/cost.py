@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .effort import UNIT_CELL
+from .fanout import SETUPS
+from .paths import DESIGNS
 
 EDGES = ("rise", "fall")
 CELL_STAGES = ("logic", *EDGES)
@@ -13,6 +15,7 @@ LADDER = "ladder"
 FANOUT = "fanout"
 LUMPED = "lumped"
 PATHS = "paths"
+PART = re.compile(r"part\d+")
 BUILD_SINGLES = ("logic", *FIT_STAGES, LADDER, LUMPED)
 LE_BENCH_STAGES = ("logic", "chain", "capacitance", "bench")
 BENCH_STAGES = {"le": LE_BENCH_STAGES, "gate-rc": (LADDER,), "paths": (PATHS,)}
@@ -20,6 +23,7 @@ BENCH_KINDS = tuple(BENCH_STAGES)
 RECORD_KEYS = ("deck", "points", "cpu_s", "peak_mb")
 ROUND = re.compile(r"round\d+(edges)?")
 PIN = re.compile(r"[A-Za-z]\w*")
+FANOUT_SETUPS = tuple(setup.label for setup in SETUPS)
 
 
 class CostError(Exception):
@@ -127,7 +131,9 @@ def split_deck(deck, singles, sweeps, pins=False):
         subject, corner, stage = parts[:3]
     elif len(parts) == 4 and parts[2] in EDGES and parts[3] in sweeps:
         subject, corner, _, stage = parts
-    elif pins and len(parts) == 4 and parts[2] == FANOUT and PIN.fullmatch(parts[3]):
+    elif (pins and len(parts) in (4, 5) and parts[2] == FANOUT and PIN.fullmatch(parts[3])
+          and (len(parts) == 4 or parts[4] in FANOUT_SETUPS)):
+        # A build from before the fanout decks had several drivers named one deck per pin, without a setup
         subject, corner, stage = parts[:3]
     else:
         return None
@@ -145,17 +151,22 @@ def stage_of(deck):
                         f"or SUBJECT/CORNER/FIT with FIT one of {', '.join(FIT_STAGES)}, "
                         f"nor SUBJECT/CORNER/{LADDER}, "
                         f"nor CELL/CORNER/EDGE/SWEEP with SWEEP one of {', '.join(SWEEP_STAGES)}, "
-                        f"nor CELL/CORNER/{FANOUT}/PIN, nor SUBJECT/CORNER/{LUMPED}")
+                        f"nor CELL/CORNER/{FANOUT}/PIN/SETUP with SETUP one of {', '.join(FANOUT_SETUPS)}, "
+                        f"nor CELL/CORNER/{FANOUT}/PIN of an earlier build, nor DRIVER/CORNER/{LUMPED}")
     return found
 
 
 def bench_stage_of(deck):
     """Corner, subject and stage of a deck that an le bench, the gate-rc bench or the paths bench runs."""
     found = split_deck(deck, ("logic", "chain", LADDER, PATHS), ("capacitance", "bench"))
+    parts = str(deck).split("/")
+    if found is None and len(parts) == 4 and all(parts) and PART.fullmatch(parts[3]):
+        found = parts[1], parts[0], PATHS
     if found is None or found[2] not in {stage for stages in BENCH_STAGES.values() for stage in stages}:
         raise CostError(f"deck name {deck!r} is not an le bench deck, which is CELL/CORNER/logic, "
                         f"SUBJECT/CORNER/chain, CELL/CORNER/EDGE/capacitance or CELL/CORNER/EDGE/bench, "
-                        f"nor the gate-rc bench's CELL/CORNER/{LADDER}, nor the paths bench's SUBJECT/CORNER/{PATHS}")
+                        f"nor the gate-rc bench's CELL/CORNER/{LADDER}, nor the paths bench's "
+                        f"DESIGN/CORNER/CASE/partN or SUBJECT/CORNER/{PATHS} of an earlier build")
     return found
 
 
@@ -263,8 +274,8 @@ def tally_bench_stages(runs, kind="le"):
     stages = {}
     for (corner, cell), records in runs.items():
         # an le bench also runs the unit inverter, the gate-rc bench only its own cell's ladders and the
-        # paths bench only its design
-        subjects = (cell, UNIT_CELL) if kind == "le" else (cell,)
+        # paths bench only its designs
+        subjects = {"le": (cell, UNIT_CELL), "paths": (cell, *(design.name for design in DESIGNS))}.get(kind, (cell,))
         for record in records:
             deck_corner, subject, stage = bench_stage_of(record["deck"])
             if stage not in BENCH_STAGES[kind]:
@@ -392,23 +403,29 @@ def price_fits(stages, corners):
 
 
 def price_lumped(stages, corners):
-    """The lumped-load runs at their mean per corner where cells were built, at every corner.
+    """The lumped-load runs of every driver at their mean per corner where cells were built, at every corner.
 
-    A fanned build must hold them at each such corner, since every cell's fanout figures are read against them.
+    A fanned build must hold each driver's run at each such corner, since every cell's fanout figures are read
+    against them.
     """
     if not any(stage in (FANOUT, LUMPED) for _, _, stage in stages):
         return ()
     built = sorted({corner for corner, _, stage in stages if stage in EDGES})
     at = {}
-    for (corner, _, stage), row in stages.items():
+    for (corner, subject, stage), row in stages.items():
         if stage == LUMPED:
-            totals = at.setdefault(corner, Stage())
-            totals.points += row.points
-            totals.cpu_s += row.cpu_s
-    stray = sorted(set(at) - set(built))
+            at.setdefault(subject, {})[corner] = row
+    stray = sorted({corner for runs in at.values() for corner in runs} - set(built))
     if stray:
         raise CostError(f"{LUMPED} runs at {', '.join(stray)} have no transition tables beside them")
-    points, cpu = mean_per_corner(at, built, f"{LUMPED} run")
+    if not at and built:
+        raise CostError(f"no {LUMPED} run at {built[0]}, a corner that the build made, though the build ran "
+                        f"{FANOUT} decks, so its cost per corner is unknown")
+    points = cpu = 0.0
+    for subject, runs in sorted(at.items()):
+        subject_points, subject_cpu = mean_per_corner(runs, built, f"{LUMPED} run of {subject}")
+        points += subject_points
+        cpu += subject_cpu
     return (RunPrice(LUMPED, len(corners), points, cpu),)
 
 

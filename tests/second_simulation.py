@@ -261,25 +261,35 @@ def ladder_delays(folder, splits, branches, links, ramp, temp, vdd=1.8):
     return {edge: values[f"{edge}_ladder"] - values[f"{edge}_shorted"] for edge in ("rise", "fall")}
 
 
-def fanout_delay(folder, cell, pin, sides, copies, pin_edge, slew, load, lumped=None, temp=25.0, vdd=1.8):
-    """inv_1's delay into copies of a cell's pin, each copy loaded by load, or into the capacitor lumped instead.
+def fanout_delay(folder, cell, pin, sides, copies, pin_edge, slew, load, lumped=None, temp=25.0, vdd=1.8,
+                 driver="sky130_fd_sc_hd__inv_1", driver_pin="A", held=()):
+    """A driver's delay into copies of a cell's pin, each copy loaded by load, or into the capacitor lumped instead.
 
-    The copies are separate instances, because ngspice can drop m= on a subcircuit.
+    The driver inverts, and its inputs in held are tied high. The copies are separate instances, because ngspice
+    can drop m= on a subcircuit.
     """
     ramp = slew / SLEW_SHARE
     start = 50e-12
     low, high = (vdd, 0.0) if pin_edge == "rise" else (0.0, vdd)
     step = min(ramp / 50, 1e-12)
     stop = 6e-9
+    supplies = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+    driver_nodes = {**supplies, **{name: "vpwr" for name in held}, driver_pin: "a"}
+    driver_ports = cell_netlist(driver).splitlines()[0].split()[2:]
+    left = [port for port in driver_ports if port not in driver_nodes]
+    if len(left) != 1:
+        raise SecondSimulationError(f"{driver} has ports {left} left after its driven and held inputs and supplies")
+    driver_nodes[left[0]] = "fan"
     ports = cell_netlist(cell).splitlines()[0].split()[2:]
-    lines = [f"inv_1 into {copies} copies of {cell} pin {pin}, pin {pin_edge}", header(temp, vdd).rstrip(),
-             inv_1_netlist(), "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-             f"va a 0 pwl(0 {low:g} {start:g} {low:g} {start + ramp:g} {high:g})",
-             "xdriver a vgnd vnb vpb vpwr fan sky130_fd_sc_hd__inv_1"]
+    lines = [f"{driver.split('__')[-1]} into {copies} copies of {cell} pin {pin}, pin {pin_edge}",
+             header(temp, vdd).rstrip(), cell_netlist(driver), "vvpwr vpwr 0 {vdd}", "vvpb vpb 0 {vdd}",
+             "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"va a 0 pwl(0 {low:g} {start:g} {low:g} {start + ramp:g} {high:g})",
+             f"xdriver {' '.join(driver_nodes[port] for port in driver_ports)} {driver}"]
     if lumped is None:
-        lines.append(cell_netlist(cell))
+        if cell != driver:
+            lines.append(cell_netlist(cell))
         for index in range(copies):
-            nodes = {pin: "fan", "VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+            nodes = {**supplies, pin: "fan"}
             nodes.update({side: f"side_{side.lower()}" for side in sides})
             output = [port for port in ports if port not in nodes]
             if len(output) != 1:
@@ -294,5 +304,6 @@ def fanout_delay(folder, cell, pin, sides, copies, pin_edge, slew, load, lumped=
     lines += [f".tran {step:g} {stop:g} 0 {step:g}",
               f".meas tran delay trig v(a) val={vdd / 2:g} {input_edge}=1 targ v(fan) val={vdd / 2:g} {pin_edge}=1",
               ".end"]
-    values = run("\n".join(lines) + "\n", folder, f"fanout_{cell}_{pin}_{pin_edge}_{copies}_{'lumped' if lumped else 'copies'}")
+    name = f"fanout_{driver.split('__')[-1]}_{cell}_{pin}_{pin_edge}_{copies}_{'lumped' if lumped else 'copies'}"
+    values = run("\n".join(lines) + "\n", folder, name)
     return values["delay"]

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from epsilon_sheet import cells, characterize, decks, measure, tables
+from epsilon_sheet import cells, characterize, decks, fanout, measure, tables
 from epsilon_sheet.characterize import Cell, CharacterizationError
 from epsilon_sheet.decks import input_edge
 from epsilon_sheet.config import Corner
@@ -459,8 +459,22 @@ def full_run(tmp_path, bumps, name="fake_inv"):
     cell.sweep = sweep
     cell._run = lambda deck: operating_points(cell, lambda bits: (-1e-12, -1e-12, {}))
     # the fanout decks drive the pin from the kit's inv_1, which the fake kit does not hold
-    cell.fanout_capacitance = lambda charge: {pin: dict(edges) for pin, edges in charge.items()}
+    def fanout_capacitance(charge, by_edge=None):
+        sweep.fanout_tables = by_edge
+        return {pin: dict(edges) for pin, edges in charge.items()}
+
+    cell.fanout_capacitance = fanout_capacitance
     return cell.run(), sweep
+
+
+def test_the_fanout_figures_are_judged_through_the_cells_own_tables(tmp_path):
+    data, sweep = full_run(tmp_path, {})
+    tables_by_edge = sweep.fanout_tables
+    assert set(tables_by_edge) == {"rise", "fall"}
+    for edge in ("rise", "fall"):
+        (slews, loads, table, _), = tables_by_edge[edge].values()
+        assert (slews, loads) == (data["arcs"][0][edge]["slews_s"], data["arcs"][0][edge]["loads_f"])
+        assert table["delay"].tolist() == data["arcs"][0][edge]["delay_s"]
 
 
 @pytest.mark.parametrize("larger_first", [True, False])
@@ -593,3 +607,163 @@ def test_a_pin_of_several_side_states_gets_a_group_with_its_when_for_each(tmp_pa
                      ("B1", "!A1&!A2", "negative_unate", ["!A1&!A2"]),
                      ("B1", "!A1&A2", "negative_unate", ["!A1&A2"]),
                      ("B1", "A1&!A2", "negative_unate", ["A1&!A2"])]
+
+
+# fanout decks
+
+NAND2_1 = "sky130_fd_sc_hd__nand2_1"
+
+
+def kit_cell(tmp_path, kit, name):
+    cell = Cell(kit, CORNER, name, None, tmp_path)
+    cell.states = cells.sensitising_states(cell.inputs, kit.functional_outputs(name, cell.inputs, cell.output))
+    return cell
+
+
+def fanout_texts(cell, charge):
+    lumped, pins = cell.fanout_decks(charge)
+    return {deck.name: deck.text for _, setups in pins.values() for _, deck, _ in setups}
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_a_fanout_decks_window_is_set_by_the_larger_of_its_two_edges_charge(tmp_path, kit, larger):
+    cell = kit_cell(tmp_path, kit, NAND2_1)
+    smaller = "fall" if larger == "rise" else "rise"
+    uneven = {pin: {f"{larger}_f": 9.0 * FEMTO, f"{smaller}_f": 2.0 * FEMTO} for pin in cell.inputs}
+    found = fanout_texts(cell, uneven)
+    assert found == fanout_texts(cell, {pin: {"rise_f": 9.0 * FEMTO, "fall_f": 9.0 * FEMTO} for pin in cell.inputs})
+    shorter = fanout_texts(cell, {pin: {"rise_f": 2.0 * FEMTO, "fall_f": 2.0 * FEMTO} for pin in cell.inputs})
+    assert set(shorter) == set(found) and all(shorter[name] != text for name, text in found.items())
+
+
+def test_every_driver_lumped_deck_and_fanout_deck_is_stated(tmp_path, kit):
+    cell = kit_cell(tmp_path, kit, NAND2_1)
+    truth = kit.functional_outputs(NAND2_1, cell.inputs, cell.output)
+    data = {"truth": [{"inputs": dict(zip(cell.inputs, bits)), "Y": value} for bits, value in truth.items()],
+            "capacitance": {pin: {"rise_f": 2.3 * FEMTO, "fall_f": 2.2 * FEMTO} for pin in cell.inputs}}
+    names = [deck.name for deck in cell.stated_decks(data)]
+    where = f"{NAND2_1}/{CORNER.name}"
+    assert names[:3] == [f"{where}/logic", f"{where}/rise/round00", f"{where}/fall/round00"]
+    assert names[3:6] == [f"{driver.cell}/{CORNER.name}/lumped" for driver in fanout.DRIVERS]
+    assert names[6:] == [f"{where}/fanout/{pin}/{setup.label}" for pin in ("A", "B") for setup in fanout.SETUPS]
+    assert len(names) == 18
+
+
+class Workers:
+    workers = 3
+
+
+@pytest.mark.parametrize("through", [False, True], ids=["driver only", "through the copies"])
+def test_fanout_capacitance_reads_each_pins_six_decks_against_their_drivers_lumped_loads(tmp_path, kit, monkeypatch,
+                                                                                        through):
+    cell = kit_cell(tmp_path, kit, "sky130_fd_sc_hd__inv_1")
+    loads = numpy.array(fanout.LUMPED_LOADS)
+    slopes = {driver.name: number + 1.0 for number, driver in enumerate(fanout.DRIVERS)}
+    copy_ps = 20.0
+
+    def delays_of(name, offset_ps=0.0):
+        """Each driver's own lumped delays, and copies that act as 3 fF behind a light load and 2 fF behind a
+        heavy one."""
+        if name.endswith("/lumped"):
+            driver = name.split("/")[0].split("__")[-1]
+            return {edge: 10 * PICO + slopes[driver] * PICO / FEMTO * loads for edge in fanout.EDGES}
+        driver, weight = name.split("/")[-1].split("-")
+        per_copy = (3.0 if weight == "light" else 2.0) * FEMTO
+        return {(edge, count): (10 + offset_ps) * PICO + slopes[driver] * PICO / FEMTO * count * per_copy
+                for edge in fanout.EDGES for count in fanout.FANOUTS}
+
+    cell.runner = Workers()
+    ran, tables_asked = [], []
+    cell._run = lambda deck: ran.append(deck.name) or deck.name
+    monkeypatch.setattr(fanout, "read_lumped", lambda name, *arguments: delays_of(name))
+    monkeypatch.setattr(fanout, "read_fanout", lambda name, *arguments: delays_of(name))
+    monkeypatch.setattr(fanout, "read_lumped_slews", lambda name, *arguments: {
+        edge: numpy.full(len(loads), 50 * PICO) for edge in fanout.EDGES})
+    # each copy adds 20 ps at any slew, so that the through errors stay below the driver's
+    monkeypatch.setattr(fanout, "read_through", lambda name, *arguments: delays_of(name, copy_ps))
+    monkeypatch.setattr(cell, "copy_delay", lambda state, by_edge: tables_asked.append((state, by_edge)) or (
+        lambda weight, edge, slew: copy_ps * PICO))
+    by_edge = {"rise": {}, "fall": {}} if through else None
+    result = cell.fanout_capacitance({"A": {"rise_f": 2.5 * FEMTO, "fall_f": 2.5 * FEMTO}}, by_edge)
+    assert sorted(ran) == sorted([f"{driver.cell}/{CORNER.name}/lumped" for driver in fanout.DRIVERS]
+                                 + [f"{cell.name}/{CORNER.name}/fanout/A/{setup.label}" for setup in fanout.SETUPS])
+    _, grid = kit.index_grid(cell.name)
+    for setup in fanout.SETUPS:
+        deck = result["A"]["decks"][setup.label]
+        expected = 3.0 if setup.weight == "light" else 2.0
+        assert deck["fanouts"]["4"]["rise_f"] / FEMTO == pytest.approx(expected, rel=1e-9, abs=0)
+        assert deck["load_f"] == (grid[0] if setup.weight == "light" else grid[-2])
+    if not through:
+        assert tables_asked == []
+        # 2.5 fF lies halfway between the light decks' 3 fF and the heavy decks' 2 fF
+        for edge in fanout.EDGES:
+            assert result["A"][edge]["written"] == "charge"
+            assert "through_worst_pct" not in result["A"][edge]["candidates"]["charge"]
+        return
+    assert tables_asked == [(cell.states[0], by_edge)]
+    for edge in fanout.EDGES:
+        candidates = result["A"][edge]["candidates"]
+        assert set(candidates) == {"charge", fanout.LEAST, *(setup.label for setup in fanout.SETUPS)}
+        for candidate in candidates.values():
+            assert 0 < candidate["through_worst_pct"] < candidate["driver_worst_pct"] == candidate["worst_pct"]
+        # the searched figure balances the light decks against the heavy ones better than 2.5 fF does
+        assert result["A"][edge]["written"] == fanout.LEAST
+        assert 2.0 < result["A"][f"{edge}_f"] / FEMTO < 3.0
+
+
+# copy delays from the cell's own tables
+
+TABLE_SLEWS = [10 * PICO, 40 * PICO, 100 * PICO, 400 * PICO, 1000 * PICO]
+# refined loads, so that the grid's 10 fF is the table's third column and not its second
+TABLE_LOADS = [1 * FEMTO, 4 * FEMTO, 10 * FEMTO, 40 * FEMTO, 100 * FEMTO]
+TABLE_PS = [[12.0, 15.0, 21.0, 48.0, 101.0],
+            [17.0, 20.5, 27.0, 55.0, 109.0],
+            [25.0, 29.0, 36.5, 66.0, 122.0],
+            [58.0, 63.0, 72.0, 104.0, 163.0],
+            [121.0, 127.0, 137.5, 173.0, 236.0]]
+# the fall table lies 500 ps above the rise table
+FALL_PS = 500.0
+
+
+def copy_tables(cell, kept=range(len(TABLE_LOADS))):
+    group, = cell.groups
+    loads = [TABLE_LOADS[column] for column in kept]
+    rise = numpy.array(TABLE_PS)[:, list(kept)] * PICO
+    return {"rise": {id(group): (TABLE_SLEWS, loads, {"delay": rise}, [])},
+            "fall": {id(group): (TABLE_SLEWS, loads, {"delay": rise + FALL_PS * PICO}, [])}}
+
+
+def copy_cell(tmp_path, name):
+    cell = open_cell(tmp_path, name, FakeKit(SLEWS, LOADS))
+    cell.states = cells.sensitising_states(cell.inputs, {(0,): RULES[name]({"A": 0}), (1,): RULES[name]({"A": 1})})
+    cell.groups = cell.group_states()
+    return cell
+
+
+# The light load is the grid's 1 fF (column 0) and the heavy load its 10 fF (column 2).
+@pytest.mark.parametrize("weight, slew_ps, delay_ps", [
+    ("light", 100, 25.0), ("heavy", 100, 36.5), ("heavy", 1000, 137.5),
+    # between 40 and 100 ps
+    ("light", 70, 21.0), ("heavy", 70, 31.75),
+    # in the last interval
+    ("light", 700, 89.5), ("heavy", 700, 104.75),
+    # below the first slew along the first interval, and above the last along the last
+    ("light", 4, 11.0), ("heavy", 4, 19.8), ("light", 1300, 152.5), ("heavy", 1300, 170.25),
+])
+@pytest.mark.parametrize("name, pin_edge, output_edge", [
+    ("fake_inv", "rise", "fall"), ("fake_inv", "fall", "rise"), ("fake_buf", "rise", "rise"),
+    ("fake_buf", "fall", "fall")])
+def test_a_copy_delay_is_read_at_the_decks_grid_load_and_interpolated_in_slew(
+        tmp_path, weight, slew_ps, delay_ps, name, pin_edge, output_edge):
+    cell = copy_cell(tmp_path, name)
+    delay = cell.copy_delay(cell.states[0], copy_tables(cell))
+    expected = delay_ps + (FALL_PS if output_edge == "fall" else 0.0)
+    assert delay(weight, pin_edge, slew_ps * PICO) / PICO == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_a_copy_table_without_the_decks_load_fails(tmp_path):
+    cell = copy_cell(tmp_path, "fake_inv")
+    delay = cell.copy_delay(cell.states[0], copy_tables(cell, kept=(0, 1, 3, 4)))
+    assert delay("light", "rise", 100 * PICO) / PICO == pytest.approx(25.0 + FALL_PS, rel=1e-9, abs=0)
+    with pytest.raises(fanout.FanoutError, match="the fall table holds no load 10 fF"):
+        delay("heavy", "rise", 100 * PICO)

@@ -961,23 +961,38 @@ def test_gate_rc_entry_without_a_cell_option_runs_its_cell(tmp_path, tool):
 PINS = {CHEAP: ("A",), DEAR: ("A",), SWEPT: ("A", "B", "C")}
 
 
-def fanout_record(cell, corner, pin, cpu_s):
-    return {"deck": f"{cell}/{corner}/fanout/{pin}", "points": 8, "cpu_s": cpu_s, "peak_mb": 26.0, "finished": 0.0}
+SETUPS = ("inv_1-light", "inv_1-heavy", "nand3_2-light", "nand3_2-heavy", "inv_16-light", "inv_16-heavy")
+DRIVERS = (CHEAP, "sky130_fd_sc_hd__nand3_2", DEAR)
 
 
-def lumped_record(corner, cpu_s):
-    return {"deck": f"{CHEAP}/{corner}/lumped", "points": 200, "cpu_s": cpu_s, "peak_mb": 19.8, "finished": 0.0}
+def fanout_record(cell, corner, pin, cpu_s, setup=None):
+    deck = f"{cell}/{corner}/fanout/{pin}" + (f"/{setup}" if setup else "")
+    return {"deck": deck, "points": 8, "cpu_s": cpu_s, "peak_mb": 26.0, "finished": 0.0}
+
+
+def lumped_record(corner, cpu_s, driver=CHEAP):
+    return {"deck": f"{driver}/{corner}/lumped", "points": 100, "cpu_s": cpu_s, "peak_mb": 19.8, "finished": 0.0}
 
 
 def build_fanout(records, cell, corner, cpu_s):
     for pin in PINS[cell]:
-        records.append(fanout_record(cell, corner, pin, cpu_s / len(PINS[cell])))
+        for setup in SETUPS:
+            records.append(fanout_record(cell, corner, pin, cpu_s / len(PINS[cell]) / len(SETUPS), setup))
+
+
+def build_lumped(records, corner, cpu_s):
+    """Each driver's lumped loads, which share cpu_s as 1, 2 and 3 parts."""
+    for part, driver in enumerate(DRIVERS, 1):
+        records.append(lumped_record(corner, cpu_s * part / 6, driver))
 
 
 @pytest.mark.parametrize("deck, stage", [
+    (f"{SWEPT}/{CORNERS[0]}/fanout/A/inv_1-light", (CORNERS[0], SWEPT, "fanout")),
+    (f"{SWEPT}/{CORNERS[0]}/fanout/C1/nand3_2-heavy", (CORNERS[0], SWEPT, "fanout")),
+    (f"{SWEPT}/{CORNERS[0]}/fanout/B1/inv_16-light", (CORNERS[0], SWEPT, "fanout")),
     (f"{SWEPT}/{CORNERS[0]}/fanout/A", (CORNERS[0], SWEPT, "fanout")),
-    (f"{SWEPT}/{CORNERS[0]}/fanout/C1", (CORNERS[0], SWEPT, "fanout")),
     (f"{CHEAP}/{CORNERS[1]}/lumped", (CORNERS[1], CHEAP, "lumped")),
+    (f"{DEAR}/{CORNERS[1]}/lumped", (CORNERS[1], DEAR, "lumped")),
 ])
 def test_fanout_and_lumped_decks_are_stages_of_their_own(tmp_path, deck, stage):
     assert cost.stage_of(deck) == stage
@@ -990,13 +1005,13 @@ def test_fanout_and_lumped_decks_are_stages_of_their_own(tmp_path, deck, stage):
 def test_fanout_decks_of_a_cell_share_one_row():
     records = []
     build_fanout(records, SWEPT, CORNERS[0], 3.0)
-    records.append(lumped_record(CORNERS[0], 4.6))
+    build_lumped(records, CORNERS[0], 4.8)
     stages = cost.tally(records)
     fanout = stages[(CORNERS[0], SWEPT, "fanout")]
-    assert (fanout.decks, fanout.points, fanout.cpu_s * 1000) == (3, 24, pytest.approx(3000.0))
-    lumped = stages[(CORNERS[0], CHEAP, "lumped")]
-    assert (lumped.decks, lumped.points, lumped.cpu_s * 1000) == (1, 200, pytest.approx(4600.0))
-    assert set(stages) == {(CORNERS[0], SWEPT, "fanout"), (CORNERS[0], CHEAP, "lumped")}
+    assert (fanout.decks, fanout.points, fanout.cpu_s * 1000) == (18, 144, pytest.approx(3000.0))
+    lumped = stages[(CORNERS[0], DEAR, "lumped")]
+    assert (lumped.decks, lumped.points, lumped.cpu_s * 1000) == (1, 100, pytest.approx(2400.0))
+    assert set(stages) == {(CORNERS[0], SWEPT, "fanout"), *((CORNERS[0], driver, "lumped") for driver in DRIVERS)}
 
 
 @pytest.mark.parametrize("deck", [
@@ -1010,6 +1025,12 @@ def test_fanout_decks_of_a_cell_share_one_row():
     f"/{CORNERS[0]}/fanout/A",
     f"{DEAR}/{CORNERS[0]}/rise/fanout",
     f"{DEAR}/{CORNERS[0]}/fanouts/A",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/inv_2-light",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/inv_1-middle",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/inv_1_light",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/inv_1-light/round00",
+    f"{DEAR}/{CORNERS[0]}/fanout/A/",
+    f"{DEAR}/{CORNERS[0]}/fanout/inv_1-light",
     f"{CHEAP}/{CORNERS[0]}/lumped/round00",
     f"{CHEAP}/{CORNERS[0]}/fall/lumped",
     f"{CHEAP}/{CORNERS[0]}/Lumped",
@@ -1017,7 +1038,10 @@ def test_fanout_decks_of_a_cell_share_one_row():
     f"/{CORNERS[0]}/lumped",
 ])
 def test_garbled_fanout_or_lumped_deck_is_rejected(tmp_path, deck):
-    with pytest.raises(cost.CostError, match="nor CELL/CORNER/fanout/PIN, nor SUBJECT/CORNER/lumped"):
+    message = ("nor CELL/CORNER/fanout/PIN/SETUP with SETUP one of inv_1-light, inv_1-heavy, nand3_2-light, "
+               "nand3_2-heavy, inv_16-light, inv_16-heavy, nor CELL/CORNER/fanout/PIN of an earlier build, "
+               "nor DRIVER/CORNER/lumped")
+    with pytest.raises(cost.CostError, match=message):
         cost.stage_of(deck)
     (tmp_path / "good.json").write_text(json.dumps(fanout_record(DEAR, CORNERS[0], "A", 1.0)))
     (tmp_path / "bad.json").write_text(json.dumps(dict(fanout_record(DEAR, CORNERS[0], "A", 1.0), deck=deck)))
@@ -1036,7 +1060,8 @@ def fanned_build(tmp_path, dear, cheap, reverse=False):
     build_fanout(records, CHEAP, cheap, 0.3)
     build_fanout(records, DEAR, dear, 14.0)
     build_fanout(records, DEAR, cheap, 2.0)
-    records += [lumped_record(dear, 10.0), lumped_record(cheap, 4.0)]
+    build_lumped(records, dear, 10.0)
+    build_lumped(records, cheap, 4.0)
     if reverse:
         records.reverse()
     return char, records
@@ -1051,19 +1076,19 @@ def test_fanout_and_lumped_are_priced_at_every_corner_in_both_orders(tmp_path, d
     # the means 0.5 s and 8.0 s, where either corner alone would give 0.7 s or 0.3 s and 14 s or 2 s
     assert cells[CHEAP].fanout_cpu_s * 1000 == pytest.approx(500.0)
     assert cells[DEAR].fanout_cpu_s * 1000 == pytest.approx(8000.0)
-    assert (cells[CHEAP].fanout_points, cells[DEAR].fanout_points) == (8.0, 8.0)
+    assert (cells[CHEAP].fanout_points, cells[DEAR].fanout_points) == (48.0, 48.0)
     # 3 corners of 0.5 s and 0.5 s of cell, and of 21.2 s and 8.0 s
     assert cells[CHEAP].cpu_s * 1000 == pytest.approx(3000.0)
     assert cells[DEAR].cpu_s * 1000 == pytest.approx(87600.0)
     assert cells[DEAR].cpu_s * 1000 != pytest.approx(3 * 35200.0, abs=1.0)
     assert cells[DEAR].cpu_s * 1000 != pytest.approx(3 * 23200.0, abs=1.0)
     (lumped,) = prediction.lumped
-    assert (lumped.stage, lumped.corners, lumped.points) == ("lumped", 3, 600.0)
+    assert (lumped.stage, lumped.corners, lumped.points) == ("lumped", 3, 900.0)
     assert lumped.cpu_per_corner * 1000 == pytest.approx(7000.0)
     assert lumped.cpu_s * 1000 != pytest.approx(30000.0, abs=1.0)
     assert lumped.cpu_s * 1000 != pytest.approx(12000.0, abs=1.0)
     assert prediction.build_cpu_s * 1000 == pytest.approx(3000.0 + 87600.0 + 21000.0)
-    assert prediction.build_points == pytest.approx(3 * (42 + 8) + 3 * (308 + 8) + 600, abs=1e-9)
+    assert prediction.build_points == pytest.approx(3 * (42 + 48) + 3 * (308 + 48) + 900, abs=1e-9)
     assert [cell.cell for cell in prediction.cells] == [CHEAP, DEAR]
 
 
@@ -1080,24 +1105,25 @@ def test_unfanned_build_is_priced_as_before(tmp_path):
 @pytest.mark.parametrize("lacks", [CORNERS[0], CORNERS[1]])
 def test_fanout_missing_at_a_built_corner_fails(tmp_path, lacks):
     char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
-    records = [item for item in records if item["deck"] != f"{DEAR}/{lacks}/fanout/A"]
+    records = [item for item in records if not item["deck"].startswith(f"{DEAR}/{lacks}/fanout/A/")]
     with pytest.raises(cost.CostError, match=f"{DEAR} at {lacks}: no fanout points recorded, though the build"):
         cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
 
 
 def test_fanout_of_no_points_fails(tmp_path):
     char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
-    records = [dict(item, points=0) if item["deck"] == f"{CHEAP}/{CORNERS[1]}/fanout/A" else item
+    records = [dict(item, points=0) if item["deck"].startswith(f"{CHEAP}/{CORNERS[1]}/fanout/A/") else item
                for item in records]
     with pytest.raises(cost.CostError, match=f"{CHEAP} at {CORNERS[1]}: no fanout points"):
         cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
 
 
 @pytest.mark.parametrize("ran, lacks", [(CORNERS[0], CORNERS[1]), (CORNERS[1], CORNERS[0])])
-def test_lumped_missing_at_a_built_corner_fails(tmp_path, ran, lacks):
+@pytest.mark.parametrize("driver", DRIVERS)
+def test_lumped_missing_at_a_built_corner_fails(tmp_path, ran, lacks, driver):
     char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
-    records = [item for item in records if item["deck"] != f"{CHEAP}/{lacks}/lumped"]
-    message = f"no lumped run at {lacks}, a corner that the build made, though it ran at {ran}"
+    records = [item for item in records if item["deck"] != f"{driver}/{lacks}/lumped"]
+    message = f"no lumped run of {driver} at {lacks}, a corner that the build made, though it ran at {ran}"
     with pytest.raises(cost.CostError, match=message):
         cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
 
@@ -1109,6 +1135,13 @@ def test_lumped_without_fanout_fails(tmp_path):
     records.append(lumped_record(CORNERS[0], 4.0))
     with pytest.raises(cost.CostError, match=f"{CHEAP} at {CORNERS[0]}: no fanout points"):
         cost.predict(cost.tally(records), char, CORNERS, [CHEAP])
+
+
+def test_no_lumped_run_at_all_fails(tmp_path):
+    char, records = fanned_build(tmp_path, CORNERS[0], CORNERS[1])
+    records = [item for item in records if not item["deck"].endswith("/lumped")]
+    with pytest.raises(cost.CostError, match=f"no lumped run at {CORNERS[0]}, a corner that the build made"):
+        cost.predict(cost.tally(records), char, CORNERS, [CHEAP, DEAR])
 
 
 def test_lumped_at_a_corner_without_tables_fails(tmp_path):
@@ -1132,11 +1165,11 @@ def test_fanout_and_lumped_are_printed_in_the_build(tmp_path, tool, capsys):
     assert printed[0].endswith("CPU per point and each cell's fanout decks and lumped-load run at its mean CPU per "
                                "built corner")
     assert printed[1].split()[-4:] == ["s", "points", "CPU", "min"]
-    assert printed[2].split() == [CHEAP, "2", "20.0", "10.0", "0.10", "0.50", "150", "0.05"]
-    assert printed[3].split() == [DEAR, "6", "50.0", "70.0", "0.20", "8.00", "948", "1.46"]
+    assert printed[2].split() == [CHEAP, "2", "20.0", "10.0", "0.10", "0.50", "270", "0.05"]
+    assert printed[3].split() == [DEAR, "6", "50.0", "70.0", "0.20", "8.00", "1068", "1.46"]
     heading = printed.index(next(line for line in printed if line.startswith("lumped loads")))
-    assert printed[heading + 1].split() == ["lumped", "3", "7.00", "600", "0.35"]
-    assert printed[heading + 2].split() == ["total", "8", "1698", "1.86"]
+    assert printed[heading + 1].split() == ["lumped", "3", "7.00", "900", "0.35"]
+    assert printed[heading + 2].split() == ["total", "8", "2238", "1.86"]
     assert "1.9 CPU minutes, 0.9 minutes on 2 cores, for the build of 2 cells and the lumped loads at 3 corners" in printed
     assert "fanout and lumped-load runs not priced, because none were built" not in printed
 
@@ -1181,7 +1214,7 @@ def test_paths_bench_run_of_another_corner_or_kind_fails(deck, message):
     f"cmp4/{CORNERS[0]}/rise/paths",
 ])
 def test_garbled_paths_deck_is_rejected(deck):
-    with pytest.raises(cost.CostError, match="nor the paths bench's SUBJECT/CORNER/paths"):
+    with pytest.raises(cost.CostError, match="nor the paths bench's DESIGN/CORNER/CASE/partN or SUBJECT/CORNER/paths"):
         cost.bench_stage_of(deck)
     with pytest.raises(cost.CostError, match="is not an le bench deck"):
         cost.tally_benches({(CORNERS[0], "cmp4"): [dict(paths_record(CORNERS[0], 1.0), deck=deck)]}, "paths")
@@ -1280,7 +1313,8 @@ def test_paths_bench_runs_on_every_cell_at_each_built_corner(tmp_path, tool, cap
                                             ((DEAR, CHEAP), ["bench", "paths"]))
     assert (runs, ladders) == ({}, {})
     assert {key: [item["deck"] for item in records] for key, records in timed.items()} == {
-        (CORNERS[0], "cmp4"): [f"cmp4/{CORNERS[0]}/paths"], (CORNERS[2], "cmp4"): [f"cmp4/{CORNERS[2]}/paths"]}
+        (CORNERS[0], "cmp4+chains"): [f"cmp4/{CORNERS[0]}/paths"],
+        (CORNERS[2], "cmp4+chains"): [f"cmp4/{CORNERS[2]}/paths"]}
     folder = build / "bench_runs" / CORNERS[2] / "paths"
     seen = json.loads((folder / "seen.json").read_text())
     assert seen["SIGNOFF_HEADER"] == str(build / "models" / "tt.spice")
@@ -1290,8 +1324,9 @@ def test_paths_bench_runs_on_every_cell_at_each_built_corner(tmp_path, tool, cap
     netlist = Path(seen["SIGNOFF_NETLIST"])
     assert [line for line in netlist.read_text().splitlines() if line.startswith(".subckt")] == [
         f".subckt {DEAR} A VGND VNB VPB VPWR Y", f".subckt {CHEAP} A VGND VNB VPB VPWR Y"]
-    assert f"paths bench cmp4 at {CORNERS[2]}: sta_vs_spice_worst_pct = 6.8" in capsys.readouterr().out
-    assert cost.tally_benches(timed, "paths")[(CORNERS[2], "cmp4")].points == 5
+    assert (f"paths bench cmp4+chains at {CORNERS[2]}: sta_vs_spice_worst_pct = 6.8, le_path_worst_pct not given"
+            in capsys.readouterr().out)
+    assert cost.tally_benches(timed, "paths")[(CORNERS[2], "cmp4+chains")].points == 5
 
 
 def test_failing_paths_bench_fails_the_cost_by_corner(tmp_path, tool, capsys):
@@ -1303,7 +1338,7 @@ def test_failing_paths_bench_fails_the_cost_by_corner(tmp_path, tool, capsys):
         tool.run_benches(fake_ep(tmp_path, "paths"), arguments, build, corners, [DEAR], None,
                          ((CHEAP,), ["bench", "paths"]))
     assert (build / "bench_runs" / CORNERS[1] / DEAR / "ep" / "cache" / "a.json").exists()
-    assert f"paths bench cmp4 at {CORNERS[1]} exited 3" in capsys.readouterr().out
+    assert f"paths bench cmp4+chains at {CORNERS[1]} exited 3" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text, message", [
@@ -1419,3 +1454,20 @@ def test_built_cache_without_char_files_or_times_fails(tmp_path):
         cost.build_runs(cache, char)
     with pytest.raises(cost.CostError, match="no run records"):
         cost.build_runs(tmp_path / "empty", char)
+
+
+def test_the_paths_bench_decks_of_each_design_part_are_tallied_as_paths():
+    assert cost.bench_stage_of(f"chains/{CORNERS[0]}/chains_300ps/part2") == (CORNERS[0], "chains", "paths")
+    assert cost.bench_stage_of(f"cmp4/{CORNERS[0]}/cmp4/part0") == (CORNERS[0], "cmp4", "paths")
+    for deck in (f"chains/{CORNERS[0]}/chains_300ps/piece2", f"chains/{CORNERS[0]}/chains_300ps/part",
+                 f"/{CORNERS[0]}/chains_300ps/part2"):
+        with pytest.raises(cost.CostError, match="is not an le bench deck"):
+            cost.bench_stage_of(deck)
+    records = [dict(paths_record(CORNERS[0], 60.2), deck=f"chains/{CORNERS[0]}/chains_50ps/part0"),
+               dict(paths_record(CORNERS[0], 40.0), deck=f"cmp4/{CORNERS[0]}/cmp4/part0")]
+    timed = cost.tally_benches({(CORNERS[0], "cmp4"): records}, "paths")
+    assert timed[(CORNERS[0], "cmp4")].decks == 2
+    assert timed[(CORNERS[0], "cmp4")].cpu_s == pytest.approx(100.2, rel=1e-12, abs=0)
+    stray = [dict(paths_record(CORNERS[0], 1.0), deck=f"inv_1/{CORNERS[0]}/chains_50ps/part0")]
+    with pytest.raises(cost.CostError, match="belongs to another corner or cell"):
+        cost.tally_benches({(CORNERS[0], "cmp4"): stray}, "paths")

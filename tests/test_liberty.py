@@ -309,6 +309,10 @@ BAD_CELLS = [
      "sky130_fd_sc_hd__nand3_2 fanout_capacitance A rise_f: value nan is not finite"),
     ("negative fanout figure", 0, lambda cell: cell["fanout_capacitance"]["A"].__setitem__("fall_f", -1e-15),
      "sky130_fd_sc_hd__inv_1 fanout_capacitance A: fall_f must be positive"),
+    ("zero fanout figure", 1, lambda cell: cell["fanout_capacitance"]["C"].__setitem__("rise_f", 0.0),
+     "sky130_fd_sc_hd__nand3_2 fanout_capacitance C: rise_f must be positive"),
+    ("zero pin charge", 0, lambda cell: cell["capacitance"]["A"].__setitem__("fall_f", 0.0),
+     "sky130_fd_sc_hd__inv_1 capacitance A: fall_f must be positive"),
     ("no leakage states", 0, lambda cell: cell.__setitem__("leakage", []),
      "sky130_fd_sc_hd__inv_1 leakage: no input states given"),
 ]
@@ -351,4 +355,9 @@ def test_axis_just_ascending_passes():
 def test_header_states_which_capacitance_the_pins_hold():
     head = render().split("library (", 1)[0]
     assert f"/* {CAPACITANCE_RULE} */" in head
-    assert "whichever of two figures" in CAPACITANCE_RULE and "*/" not in CAPACITANCE_RULE
+    for words in ("keeps the worst relative error least, in a driver's delay and in the delay from the driver's input "
+                  "to the copies' output", "the copy's own table delay at the driver's slew",
+                  "An exact tie keeps the charge"):
+        assert words in CAPACITANCE_RULE
+    assert "*/" not in CAPACITANCE_RULE
+    assert head.count("/*") == head.count("*/") == 2

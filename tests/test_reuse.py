@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from epsilon_sheet import cli, manifest
+from epsilon_sheet import cli, fanout, manifest
 from epsilon_sheet.characterize import Cell, char_path, reused
 from epsilon_sheet.config import Corner
 from epsilon_sheet.runner import Runner
@@ -11,6 +11,9 @@ from epsilon_sheet.runner import Runner
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 INV_1 = "sky130_fd_sc_hd__inv_1"
 FEMTO = 1e-15
+STATED = [f"{INV_1}/{CORNER.name}/{deck}" for deck in ("logic", "rise/round00", "fall/round00")] \
+    + [f"{driver.cell}/{CORNER.name}/lumped" for driver in fanout.DRIVERS] \
+    + [f"{INV_1}/{CORNER.name}/fanout/A/{setup.label}" for setup in fanout.SETUPS]
 
 
 def never(decks):
@@ -38,18 +41,15 @@ def test_a_char_file_whose_entry_sources_and_digests_match_is_reused_as_it_stand
     runner, path, data = stated
     found, reason = reused(kit, CORNER, INV_1, runner, tmp_path)
     assert found == data
-    assert "5 deck digests match" in reason
-    names = {run["deck"] for run in data["runs"]}
-    assert {f"{INV_1}/{CORNER.name}/logic", f"{INV_1}/{CORNER.name}/rise/round00",
-            f"{INV_1}/{CORNER.name}/fall/round00", f"{INV_1}/{CORNER.name}/lumped",
-            f"{INV_1}/{CORNER.name}/fanout/A"} < names
+    assert "12 deck digests match" in reason
+    assert [run["deck"] for run in data["runs"]] == [*STATED, f"{INV_1}/{CORNER.name}/rise/round01"]
+    assert f"{INV_1}/{CORNER.name}/fanout/A/inv_1-light" in STATED
     assert not list((tmp_path / "cache").glob("*.raw"))
 
 
-@pytest.mark.parametrize("deck", ["logic", "rise/round00", "fall/round00", "lumped", "fanout/A"])
-def test_a_char_file_with_another_deck_digest_is_rebuilt(tmp_path, kit, stated, deck):
+@pytest.mark.parametrize("name", STATED)
+def test_a_char_file_with_another_deck_digest_is_rebuilt(tmp_path, kit, stated, name):
     runner, path, data = stated
-    name = f"{INV_1}/{CORNER.name}/{deck}"
     for run in data["runs"]:
         if run["deck"] == name:
             run["digest"] = "0" * 64
@@ -60,14 +60,16 @@ def test_a_char_file_with_another_deck_digest_is_rebuilt(tmp_path, kit, stated, 
     assert f"names the run 000000000000 of the deck {name}" in reason
 
 
-def test_a_char_file_that_lacks_a_stated_run_is_rebuilt(tmp_path, kit, stated):
+@pytest.mark.parametrize("driver", fanout.DRIVERS, ids=lambda driver: driver.name)
+def test_a_char_file_that_lacks_a_stated_run_is_rebuilt(tmp_path, kit, stated, driver):
     runner, path, data = stated
-    data["runs"] = [run for run in data["runs"] if not run["deck"].endswith("/lumped")]
+    name = f"{driver.cell}/{CORNER.name}/lumped"
+    data["runs"] = [run for run in data["runs"] if run["deck"] != name]
     path.write_text(json.dumps(data, indent=1))
     manifest.record(tmp_path, path)
     found, reason = reused(kit, CORNER, INV_1, runner, tmp_path)
     assert found is None
-    assert f"names no run of the deck {INV_1}/{CORNER.name}/lumped" in reason
+    assert f"names no run of the deck {name}" in reason
 
 
 def test_a_grid_that_renders_another_first_round_is_rebuilt(tmp_path, kit, stated, monkeypatch):
