@@ -108,6 +108,27 @@ def test_a_synthetic_sweep_gives_back_its_coefficients(terms):
         assert set(entry["document"]) >= {"alpha", "alpha_prime_term", "residual_s", "residual_worst_ratio"}
 
 
+def test_the_document_block_gives_alpha_prime_itself():
+    # On the document's additive form alpha' is the product over the slope term. The 0.6 ps step ramp lies off
+    # that form by product times 0.6 ps, which moves the fitted alpha' by well under a percent.
+    terms = {"rise": 0.4, "fall": 0.25}
+    additive = {key: dict(known, kappa=0.0) for key, known in KNOWN.items()}
+    entries = fit(measured(additive), terms)
+    for (state, edge), known in additive.items():
+        document = entries[gateload.entry_key(CELL, "Y", state, edge)]["document"]
+        assert document["alpha_prime"] == close(known["product"] / terms[edge], rel=1e-2)
+    # On the saturating form the document's product differs from the model's, and alpha' follows its own
+    saturating = fit(terms=terms)
+    for (state, edge), known in KNOWN.items():
+        entry = saturating[gateload.entry_key(CELL, "Y", state, edge)]
+        document = entry["document"]
+        assert document["alpha_prime"] == close(document["alpha_prime_term"] / terms[edge], rel=1e-12)
+        if known["kappa"] > 0.5:
+            assert document["alpha_prime"] != close(entry["alpha_prime"], rel=0.1)
+    low = fit(measured(additive), {"rise": 0.149, "fall": 0.25})
+    assert low[gateload.entry_key(CELL, "Y", INVERTING, "rise")]["document"]["alpha_prime"] is None
+
+
 def test_kappa_0_is_the_documents_form_exactly():
     t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 3
     t_in = [slew * PICO for slew in (1, 60, 150) for _ in range(4)]

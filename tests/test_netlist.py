@@ -147,6 +147,20 @@ def test_garbled_netlists_fail_at_their_line(text, message):
         netlist.read_verilog(text)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("  input [3:0] a;\n  wire [3:0] a;", "  input [3:0] a;\n  wire [1:0] a;",
+     "line 5: a is declared with two different ranges"),
+    ("  input [3:0] a;\n  wire [3:0] a;", "  wire [1:0] a;\n  input [3:0] a;",
+     "line 5: a is declared with two different ranges"),
+    ("  input [3:0] a;\n  wire [3:0] a;", "  input [3:0] a;\n  wire a;",
+     "line 5: a is declared with two different ranges"),
+    ("  wire _00_;", "  wire [3:0] _00_;\n  wire [1:0] _00_;", "line 15: _00_ is declared twice"),
+])
+def test_a_net_declared_with_two_ranges_fails(old, new, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.read_verilog(replace(old, new))
+
+
 def test_small_netlist_evaluates_in_depth_order():
     design = netlist.read_verilog(SMALL)
     assert [instance.name for instance in netlist.topological_order(design, FUNCTIONS)] == ["g1", "g2"]

@@ -398,3 +398,68 @@ def test_a_row_that_cites_a_review_point_may_stand_while_the_bench_passes():
     assert pending.check_benches(cited, [record]) == []
     bare = f"le_unseen:{COLD}/{REVIEWED}  0.900 of the bound at {COLD}\n"
     assert "must go" in pending.check_benches(bare, [record])[0]
+
+
+# paths bench records
+
+def paths_folders(tmp_path, corner=TYPICAL):
+    folder, lib = tmp_path / "bench" / "paths", tmp_path / "lib"
+    folder.mkdir(parents=True)
+    lib.mkdir()
+    liberty = lib / f"{corner}.lib"
+    liberty.write_text("library (tt) {}\n")
+    return folder, lib, file_digest(liberty)
+
+
+def paths_record(corner, digest):
+    vectors = {"a3_rise_eq_0001000": {"sta_s": None}, "a2_rise_gt_0000000": {"sta_s": 2.4e-10}}
+    return {"corner": {"name": corner}, "liberty": {"path": f"lib/{corner}.lib", "sha256": digest},
+            "designs": {"cmp4": {"design": "cmp4", "vectors": vectors}}}
+
+
+def test_a_paths_record_of_the_current_liberty_is_read(tmp_path):
+    folder, lib, digest = paths_folders(tmp_path)
+    (folder / f"{TYPICAL}.json").write_text(json.dumps(paths_record(TYPICAL, digest)))
+    records, problems = pending.read_path_records(folder, lib, [TYPICAL])
+    assert problems == []
+    assert records == [{"corner": TYPICAL, "vectors": {"cmp4/a3_rise_eq_0001000", "cmp4/a2_rise_gt_0000000"},
+                        "untimed": {"cmp4/a3_rise_eq_0001000"}}]
+
+
+def test_a_paths_record_of_another_liberty_is_stale(tmp_path):
+    folder, lib, digest = paths_folders(tmp_path)
+    (folder / f"{TYPICAL}.json").write_text(json.dumps(paths_record(TYPICAL, digest)))
+    (lib / f"{TYPICAL}.lib").write_text("library (tt) { }\n")
+    records, problems = pending.read_path_records(folder, lib, [TYPICAL])
+    assert records == [] and len(problems) == 1
+    assert f"timed another Liberty than {lib / f'{TYPICAL}.lib'}, so it is stale" in problems[0]
+    (lib / f"{TYPICAL}.lib").unlink()
+    records, problems = pending.read_path_records(folder, lib, [TYPICAL])
+    assert records == [] and len(problems) == 1 and "so it is stale" in problems[0]
+
+
+def test_a_missing_garbled_or_misplaced_paths_record_is_a_problem(tmp_path):
+    folder, lib, digest = paths_folders(tmp_path)
+    (folder / f"{TYPICAL}.json").write_text(json.dumps({"corner": {"name": TYPICAL}}))
+    (folder / f"{HOT}.json").write_text(json.dumps(paths_record(TYPICAL, digest)))
+    records, problems = pending.read_path_records(folder, lib, [TYPICAL, HOT, COLD])
+    assert records == [] and len(problems) == 3
+    assert "does not hold a paths bench record" in problems[0]
+    assert f"holds the paths of {TYPICAL}, not of {HOT}" in problems[1]
+    assert "is missing" in problems[2]
+
+
+def test_an_sdf_playback_row_beside_the_paths_bench_fails(tmp_path):
+    folder, lib, digest = paths_folders(tmp_path)
+    (folder / f"{TYPICAL}.json").write_text(json.dumps(paths_record(TYPICAL, digest)))
+    (lib / f"{TYPICAL}.misses.json").write_text("[]")
+    text = (f"path:{TYPICAL}/cmp4/a3_rise_eq_0001000  xnor2_2 is left out at {TYPICAL}\n"
+            "hd:spec:sdf_playback  not built yet, the Icarus playback\n")
+
+    def checked(benches):
+        records, missing = pending.read_path_records(folder, lib, [TYPICAL])
+        return pending.check(text, benches, lib) + missing + pending.check_paths(text, records)
+
+    assert checked([]) == []
+    assert checked(["paths"]) == [
+        "hd:spec:sdf_playback: accuracy row sdf_playback has its bench paths, so it may not stand here"]

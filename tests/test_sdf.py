@@ -142,6 +142,14 @@ def test_a_file_without_a_timescale_fails(design):
         sdf.check_header(sdf.parse(text))
 
 
+@pytest.mark.parametrize("divider", [".", ":", ""])
+def test_a_divider_other_than_the_slash_fails(divider):
+    text = delay_file().replace(" (DIVIDER /)\n", f" (DIVIDER {divider})\n")
+    assert f"(DIVIDER {divider})" in text
+    with pytest.raises(sdf.SdfError, match="DIVIDER"):
+        sdf.check_header(sdf.parse(text))
+
+
 @pytest.mark.parametrize("value, message", [("0.1:0.2", "not min:typ:max"), ("a:b:c", "not a number"),
                                             ("nan:nan:nan", "not finite")])
 def test_a_garbled_value_fails(value, message):
@@ -160,6 +168,16 @@ def test_a_garbled_value_fails(value, message):
     ("(A^B)", {"A": 1, "B": 0}, 1), ("~A", {"A": 1}, 0), ("1'b1&A", {"A": 1}, 1),
 ])
 def test_conditions_follow_three_valued_logic(text, pins, value):
+    assert sdf.condition_value(text, pins, "test") == value
+
+
+@pytest.mark.parametrize("text, pins, value", [
+    ("(A ^ A)", {"A": 0}, 0), ("(A ^ A)", {"A": 1}, 0),
+    ("A^B", {"A": 0, "B": 0}, 0), ("A^B", {"A": 1, "B": 1}, 0),
+    ("A^B", {"A": 0, "B": 1}, 1), ("A^B", {"A": 1, "B": 0}, 1),
+    ("!(A^B)", {"A": 1, "B": 1}, 1), ("A^B", {"A": 1, "B": None}, None),
+])
+def test_xor_is_0_on_equal_levels_and_1_on_unequal_ones(text, pins, value):
     assert sdf.condition_value(text, pins, "test") == value
 
 
@@ -476,6 +494,18 @@ def test_a_missing_input_of_the_sdf_writer_fails(handmade, tmp_path):
                   tmp_path / "write")
 
 
+@pytest.mark.parametrize("black_boxes", [(), ("nand2",)])
+def test_the_sdf_writer_refuses_a_black_box_of_a_cell_not_left_out(handmade, tmp_path, black_boxes):
+    liberty, pair = handmade
+    pair.write_text(PAIR.replace("nand2 second", "nand3 second"))
+    sdc = ROOT / "sta" / "cmp4.sdc"
+    with pytest.raises(sdf.SdfError, match="module nand3 not found"):
+        sdf.write(liberty, pair, "pair", sdc, tmp_path / "pair.sdf", tmp_path / "refused", black_boxes)
+    written = sdf.write(liberty, pair, "pair", sdc, tmp_path / "pair.sdf", tmp_path / "accepted", ("nand3",))
+    assert [sdf.one(cell, "INSTANCE", "test") for cell in sdf.entries(sdf.parse(written.read_text()), "CELL")] \
+        == [["INSTANCE"], ["INSTANCE", "first"]]
+
+
 @pytest.mark.parametrize("values, message", [({"in": None}, "missing for"), ({"in": 2, "side": 0}, "not 0, 1"),
                                              ({"in": 0, "side": 0, "other": 1}, "unknown bits")])
 def test_levels_of_a_garbled_vector_fail(design, values, message):
@@ -495,25 +525,7 @@ def test_a_controlling_side_value_settles_an_unknown_input():
 # the comparator's xnor2_2
 
 COMPARATOR = ROOT / "tests" / "fixtures" / "paths"
-XNOR_FILE = """(DELAYFILE
- (SDFVERSION "3.0")
- (DESIGN "cmp4")
- (DIVIDER /)
- (TIMESCALE 1ns)
- (CELL
-  (CELLTYPE "sky130_fd_sc_hd__xnor2_2")
-  (INSTANCE _43_)
-  (DELAY
-   (ABSOLUTE
-    (COND B
-     (IOPATH A Y (0.068394:0.068394:0.068394) (0.081160:0.081160:0.081160)))
-    (COND !B
-     (IOPATH A Y (0.090836:0.090836:0.090836) (0.041834:0.041834:0.041834)))
-    (COND A
-     (IOPATH B Y (0.065942:0.065942:0.065942) (0.076941:0.076941:0.076941)))
-    (COND !A
-     (IOPATH B Y (0.076620:0.076620:0.076620) (0.034543:0.034543:0.034543)))))))
-"""
+XNOR_FILE = (ROOT / "tests" / "cases" / "sdf" / "xnor2_2_cond.sdf").read_text()
 
 
 @pytest.mark.parametrize("b3, rise, fall", [(0, "0.090836:0.090836:0.090836", "0.041834:0.041834:0.041834"),

@@ -539,6 +539,25 @@ def test_every_session_gets_the_same_environment_and_arguments(handmade, tmp_pat
     assert files == ["constraints.sdc", "library.lib", "netlist.v", "paths.tcl", "vectors.txt"]
 
 
+def test_an_sdf_in_the_callers_environment_stays_out_of_a_run_on_the_liberty(handmade, tmp_path, monkeypatch):
+    stray = tmp_path / "stray.sdf"
+    stray.write_text("(DELAYFILE (TIMESCALE 1ns))\n")
+    monkeypatch.setenv("SDF", str(stray))
+    sessions = []
+
+    def stub(command, **options):
+        sessions.append((dict(options["env"]), sorted(path.name for path in options["cwd"].iterdir())))
+        return subprocess.CompletedProcess(command, 1, stdout="stub\n")
+
+    monkeypatch.setattr(sta.subprocess, "run", stub)
+    with pytest.raises(sta.StaError, match="exited with 1"):
+        run(*handmade, tmp_path / "run")
+    (environment, files), = sessions
+    assert "SDF" not in environment
+    assert not any(str(stray) in value or "delays.sdf" in value for value in environment.values())
+    assert "delays.sdf" not in files
+
+
 def test_run_folder_is_used_once(handmade, tmp_path):
     folder = tmp_path / "run"
     run(*handmade, folder)

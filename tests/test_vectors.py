@@ -1,5 +1,6 @@
 import itertools
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -213,6 +214,14 @@ def test_inputs_up_to_the_limit():
     assert len(finding.unreached) == vectors.MAX_INPUTS - 1
     with pytest.raises(VectorError, match="13 input bits"):
         vectors.find_vectors(netlist.read_verilog(wide(vectors.MAX_INPUTS + 1)), FUNCTIONS)
+
+
+def test_two_vectors_of_one_name_fail():
+    # a[1] rising with a[0] and a1 low and a1 rising with a[1] and a[0] low are both a1_rise_o_00
+    text = ("module clash(a, a1, o);\n  input [1:0] a;\n  input a1;\n  output o;\n"
+            + instance("xnor2", "g", A="a[1]", B="a1", Y="o") + "endmodule\n")
+    with pytest.raises(VectorError, match=re.escape("give the vector names ['a1_fall_o_00', 'a1_rise_o_00']")):
+        vectors.find_vectors(netlist.read_verilog(text), FUNCTIONS)
 
 
 def test_broken_logic_fails():
