@@ -292,6 +292,51 @@ Three things came up while the views and their playback were built. The figures 
 * The toggling input leaves a side pin of some conditional instance unknown in 54 of the 56 vectors, nearly always off the timed path. OpenSTA's case analysis then keeps every ``when`` arc open that the unknown pin does not rule out and takes the largest, so the per-vector SDF keeps the largest of each value over those COND entries. A COND whose value the vector fixes keeps only its own entry. With that rule Icarus played every vector at all three corners within 0 fs of OpenSTA on the SDF.
 * The unannotated check compares each annotated run with a second run on the specify delays alone, and fails a delay that lies nearer the specify delay than OpenSTA's. A run annotated in part, such as an xnor whose ``COND B`` entry Icarus passes over while the cell before it is annotated, can lie nearer OpenSTA's and pass that check. Its difference (10 ps in tests/test_sdf.py) is then caught by the 1 ps limit of sdf_playback.
 
+Review of the timed paths
+-------------------------
+
+Row 44 concerns the pin capacitance that the Liberty writes and the paths that judge it. The figures below come from the paths bench run on this tree's own build, with the header and netlist of an earlier ``signoff run`` of the same kit and corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 44
+     - Paths of inv_1, inv_16 and nand3_2 with explicit fanout were 13.7% fast in OpenSTA, against 5.7% with the charge figure. The rule had been decided on one inv_1 driver, and the comparator maps onto no inv_16, nand3_2, a21oi_4 or mux2i_1.
+     - fixed
+     - demo/chains.v puts every pin of every flight cell on a timed path in four chains, 5 to 7 stages deep, in which every flight cell drives an inv_16 input and at least eight times its own input capacitance, and inv_16 drives 300 fF twice, once from a falling nand3_2. They are timed at 50 ps and 300 ps, and path_delay is the worst over the comparator and both chain cases. The fanout decks drive each pin from inv_1, nand3_2 and inv_16 into copies with a light and a heavy load. Judged on the drivers' delays alone, the rule wrote inv_16 A fall as 26.3 fF, and chain d's nand3_2 falling into an inv_16 with 300 fF came out 16% fast in the inv_16 stage and 10.24% fast in all at tt_025C_1v80, because OpenSTA took the nand3_2 edge too sharp. The rule now also judges the delay through the copies with the copy's own table at the driver's slew, and adds the best of 201 figures between the candidates, which writes inv_16 A as 35.44 fF rise and 28.18 fF fall. tests/figures/test_chains.py holds the chains to their loads and depth at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - worst of sta_vs_spice_worst_pct
+     - tt_025C_1v80
+     - tt_125C_1v80
+     - tt_n55C_1v80
+   * - cmp4
+     - 5.35% (b2_fall_eq_0000000)
+     - 5.91% (b2_fall_lt_0000000)
+     - 5.11% (b3_fall_eq_0000000)
+   * - chains at 50 ps
+     - 7.13% (s5_rise_y3_0000000111)
+     - 5.28% (s0_rise_y1_0000000000)
+     - 7.22% (s5_rise_y3_0000000111)
+   * - chains at 300 ps
+     - 4.61% (s5_fall_y3_0000000111)
+     - 3.68% (s1_rise_y3_0000010011)
+     - 4.98% (s6_fall_y3_0000000111)
+   * - le_path_worst_pct, compared only
+     - 29.73% (chains_300ps/s4_fall_y2_0000000000)
+     - 24.18% (chains_300ps/s5_fall_y3_0000000111)
+     - 36.59% (chains_300ps/s4_fall_y2_0000000000)
+
+The same chains on the earlier rule's lib (inv_16 A at 38.3 fF rise and 26.4 fF fall) gave 10.09% at tt_025C_1v80. The hand sizer's sum τ(g·h + p) has no slope term, so it is worst at 300 ps, and at 50 ps its worst is 13.0%, 13.6% and 14.5% (s1_rise_y1_0000000000). The rule writes the searched figure at 43, 44 and 42 of the 44 pin edges at the three corners, the charge at 1, 0 and 1, and a deck's own figure only once (inv_1-light at tt_n55C_1v80). Its worst driver error is inv_16 A rise, 10.9% at tt_025C_1v80, since no one figure holds lightly and heavily loaded copies, and the four points of tests/figures/test_fanout.py that lie past 5% stand in signoff/pending with their figures.
+
 Review of the budget
 --------------------
 

@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator in OpenSTA against the same paths in ngspice and, through OpenSTA's SDF, in Icarus. The datasheet is still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator and chains through every flight cell in OpenSTA against the same paths in ngspice, and the comparator through OpenSTA's SDF in Icarus. The datasheet is still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -11,7 +11,7 @@ epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and w
 
 All ten are characterised and written at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80 (tt models, 1.80 V). Each corner's lib comes from its own runs. −55 °C lies outside the models' −40 to 125 °C range, so every figure of that corner is extrapolated, which its lib says in its header comment and its char files in their corner entry. `ep sim`, `ep write` and tools/cost say so too.
 
-The specification's next release adds the hdll twins of the cells and the kit's ss and ff corners. Each stands in signoff/pending under a release: key. The hdll library is installed beside the hd one, at the PDK root's sky130_fd_sc_hdll, with a CDL netlist, LEF, GDS and NLDM tables at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and signoff knows it as the kit sky130hdll. Its twins need a reader for the CDL netlist, whose device lines name the bare model with m= and CDL parameters, so they are not built yet.
+The specification's next release adds the hdll twins of the cells and the kit's ss_n40C_1v44 and ff_100C_1v95 corners, for both libraries, since those and tt_025C_1v80 are the corners at which both ship tables. Each stands in signoff/pending under a release: key, as not built yet. The hdll library is installed beside the hd one, at the PDK root's sky130_fd_sc_hdll, with a CDL netlist, LEF, GDS and NLDM tables at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and signoff knows it as the kit sky130hdll. Its twins need a reader for the CDL netlist, whose device lines name the bare model with m= and CDL parameters, so they are not built yet.
 
 ## Set-up
 
@@ -30,12 +30,12 @@ The project needs the `signoff` command. It judges the written Liberty against f
 |---|---|---|
 | `ep sim` | cells/*.txt, the kit's netlists, models and tt Liberty header | decks and raw files in cache/, measurements in char/CORNER/CELL.json |
 | `ep fit` | the kit's netlists and models, cells/flight.txt, cells/devices.txt | model/CORNER.json with τ, p_inv, d_FO4, the chain slews s_FO(h), the ring oscillator's stage delay, V_T per device, and the logical-effort coefficients of every arc, side state and output edge of the flight cells and inv_1 |
-| `ep write` | char/CORNER/*.json, demo/cmp4.v, synth/map.tcl, sta/paths.tcl, sta/sdf.tcl and sta/cmp4.sdc | the views that its flags name, every one without a flag: lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`), the specify models verilog/CORNER.v (`--specify`), and (`--sdf demo/cmp4.v`) the mapped comparator paths/cmp4.v, its vectors paths/vectors.json, sdf/CORNER.sdf, and OpenSTA's path of each vector on the Liberty and on the SDF in paths/CORNER.sta.json |
+| `ep write` | char/CORNER/*.json, demo/cmp4.v, demo/chains.v, synth/map.tcl, sta/paths.tcl, sta/sdf.tcl and the SDCs in sta/ | the views that its flags name, every one without a flag: lib/CORNER.lib and lib/CORNER.misses.json (`--liberty`), the specify models verilog/CORNER.v (`--specify`), and (`--sdf demo/cmp4.v`) the mapped comparator paths/cmp4.v, the chains paths/chains.v, their vectors paths/DESIGN.vectors.json, sdf/CORNER.sdf, and OpenSTA's path of each vector in paths/CORNER.CASE.sta.json, for the comparator also on the SDF |
 | `ep gate-rc` | the kit's inv_16 netlist, the poly sheet resistance and its temperature coefficients in the kit's model files | gate_rc/CORNER.json and gate_rc/report.md |
 | `ep all` | the corners of signoff/hd.toml that have a lib | sim, fit, gate-rc and write, in that order |
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst, document_unseen_worst and gp_worst on standard output; signoff runs it at every corner |
 | `ep bench gate-rc` | signoff's header and inv_16 netlist | bench/gate_rc/CORNER.json, and the figures closed_form_worst_pct and branch_scaling_worst_pct on standard output; signoff runs it at every corner |
-| `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, verilog/CORNER.v, sdf/CORNER.sdf, signoff/pending | bench/paths/CORNER.json, and the figures sta_vs_spice_worst_pct and icarus_vs_sta_worst_ps on standard output; signoff runs it at every corner |
+| `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, verilog/CORNER.v, sdf/CORNER.sdf, model/CORNER.json, signoff/pending | bench/paths/CORNER.json, and the figures sta_vs_spice_worst_pct, each case's worst, icarus_vs_sta_worst_ps and le_path_worst_pct on standard output; signoff runs it at every corner |
 | `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json, bench/paths/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
 
 The specification writes the command lines as below, and they run as written.
@@ -46,9 +46,9 @@ The specification writes the command lines as below, and they run as written.
 | `ep fit --corner tt --temp -55,25,125` | model/CORNER.json at the same three corners |
 | `ep write --liberty` | lib/CORNER.lib at every corner with a lib, from the char files of the flight and support cells |
 | `ep gate-rc --cell sky130_fd_sc_hd__inv_16 --split 1,4,16,64 --branches 1,2,4` | gate_rc/CORNER.json at every corner with a lib, and gate_rc/report.md |
-| `ep write --liberty --specify --sdf demo/cmp4.v` | lib/CORNER.lib, verilog/CORNER.v, the timed comparator in paths/ and sdf/CORNER.sdf at every corner with a lib |
+| `ep write --liberty --specify --sdf demo/cmp4.v` | lib/CORNER.lib, verilog/CORNER.v, the timed comparator and chains in paths/ and sdf/CORNER.sdf at every corner with a lib |
 
-`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes all three views. `--sdf` takes only demo/cmp4.v, the design that sta/cmp4.sdc constrains. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it. `ep sim` takes a char file as it stands when its manifest entry and the sources' hash match and every deck that its own figures fix (the logic run, each edge's first round, the lumped loads and the fanout decks) renders to the digest that it records, and it prints the cell as reused. A char file that fails any of these is built again from its decks, which reuses the raw files in build/cache.
+`--cells` takes cell names and cell-list files, which hold one cell a line with `#` comments. `--corner` takes a corner name of signoff/hd.toml (repeatable), or a process such as tt, which `--temp` narrows to the corners at those temperatures. A process or temperature that no configured corner has stops the command with the configured corners named. Without `--corner` and `--temp` a command takes every corner with a lib. `ep write` without a view flag writes all three views. `--sdf` takes only demo/cmp4.v, the design that sta/cmp4.sdc constrains, and its step also times the chains, which have no SDF. `ep sim`, `ep fit`, `ep gate-rc` and `ep write` also take `--jobs N`, and every command takes `--build DIR` before the command name. A lib needs the support cells too, so `make test` runs the specification's `ep sim` line first and `ep all` after it. `ep sim` takes a char file as it stands when its manifest entry and the sources' hash match and every deck that its own figures fix (the logic run, each edge's first round, the lumped loads and the fanout decks) renders to the digest that it records, and it prints the cell as reused. A char file that fails any of these is built again from its decks, which reuses the raw files in build/cache.
 
 Every command that reads the kit's conventions keeps the tt Liberty's header in build/kit/: the thresholds, slew derate, units, and each cell's index grid and pin limits, keyed by the sha256 of the Liberty file and of the reader's own sources. The 12.8 MB Liberty is parsed again only when either changes, and a cache file that does not parse stops the command with its path.
 
@@ -62,7 +62,7 @@ A DC operating point at every input vector gives each cell's truth table, which 
 
 Each table starts on the kit's grid for the cell, and the centre of every grid cell is simulated too. Where bilinear interpolation misses a centre by more than half the arc bound (2.5% or 1 ps, whichever is larger), the worst such centre decides what the table gains. The midpoints of the four edges of its grid cell are simulated in a session of their own, and each axis is judged by interpolation at its two midpoints. The slew axis takes the centre's slew when the midpoints at that slew miss by more than half the bound, and the load axis likewise. When neither misses by that much, the axis that misses more is taken, since the centre's error is then the sum of the two curvatures, and both are taken when their errors lie within a millionth of the bound of each other. The midpoints then lie on the new grid line and join the table, and the new line's points and centres are simulated. This repeats until nothing misses or the axes hold 13 points. A table whose centre misses on an axis that is already full is not refined further. An arc whose final table still misses a centre by the full bound is left out of the lib and listed in signoff/pending with its measured error.
 
-Pin capacitance is written two ways. `capacitance` is the charge drawn from the input ramp over the swing, averaged over both edges, which is the figure that signoff measures. `rise_capacitance` and `fall_capacitance` follow a rule on fanout decks of their own, which the lib's header comment states. Each deck drives 1, 2, 4 and 8 copies of the pin, each in its first sensitising state and loaded by the kit grid's middle load, from an inv_1 at the kit's middle slew, and a second deck drives 100 capacitors from 0.5 fF to 400 fF from the same inv_1. The delay-matched capacitance is the capacitor that gives the driver the same delay as the copies do. For each edge the lib holds whichever of the full-swing charge and the delay-matched capacitance at four copies gives the driver the delay closer to the copies' at all four counts. A rising input draws more of its charge before the driver's 50% point than a falling one, so the delay-matched figure of most pins lies 5% to 10% under the charge on the rise and about 20% under it on the fall.
+Pin capacitance is written two ways. `capacitance` is the charge drawn from the input ramp over the swing, averaged over both edges, which is the figure that signoff measures. `rise_capacitance` and `fall_capacitance` follow a rule on fanout decks of their own, which the lib's header comment states. Three drivers made of the kit cells' own device lines, inv_1, nand3_2 through A with B and C high, and inv_16, each at the kit's middle slew, drive 1, 2, 4 and 8 copies of the pin in its first sensitising state. Each copy carries its grid's first load in one deck and its grid's load at the second-largest index in another, so every pin has six fanout decks, and each driver has a lumped-load deck per corner that drives 50 capacitors from 0.5 fF to 400 fF. A figure is judged two ways over all six decks and four counts. The driver's delay into the copies is set against its delay into a capacitor of the count times the figure, and the delay from the driver's input to the copies' output against that delay plus the copy's own table delay at the driver's output slew into the capacitor, which is how a timing tool adds the next stage. A figure's error is the larger of its two worst relative errors. The candidates are the charge, each deck's delay-matched capacitance (the capacitor that gives its driver the same delay as four copies, divided by four), and the best of 201 figures evenly spaced between the least and greatest of those, and the lib holds the candidate of least error. An exact tie keeps the charge. The char file keeps every deck's delays and figures and every candidate's worst errors per deck. Judged on the driver's delay alone, the rule wrote inv_16 A fall as 26.3 fF, 20% under its charge, because every deck's driver agreed on it within 1.7%. OpenSTA then took nand3_2's falling edge into an inv_16 that carries 300 fF as too sharp, and the inv_16 stage came out 16% fast, so chain d at tt_025C_1v80 was 10.24% fast overall. The delay through the copies holds the slew that the next stage sees, and no one deck's figure holds both lightly and heavily loaded copies, which is why the searched figure is a candidate. Each transient runs until the driver has settled into its copies and each copy into its own load, at the transition decks' 8 ns per kit max_capacitance of the cell concerned, and its maximum step is a thousandth of that window, never under 1 ps.
 
 Internal energy is the energy drawn from VPWR and VPB over the transient, less leakage, and less C_L·V_DD² on an output rise, which is the energy stored in the load and later dumped on the fall. A power tool adds the load's switching energy itself. The pin's charge is taken in the first sensitising state at the kit grid's middle slew and load. Leakage is the power delivered by all sources at the operating point of each input state. Every deck runs at gmin = 1e-15, because at ngspice's default of 1e-12 S the junction shunts outweigh the devices' own leakage, and signoff/hd.toml gives signoff the same option. The output transition is the time between the slew thresholds divided by slew_derate_from_library. Transients run under Gear integration with trtol = 0.15 and chgtol = 1e-16, as signoff's own decks do. With ngspice's default chgtol the step that suits a slow input ramp was also taken across a buffer's fast output edge, which made buf_1's fall transition 3.8 ps slow at the slowest grid slew and lightest load.
 
@@ -132,19 +132,32 @@ Unit tests recompute the document's sums (0.17456·RC at N = 64, 4.7% above RC/6
 
 ## Timed paths
 
-`ep write` maps demo/cmp4.v, a 4-bit comparator, onto the tt_025C_1v80 lib in Yosys with synth/map.tcl and writes build/paths/cmp4.v, 34 cells (9 inv_1, 6 nand2_1, 12 nor2_1, 5 o211ai_1 and 2 xnor2_2). Every corner times this one netlist. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape.
+Two designs are timed. `ep write` maps demo/cmp4.v, a 4-bit comparator, onto the tt_025C_1v80 lib in Yosys with synth/map.tcl and writes build/paths/cmp4.v, 34 cells (9 inv_1, 6 nand2_1, 12 nor2_1, 5 o211ai_1 and 2 xnor2_2). Every corner times this one netlist. ABC's Liberty reader requires each table template's index to be as long as the tables that name it, so the writer emits one template per table shape. The comparator maps onto no inv_16, nand3_2, a21oi_4 or mux2i_1, so demo/chains.v, the project's own structural netlist, adds four chains of inv_1 and the flight cells, 5 to 7 stages deep. Each chain starts at its own input x and ends at its own output y, and seven side inputs s hold the other pins of the flight cells, no side input reaching two pins of one chain. `ep write` copies it to build/paths/chains.v unmapped.
 
-A logic evaluation of the netlist, on the cells' truth tables from the build's own logic runs, gives the fixed list of vectors in build/paths/vectors.json. For every input bit, input edge and output that the bit can toggle, the list holds the side vector (the seven other bits, most significant first) of lowest binary value under which it does. Then, for every xnor2_2 or mux2i_1 instance, pin, side state and pin edge that no vector covers yet, it adds the lowest side vector that sensitises it. A vector is named after its input, edge, output and side bits, as `a3_rise_eq_0001000`. The comparator has 56 vectors, 8 of them for the side states of its two xnor2_2 instances.
+| chain | stages from x to y | loads that the design calls for |
+|---|---|---|
+| a | inv_1, nand3_2 (A), inv_16, o211ai_1 (A1), inv_16, inv_16 | nand3_2 into an inv_16 and an inv_1 input, o211ai_1 into an inv_16 input, inv_16 into an inv_16 input, and the last inv_16 into 300 fF on y0 |
+| b | inv_1, a21oi_4 (A1), inv_16, inv_1, inv_1 | a21oi_4 into two inv_16 inputs and an inv_1 input |
+| c | inv_1, mux2i_1 (A0), inv_16, xnor2_2 (A), inv_16, inv_1 | mux2i_1 into an inv_16 input, xnor2_2 into two inv_16 inputs |
+| d | inv_1, o211ai_1 (C1), inv_16, a21oi_4 (B1), inv_16, nand3_2 (C), inv_16 | nand3_2 into an inv_16 and an inv_1 input, and that inv_16 into 300 fF on y3 |
 
-OpenSTA times each vector at each corner with sta/paths.tcl and sta/cmp4.sdc (a 50 ps transition on every input and 5 fF on every output). The seven held inputs are set by case analysis. OpenSTA merges into each pin the worst slew of every arc that reaches it, even from an input that the case analysis holds or that toggles in the same vector, so the script times each path path-based. It disables the held inputs and the other inputs of every cell on the path, invalidates the delays, and reports the path again. build/paths/CORNER.sta.json keeps each vector's delay and the arrival and slew at every pin on its path, with the sha256 of the lib and netlist that it timed. A report line that does not parse, an empty or truncated report and any OpenSTA warning fail, except the black-box warning of a cell that the corner's lib leaves out. OpenSTA 3.1.0 aborted on an assertion in the test's black-box run under one caller's environment and passed under another, with the same inputs, so every session runs in its own folder with the inputs linked under fixed names and only PATH in its environment, and a session behaves alike from `ep write`, the tests and CI.
+Every flight cell thus drives at least one inv_16 input and, at least once, eight or more times its own input capacitance, and inv_16 drives the heavy loads of y0 and y3. Chain d's nand3_2 falls into the input of an inv_16 that carries 300 fF, the stage that the first capacitance rule made 24% fast in OpenSTA. The inverters named load only add fanout and leave their outputs open. tests/figures/test_chains.py holds the chains to these rules with the pin capacitances of model/ at every corner.
 
-`ep bench paths` plays the same vectors in ngspice on signoff's header, with the kit's cell subcircuits from signoff's netlist. One session holds a transient per vector, with the held inputs at their levels, the toggled input as a 50/0.6 ps ramp and 5 fF on each output, at a maximum step of 10 ps. Each delay runs from the input's 50% crossing to the output's. The bench finds the vectors again from the netlist and fails when they differ from ep write's list, when a side state of an xnor2_2 or mux2i_1 instance has no vector, when an output does not toggle or starts at the wrong level, or when the raw file does not read. A vector that OpenSTA could not time, because a cell on it is left out of the corner's lib, must stand in signoff/pending as `path:CORNER/VECTOR`, and a vector that is neither timed nor listed fails. It prints
+A logic evaluation of each netlist, on the cells' truth tables from the build's own logic runs, gives the fixed list of vectors in build/paths/DESIGN.vectors.json. For every input bit, input edge and output that the bit can toggle, the list holds the side vector (the other bits, most significant first) of lowest binary value under which it does. Then, for every xnor2_2 or mux2i_1 instance, pin, side state and pin edge that no vector covers yet, it adds the lowest side vector that sensitises it. A vector is named after its input, edge, output and side bits, as `a3_rise_eq_0001000`. The comparator has 56 vectors, 8 of them for the side states of its two xnor2_2 instances, and the chains have 48, 6 of them for side states.
+
+OpenSTA times each vector at each corner with sta/paths.tcl under each of the design's SDCs. sta/cmp4.sdc sets a 50 ps transition on every input and 5 fF on every output. The chains are timed twice, under sta/chains_50ps.sdc and sta/chains_300ps.sdc, which set 50 ps and 300 ps, 5 fF on every output and 300 fF on y0 and y3. We call each design under one SDC a case (cmp4, chains_50ps and chains_300ps). The held inputs are set by case analysis. OpenSTA merges into each pin the worst slew of every arc that reaches it, even from an input that the case analysis holds or that toggles in the same vector, so the script times each path path-based. It disables the held inputs and the other inputs of every cell on the path, invalidates the delays, and reports the path again. build/paths/CORNER.CASE.sta.json keeps each vector's delay and the arrival and slew at every pin on its path, with the sha256 of the lib and netlist that it timed. A report line that does not parse, an empty or truncated report and any OpenSTA warning fail, except the black-box warning of a cell that the corner's lib leaves out. OpenSTA 3.1.0 aborted on an assertion in the test's black-box run under one caller's environment and passed under another, with the same inputs, so every session runs in its own folder with the inputs linked under fixed names and only PATH in its environment, and a session behaves alike from `ep write`, the tests and CI.
+
+`ep bench paths` plays the same vectors in ngspice on signoff's header, with the kit's cell subcircuits from signoff's netlist. Each design is split into parts that share nothing but its inputs, which are ideal sources, so each part is simulated in a session of its own and no session holds more than about 115 MB (the four chains and the comparator in one session would need far more than 200 MB, since every kit device instance carries its own copy of the model bins). A session holds a transient per vector whose output lies in its part, with the held inputs at their levels, the toggled input as a ramp of the SDC's transition over 0.6 and the SDC's load on each output, at a maximum step of 10 ps. The transient runs 1 ns past the ramp for the comparator and 3 ns for the chains, where o211ai_1 rises through its two series pull-ups into an inv_16 input in about 0.6 ns. Each delay runs from the input's 50% crossing to the output's. The bench finds the vectors again from each netlist and fails when they differ from ep write's list, when a side state of an xnor2_2 or mux2i_1 instance has no vector, when a pin of a flight cell lies on no timed path of a chain case, when an output does not toggle or starts at the wrong level, or when a raw file does not read. A vector that OpenSTA could not time, because a cell on it is left out of the corner's lib, must stand in signoff/pending as `path:CORNER/CASE/VECTOR`, and a vector that is neither timed nor listed fails.
+
+For each timed chain vector the bench also sums τ(g·h + p) over the stages of OpenSTA's path, the hand sizer's figure. g and p are the hand-sizing figures of the stage's entry (its pin, side state and output edge), and h is the stage's load over its own pin capacitance, the load being the pin capacitances of every input on the stage's output net and the SDC's load where that net is an output, all from model/CORNER.json. It prints
 
 | figure | meaning | limit |
 |---|---|---|
-| sta_vs_spice_worst_pct | worst \|t_STA − t_ngspice\| / t_ngspice over the timed vectors | 10% |
+| sta_vs_spice_worst_pct | worst \|t_STA − t_ngspice\| / t_ngspice over the timed vectors of every case | 10% |
+| CASE_sta_vs_spice_worst_pct | the same over one case, printed for each | none |
+| le_path_worst_pct | worst \|Σ τ(g·h + p) − t_ngspice\| / t_ngspice over the timed chain vectors, compared and never gated | none |
 
-and writes both delays and both tools' arrival times at every pin of each vector's path to bench/paths/CORNER.json.
+and writes, per case, both delays, both tools' arrival times at every pin of each vector's path, and each chain vector's stages with their entry, g, p, load, h and delay to bench/paths/CORNER.json, with the sha256 of the model file that the sums took.
 
 ## Specify models and SDF
 
@@ -152,7 +165,7 @@ and writes both delays and both tools' arrival times at every pin of each vector
 
 `ep write --sdf demo/cmp4.v` has OpenSTA read the corner's lib and the mapped comparator, apply sta/cmp4.sdc and write sdf/CORNER.sdf with `write_sdf -include_typ -digits 6` (sta/sdf.tcl). Any message fails the step. A fresh session reads the SDF back with `read_sdf` and times every vector on its delays with sta/paths.tcl, where any warning fails as well. OpenSTA writes each timing group with a `when` as a COND entry. It also writes each arc at the worst slew that reaches the cell's input, so a vector timed on the SDF can be slower than the same vector timed path-based on the lib.
 
-`ep bench paths` then plays every timed vector in Icarus 13. The models, the netlist and a testbench are compiled once per corner with `iverilog -gspecify -Tmax`, and any compiler message fails. Icarus reads the SDF's values in the models' time unit whatever the TIMESCALE says, plays typ unless told `-Tmax`, and passes over COND entries without a word, so each vector gets its own SDF. The writer fails on a TIMESCALE other than 1 ns, drops the INTERCONNECT entries after checking that each is zero (there is no SPEF), and leaves each arc of a conditional instance one IOPATH without COND. That is the entry whose COND holds under the vector's held inputs. Where the toggling input leaves the side state unknown, as OpenSTA's case analysis does, it is the largest of each value over the entries left open, which is the delay that OpenSTA's max path takes. Each vector is played twice, with `$sdf_annotate` and on the specify delays alone, and the delay runs from the input's toggle to the output's change, in whole fs. A log line other than the toggle and the output changes (such as "SDF ERROR", "VPI error" or "Warning"), an output that changes other than once, and a played delay that lies nearer the specify delay than OpenSTA's all fail the vector. The bench prints
+`ep bench paths` then plays every timed vector of the comparator in Icarus 13. The models, the netlist and a testbench are compiled once per corner with `iverilog -gspecify -Tmax`, and any compiler message fails. Icarus reads the SDF's values in the models' time unit whatever the TIMESCALE says, plays typ unless told `-Tmax`, and passes over COND entries without a word, so each vector gets its own SDF. The writer fails on a TIMESCALE other than 1 ns, drops the INTERCONNECT entries after checking that each is zero (there is no SPEF), and leaves each arc of a conditional instance one IOPATH without COND. That is the entry whose COND holds under the vector's held inputs. Where the toggling input leaves the side state unknown, as OpenSTA's case analysis does, it is the largest of each value over the entries left open, which is the delay that OpenSTA's max path takes. Each vector is played twice, with `$sdf_annotate` and on the specify delays alone, and the delay runs from the input's toggle to the output's change, in whole fs. A log line other than the toggle and the output changes (such as "SDF ERROR", "VPI error" or "Warning"), an output that changes other than once, and a played delay that lies nearer the specify delay than OpenSTA's all fail the vector. The bench prints
 
 | figure | meaning | limit |
 |---|---|---|
@@ -173,6 +186,6 @@ A planted fault is a patch in tests/faults/ that signoff's faults check applies 
 
 ## Cost
 
-`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit`, the fanout decks and the corner's lumped-load deck of `ep sim`, and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench, the gate-rc bench and the paths bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart, each bench also by stage (an le bench's logic, chain, capacitance and gate-loaded bench runs, with the unit inverter's runs in its bench's stages). It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced. `--built DIR` prices a finished build instead, counting each `ep sim` run that a char file names and the latest run of every other deck, and `--bench KIND` runs only the named bench kinds. A run of `--built DIR --bench gate-rc --bench paths` on this tree's build priced the paths bench at 52.7, 57.5 and 57.6 CPU s at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, and the build's fanout decks at 0.39 to 5.26 CPU s per cell and corner and the lumped loads at 4.43 CPU s per corner.
+`.venv/bin/python tools/cost` builds from an empty cache and prints the decks, simulated points, points per arc-state table, CPU seconds and peak memory per ngspice session for each corner, cell and stage. The pin-capacitance and gate-load sweeps of `ep fit`, the fanout decks and each driver's lumped-load deck of `ep sim`, and the ladder run of `ep gate-rc` are stages of their own. After the build it runs every le bench, the gate-rc bench and the paths bench of signoff/hd.toml at every built corner, with the build's own model header standing in for signoff's, and prints the benches' runs apart, each bench also by stage (an le bench's logic, chain, capacitance and gate-loaded bench runs, with the unit inverter's runs in its bench's stages). It then prices the full build at every corner of signoff/hd.toml, each built cell at its own points per table and its own CPU per point, each fit stage, sweep, ladder run and bench at its mean per built corner, and names the library's cells that it could not price because they were not built. The faults that signoff replays are not priced. `--built DIR` prices a finished build instead, counting each `ep sim` run that a char file names and the latest run of every other deck, and `--bench KIND` runs only the named bench kinds. A run of `--built DIR --bench paths` on this tree's build priced the paths bench, the comparator and both chain cases, at 107.7, 87.9 and 95.3 CPU s at tt_025C_1v80, tt_125C_1v80 and tt_n55C_1v80, the build's fanout decks at 7.4 (inv_1) to 44.9 (a21oi_4) CPU s per cell and corner, and the three drivers' lumped loads at 29.7 CPU s per corner.
 
 The cost of the full build, ten cells at three corners, is given in rows 5, 10 and 11 of doc/design_review.rst, and CI's step times before and after the budget's levers in rows 48 and 49.
