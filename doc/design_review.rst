@@ -295,7 +295,7 @@ Three things came up while the views and their playback were built. The figures 
 Review of the timed paths
 -------------------------
 
-Row 44 concerns the pin capacitance that the Liberty writes and the paths that judge it. The figures below come from the paths bench run on this tree's own build, with the header and netlist of an earlier ``signoff run`` of the same kit and corners.
+Row 44 concerns the pin capacitance that the Liberty writes and the paths that judge it. The figures below come from the paths bench of ``signoff run`` in the CI of a clean clone of f73a683, and the bench run on a build of the same sources beside it gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -541,8 +541,9 @@ def hand_path(design, functions, vector, path, model, loads):
         function = functions[instance.cell]
         if pin not in function.inputs:
             continue
-        if index + 1 >= len(points) or points[index + 1].pin != f"{name}/{function.output}":
-            raise PathError(f"OpenSTA's path of {vector.name} leaves {point.pin} by {points[index + 1].pin}")
+        following = points[index + 1].pin if index + 1 < len(points) else "nothing"
+        if following != f"{name}/{function.output}":
+            raise PathError(f"OpenSTA's path of {vector.name} leaves {point.pin} by {following}")
         cell = model["cells"].get(instance.cell)
         if cell is None:
             return None

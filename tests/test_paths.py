@@ -516,3 +516,12 @@ def test_a_pin_on_no_timed_path_is_named_unless_its_cell_is_a_black_box():
     assert paths.uncovered_pins(PARTED, functions, [], cells, cells) == []
     assert paths.uncovered_pins(PARTED, functions, [], ["sky130_fd_sc_hd__xnor2_2"], []) == [
         "sky130_fd_sc_hd__xnor2_2 (no instance)"]
+
+
+def test_a_path_that_does_not_leave_a_stage_by_its_output_fails():
+    from epsilon_sheet.sta import Path as StaPath, Point
+    vector = vectors.Vector("x0_rise_y0_01", "x0", "rise", "y0", "rise", (("x1", 0), ("s", 1)), (), vectors.LOWEST)
+    start = (Point("x0", "rise", 0.0, 50e-12, None), Point("a1/A", "rise", 0.0, 50e-12, None))
+    for tail, following in (((), "nothing"), ((Point("a2/A", "fall", 30e-12, 40e-12, None),), "a2/A")):
+        with pytest.raises(paths.PathError, match=f"leaves a1/A by {following}"):
+            paths.hand_path(PARTED, hand_functions(), vector, StaPath(90e-12, start + tail), hand_model(), {})
