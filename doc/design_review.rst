@@ -162,7 +162,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
    * - 26
      - The path_delay and ladder rows read figures that no bench printed.
      - fixed
-     - ``ep bench gate-rc`` and ``ep bench paths`` are the benches gate_rc and paths of signoff/hd.toml, which signoff runs at every corner, and each landed with the part that it judges. ``ep pending --check`` reads their records. It fails when a ladder row misses unlisted, when a listed row meets its limit, or when the row does not state every corner's measured value, and when a vector that OpenSTA could not time is not listed as ``path:CORNER/VECTOR`` or a listed one is timed (tests/test_pending.py, tests/test_paths.py).
+     - ``ep bench gate-rc`` and ``ep bench paths`` are the benches gate_rc and paths of signoff/hd.toml, which signoff runs at every corner, and each landed with the part that it judges. ``ep pending --check`` reads their records. It fails when a ladder row misses unlisted, when a listed row meets its limit, or when the row does not state every corner's measured value, and when a vector that OpenSTA could not time is not listed as ``path:CORNER/CASE/VECTOR`` or a listed one is timed (tests/test_pending.py, tests/test_paths.py).
    * - 27
      - In the design review's probe of an inv_1 driving 24 inv_1 gates, the driver into the lumped full-swing pin capacitance (388 ps) was faster than into the gates themselves (462 ps), because a rising input draws more of its charge before its 50% point.
      - fixed
@@ -190,7 +190,7 @@ The revised design was read once more by arithmetic, with a probe of timed paths
    * - 33
      - OpenSTA made a cell that was removed from a Liberty copy into a black box, reported no path through it and exited 0.
      - fixed
-     - ``ep write`` names the mapped cells that a corner's lib lacks, and accepts their black-box warning only. A vector that OpenSTA then does not time must toggle an instance of such a cell, and ``ep bench paths`` fails when it is not listed as ``path:CORNER/VECTOR``. tests/figures/test_paths.py times the vectors on a copy of the tt_025C_1v80 lib without xnor2_2 and checks both.
+     - ``ep write`` names the mapped cells that a corner's lib lacks, and accepts their black-box warning only. A vector that OpenSTA then does not time must toggle an instance of such a cell, and ``ep bench paths`` fails when it is not listed as ``path:CORNER/CASE/VECTOR``. tests/figures/test_paths.py times the vectors on a copy of the tt_025C_1v80 lib without xnor2_2 and checks both.
 
 Two causes of path error came to light on the first paths bench runs, and both were fixed before path_delay was judged.
 
