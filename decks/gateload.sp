@@ -1,11 +1,11 @@
 epsilon-sheet gate-loaded $edge outputs of $cell at $corner
-* a straight input ramp, and a load of inv_1 gates, each of which drives the load of a chain stage
+* a straight input ramp, and a load of inv_1 gates alone, each of which drives the load of a chain stage
 .include $header
 .include $netlist
 .temp $temp
 .options $options
 .options $step_control
-.param vdd=$vdd start=$start ramp=$ramp loads=1 tails=1 fraction=0 $levels
+.param vdd=$vdd start=$start ramp=$ramp loads=1 tails=1 $levels
 vvpwr VPWR 0 {vdd}
 vvpb VPB 0 {vdd}
 vvgnd VGND 0 0
@@ -13,7 +13,6 @@ vvnb VNB 0 0
 $sources
 xdut $ports $cell
 $loads
-cfraction $output 0 {fraction}
 .save $saved
 .control
 set appendwrite

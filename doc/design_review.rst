@@ -337,6 +337,46 @@ Row 44 concerns the pin capacitance that the Liberty writes and the paths that j
 
 The same chains on the earlier rule's lib (inv_16 A at 38.3 fF rise and 26.4 fF fall) gave 10.09% at tt_025C_1v80. The hand sizer's sum τ(g·h + p) has no slope term, so it is worst at 300 ps, and at 50 ps its worst is 13.0%, 13.6% and 14.5% (s1_rise_y1_0000000000). The rule writes the searched figure at 43, 44 and 42 of the 44 pin edges at the three corners, the charge at 1, 0 and 1, and a deck's own figure only once (inv_1-light at tt_n55C_1v80). Its worst driver error is inv_16 A rise, 10.9% at tt_025C_1v80, since no one figure holds lightly and heavily loaded copies, and the four points of tests/figures/test_fanout.py that lie past 5% stand in signoff/pending with their figures.
 
+Review of the gate loads
+------------------------
+
+Row 50 concerns the loads of the fit's sweeps, of the le benches and of the review points. The figures come from ``tools/compare_forms`` on a build of this tree at the three corners, whose le benches ran on the header and netlist of a ``signoff run``, and from tests/figures/test_review_points.py on the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - case
+     - state
+     - what was done
+   * - 50
+     - The review-points figure test repeated each committed delay within 1%, and those delays were simulated with a capacitor standing in for the fraction of a gate. With gates alone 17 of the 50 points move by more than 1%, and the pending rows that cite review points go stale.
+     - fixed
+     - The gate-load deck makes the whole load of n gates, fraction included, as m = n on inv_1's device lines, and each load's own load of n·h gates the same way. tests/test_gateload.py checks that 0.4, 1.0, 1.72 and 6.59 gates write m = n and no capacitor, that 1.72 gates simulate between one and two, and that a zero, negative or NaN load fails. Both review files are copied into tests/fixtures/, the figure test names each point by its draw (824d7d1/N or 0cd4790/N) and repeats ``t_ngspice_gate_loads_s`` within 1%. All 67 points repeat and lie within the bound. Every le row was judged again: the six a21oi_4 B1→Y rise rows, the three o211ai_1 B1→Y fall rows and the two rows that cited review points went, and nand3_2 A→Y fall (B&C) and o211ai_1 C1→Y fall (!A1&A2&B1) at tt_125C_1v80 stand at 1.037 and 1.033 of the bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - slope form
+     - sweep points, entry-corners missing
+     - held-out, entry-corners missing
+     - review draw of 824d7d1
+     - review draw of 0cd4790
+   * - one saturating term
+     - 12 (worst 1.222)
+     - 6 (worst 1.266)
+     - 0 (worst 0.815)
+     - 0 (worst 0.883)
+   * - with the second saturating term
+     - 0 (worst 0.977)
+     - 2 (worst 1.037)
+     - 0 (worst 0.475)
+     - 0 (worst 0.537)
+
+The model now takes the second term, α″·t_in²·t_out/(t_out + κ·t_in)², with κ shared. It fits every sweep, and its two held-out misses lie just past the bound at h = 1, where the single term missed six entry-corners, all a21oi_4 B1→Y rise at h = 1.
+
 Review of the budget
 --------------------
 

@@ -74,6 +74,12 @@ def held_out(entry, tau, points, delays, where):
         raise BenchError(f"{where}: the document block {document!r} is garbled: {error!r}") from error
     if not all(numpy.isfinite(number) for number in numbers):
         raise BenchError(f"{where}: the document block holds {numbers}, which are not all numbers")
+    try:
+        own = [float(entry[name]) for name in ("alpha", "alpha_prime_term", "second_term", "kappa")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{where}: the model entry's slope coefficients are garbled: {error!r}") from error
+    if not all(numpy.isfinite(number) for number in own):
+        raise BenchError(f"{where}: the model entry's slope coefficients {own} are not all numbers")
     found = []
     for point, simulated in zip(points, delays):
         model = coefficients.predict(entry, tau, point.fanout, point.slew)
@@ -200,7 +206,7 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
                 points.append(gateload.LoadPoint(state, edge, slews[edge][fanout], fanout, ratios[state.pin]))
         # a line point that is also a held-out point is simulated once
         planned[output_edge] = (gateload.gateload_deck(kit, corner, cell, output_edge, header, cell_netlist,
-                                                       gateload.distinct(points), unit_capacitance, "bench"), points)
+                                                       gateload.distinct(points), "bench"), points)
     ran = dict(zip(gateload.EDGES, runner.run([planned[edge][0] for edge in gateload.EDGES])))
 
     # judge every entry

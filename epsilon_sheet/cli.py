@@ -169,10 +169,11 @@ def command_fit(arguments):
             print(f"  V_T {name} {entry['value']:.3f} V, 1 - 2|V_T|/V_DD {model['slope_term'][name]['value']:.3f}")
         for cell in model["cells"].values():
             for key, entry in cell["entries"].items():
-                kappa = "0 (the document's form)" if entry["kappa"] == 0 else f"{entry['kappa']:.4g}"
+                kappa = ("0 (the document's form)" if entry["kappa"] == 0 and entry["second_term"] == 0
+                        else f"{entry['kappa']:.4g}")
                 print(f"  {key}: g {entry['g']:.3f} p {entry['p']:.3f}, g_s {entry['g_s']:.3f} "
                       f"p_s {entry['p_s']:.3f}, alpha {entry['alpha']:.3f}, "
-                      f"alpha' term {entry['alpha_prime_term']:.3f}, kappa {kappa}, "
+                      f"alpha' term {entry['alpha_prime_term']:.3f}, alpha'' {entry['second_term']:.3f}, kappa {kappa}, "
                       f"worst residual {entry['residual_worst_ratio']:.2f} of the bound "
                       f"(document's form {entry['document']['residual_worst_ratio']:.2f})")
         if corner.extrapolated:

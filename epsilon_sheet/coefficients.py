@@ -70,18 +70,27 @@ def _slope_columns(t_out, t_in, delays, where):
     return columns
 
 
-def _weighted_fit(t_out, t_in, delays, kappa):
-    """alpha, the slope product and the residuals at one kappa, each residual weighted by 1 / bound."""
-    design = numpy.column_stack([t_out, coupling(t_out, t_in, kappa)])
+def saturated(t_out, t_in, kappa):
+    """t_in^2 t_out / (t_out + kappa t_in)^2, the second saturating term, which bends the other way at light
+    loads and saturates at t_out / kappa^2 for slow inputs."""
+    return t_in ** 2 * t_out / (t_out + kappa * t_in) ** 2
+
+
+def _weighted_fit(t_out, t_in, delays, kappa, second=True):
+    """alpha, the slope product, the second term's coefficient (0 without it) and the residuals at one kappa,
+    each residual weighted by 1 / bound."""
+    columns = [t_out, coupling(t_out, t_in, kappa)] + ([saturated(t_out, t_in, kappa)] if second else [])
+    design = numpy.column_stack(columns)
     weights = 1.0 / bound(delays)
-    (alpha, product), *_ = numpy.linalg.lstsq(design * weights[:, None], delays * weights, rcond=None)
-    residual = delays - design @ numpy.array([alpha, product])
-    return float(alpha), float(product), residual, float(numpy.sum((residual * weights) ** 2))
+    found, *_ = numpy.linalg.lstsq(design * weights[:, None], delays * weights, rcond=None)
+    residual = delays - design @ found
+    alpha, product, *rest = (float(value) for value in found)
+    return alpha, product, (rest[0] if rest else 0.0), residual, float(numpy.sum((residual * weights) ** 2))
 
 
-def _slope_result(alpha, product, kappa, residual, delays):
+def _slope_result(alpha, product, second, kappa, residual, delays):
     ratio = numpy.abs(residual) / bound(delays)
-    return {"alpha": alpha, "product": product, "kappa": kappa, "residual": residual.tolist(),
+    return {"alpha": alpha, "product": product, "second": second, "kappa": kappa, "residual": residual.tolist(),
             "residual_worst_s": float(numpy.max(numpy.abs(residual))),
             "residual_worst_ratio": float(numpy.max(ratio))}
 
@@ -89,31 +98,32 @@ def _slope_result(alpha, product, kappa, residual, delays):
 def fit_document(t_out, t_in, delays, where):
     """The document's t = alpha t_out + product t_in, with the same weights as the saturating fit."""
     t_out, t_in, delays = _slope_columns(t_out, t_in, delays, where)
-    alpha, product, residual, _ = _weighted_fit(t_out, t_in, delays, 0.0)
-    return _slope_result(alpha, product, 0.0, residual, delays)
+    alpha, product, _, residual, _ = _weighted_fit(t_out, t_in, delays, 0.0, second=False)
+    return _slope_result(alpha, product, 0.0, 0.0, residual, delays)
 
 
-def fit_slope(t_out, t_in, delays, where):
-    """alpha, the slope product alpha' (1 - 2|V_T|/V_DD) and kappa of the saturating slope term.
+def fit_slope(t_out, t_in, delays, where, second=True):
+    """alpha, the slope product alpha' (1 - 2|V_T|/V_DD), the second term's coefficient alpha'' and kappa of the
+    two saturating slope terms, or of the first alone without second.
 
     kappa comes from the fixed grid and a bounded refinement between the grid points beside the best one,
     so the fit needs no start values. A best kappa at the grid's top is not a measured kappa, and fails.
     """
     t_out, t_in, delays = _slope_columns(t_out, t_in, delays, where)
-    scores = [_weighted_fit(t_out, t_in, delays, kappa)[3] for kappa in KAPPA_GRID]
+    scores = [_weighted_fit(t_out, t_in, delays, kappa, second)[4] for kappa in KAPPA_GRID]
     best = int(numpy.argmin(scores))
     if best == len(KAPPA_GRID) - 1:
         raise EffortError(f"{where}: the slope fit is best at the kappa grid's top ({KAPPA_GRID[-1]:g}), "
                           f"so kappa is not measured")
     kappa = KAPPA_GRID[best]
     low, high = KAPPA_GRID[max(best - 1, 0)], KAPPA_GRID[best + 1]
-    refined = scipy.optimize.minimize_scalar(lambda value: _weighted_fit(t_out, t_in, delays, value)[3],
+    refined = scipy.optimize.minimize_scalar(lambda value: _weighted_fit(t_out, t_in, delays, value, second)[4],
                                              bounds=(low, high), method="bounded",
                                              options={"xatol": KAPPA_TOLERANCE * high})
     if refined.success and refined.fun < scores[best]:
         kappa = float(refined.x)
-    alpha, product, residual, _ = _weighted_fit(t_out, t_in, delays, kappa)
-    return _slope_result(alpha, product, kappa, residual, delays)
+    alpha, product, coefficient, residual, _ = _weighted_fit(t_out, t_in, delays, kappa, second)
+    return _slope_result(alpha, product, coefficient, kappa, residual, delays)
 
 
 def alpha_prime(product, slope_term):
@@ -130,7 +140,8 @@ def step_delay(entry, tau, fanout):
 def predict(entry, tau, fanout, slew):
     """The model's delay at electrical effort fanout and input slew slew, in seconds."""
     t_out = step_delay(entry, tau, fanout)
-    return entry["alpha"] * t_out + entry["alpha_prime_term"] * coupling(t_out, slew, entry["kappa"])
+    return (entry["alpha"] * t_out + entry["alpha_prime_term"] * coupling(t_out, slew, entry["kappa"])
+            + entry["second_term"] * saturated(t_out, slew, entry["kappa"]))
 
 
 def predict_document(entry, tau, fanout, slew):
@@ -239,6 +250,7 @@ def fit_cell(cell, output, states, measured, tau, chain_slews, slope_terms, conv
             "step_residual_s": coefficients["residual"],
             "alpha": slope["alpha"],
             "alpha_prime_term": slope["product"],
+            "second_term": slope["second"],
             "kappa": slope["kappa"],
             "slope_term": slope_term,
             "alpha_prime": alpha_prime(slope["product"], slope_term),
@@ -326,7 +338,7 @@ def fit_models(kit, corners, build, runner, devices, sizes, cell_names):
             for output_edge in gateload.EDGES:
                 points = sweep_points(kit.conventions(), states, output_edge, ratios, slews)
                 deck = gateload.gateload_deck(kit, corner, name, output_edge, headers[corner.name], netlists[name],
-                                              points, unit_capacitance, "gateload")
+                                              points, "gateload")
                 sweeps[(corner.name, name, output_edge)] = (deck, points)
     order = list(sweeps)
     results = dict(zip(order, runner.run([sweeps[item][0] for item in order])))

@@ -42,19 +42,16 @@ def step_slew(conventions, edge):
 
 
 def load_counts(gates, fanout, where):
-    """The inv_1 loads as a multiplier, the gates that they drive in turn, and the fraction of a gate left over.
+    """The inv_1 loads as a multiplier, and the gates that they drive in turn, fraction included.
 
-    Whole gates are devices and the fraction above them is a capacitor. A load of less than one gate is a
-    single inv_1 with a fractional m, since ngspice applies m on the kit's device subcircuits exactly and
-    cannot take m = 0. Each load drives the load of a chain stage, fanout gates, so the tails are counted
-    by m = loads times fanout.
+    The whole load is gates: ngspice applies m on the kit's device subcircuits exactly, a fractional m as
+    well, and cannot take m = 0. A capacitor standing in for part of a gate loads a falling output more than
+    that share of a gate does. Each load drives the load of a chain stage, fanout gates, so the tails are
+    counted by m = loads times fanout.
     """
     if not (numpy.isfinite(gates) and numpy.isfinite(fanout)) or gates <= 0 or fanout <= 0:
         raise EffortError(f"{where}: a load of {gates!r} gates at h = {fanout!r}")
-    whole = math.floor(gates + 1e-9)
-    if whole < 1:
-        return gates, gates * fanout, 0.0
-    return whole, whole * fanout, max(0.0, gates - whole)
+    return float(gates), float(gates) * float(fanout)
 
 
 def distinct(points):
@@ -152,7 +149,7 @@ def window(point, ramp_time):
     return stop, max(MAX_STEP, stop / STEPS_PER_WINDOW)
 
 
-def gateload_deck(kit, corner, cell, output_edge, header, netlist, points, unit_capacitance, label):
+def gateload_deck(kit, corner, cell, output_edge, header, netlist, points, label):
     ports, text = kit.subcircuit(cell)
     inputs, output = cells.pin_directions(ports, text)
     _, unit_pin, unit_output = unit_pins(kit)
@@ -165,15 +162,14 @@ def gateload_deck(kit, corner, cell, output_edge, header, netlist, points, unit_
         where = f"{cell} {point.state.pin} {point.state.when or ''} h = {point.fanout:g}"
         if input_edge(point.state, output_edge) != point.edge:
             raise EffortError(f"{where}: input {point.edge} does not give an output {output_edge}")
-        whole, tails, fraction = load_counts(point.gates, point.fanout, where)
+        count, tails = load_counts(point.gates, point.fanout, where)
         lines += decks.edge_levels(point.state, point.edge, inputs, corner.vdd)
         ramp_time = decks.ramp(point.slew, conventions, point.edge)
         stop, step = window(point, ramp_time)
         lines += [
             f"alterparam ramp={decks.number(ramp_time)}",
-            f"alterparam loads={decks.number(whole)}",
+            f"alterparam loads={decks.number(count)}",
             f"alterparam tails={decks.number(tails)}",
-            f"alterparam fraction={decks.number(fraction * unit_capacitance)}",
             "reset",
             f"tran {decks.number(step)} {decks.number(stop)} 0 {decks.number(step)}",
             f"write {RAW_NAME} v({point.state.pin.lower()}) v({output.lower()})",

@@ -126,11 +126,11 @@ LE_CHECKS = {
 
 
 def review_text(index, ratio):
-    """How a le_unseen row cites a missed point of the committed review draw."""
+    """How a le_unseen row cites a missed point of a committed review draw, named as DRAW/INDEX."""
     return f"review point {index}: {ratio:.3f} of the bound"
 
 
-REVIEW_CITATION = re.compile(r"review point \d+: \d+\.\d{3} of the bound")
+REVIEW_CITATION = re.compile(r"review point (?:\w+/)?\d+: \d+\.\d{3} of the bound")
 
 
 def review_verdict(text, corner, entry, index, ratio, limit):

@@ -28,8 +28,8 @@ WOBBLE = {1: 0.1, 2: 0.0, 3: -0.1, 4: 0.0, 6: -0.1, 8: 0.1}
 
 
 def entry(g=1.2, p=2.0):
-    return {"g_s": 1.0, "p_s": 1.0, "alpha": 1.0, "alpha_prime_term": 0.5, "kappa": 0.0, "g": g, "p": p,
-            "document": {"alpha": 1.1, "alpha_prime_term": 0.4}}
+    return {"g_s": 1.0, "p_s": 1.0, "alpha": 1.0, "alpha_prime_term": 0.5, "second_term": 0.0, "kappa": 0.0,
+            "g": g, "p": p, "document": {"alpha": 1.1, "alpha_prime_term": 0.4}}
 
 
 def model_delay(fanout, slew):
@@ -175,6 +175,28 @@ def test_a_missing_or_garbled_document_block_is_refused(document):
     message = "the model entry holds no document block" if document in (None, "kept") else "the document block"
     with pytest.raises(BenchError, match=f"{KEY_A}: {message}"):
         judge({"entries": {KEY_A: garbled}}, {"rise": sweep(STATE_A)})
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("second_term", None, "slope coefficients are garbled"), ("second_term", "none", "slope coefficients are garbled"),
+    ("second_term", math.nan, "are not all numbers"), ("kappa", math.inf, "are not all numbers")])
+def test_a_missing_or_garbled_slope_coefficient_is_refused(name, value, message):
+    garbled = entry()
+    if value is None:
+        del garbled[name]
+    else:
+        garbled[name] = value
+    with pytest.raises(BenchError, match=f"{KEY_A}: the model entry's slope coefficients"):
+        judge({"entries": {KEY_A: garbled}}, {"rise": sweep(STATE_A)})
+
+
+def test_the_second_term_is_judged_by_hand():
+    bent = entry()
+    bent["second_term"] = 0.2
+    found = judge({"entries": {KEY_A: bent}}, {"rise": sweep(STATE_A)})[KEY_A]
+    # kappa 0 makes the second term t_in^2 / t_out: (20 ps)^2 / 40 ps = 10 ps at h = 3 and t_in = 20 ps
+    unseen = {(item["h"], item["t_in_s"]): item for item in found["unseen"]}
+    assert unseen[(3, 20 * PICO)]["t_model_s"] / PICO == pytest.approx(50.0 + 0.2 * 10.0, abs=1e-9)
 
 
 def test_line_difference_by_hand():

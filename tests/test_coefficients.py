@@ -159,6 +159,37 @@ def test_a_kappa_past_the_grids_top_fails_by_name():
         coefficients.fit_slope(t_out, t_in, delays, "far/A-Y/none/fall")
 
 
+SECOND_KNOWN = [(0.95, 0.4, -0.12, 0.05), (1.02, 0.25, 0.3, 0.6), (0.9, 0.35, -0.4, 4.0)]
+
+
+@pytest.mark.parametrize("alpha, product, second, kappa", SECOND_KNOWN)
+def test_a_sweep_with_a_second_term_gives_back_its_coefficients(alpha, product, second, kappa):
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 4
+    t_in = [slew * PICO for slew in (1, 40, 90, 180) for _ in range(4)]
+    delays = [alpha * out + product * coefficients.coupling(out, slew, kappa)
+              + second * coefficients.saturated(out, slew, kappa) for out, slew in zip(t_out, t_in)]
+    found = coefficients.fit_slope(t_out, t_in, delays, "second")
+    assert found["kappa"] == close(kappa, rel=2e-3)
+    assert (found["alpha"], found["product"], found["second"]) == (close(alpha, rel=1e-3), close(product, rel=1e-2),
+                                                                   close(second, rel=2e-2))
+    assert found["residual_worst_ratio"] < 1e-2
+
+
+def test_the_second_term_by_hand_at_one_point():
+    # t_out = 100 ps, t_in = 50 ps and kappa = 2, so t_out + kappa t_in = 200 ps
+    assert coefficients.saturated(100 * PICO, 50 * PICO, 2.0) / PICO == close(50 ** 2 * 100 / 200 ** 2)
+    assert coefficients.saturated(100 * PICO, 50 * PICO, 0.0) / PICO == close(25.0)
+
+
+def test_a_second_term_whose_kappa_lies_past_the_grids_top_fails_by_name():
+    t_out = [TAU * (1.5 * h + 2) for h in (1, 2, 4, 8)] * 4
+    t_in = [slew * PICO for slew in (1, 40, 90, 180) for _ in range(4)]
+    delays = [0.9 * out + 0.3 * coefficients.coupling(out, slew, 3e3) + 0.5 * coefficients.saturated(out, slew, 3e3)
+              for out, slew in zip(t_out, t_in)]
+    with pytest.raises(EffortError, match=re.escape("far/A-Y/none/rise: the slope fit is best at the kappa grid's top")):
+        coefficients.fit_slope(t_out, t_in, delays, "far/A-Y/none/rise")
+
+
 @pytest.mark.parametrize("heavier_first", [True, False])
 def test_the_fit_weights_each_point_by_its_bound(heavier_first):
     # Two places, each measured twice. The fit meets each place at the mean of its two delays weighted by
@@ -255,11 +286,11 @@ def test_a_chain_without_a_slew_at_h_2_fails():
 
 
 def test_the_model_and_the_documents_form_by_hand_at_one_point():
-    entry = {"g_s": 1.5, "p_s": 2.0, "alpha": 0.9, "alpha_prime_term": 0.3, "kappa": 0.5,
+    entry = {"g_s": 1.5, "p_s": 2.0, "alpha": 0.9, "alpha_prime_term": 0.3, "second_term": -0.2, "kappa": 0.5,
              "document": {"alpha": 1.1, "alpha_prime_term": 0.1}}
-    # t_out = 16 ps (1.5 4 + 2) = 128 ps, and t_in = 64 ps
+    # t_out = 16 ps (1.5 4 + 2) = 128 ps, and t_in = 64 ps, so t_out + kappa t_in = 160 ps
     assert coefficients.predict(entry, TAU, 4, 64 * PICO) / PICO == pytest.approx(
-        0.9 * 128 + 0.3 * 64 * 128 / (128 + 0.5 * 64), rel=1e-12, abs=0)
+        0.9 * 128 + 0.3 * 64 * 128 / 160 - 0.2 * 64 ** 2 * 128 / 160 ** 2, rel=1e-12, abs=0)
     assert coefficients.predict_document(entry, TAU, 4, 64 * PICO) / PICO == pytest.approx(
         1.1 * 128 + 0.1 * 64, rel=1e-12, abs=0)
 

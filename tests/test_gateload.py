@@ -37,22 +37,11 @@ class ConventionKit:
 
 # load counts
 
-def test_whole_gates_are_devices_and_the_rest_a_fraction():
-    whole, tails, fraction = gateload.load_counts(3.7, 2, "a21oi_4")
-    assert (whole, tails) == (3, 6)
-    assert fraction == pytest.approx(0.7, abs=1e-12)
-
-
-def test_just_below_one_gate_is_a_single_load_of_fractional_m():
-    whole, tails, fraction = gateload.load_counts(0.965, 4, "inv_1")
-    assert whole == pytest.approx(0.965, rel=1e-12, abs=0)
-    assert tails == pytest.approx(0.965 * 4, rel=1e-12, abs=0)
-    assert fraction == 0.0
-
-
-@pytest.mark.parametrize("gates", [1.0, 1.0 - 1e-10])
-def test_one_gate_is_one_whole_load(gates):
-    assert gateload.load_counts(gates, 3, "inv_1") == (1, 3, 0.0)
+@pytest.mark.parametrize("gates", [0.4, 1.0, 1.72, 6.59])
+def test_the_whole_load_is_gates_fraction_included(gates):
+    loads, tails = gateload.load_counts(gates, 3, "a21oi_4")
+    assert loads == pytest.approx(gates, rel=1e-15, abs=0)
+    assert tails == pytest.approx(3 * gates, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("gates, fanout", [(0.0, 2), (-1.5, 2), (float("nan"), 2), (2.0, 0), (2.0, float("nan"))])
@@ -230,12 +219,11 @@ def test_the_floor_gives_the_delay_of_a_1_ps_step_at_a_light_load_and_a_step_inp
     corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
     state = State("A", (), "negative_unate")
     points = [gateload.LoadPoint(state, "fall", gateload.step_slew(kit.conventions(), "fall"), 1, 1.0)]
-    unit = 2.06 * FEMTO
     delays = {}
     for label in ("floor", "fine"):
         if label == "fine":
             monkeypatch.setattr(gateload, "MAX_STEP", 1 * PICO)
-        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, unit, label)
+        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, label)
         step = 2.5 * PICO if label == "floor" else 1 * PICO
         assert f"tran {decks.number(step)} " in deck.text
         result = Runner(tmp_path / label, 1).run([deck])[0]
@@ -252,13 +240,12 @@ def test_the_scaled_step_gives_the_delay_of_a_1_ps_step_at_a_heavy_load(kit, tmp
     corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
     state = State("A", (), "negative_unate")
     points = [gateload.LoadPoint(state, "fall", 150 * PICO, 8, 1.0)]
-    unit = 2.06 * FEMTO
     delays = {}
     for label in ("scaled", "fine"):
         if label == "fine":
             monkeypatch.setattr(gateload, "STEPS_PER_WINDOW", 1e9)
             monkeypatch.setattr(gateload, "MAX_STEP", 1 * PICO)
-        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, unit, label)
+        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, label)
         step = 2.67 * PICO if label == "scaled" else 1 * PICO
         assert f"tran {decks.number(step)} " in deck.text
         result = Runner(tmp_path / label, 1).run([deck])[0]
@@ -275,3 +262,38 @@ def test_distinct_keeps_the_first_order_and_drops_repeats(reverse):
     first, second = (light, heavy) if reverse else (heavy, light)
     assert gateload.distinct([first, second, first, second, first]) == [first, second]
     assert gateload.distinct([]) == []
+
+
+def unit_deck_files(kit, tmp_path):
+    header = tmp_path / "tt.spice"
+    header.write_text(kit.model_header("tt"))
+    netlist = tmp_path / "inv_1.spice"
+    netlist.write_text(kit.subcircuit(effort.UNIT_CELL)[1] + "\n")
+    return header, netlist
+
+
+@pytest.mark.parametrize("gates", [0.4, 1.0, 1.72, 6.59])
+def test_a_load_of_gates_writes_m_and_no_capacitor(kit, tmp_path, gates):
+    header, netlist = unit_deck_files(kit, tmp_path)
+    corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
+    state = State("A", (), "negative_unate")
+    # at h = 1 each load drives one gate of its own, so the tails count as many gates as the loads
+    points = [gateload.LoadPoint(state, "fall", 30 * PICO, 1, gates)]
+    deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, "gates")
+    assert f"alterparam loads={decks.number(gates)}\nalterparam tails={decks.number(gates)}\n" in deck.text
+    assert not [line for line in deck.text.splitlines() if line.lower().startswith("c")]
+    assert "m={loads}" in deck.text and "m={tails}" in deck.text
+
+
+def test_a_fraction_of_a_gate_loads_between_the_whole_gates_around_it(kit, tmp_path):
+    header, netlist = unit_deck_files(kit, tmp_path)
+    corner = Corner("tt_025C_1v80", "tt", VDD, 25.0)
+    state = State("A", (), "negative_unate")
+    delays = {}
+    for gates in (1.0, 1.72, 2.0):
+        points = [gateload.LoadPoint(state, "fall", gateload.step_slew(kit.conventions(), "fall"), 1, gates)]
+        label = f"gates{gates:g}"
+        deck = gateload.gateload_deck(kit, corner, effort.UNIT_CELL, "rise", header, netlist, points, label)
+        result = Runner(tmp_path / label, 1).run([deck])[0]
+        delays[gates] = gateload.read_delays(kit, result, points, "Y", "rise", VDD)[0] / PICO
+    assert delays[1.0] < delays[1.72] < delays[2.0], delays

@@ -392,6 +392,16 @@ def test_a_row_that_cites_a_passing_review_point_fails():
     assert pending.review_verdict(text, COLD, REVIEWED, 12, 0.98, 1.0) == "pass"
 
 
+def test_the_points_of_two_draws_with_one_index_are_kept_apart():
+    text = f"le_unseen:{COLD}/{REVIEWED}  {pending.review_text('0cd4790/3', 1.015)}\n"
+    assert "review point 0cd4790/3: 1.015 of the bound" in text
+    assert pending.review_verdict(text, COLD, REVIEWED, "0cd4790/3", 1.015, 1.0) == "listed"
+    assert pending.review_verdict(text, COLD, REVIEWED, "824d7d1/3", 0.98, 1.0) == "pass"
+    with pytest.raises(pending.PendingError, match="must stand in signoff/pending giving 'review point 824d7d1/3"):
+        pending.review_verdict(text, COLD, REVIEWED, "824d7d1/3", 1.015, 1.0)
+    assert pending.REVIEW_CITATION.search(text) and pending.REVIEW_CITATION.search("review point 47: 1.015 of the bound")
+
+
 def test_a_row_that_cites_a_review_point_may_stand_while_the_bench_passes():
     record = bench_record(COLD, 0.9, key=REVIEWED)
     cited = f"le_unseen:{COLD}/{REVIEWED}  {pending.review_text(47, 1.015)}\n"

@@ -10,7 +10,12 @@ from epsilon_sheet.manifest import ROOT
 from epsilon_sheet.runner import Runner
 
 CORNERS = {corner.name: corner for corner in config.corners(ROOT / "signoff" / "hd.toml", ROOT) if corner.lib}
-POINTS = json.loads((ROOT / "tests" / "fixtures" / "le-missed-points.json").read_text())["points"]
+# Each draw's points missed the model that it names. Both files give each point's delay with the capacitor
+# that once stood in for a fraction of a gate and with gate loads alone, which is what the deck draws.
+DRAWS = {"824d7d1": "le-missed-points.json", "0cd4790": "le-missed-points-0cd4790.json"}
+POINTS = [dict(point, point=f"{draw}/{index}")
+          for draw, name in DRAWS.items()
+          for index, point in enumerate(json.loads((ROOT / "tests" / "fixtures" / name).read_text())["points"])]
 LISTED = (ROOT / "signoff" / "pending").read_text()
 # the same deck on the same header and netlist must give the committed delay again
 REPEAT_BOUND = 0.01
@@ -45,8 +50,7 @@ def simulated(built, kit, tmp_path_factory):
                                              POINTS[index]["h"], ratio))
         header = build_header(kit, build, corner.process)
         netlist = build_netlist(kit, build, cell)
-        decks.append(gateload.gateload_deck(kit, corner, cell, edge, header, netlist, points,
-                                            cell_model["unit_capacitance_f"], "review"))
+        decks.append(gateload.gateload_deck(kit, corner, cell, edge, header, netlist, points, "review"))
         planned.append((corner, cell, edge, indices, points))
     results = Runner(tmp_path_factory.mktemp("review")).run(decks)
     found = {}
@@ -62,16 +66,16 @@ def simulated(built, kit, tmp_path_factory):
 
 
 @pytest.mark.parametrize("index", range(len(POINTS)),
-                         ids=[f"{point['corner']}/{point['entry']}/h{point['h']:g}" for point in POINTS])
+                         ids=[f"{point['point']}/{point['corner']}/{point['entry']}" for point in POINTS])
 def test_the_model_holds_at_the_review_points(simulated, index):
     point = POINTS[index]
     delay, model = simulated[index]
-    assert delay * 1e12 == pytest.approx(point["t_ngspice_s"] * 1e12, rel=REPEAT_BOUND, abs=0)
+    assert delay * 1e12 == pytest.approx(point["t_ngspice_gate_loads_s"] * 1e12, rel=REPEAT_BOUND, abs=0)
     ratio = abs(model - delay) / max(coefficients.BOUND_SHARE * delay, coefficients.BOUND_FLOOR)
     message = (f"ngspice {delay * 1e12:.2f} ps against the model's {model * 1e12:.2f} ps at h = {point['h']:g} and "
                f"t_in = {point['t_in_s'] * 1e12:.1f} ps")
     try:
-        found = pending.review_verdict(LISTED, point["corner"], point["entry"], index, ratio, 1.0)
+        found = pending.review_verdict(LISTED, point["corner"], point["entry"], point["point"], ratio, 1.0)
     except pending.PendingError as error:
         pytest.fail(f"{error}. {message}")
     if found == "listed":

@@ -80,7 +80,7 @@ The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at
 
 ## Logical-effort coefficients
 
-`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. Whole gates are copies of inv_1's device lines with m on the kit devices, and the fraction above them is a capacitor. A load of less than one gate is one inv_1 with a fractional m, since ngspice cannot take m = 0 and applies a fractional m on the kit devices exactly. Such loads occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does. The input is a straight ramp. One session per cell, output edge and corner steps through the points. Each point runs for 0.4 ns plus 0.25 ns per unit of h after its ramp, and its maximum step is a thousandth of that window but never under 2.5 ps, so every point below h = 8 steps at 2.5 ps. Against a 1 ps step at every point this moved no sweep delay of a three-corner fit by more than 0.094 ps and no le bench delay of nine benches by more than 0.099 ps, both at h = 8 on xnor2_2 B→Y at tt_n55C_1v80, where the step is the window's thousandth. It takes a fifth off the gate-load decks of the fit and of the le benches, which signoff runs again at every corner and for the faults.
+`ep fit` then fits every arc, side state and output edge of the six flight cells and inv_1, 54 entries per corner for the flight cells and two for inv_1. Each entry is swept on gate loads. A load of electrical effort h is n = h·C_in/C_inv1 inv_1 inputs, where C_in is the pin's capacitance and C_inv1 is inv_1's, both measured by `ep fit` itself as the charge drawn over the swing at the kit grid's middle slew and load, averaged over the two input edges. The whole load, fraction included, is n copies of inv_1's device lines with m = n on the kit devices, which ngspice applies exactly, a fractional m as well. No capacitor stands in for part of a gate, because a capacitor of the charge figure loads a falling output more than the same share of a gate does. ngspice cannot take m = 0, and loads of less than one gate occur at h = 1 on o211ai_1, whose A1, A2 and B1 pins present 0.955 to 0.982 of inv_1's input capacitance in `ep fit`'s own runs at the three corners. Each load inverter drives h inv_1 gates of its own, as a chain stage does, so its own load is n·h gates counted the same way. The input is a straight ramp. One session per cell, output edge and corner steps through the points. Each point runs for 0.4 ns plus 0.25 ns per unit of h after its ramp, and its maximum step is a thousandth of that window but never under 2.5 ps, so every point below h = 8 steps at 2.5 ps. Against a 1 ps step at every point this moved no sweep delay of a three-corner fit by more than 0.094 ps and no le bench delay of nine benches by more than 0.099 ps, both at h = 8 on xnor2_2 B→Y at tt_n55C_1v80, where the step is the window's thousandth. It takes a fifth off the gate-load decks of the fit and of the le benches, which signoff runs again at every corner and for the faults.
 
 | sweep | h | input slew t_in |
 |---|---|---|
@@ -90,11 +90,16 @@ The figure tests compare the ring's stage delay with τ(1 + p_inv) within 10% at
 
 The step delays give the step coefficients g_s and p_s of t_out(h) = τ(g_s·h + p_s). Over all 17 points the fit then takes
 
-t = α·t_out(h) + α′·(1 − 2|V_T|/V_DD)·t_in·t_out/(t_out + κ·t_in)
+t = α·t_out(h) + α′·(1 − 2|V_T|/V_DD)·t_in·t_out/(t_out + κ·t_in) + α″·t_in²·t_out/(t_out + κ·t_in)²
 
-with t_in the Liberty slew of the ramp, so the slope term is the document's α′·A·t_in while κ·t_in is small against t_out and saturates at α′·A·t_out/κ for slow inputs. V_T is that of the cell's own nfet for an output rise and of its own pfet for a fall. Each residual is weighted by 1/max(5% of t, 2 ps), the held-out bound. For a fixed κ the fit is linear in α and the product α′·A (or α′·B), so κ is searched over a fixed grid, 0 and then 0.001 to 100 at ten points a decade, and refined between the grid points beside the best. κ = 0 is the document's own form, and `ep fit` prints it as such. A fit whose best κ lies at the grid's top fails with the entry's name. α′ alone is given only where the term is at least 0.15. The document's additive form t = α·t_out + α′·A·t_in is fitted on the same points with the same weights and kept beside each entry under `document`.
+with t_in the Liberty slew of the ramp, so the first slope term is the document's α′·A·t_in while κ·t_in is small against t_out and saturates at α′·A·t_out/κ for slow inputs. The second term shares κ. It grows as t_in²/t_out for fast inputs and saturates at α″·t_out/κ², and its sign is free, so the sum can bend either way where a lightly loaded stack's delay grows faster than linearly with the input slew. V_T is that of the cell's own nfet for an output rise and of its own pfet for a fall. Each residual is weighted by 1/max(5% of t, 2 ps), the held-out bound. For a fixed κ the fit is linear in α, the product α′·A (or α′·B) and α″, so κ is searched over a fixed grid, 0 and then 0.001 to 100 at ten points a decade, and refined between the grid points beside the best. κ = 0 with α″ = 0 is the document's own form, and `ep fit` prints it as such. A fit whose best κ lies at the grid's top fails with the entry's name. α′ alone is given only where the term is at least 0.15. The document's additive form t = α·t_out + α′·A·t_in is fitted on the same points with the same weights and kept beside each entry under `document`.
 
-The saturating form was chosen on the build's own sweeps and the le benches' held-out points, against the document's form and against the saturating term with a linear term of free sign beside it. The linear term fitted a few more held-out entries, but its κ is not determined. At some entries it ran far past the grid's top, where the saturating term only separates the step points from the slewed ones, and at others toward 0, where α′ and the linear term grow large and cancel. One form holds for every entry, and doc/design_review.rst gives the comparison's figures.
+The form was settled on this tree's own runs, with gate loads alone at the three corners: each entry's 17 sweep points, the le benches' fourteen held-out points, and the points of both committed review draws, each at the delay that the draw gives for gate loads. `tools/compare_forms --build DIR` refits both forms on the build's sweeps and prints the table below, which is its run on this tree's build with the le benches run on the header and netlist of a `signoff run`. The second term fits every sweep and leaves two held-out misses, both just past the bound, where the single saturating term leaves six, all a21oi_4 B1→Y rise at h = 1, where the delay bends upward with the slew. An earlier comparison with a linear term of free sign beside the saturating one fitted a few more held-out entries, but its κ was not determined, running past the grid's top at some entries and toward 0 at others. One form holds for every entry.
+
+| form | sweep points, entry-corners missing | held-out, entry-corners missing | review draw of 824d7d1 | review draw of 0cd4790 |
+|---|---|---|---|---|
+| one saturating term | 12 (worst 1.222) | 6 (worst 1.266) | 0 (worst 0.815) | 0 (worst 0.883) |
+| with the second saturating term | 0 (worst 0.977) | 2 (worst 1.037) | 0 (worst 0.475) | 0 (worst 0.537) |
 
 The hand-sizing g and p are the least-squares line τ(g·h + p) through the measured delays at h = 1, 2, 4 and 8, each at t_in = s_FO(h) of the arc's input edge, which is the sweep's diagonal. The slope model's own line over the same points is kept beside it as `model_line`, a consistency figure. model/CORNER.json keeps every entry with its C_in, its sweep, its residuals in seconds and in units of the bound, and the hash of every deck that made it.
 
@@ -108,7 +113,7 @@ The hand-sizing g and p are the least-squares line τ(g·h + p) through the meas
 
 A row of signoff/pending names an entry at one corner, as `le_unseen:CORNER/CELL/ARC/STATE/EDGE` or `le_gp:CORNER/...`. At its corner, unseen_worst and document_unseen_worst are taken over every entry that no `le_unseen:` row names there, and gp_worst over every entry that no `le_gp:` row names there, so an entry listed for its g and p still counts in unseen_worst, and an entry listed at one corner is still judged at the others. The bench fails when the model lacks an entry that its own logic run finds, holds one that it does not find, or holds an entry without a readable `document` block. It writes every entry's errors, with the sha256 of the model file that it judged, to bench/le/CORNER/CELL.json. `ep pending --check` fails when such a file is missing or judged another model, when an entry misses unlisted at a corner, and when a listed entry no longer misses there or its row does not give the measured value.
 
-tests/fixtures/le-missed-points.json holds 50 points of a random review draw over the fit's domain at which the model of 824d7d1 missed the bound. It is a copy of the review's file, made with `cp ../shared/review/le-missed-points.json tests/fixtures/`. tests/figures/test_review_points.py simulates every point again with the gate-load deck on the build's header, requires the committed delay within 1%, and holds the model within the bound there. An entry whose review point misses stands in signoff/pending under its le_unseen key at that corner, and its row cites the point as `review point N: X of the bound`. The figure test judges such a citation, and `ep pending --check` lets the row stand while the bench passes the entry.
+tests/fixtures/le-missed-points.json holds 50 points of a random review draw over the fit's domain at which the model of 824d7d1 missed the bound, and tests/fixtures/le-missed-points-0cd4790.json 17 points of a second draw, with a new seed, at which the model of 0cd4790 missed. Both are copies of the review's files, made with `cp ../shared/review/le-missed-points.json ../shared/review/le-missed-points-0cd4790.json tests/fixtures/`, and each point gives its delay with the capacitor that once stood in for a fraction of a gate (`t_ngspice_s`) and with gate loads alone (`t_ngspice_gate_loads_s`). tests/figures/test_review_points.py simulates every point of both draws again with the gate-load deck on the build's header, requires the gate-load delay within 1%, and holds the model within the bound there. A point is named by its draw and its index, as 824d7d1/12 or 0cd4790/3, so the two draws' points cannot be confused. An entry whose review point misses stands in signoff/pending under its le_unseen key at that corner, and its row cites the point as `review point DRAW/N: X of the bound`. The figure test judges such a citation, and `ep pending --check` lets the row stand while the bench passes the entry.
 
 ## Gate resistance
 
