@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending, verilog
+from . import bench, coefficients, config, effort, gate_rc, manifest, paths, pending, sheet, verilog
 from .characterize import characterize, reused
 from .kit import Kit
 from .liberty import write_library
@@ -297,6 +297,17 @@ def command_pending(arguments):
     return 1 if problems else 0
 
 
+def command_sheet(arguments):
+    build = Path(arguments.build)
+    corners = [corner for corner in config.corners(arguments.config) if corner.lib]
+    name = Path(arguments.config).stem
+    report = build / "signoff" / name / "report.json"
+    out = Path(arguments.out) if arguments.out else build / "sheet"
+    target, images = sheet.write(build, out, corners, config.flight_cells(), report, arguments.pending, name)
+    print(f"{target}: {len(corners)} corners, {len(images)} figures, from {report}")
+    return 0
+
+
 def ladder_options(item):
     item.add_argument("--cell", default=gate_rc.CELL, help="the inverter whose fingers are merged")
     item.add_argument("--split", type=counts, default=list(gate_rc.SPLITS), help="slice counts N, such as 1,4,16,64")
@@ -340,6 +351,10 @@ def parser():
     item.add_argument("--pending", default="signoff/pending")
     item.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     item.set_defaults(handler=command_bench)
+    item = sub.add_parser("sheet", help="write the datasheet from model/, gate_rc/, bench/ and signoff's report")
+    item.add_argument("--out", help="folder of datasheet.md and its figures (default: BUILD/sheet)")
+    item.add_argument("--pending", default="signoff/pending")
+    item.set_defaults(handler=command_sheet)
     item = sub.add_parser("pending", help="print signoff/pending and check its accuracy rows")
     item.add_argument("--pending", default="signoff/pending")
     item.add_argument("--check", action="store_true")

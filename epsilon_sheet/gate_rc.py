@@ -2,7 +2,6 @@ import ast
 import json
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -561,13 +560,19 @@ def ladder_entries(measured, devices, ohms, capacitance, splits, branches):
     return entries
 
 
-def source_run():
-    try:
-        done = subprocess.run(["git", "-C", str(manifest.ROOT), "describe", "--always", "--dirty", "--abbrev=12"],
-                              capture_output=True, text=True, check=False)
-    except OSError:
-        return None
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else None
+def run_entry(result):
+    """The run that made a record, named by content alone, since a committed page cannot hold its own commit."""
+    return {"deck": result.deck.name, "digest": result.digest}
+
+
+def built_record(build, corner_name):
+    """Path and sha256 of the build's gate_rc/CORNER.json that a bench runs beside."""
+    relative = Path("gate_rc") / f"{corner_name}.json"
+    path = Path(build) / relative
+    if not path.is_file():
+        raise GateRcError(f"{path} is missing: run ep gate-rc before the bench, whose record ties the sheet's "
+                          f"ladder figures to it")
+    return {"path": str(relative), "sha256": manifest.file_digest(path)}
 
 
 def corner_record(cell, corner, devices, sheet, result, splits, branches, slew, conventions):
@@ -593,7 +598,7 @@ def corner_record(cell, corner, devices, sheet, result, splits, branches, slew, 
     record = {
         "cell": cell,
         "corner": corner.as_dict(),
-        "run": {"deck": result.deck.name, "digest": result.digest, "source": source_run()},
+        "run": run_entry(result),
         "devices": {side: devices[side].as_dict() for side in SIDES},
         "poly": sheet.as_dict(corner.temp),
         "gate_resistance_ohm": {side: gate_resistance(ohms, devices[side]) for side in SIDES},
@@ -667,11 +672,13 @@ def run_bench(kit, cell, build, configuration, splits, branches, jobs=None):
     header, netlist = Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"])
     if not header.is_file() or not netlist.is_file():
         raise GateRcError(f"signoff's header {header} or netlist {netlist} is missing")
+    beside = built_record(build, corner.name)
     deck, devices, sheet, slew = session(kit, cell, corner, header, netlist, splits, branches)
     runner = Runner(Path(values["SIGNOFF_DIR"]).resolve() / "ep", jobs)
     (result,) = runner.run([deck])
     record = corner_record(cell, corner, devices, sheet, result, splits, branches, slew, kit.conventions())
     record["sources"] = manifest.source_digest()
+    record["gate_rc_file"] = beside
     write_record(Path(build) / "bench", "gate_rc", corner, record)
     return record
 
@@ -701,9 +708,7 @@ def report_text(records):
         run = record["run"]
         figures = record["figures"]
         lines += ["", f"## {corner['name']}", ""]
-        made = f"All figures of this section come from run {run['digest'][:12]} (deck {run['deck']}"
-        made += f", sources {run['source']})." if run.get("source") else ")."
-        lines.append(made)
+        lines.append(f"All figures of this section come from run {run['digest'][:12]} (deck {run['deck']}).")
         if corner.get("extrapolated"):
             lines.append(f"Every figure here is extrapolated: {corner['extrapolated']}.")
         poly = record["poly"]
