@@ -501,6 +501,13 @@ def unit_section(inputs):
             rows.append([f"{corner.name}{mark(corner)}", device, number(value, 3, corner), letter,
                          number(term, 3, corner, sign=True)])
     lines += table(["corner", "device", "V_T (V)", "term", "value"], rows)
+    lines.append("")
+    for found in inputs:
+        model = found.model
+        threshold = sorted({entry.get("run", "")[:12] for entry in model["v_t"].values() if isinstance(entry, dict)})
+        lines.append(f"Runs at {found.corner.name}: chain {str(model['tau'].get('run', ''))[:12]}, ring "
+                     f"{str(model['ring']['stage_delay'].get('run', ''))[:12]} and threshold sweeps "
+                     f"{', '.join(threshold)} in model/{found.corner.name}.json (sha256 {found.model_digest[:16]}).")
     for found in inputs:
         if found.corner.extrapolated:
             lines += [""] + extrapolation_line(found.corner)[:1]
@@ -676,16 +683,23 @@ def figures(inputs):
     return made
 
 
+def spec_text(text, inputs):
+    """signoff's words for a row, marked where they name the figure of an extrapolated corner."""
+    text = cell_text(text)
+    named = any(found.corner.extrapolated and found.corner.name in text for found in inputs)
+    return f"{text} {EXTRAPOLATED}" if named else text
+
+
 def page(report, rows, inputs, cells, made, name):
     digest = report_digest(report)
     lines = [FIRST_LINE, "", "# Logical-effort datasheet of the sky130_fd_sc_hd flight cells", "",
              "## Sign-off", "",
              f"The sign-off run of {name} gave the verdict {report['verdict']}, and signoff/pending holds "
-             f"{len(rows)} rows. Report {digest[:16]} (\"Inputs\" says how it is named).", ""]
+             f"{len(rows)} rows. The report's content digest is {digest[:16]}, as \"Inputs\" explains.", ""]
     spec = report["checks"].get("spec", {}).get("items", [])
     if spec:
         lines += table(["row", "status", "figure"],
-                       [[item.get("name", ""), item.get("status", ""), cell_text(item.get("text", ""))]
+                       [[item.get("name", ""), item.get("status", ""), spec_text(item.get("text", ""), inputs)]
                         for item in spec])
         lines.append("")
     lines += unit_section(inputs)
@@ -693,7 +707,9 @@ def page(report, rows, inputs, cells, made, name):
     lines += left_out_section(inputs, cells)
     lines += gate_rc_section(inputs, report)
     lines += ["## Figures", "",
-              "The histograms bin each value into [k·w, (k + 1)·w), so a value on an edge counts in the bin above. "
+              "The held-out and Δg, Δp histograms hold every entry that the benches judged, left-out entries "
+              "included. The histograms bin each value into [k·w, (k + 1)·w), so a value on an edge counts in the "
+              "bin above. "
               f"The held-out errors take bins of {HELD_OUT_BIN:g} of the bound, Δg and Δp bins of {GP_BIN:g} τ, the "
               f"Liberty against the kit's tables bins of {REFERENCE_BIN_PCT:g}%, with every error beyond "
               f"±{REFERENCE_RANGE_PCT:g}% counted in the end bins, and against ngspice bins of "

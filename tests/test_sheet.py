@@ -456,3 +456,9 @@ def test_the_gate_rc_bench_stops_without_the_build_gate_rc_file(bench_setting, b
     (build / "gate_rc" / "tt_025C_1v80.json").unlink()
     with pytest.raises(GateRcError, match=r"gate_rc/tt_025C_1v80\.json is missing: run ep gate-rc before the bench"):
         gate_rc.run_bench(NOKIT, gate_rc.CELL, build, "signoff/hd.toml", [64], [1])
+
+
+def test_signoff_words_that_name_an_extrapolated_corner_carry_the_mark():
+    inputs = [SimpleNamespace(corner=WARM), SimpleNamespace(corner=COLD)]
+    assert sheet.spec_text("66.05 % (at most 5) at tt_n55C_1v80", inputs) == "66.05 % (at most 5) at tt_n55C_1v80 †"
+    assert sheet.spec_text("0.83 of the bound\nat tt_025C_1v80 | x", inputs) == "0.83 of the bound at tt_025C_1v80 / x"
