@@ -247,9 +247,14 @@ def read_bench(path, cell, corner, model_path, model_digest, keys):
         if not isinstance(entry, dict) or any(column not in entry for column in BENCH_COLUMNS):
             raise SheetError(f"{path} holds no bench figures of {key}")
         try:
-            float(entry["gp"]["delta_g"]), float(entry["gp"]["delta_p"])
+            numbers = [entry["unseen_worst"], entry["document_unseen_worst"], entry["gp"]["delta_g"],
+                       entry["gp"]["delta_p"]]
+            for point in entry["unseen"]:
+                numbers += [point[name] for name in ("h", "t_in_s", "t_model_s", "t_ngspice_s", "ratio")]
+            if not entry["unseen"] or not all(math.isfinite(float(value)) for value in numbers):
+                raise ValueError("a figure is not a number")
         except (KeyError, TypeError, ValueError) as error:
-            raise SheetError(f"{path}: the g, p figures of {key} are garbled: {error!r}") from error
+            raise SheetError(f"{path}: the bench figures of {key} are garbled: {error!r}") from error
     return {"entries": entries, "listed": listed, "runs": runs}
 
 
@@ -272,9 +277,10 @@ def read_gate_rc(build, bench_path, corner):
             for name in ("dt_s", "closed_form_s", "elmore_s", "delay_s"):
                 float(entry[name]["rise"]), float(entry[name]["fall"])
             int(entry["splits"]), int(entry["branches"])
+            for edge in ("rise", "fall"):
+                float(record["shorted"][f"I={entry['branches']}"][edge]["delay_s"])
         for side in ("n", "p"):
             float(record["gate_resistance_ohm"][side]), float(record["gate_capacitance_f"][side])
-        record["shorted"].items()
         record["run"]["digest"]
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise SheetError(f"{path} does not hold a gate_rc record: {error!r}") from error

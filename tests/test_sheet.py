@@ -321,6 +321,26 @@ def test_a_bench_record_without_an_entry_of_the_model_is_refused(build, tmp_path
     refused(build, tmp_path, rf"tt_025C_1v80/{CELL}\.json holds no bench figures of nand3_2/B-Y/A&C/fall")
 
 
+def test_a_bench_record_with_a_garbled_held_out_point_is_refused(build, tmp_path):
+    path = build / "bench" / "le" / "tt_025C_1v80" / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    del record["entries"]["nand3_2/A-Y/B&C/fall"]["unseen"][1]["t_ngspice_s"]
+    path.write_text(json.dumps(record))
+    refused(build, tmp_path, rf"tt_025C_1v80/{CELL}\.json: the bench figures of nand3_2/A-Y/B&C/fall are garbled")
+
+
+def test_a_gate_rc_file_without_the_shorted_ladder_is_refused(build, tmp_path):
+    path = build / "gate_rc" / "tt_025C_1v80.json"
+    record = json.loads(path.read_text())
+    del record["shorted"]["I=2"]
+    path.write_text(json.dumps(record))
+    bench_path = build / "bench" / "gate_rc" / "tt_025C_1v80.json"
+    bench = json.loads(bench_path.read_text())
+    bench["gate_rc_file"]["sha256"] = manifest.file_digest(path)
+    bench_path.write_text(json.dumps(bench))
+    refused(build, tmp_path, r"gate_rc/tt_025C_1v80\.json does not hold a gate_rc record")
+
+
 def test_a_missing_gate_rc_bench_record_is_refused(build, tmp_path):
     (build / "bench" / "gate_rc" / "tt_025C_1v80.json").unlink()
     refused(build, tmp_path, r"bench/gate_rc/tt_025C_1v80\.json is missing")
