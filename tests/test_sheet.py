@@ -405,6 +405,20 @@ def test_a_report_that_lists_no_liberty_of_a_corner_is_refused(build, tmp_path):
     refused(build, tmp_path, r"report\.json lists 0 Liberty files of tt_n55C_1v80 under inputs, not one")
 
 
+def test_the_command_writes_the_page_of_its_build(build, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli.config, "flight_cells", lambda: [CELL])
+    out = tmp_path / "doc" / "sheet"
+    status = cli.main(["--config", str(CASE / "hd.toml"), "--build", str(build), "sheet", "--out", str(out),
+                       "--pending", str(CASE / "pending")])
+    assert status == 0, capsys.readouterr().err
+    assert f"{out / 'datasheet.md'}: 2 corners, 9 figures" in capsys.readouterr().out
+    target, _ = write(build, tmp_path / "direct")
+    assert (out / "datasheet.md").read_bytes() == target.read_bytes()
+    status = cli.main(["--config", str(CASE / "hd.toml"), "--build", str(build), "sheet",
+                       "--pending", str(CASE / "pending")])
+    assert status == 0 and (build / "sheet" / "datasheet.md").read_bytes() == target.read_bytes()
+
+
 def test_the_command_names_the_missing_report_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "sheet"
     status = cli.main(["--build", str(tmp_path / "empty"), "sheet", "--out", str(out)])
