@@ -413,7 +413,7 @@ def kappa_text(entry, corner):
     return number(entry["kappa"], 3, corner)
 
 
-def entry_row(key, entry, bench, corner, gp_listed):
+def entry_row(entry, bench, corner, gp_listed):
     alpha_prime = (number(entry["alpha_prime_term"] / entry["slope_term"], 3, corner)
                    if entry["slope_term"] >= ALPHA_PRIME_FLOOR else "—")
     gp_mark = GP_MARK if gp_listed else ""
@@ -535,7 +535,7 @@ def cell_sections(inputs, cells):
             lines += [f"#### {short(cell)} at {corner_heading(corner)}", ""]
             if corner.extrapolated:
                 lines += extrapolation_line(corner)
-            rows = [entry_row(key, entry, bench["entries"][key], corner, key in bench["listed"]["le_gp"])
+            rows = [entry_row(entry, bench["entries"][key], corner, key in bench["listed"]["le_gp"])
                     for key, entry in found.model["cells"][cell]["entries"].items()
                     if key not in bench["listed"]["le_unseen"]]
             if rows:
