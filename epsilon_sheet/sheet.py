@@ -381,7 +381,10 @@ def mark(corner):
 
 
 def number(value, digits, corner, sign=False):
-    return f"{value:{'+' if sign else ''}.{digits}f}{mark(corner)}"
+    text = f"{value:{'+' if sign else ''}.{digits}f}"
+    if text.startswith("-") and float(text) == 0:
+        text = ("+" if sign else "") + text[1:]
+    return f"{text}{mark(corner)}"
 
 
 def ps(value, corner, digits=2):

@@ -492,6 +492,12 @@ def test_the_gate_rc_bench_stops_without_the_build_gate_rc_file(bench_setting, b
         gate_rc.run_bench(NOKIT, gate_rc.CELL, build, "signoff/hd.toml", [64], [1])
 
 
+def test_a_difference_that_rounds_to_zero_has_no_minus_sign():
+    assert sheet.number(-0.00004, 4, WARM, sign=True) == "+0.0000"
+    assert sheet.number(-0.00004, 3, COLD) == "0.000†"
+    assert sheet.number(-0.0004, 4, WARM, sign=True) == "-0.0004"
+
+
 def test_signoff_words_that_name_an_extrapolated_corner_carry_the_mark():
     inputs = [SimpleNamespace(corner=WARM), SimpleNamespace(corner=COLD)]
     assert sheet.spec_text("66.05 % (at most 5) at tt_n55C_1v80", inputs) == "66.05 % (at most 5) at tt_n55C_1v80 †"
