@@ -212,12 +212,20 @@ The landed fit missed its own held-out bound at 21 of 162 entries and corners an
      - what was done
    * - 34
      - A sheet that named its commit could never match a rebuild of the commit that holds it.
-     - not built yet
-     - The sheet and the records that it prints must name their inputs by content only. model/CORNER.json and the le bench records already name each run by its deck digest and the model by its sha256. ``ep sheet`` and the byte comparison in ``make test`` stand in signoff/pending as command:sheet and case:sheet_after_signoff.
+     - fixed
+     - The sheet and the records that it prints name their inputs by content only: deck digests, and the sha256 of the model, gate_rc and bench files and of each Liberty. The gate_rc records no longer hold ``git describe``. report.json holds each check's wall time, so a sha256 of the file would change with every run and the page could never equal its committed copy. The page names the report by the sha256 of its JSON without the "seconds" fields, and tests/test_sheet.py shows that two reports that differ only in seconds give one digest and two that differ in a figure do not. ``make test`` compares build/sheet/datasheet.md with doc/sheet/datasheet.md byte for byte.
+   * - 35
+     - A sheet comparison among the figure tests ran before ``signoff run`` had written report.json and the bench records, so on a clean checkout ``ep sheet`` would always refuse, and in a used tree it would print the last landing's verdict.
+     - fixed
+     - ``ep sheet`` and the byte comparison are the last steps of ``make test``, after ``signoff run`` and ``ep pending --check``, and no figure test calls ``ep sheet``. CI on a clean clone covers it.
    * - 36
      - The additive slope term could not follow a slope cost that grows with the load, and a saturating term alone still missed at h = 1 with a slewed input, where no held-out point lay.
      - fixed, with listed misses
      - ``ep fit`` fits t = α·t_out + α′·A·t_in·t_out/(t_out + κ·t_in) with residuals weighted by the bound, κ by a fixed grid from 0 to 100 and a bounded refinement, and fails by name at the grid's top. The document's additive form is kept under ``document``, and the bench prints ``document_unseen_worst``. The held-out set has fourteen points per entry, five of them at h = 1 or h = 8. tests/test_coefficients.py finds a known κ between grid points and κ = 0 exactly, fails past the grid's top, and weights unequal points in both orders. Three forms were compared on the build's own sweeps (model files d7ad27833504, ccf18807126f and 6f7c8862284a by sha256) against the held-out delays of ``signoff sim`` on signoff's header. The document's form missed 48 of 162 entries and corners (worst 3.49), the saturating form 9 (worst 1.251) and the saturating form with a linear term of free sign 5 (worst 1.27). The linear term leaves κ undetermined, past 100 at 12 entries and near 1e-8 at others, where α′ and the linear term cancel at up to ±3.8·10⁵, so the saturating form alone was kept. Its nine misses are all at h = 1 and t_in = s_FO2, on a21oi_4 B1→Y rise and o211ai_1 B1→Y fall, whose delay there bends upward with the input slew. Each stands in signoff/pending under its le_unseen key with its measured error. Of the 50 committed review points, tests/figures/test_review_points.py holds 48 within the bound. mux2i_1 A1→Y fall under !A0&S at −55 °C misses at 1.014, and o211ai_1 C1→Y fall under A1&A2&B1 at 25 °C at 1.000 since the gate-load step's floor of row 48 moved it across the bound, and both stand in signoff/pending with their points. The hand-sizing line now runs through measured delays, and every le_gp row left the list.
+   * - 37
+     - The sheet checked the Liberty and model hashes but printed the ladder figures from build/gate_rc/ beside the ladder rows' status from report.json, with no hash to tie the two.
+     - fixed
+     - The gate-rc bench record holds the sha256 of the build's gate_rc/CORNER.json, and ``ep sheet`` refuses when the file differs. tests/test_sheet.py changes one byte of the gate_rc file, of the model and of a Liberty after a sign-off and sees the sheet refused each time, and refuses a missing or garbled report, bench record and model entry with the file's name.
    * - 38
      - A pending key without a corner removed its entry from the held-out figure at every corner.
      - fixed

@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator and chains through every flight cell in OpenSTA against the same paths in ngspice, and the comparator through OpenSTA's SDF in Icarus. The datasheet is still to come. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator and chains through every flight cell in OpenSTA against the same paths in ngspice, and the comparator through OpenSTA's SDF in Icarus. `ep sheet` writes the datasheet that paths are sized with by hand, and [doc/sheet/datasheet.md](doc/sheet/datasheet.md) is the sheet of the current main. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -18,7 +18,7 @@ The specification's next release adds the hdll twins of the cells and the kit's 
 | command | what it does |
 |---|---|
 | `make` | creates the venv `.venv`, installs the package and runs `ep all` for the cells of cells/flight.txt and cells/support.txt at tt_025C_1v80 |
-| `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending, with each step's wall time as a line `step NAME: S s wall` |
+| `make test` | runs the unit tests, builds every corner that signoff/hd.toml gives a lib, runs the figure tests on that build, runs `signoff run signoff/hd.toml`, and prints and checks signoff/pending, with each step's wall time as a line `step NAME: S s wall`, then writes the datasheet with `ep sheet` and fails when build/sheet/datasheet.md differs from the committed doc/sheet/datasheet.md |
 
 The Python dependencies are numpy, scipy, matplotlib, liberty-parser and pytest, all from PyPI. The machine must also provide ngspice 45, GNU time (/usr/bin/time, which reports each session's CPU time and peak memory), Icarus Verilog, OpenSTA (`sta`), Yosys with its `yosys-abc`, and the sky130A kit in `$PDK_ROOT` (default /opt/pdk).
 
@@ -36,6 +36,7 @@ The project needs the `signoff` command. It judges the written Liberty against f
 | `ep bench le --cell CELL` | signoff's header and netlist, model/CORNER.json, signoff/pending | bench/le/CORNER/CELL.json, and the figures unseen_worst, document_unseen_worst and gp_worst on standard output; signoff runs it at every corner |
 | `ep bench gate-rc` | signoff's header and inv_16 netlist | bench/gate_rc/CORNER.json, and the figures closed_form_worst_pct and branch_scaling_worst_pct on standard output; signoff runs it at every corner |
 | `ep bench paths` | signoff's header and netlist, paths/, lib/CORNER.lib, verilog/CORNER.v, sdf/CORNER.sdf, model/CORNER.json, signoff/pending | bench/paths/CORNER.json, and the figures sta_vs_spice_worst_pct, each case's worst, icarus_vs_sta_worst_ps and le_path_worst_pct on standard output; signoff runs it at every corner |
+| `ep sheet` | model/, gate_rc/, bench/, lib/ and build/signoff/hd/report.json, after `signoff run` | sheet/datasheet.md and its PNGs, or into `--out DIR`; it runs no simulation and is not part of `ep all` |
 | `ep pending --check` | signoff/pending, signoff/hd.toml, lib/*.misses.json, bench/le/*/*.json, bench/gate_rc/*.json, bench/paths/*.json | nothing; it fails when an accuracy row stands in the list while its part exists, when a miss is not listed, when a listed miss no longer misses, or when a row does not state the value that the bench measured |
 
 The specification writes the command lines as below, and they run as written.
@@ -177,6 +178,12 @@ and writes, per case, both delays, both tools' arrival times at every pin of eac
 | icarus_vs_sta_worst_ps | worst \|t_Icarus − t_STA\| over the timed vectors, with t_STA timed by OpenSTA on the same SDF | 1 ps |
 
 and writes each vector's played, specify and OpenSTA delays and the COND entries kept to bench/paths/CORNER.json.
+
+## Datasheet
+
+`ep sheet` runs after `signoff run`, because it prints the errors that the sign-off run measured, and it runs no simulation. The page opens with signoff's verdict and the rows of signoff/pending, gives the unit of effort per corner, and then one table per flight cell and corner with a row per arc, side state and output edge: g and p for hand sizing, the step coefficients g_s and p_s, α, α′·A or α′·B, α′ where the term is at least 0.15, α″, κ, C_in, the held-out worst, Δg and Δp, and the document form's held-out error. An entry that a le_unseen row lists is printed only under "Entries left out", and one that a le_gp row lists keeps its figures with Δg and Δp marked. Every figure of tt_n55C_1v80 carries the extrapolated mark. The gate-resistance section and the PNG histograms follow. Each table names the runs that made it by deck digest and by the sha256 of the files that it read. report.json holds each check's wall time, so the page names the report by the sha256 of its JSON without the "seconds" fields, with its keys sorted. The page names no commit, since a committed page cannot hold its own commit's hash, and the gate_rc records no longer hold `git describe`.
+
+`ep sheet` writes nothing and stops with the file's name when report.json is missing or does not parse, when a Liberty file's sha256 differs from the one that report.json lists, when a bench record is missing or judged another model file, when the gate-rc bench record's sha256 of gate_rc/CORNER.json differs from that file, or when a model entry lacks a column. tests/test_sheet.py checks every column against hand values on a hand-made build in tests/cases/sheet/, and changes one byte of the Liberty, the model and the gate_rc file after a sign-off to see the sheet refused. The PNGs are written by matplotlib's Agg backend without the software's name, so a rebuild gives the same bytes, and `make test` compares the page with its committed copy byte for byte.
 
 ## Faults
 
