@@ -169,7 +169,7 @@ def run(kit, cell, build, configuration, pending_path, jobs=None):
     unit_netlist = folder / "unit_cell.spice"
     unit_netlist.write_text(unit_text + "\n")
     cell_netlist = unit_netlist if cell == UNIT_CELL else netlist
-    runner = Runner(folder / "ep", jobs)
+    runner = Runner(folder / "ep", jobs, root=folder)
 
     # logic and chain
     first = runner.run([gateload.logic_deck(kit, corner, cell, header, cell_netlist),

@@ -711,7 +711,7 @@ def run_bench(kit, build, configuration, pending_path, jobs=None):
                                 for name, entry in entries.items()}, limits.get(PLAYBACK_ROW), PLAYBACK_ROW)
 
     # transistor-level paths
-    results = Runner(work / "ep", jobs or 1).run(decks_to_run)
+    results = Runner(work / "ep", jobs or 1, root=work).run(decks_to_run)
     measured = {}
     for deck, result, (case_name, part, chosen, names) in zip(decks_to_run, results, plans):
         try:

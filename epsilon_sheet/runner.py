@@ -75,8 +75,9 @@ def cores():
 
 
 class Runner:
-    def __init__(self, build, workers=None):
+    def __init__(self, build, workers=None, root=None):
         self.build = Path(build).resolve()
+        self.root = Path(root).resolve() if root else self.build
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         self.workers = workers or cores()
@@ -91,12 +92,12 @@ class Runner:
             return list(pool.map(self._one, decks))
 
     def portable(self, deck):
-        """The deck with files under the build named from the run folder, two levels down.
+        """The deck with files under the root named from the run folder, two levels below the build.
 
-        A copy of the build at another path, such as signoff's copy for a planted fault, then renders the
-        same text and hits the same cache.
+        A copy of the root at another path, such as signoff's copy for a planted fault or a clean clone's
+        sign-off folder, then renders the same text, hits the same cache and gives the same digest.
         """
-        text = deck.text.replace(f"{self.build}/", "../../")
+        text = deck.text.replace(f"{self.root}/", os.path.relpath(self.root, self.build / "run" / "worker") + "/")
         return Deck(deck.name, text, deck.depends, deck.points)
 
     def digest(self, deck):

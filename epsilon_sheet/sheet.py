@@ -43,18 +43,25 @@ class SheetError(Exception):
 
 # content digest of the report
 
-def without_seconds(value):
-    """The report with every "seconds" field dropped, at any depth."""
+def canonical(value):
+    """The report with every "seconds" field dropped and every list of named items in order of name, at any depth.
+
+    signoff writes the wall time of each check and lists the planted faults in the order they finish, so
+    neither may enter the digest.
+    """
     if isinstance(value, dict):
-        return {key: without_seconds(item) for key, item in value.items() if key != "seconds"}
+        return {key: canonical(item) for key, item in value.items() if key != "seconds"}
     if isinstance(value, list):
-        return [without_seconds(item) for item in value]
+        items = [canonical(item) for item in value]
+        if items and all(isinstance(item, dict) and "name" in item for item in items):
+            items.sort(key=lambda item: (str(item["name"]), json.dumps(item, sort_keys=True)))
+        return items
     return value
 
 
 def report_digest(report):
-    """sha256 of the report's content without its wall times, which change with every run."""
-    text = json.dumps(without_seconds(report), sort_keys=True, separators=(",", ":"), ensure_ascii=False)
+    """sha256 of the report's content without its wall times and its order of finishing."""
+    text = json.dumps(canonical(report), sort_keys=True, separators=(",", ":"), ensure_ascii=False)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -647,9 +654,9 @@ def gate_rc_section(inputs, report):
 def inputs_section(inputs, cells, digest):
     lines = ["## Inputs", "",
              "The page names its inputs by content alone. The report is named by the sha256 of its JSON with every "
-             "\"seconds\" field removed and its keys sorted, because those fields hold the wall time of each check "
-             "and change with every run.", ""]
-    rows = [["signoff's report.json, without seconds", digest]]
+             "\"seconds\" field removed, its keys sorted and each list of named items in order of name, because "
+             "signoff writes the wall time of each check and lists the planted faults as they finish.", ""]
+    rows = [["signoff's report.json, in canonical form", digest]]
     for found in inputs:
         name = found.corner.name
         rows.append([f"lib/{name}.lib", found.liberty_digest])

@@ -47,6 +47,29 @@ def test_the_hash_covers_included_files(tmp_path):
     assert one != other
 
 
+def test_a_deck_under_the_root_runs_and_digests_alike_at_another_path(tmp_path):
+    digests = []
+    for place in ("one", "two/deeper"):
+        root = tmp_path / place
+        root.mkdir(parents=True)
+        runner = Runner(root / "ep", 1, root=root)
+        result = runner.run([deck(root)])[0]
+        assert not result.cached
+        assert str(root) not in (root / "ep" / "run" / "worker0" / "deck.sp").read_text()
+        assert len(raw.read(result.raw)) == 2
+        digests.append(result.digest)
+    assert digests[0] == digests[1]
+
+
+def test_a_deck_outside_the_root_keeps_its_path(tmp_path):
+    inside, outside = tmp_path / "one", tmp_path / "two"
+    inside.mkdir()
+    outside.mkdir()
+    runner = Runner(inside / "ep", 1, root=inside)
+    assert runner.digest(deck(inside)) != runner.digest(deck(outside))
+    assert str(outside) in runner.portable(deck(outside)).text
+
+
 def test_an_ngspice_error_names_the_deck(tmp_path):
     runner = Runner(tmp_path / "build", 1)
     broken = Deck("broken/tt_025C_1v80/rise", "broken deck\nx1 a b nosuchcell\n.end\n", [], 1)

@@ -175,7 +175,7 @@ def test_the_page_names_its_inputs_by_content_and_no_commit(written):
     assert table[f"bench/le/tt_025C_1v80/{CELL}.json"] == manifest.file_digest(
         build / "bench" / "le" / "tt_025C_1v80" / f"{CELL}.json")
     report = json.loads((build / REPORT).read_text())
-    assert table["signoff's report.json, without seconds"] == sheet.report_digest(report)
+    assert table["signoff's report.json, in canonical form"] == sheet.report_digest(report)
     assert "git" not in text and "describe" not in text
     assert "444444444444" in text and "888888888888" in text
 
@@ -256,6 +256,27 @@ def test_reports_that_differ_only_in_seconds_have_one_digest(build):
     slower["checks"]["spec"]["seconds"] = 0.5
     assert json.dumps(slower) != json.dumps(report)
     assert sheet.report_digest(slower) == sheet.report_digest(report)
+
+
+def test_reports_that_list_named_items_in_another_order_have_one_digest(build):
+    report = json.loads((build / REPORT).read_text())
+    items = report["checks"]["spec"]["items"]
+    assert len({item["name"] for item in items}) > 1
+    turned = copy.deepcopy(report)
+    turned["checks"]["spec"]["items"].reverse()
+    assert json.dumps(turned) != json.dumps(report)
+    assert sheet.report_digest(turned) == sheet.report_digest(report)
+
+
+def test_items_of_one_name_in_either_order_have_one_digest():
+    first = {"items": [{"name": "x", "status": "pass"}, {"name": "x", "status": "fail"}]}
+    second = {"items": [{"name": "x", "status": "fail"}, {"name": "x", "status": "pass"}]}
+    assert sheet.report_digest(first) == sheet.report_digest(second)
+    assert sheet.report_digest(first) != sheet.report_digest({"items": [{"name": "x", "status": "pass"}] * 2})
+
+
+def test_a_list_of_plain_values_keeps_its_order():
+    assert sheet.report_digest({"values": [1, 2]}) != sheet.report_digest({"values": [2, 1]})
 
 
 def test_reports_that_differ_in_a_figure_have_different_digests(build):
@@ -455,7 +476,7 @@ NOKIT = SimpleNamespace(conventions=lambda: None)
 
 
 class FakeRunner:
-    def __init__(self, folder, jobs):
+    def __init__(self, folder, jobs, root=None):
         pass
 
     def run(self, decks):

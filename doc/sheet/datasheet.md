@@ -4,7 +4,7 @@
 
 ## Sign-off
 
-The sign-off run of hd gave the verdict OPEN, and signoff/pending holds 18 rows. The report's content digest is 4ea107f584c542c0, as "Inputs" explains.
+The sign-off run of hd gave the verdict OPEN, and signoff/pending holds 18 rows. The report's content digest is f9eef012ebae82c3, as "Inputs" explains.
 
 | row | status | figure |
 |---|---|---|
@@ -78,7 +78,7 @@ Each table holds one row per arc, side state and output edge. The columns are as
 | A→Y | none | rise | 1.180 | 0.560 | 0.855 | 0.641 | 0.997 | +0.356 (B) | 1.986 | 0.160 | 0.189 | 32.89 | 0.771 | +0.0001 | +0.0004 | 0.788 |
 | A→Y | none | fall | 0.763 | 0.436 | 0.315 | 0.339 | 0.998 | +0.232 (A) | — | 0.371 | 0.374 | 32.89 | 0.753 | +0.0000 | +0.0005 | 3.339 |
 
-Runs: the fit's decks logic d914f276cc34, capacitance rise 59ec2f4d7894, capacitance fall 66a93a71d4b4, sweep rise 083cd1bd032a, sweep fall 591f397334da in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 6f78a12d4b0c, 1e5365321d75, cc6e16488460, 29e75d1a9ef3, 16bd6a4c4832, 2ade66bcf4ca, f1032b53f257, da98c8284cc2, 666d10d1eee6 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 bbf936463cb9dfe0).
+Runs: the fit's decks logic d914f276cc34, capacitance rise 59ec2f4d7894, capacitance fall 66a93a71d4b4, sweep rise 083cd1bd032a, sweep fall 591f397334da in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 66fd60c2c928, 8629b407d5c8, 9a026b001f6e, bf0b3c436858, e0e544f73e8c, 400ae912174a, fc4644241ce0, 389d12be92b8, 2ca8b674a89d in bench/le/tt_025C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 c5f47183f049bc44).
 
 #### inv_16 at tt_125C_1v80
 
@@ -87,7 +87,7 @@ Runs: the fit's decks logic d914f276cc34, capacitance rise 59ec2f4d7894, capacit
 | A→Y | none | rise | 1.107 | 0.538 | 0.784 | 0.609 | 1.000 | +0.258 (B) | 1.026 | 0.268 | 0.303 | 34.29 | 0.785 | +0.0000 | +0.0007 | 0.607 |
 | A→Y | none | fall | 0.817 | 0.481 | 0.385 | 0.412 | 1.000 | +0.174 (A) | 0.709 | 0.472 | 0.457 | 34.29 | 0.768 | +0.0000 | +0.0006 | 3.139 |
 
-Runs: the fit's decks logic 2ab8f8cb95f8, capacitance rise b3601f615fbc, capacitance fall bd56bd37bba7, sweep rise 0e0bbe2d6bf1, sweep fall de9c1eaf63e3 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 797ca8207f99, 475b5f1d8a91, e51a6d3aaf98, a18124be0f46, d9cd4857e81d, dd96948b375f, 5456bb08f53e, cd5d50f65256, 19b4536c9b48 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 5f5bc48265273550).
+Runs: the fit's decks logic 2ab8f8cb95f8, capacitance rise b3601f615fbc, capacitance fall bd56bd37bba7, sweep rise 0e0bbe2d6bf1, sweep fall de9c1eaf63e3 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 4d5d92c65d64, ce77b2a1ffa0, 474a1a8ae72a, e6ebc6b7f67e, 9687f7f0d889, e88aed4a9e0f, b2a0bdc52c83, a6ae1f76d14b, c9e9ab98d26a in bench/le/tt_125C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 0bf8ea6038eeff5b).
 
 #### inv_16 at tt_n55C_1v80, extrapolated (†)
 
@@ -98,7 +98,7 @@ Runs: the fit's decks logic 2ab8f8cb95f8, capacitance rise b3601f615fbc, capacit
 | A→Y | none | rise | 1.240† | 0.585† | 0.922† | 0.675† | 0.996† | +0.416† (B) | — | 0.111† | 0.124† | 31.81† | 0.752† | +0.0001† | +0.0002† | 0.886† |
 | A→Y | none | fall | 0.728† | 0.403† | 0.262† | 0.279† | 0.993† | +0.338† (A) | — | 0.186† | 0.247† | 31.81† | 0.739† | +0.0000† | +0.0003† | 3.491† |
 
-Runs: the fit's decks logic cafa3fa518e9, capacitance rise 36f0fd556daa, capacitance fall 15c6c70b190a, sweep rise c77bf095fd0d, sweep fall 8e92e10e370f in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 3bba42135a19, 0f49d3bb1261, aca9ddfefcee, 46c2bf78c8f0, 429cf95cf7df, 640449ed00ac, 0d39db838d77, e67e843f63be, 10b5d0dce437 in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 b7d95c6910af2f2d).
+Runs: the fit's decks logic cafa3fa518e9, capacitance rise 36f0fd556daa, capacitance fall 15c6c70b190a, sweep rise c77bf095fd0d, sweep fall 8e92e10e370f in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 309433a37394, e0ca8dc458b0, 79867742958f, 5f906c8d6b43, fd16bb94498c, 7aa0ab0c68e5, aaad8d2d520e, def3532e3c74, 4517261c8751 in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__inv_16.json (sha256 3513f05467c529c6).
 
 ### nand3_2
 
@@ -113,7 +113,7 @@ Runs: the fit's decks logic cafa3fa518e9, capacitance rise 36f0fd556daa, capacit
 | B→Y | A&C | fall | 1.103 | 1.441 | 0.725 | 1.377 | 0.999 | +0.258 (A) | — | 0.193 | 0.361 | 4.02 | 0.363 | +0.0000 | +0.0008 | 0.935 |
 | C→Y | A&B | fall | 1.024 | 1.717 | 0.724 | 1.529 | 1.000 | +0.307 (A) | — | 0.000 | 0.127 | 4.01 | 0.239 | -0.0002 | +0.0065 | 0.673 |
 
-Runs: the fit's decks logic e77388bdeeb9, capacitance rise e80d1611bc56, capacitance fall 341c33ed5b7e, sweep rise c9da5866c80f, sweep fall 9824480e030c in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 03d5bbc1aa42, e3c631f04762, 0914a9deabd1, b31cabaf3bae, 77d74dfe074a, 664b890973d8, 8209f89eeeb8, 7f36d2b206e0, 791b00a27946 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 1ecca681ffa32824).
+Runs: the fit's decks logic e77388bdeeb9, capacitance rise e80d1611bc56, capacitance fall 341c33ed5b7e, sweep rise c9da5866c80f, sweep fall 9824480e030c in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks d258333531d3, 8629b407d5c8, 9a026b001f6e, 1467c52383bb, c95c9d79a823, 400ae912174a, fc4644241ce0, 4982e447409a, 1d20b14105d7 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 0a6a537bf9fbbbab).
 
 #### nand3_2 at tt_125C_1v80
 
@@ -125,7 +125,7 @@ Runs: the fit's decks logic e77388bdeeb9, capacitance rise e80d1611bc56, capacit
 | B→Y | A&C | fall | 1.261 | 1.727 | 0.932 | 1.720 | 1.000 | +0.196 (A) | 0.797 | 0.246 | 0.474 | 4.21 | 0.515 | -0.0001 | +0.0006 | 0.757 |
 | C→Y | A&B | fall | 1.179 | 2.040 | 0.930 | 1.892 | 1.000 | +0.257 (A) | 1.044 | -0.018 | 0.089 | 4.19 | 0.163 | -0.0002 | +0.0077 | 0.465 |
 
-Runs: the fit's decks logic 579940f20214, capacitance rise 5b50064f5880, capacitance fall 0120940bbd09, sweep rise 4dbe564be316, sweep fall 4ad9000df92d in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 0a5d1c75322b, 55d72db70ed0, 5bd95dc1d6f4, 0fe7591f1a09, d30822bae164, 1c65d9972c4c, 30c0247bf8f6, cfa36a9be7bd, 478d5d657a1a in bench/le/tt_125C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 93ed782c69842105).
+Runs: the fit's decks logic 579940f20214, capacitance rise 5b50064f5880, capacitance fall 0120940bbd09, sweep rise 4dbe564be316, sweep fall 4ad9000df92d in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks c42925a4c8d6, ce77b2a1ffa0, 474a1a8ae72a, ac7231caadb4, 02c6469a44c1, e88aed4a9e0f, b2a0bdc52c83, 6b9fe25fc56b, d0052e308837 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 b1712cb17dda7905).
 
 #### nand3_2 at tt_n55C_1v80, extrapolated (†)
 
@@ -140,7 +140,7 @@ Runs: the fit's decks logic 579940f20214, capacitance rise 5b50064f5880, capacit
 | B→Y | A&C | fall | 0.997† | 1.179† | 0.563† | 1.078† | 0.997† | +0.309† (A) | — | 0.142† | 0.266† | 3.87† | 0.278† | +0.0000† | +0.0007† | 1.101† |
 | C→Y | A&B | fall | 0.913† | 1.407† | 0.561† | 1.202† | 0.999† | +0.338† (A) | — | 0.000† | 0.090† | 3.86† | 0.268† | -0.0001† | +0.0044† | 0.892† |
 
-Runs: the fit's decks logic cf82fd228b0d, capacitance rise 1b8e747e6860, capacitance fall de0e13025cb9, sweep rise 33139f5b5cc7, sweep fall 441c33c95cae in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 40c81a1560be, ff9e6d16a7c4, 630dc855d545, 788d267ec7dc, 2f67e82ba514, 17de81596762, e467f08d0cd9, 18bb0e17661c, 15189ef06b3f in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 ae46412669d4271f).
+Runs: the fit's decks logic cf82fd228b0d, capacitance rise 1b8e747e6860, capacitance fall de0e13025cb9, sweep rise 33139f5b5cc7, sweep fall 441c33c95cae in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 32ce49d77aaa, e0ca8dc458b0, 79867742958f, 0f7ea9af929f, 163892b62a38, 7aa0ab0c68e5, aaad8d2d520e, 91e13bcaa407, 96202bb1e5bf in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__nand3_2.json (sha256 7bf7d7134713cac0).
 
 ### a21oi_4
 
@@ -159,7 +159,7 @@ Runs: the fit's decks logic cf82fd228b0d, capacitance rise 1b8e747e6860, capacit
 | B1→Y | !A1&A2 | fall | 0.765 | 0.530 | 0.314 | 0.388 | 0.997 | +0.278 (A) | — | 0.321 | 0.349 | 8.22 | 0.506 | +0.0000 | +0.0013 | 3.071 |
 | B1→Y | A1&!A2 | fall | 0.766 | 0.542 | 0.315 | 0.399 | 0.997 | +0.284 (A) | — | 0.309 | 0.342 | 8.22 | 0.494 | +0.0000 | +0.0014 | 3.005 |
 
-Runs: the fit's decks logic 19a0ad928a97, capacitance rise 7fc852a311d2, capacitance fall ab828b75c013, sweep rise 0795596aa71c, sweep fall a6d2932b8731 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 01c209174589, af1830f3ce9a, df4603b50703, 362aca571a51, 9ed96979f12a, cb12c6d2f1f8, 4b37bf89e43e, 4a8d9320f0db, 20373b7461cb in bench/le/tt_025C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 2df55131eef927c7).
+Runs: the fit's decks logic 19a0ad928a97, capacitance rise 7fc852a311d2, capacitance fall ab828b75c013, sweep rise 0795596aa71c, sweep fall a6d2932b8731 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 5722b62bcd01, 8629b407d5c8, 9a026b001f6e, df0cbd69c347, 29f3ba9cf433, 400ae912174a, fc4644241ce0, cc0a31fc5e97, 25ef698806c6 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 278e05f7536c00fe).
 
 #### a21oi_4 at tt_125C_1v80
 
@@ -176,7 +176,7 @@ Runs: the fit's decks logic 19a0ad928a97, capacitance rise 7fc852a311d2, capacit
 | B1→Y | !A1&A2 | fall | 0.818 | 0.589 | 0.384 | 0.471 | 0.999 | +0.231 (A) | 0.941 | 0.412 | 0.431 | 8.57 | 0.504 | -0.0001 | +0.0017 | 2.812 |
 | B1→Y | A1&!A2 | fall | 0.821 | 0.606 | 0.386 | 0.488 | 0.998 | +0.242 (A) | 0.983 | 0.384 | 0.415 | 8.57 | 0.486 | -0.0001 | +0.0019 | 2.709 |
 
-Runs: the fit's decks logic 605cb5096973, capacitance rise 924a74948ab5, capacitance fall 2d5ccdc48a96, sweep rise 69f2ad42f276, sweep fall 284e57e0cb3c in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 17d5906131c9, 731ef7dfb2cf, e1619a0087f1, f11f4b4e7fb0, caccd7ea3295, 66dc0c59e43c, aa25e940955c, 131570414d1f, 89d7e2bf5087 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 20301e81c49900c9).
+Runs: the fit's decks logic 605cb5096973, capacitance rise 924a74948ab5, capacitance fall 2d5ccdc48a96, sweep rise 69f2ad42f276, sweep fall 284e57e0cb3c in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks f22ec0718b60, ce77b2a1ffa0, 474a1a8ae72a, 0264ea44fdd0, 72fa3f6401c5, e88aed4a9e0f, b2a0bdc52c83, 435fbac0e85f, 19c30240a067 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 6dc3f400f9c71f61).
 
 #### a21oi_4 at tt_n55C_1v80, extrapolated (†)
 
@@ -195,7 +195,7 @@ Runs: the fit's decks logic 605cb5096973, capacitance rise 924a74948ab5, capacit
 | B1→Y | !A1&A2 | fall | 0.730† | 0.485† | 0.262† | 0.322† | 0.993† | +0.362† (A) | — | 0.168† | 0.236† | 7.95† | 0.535† | +0.0000† | +0.0011† | 3.212† |
 | B1→Y | A1&!A2 | fall | 0.730† | 0.493† | 0.262† | 0.328† | 0.993† | +0.363† (A) | — | 0.166† | 0.235† | 7.95† | 0.525† | +0.0000† | +0.0011† | 3.172† |
 
-Runs: the fit's decks logic 1e559956ee8d, capacitance rise fa794b96d4c5, capacitance fall b8b47c49f242, sweep rise 262db3e2b44a, sweep fall 15800667f1c8 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks e5942f17b99c, 10fd79cf280a, 29a4c7914f24, ea4e2d8e0829, ff34c457a1b8, 04e01bd38d25, 498b914204d6, 25fd24f02196, 2fe2efd0177f in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 8cde85b065fe3617).
+Runs: the fit's decks logic 1e559956ee8d, capacitance rise fa794b96d4c5, capacitance fall b8b47c49f242, sweep rise 262db3e2b44a, sweep fall 15800667f1c8 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks f1e17b25ea06, e0ca8dc458b0, 79867742958f, deaed2f86d8a, 562e69553f06, 7aa0ab0c68e5, aaad8d2d520e, bf33e0a713ed, bffbbb1eca25 in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__a21oi_4.json (sha256 2b371bfd9550da93).
 
 ### o211ai_1
 
@@ -220,7 +220,7 @@ Runs: the fit's decks logic 1e559956ee8d, capacitance rise fa794b96d4c5, capacit
 | C1→Y | A1&!A2&B1 | fall | 1.174 | 1.618 | 0.755 | 1.622 | 0.999 | +0.208 (A) | — | 0.283 | 0.362 | 2.06 | 0.654 | +0.0000 | +0.0021 | 0.682 |
 | C1→Y | A1&A2&B1 | fall | 1.064 | 0.870 | 0.627 | 0.882 | 1.001 | +0.167 (A) | — | 0.401 | 0.442 | 2.06 | 0.697 | +0.0000 | -0.0004 | 1.752 |
 
-Runs: the fit's decks logic 12a16b28db37, capacitance rise a9e9909c1ce9, capacitance fall c9a52164a573, sweep rise 932c920ca3fb, sweep fall 41f99184c43a in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 83c4bd6e7aeb, b14699728d52, 9c5372c1693f, 1d6be8dba80b, 3d81dda6aa9a, 76b8cebd02c9, e3c34d5e793e, 4c1e34b3c347, 8be990e02c68 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 71f2837649cb6a90).
+Runs: the fit's decks logic 12a16b28db37, capacitance rise a9e9909c1ce9, capacitance fall c9a52164a573, sweep rise 932c920ca3fb, sweep fall 41f99184c43a in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 20b1218192a0, 8629b407d5c8, 9a026b001f6e, 2058977e1211, 41621599b388, 400ae912174a, fc4644241ce0, b6925e2aca87, c26668bcc272 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 ee3bb4fe4d49aa3c).
 
 #### o211ai_1 at tt_125C_1v80
 
@@ -242,7 +242,7 @@ Runs: the fit's decks logic 12a16b28db37, capacitance rise a9e9909c1ce9, capacit
 | C1→Y | A1&!A2&B1 | fall | 1.345 | 2.071 | 0.964 | 2.133 | 1.000 | +0.175 (A) | 0.712 | 0.273 | 0.376 | 2.14 | 0.637 | +0.0000 | +0.0017 | 0.588 |
 | C1→Y | A1&A2&B1 | fall | 1.201 | 1.032 | 0.800 | 1.106 | 1.002 | +0.104 (A) | 0.424 | 0.461 | 0.505 | 2.14 | 0.936 | +0.0000 | -0.0005 | 1.316 |
 
-Runs: the fit's decks logic 93674f5739f9, capacitance rise d8b8028f18e6, capacitance fall 270a547153bf, sweep rise 500994c26a25, sweep fall 5dd4bb439492 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks bc6fd1619cbe, aeae179cc502, b6dd2fd5a884, f6aa96f5bd5f, 9bbaf8433eb3, a008e45cd9f4, 227420d3e88f, 6efdae6342a8, bf63a89f9431 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 c703172fe6307e45).
+Runs: the fit's decks logic 93674f5739f9, capacitance rise d8b8028f18e6, capacitance fall 270a547153bf, sweep rise 500994c26a25, sweep fall 5dd4bb439492 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks c1e2aa4271ab, ce77b2a1ffa0, 474a1a8ae72a, bdc8941fc63d, dccbe87ac111, e88aed4a9e0f, b2a0bdc52c83, 55fdd6d72632, 0f537ff987dc in bench/le/tt_125C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 21af99ca7064bf9f).
 
 #### o211ai_1 at tt_n55C_1v80, extrapolated (†)
 
@@ -267,7 +267,7 @@ Runs: the fit's decks logic 93674f5739f9, capacitance rise d8b8028f18e6, capacit
 | C1→Y | A1&!A2&B1 | fall | 1.058† | 1.251† | 0.589† | 1.209† | 0.999† | +0.245† (A) | — | 0.250† | 0.308† | 1.99† | 0.534† | +0.0000† | +0.0018† | 1.027† |
 | C1→Y | A1&A2&B1 | fall | 0.976† | 0.743† | 0.493† | 0.699† | 0.999† | +0.242† (A) | — | 0.287† | 0.338† | 1.99† | 0.546† | +0.0001† | +0.0000† | 1.992† |
 
-Runs: the fit's decks logic 7cfa4c59223b, capacitance rise f6f54d7a6a94, capacitance fall f92d501c235d, sweep rise 19f11b783759, sweep fall edd04e480304 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks bed34acb37ea, d712caab461a, e776156114c7, 300c8507299f, 0ba28a9477f0, 57243fd0b249, 3691829dfce4, 31caa1dd4f64, 613708907335 in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 9903bd68c28c6b3b).
+Runs: the fit's decks logic 7cfa4c59223b, capacitance rise f6f54d7a6a94, capacitance fall f92d501c235d, sweep rise 19f11b783759, sweep fall edd04e480304 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks a36795eedbf5, e0ca8dc458b0, 79867742958f, 2c3989e81a46, ba2754530f6e, 7aa0ab0c68e5, aaad8d2d520e, 96adf981777e, b9104443b25a in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__o211ai_1.json (sha256 33b3381db754a0ae).
 
 ### mux2i_1
 
@@ -288,7 +288,7 @@ Runs: the fit's decks logic 7cfa4c59223b, capacitance rise f6f54d7a6a94, capacit
 | S→Y | !A0&A1 | fall | 1.417 | 1.474 | 1.038 | 1.341 | 0.998 | +0.306 (A) | — | 0.088 | 0.216 | 4.04 | 0.127 | +0.0000 | +0.0034 | 0.417 |
 | S→Y | A0&!A1 | fall | 1.353 | 3.436 | 1.039 | 3.468 | 0.998 | +0.353 (A) | — | 0.437 | 0.486 | 4.04 | 0.219 | +0.0009 | +0.0006 | 0.284 |
 
-Runs: the fit's decks logic 3c9765996ca1, capacitance rise d2af4c04dd7e, capacitance fall b76752f48e9f, sweep rise e184cd3cb37f, sweep fall 734ac6533745 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 31b2d7475823, d7054482d1a3, bd5b4eb5cc19, 0ec449ea8609, 0dcc739a3942, a47b6345578c, 8b00733332bf, 18d81c5c2b88, b3054081570b in bench/le/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 f0648c5a715ad261).
+Runs: the fit's decks logic 3c9765996ca1, capacitance rise d2af4c04dd7e, capacitance fall b76752f48e9f, sweep rise e184cd3cb37f, sweep fall 734ac6533745 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 4b76bbece5bb, 8629b407d5c8, 9a026b001f6e, 16e110ab1d20, cc1cbd05ce90, 400ae912174a, fc4644241ce0, 59674b41f5db, 9c19960f7bd3 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 7f3cd405c9bc1857).
 
 #### mux2i_1 at tt_125C_1v80
 
@@ -307,7 +307,7 @@ Runs: the fit's decks logic 3c9765996ca1, capacitance rise d2af4c04dd7e, capacit
 | S→Y | !A0&A1 | fall | 1.642 | 1.828 | 1.316 | 1.717 | 0.999 | +0.264 (A) | 1.074 | 0.097 | 0.264 | 4.23 | 0.141 | -0.0001 | +0.0032 | 0.289 |
 | S→Y | A0&!A1 | fall | 1.607 | 3.687 | 1.316 | 3.636 | 0.998 | +0.354 (A) | 1.439 | 0.219 | 0.414 | 4.23 | 0.154 | +0.0025 | +0.0063 | 0.162 |
 
-Runs: the fit's decks logic c4feccd4197e, capacitance rise 56f72680f31b, capacitance fall d0d66a2fce2f, sweep rise 2824efd69b58, sweep fall 841c0c4a6fd0 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 404e4c7bc054, 7d6341ae7fbf, a59e3deb7090, f936502db9d9, 88c06fc6a9af, 452924db75b0, 882b1d8fba8c, bc70af33bea0, 4fc380860f0f in bench/le/tt_125C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 47abbca94b995b73).
+Runs: the fit's decks logic c4feccd4197e, capacitance rise 56f72680f31b, capacitance fall d0d66a2fce2f, sweep rise 2824efd69b58, sweep fall 841c0c4a6fd0 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks d49640f7e1c8, ce77b2a1ffa0, 474a1a8ae72a, 8e33998fe667, f4295b2cf9ee, e88aed4a9e0f, b2a0bdc52c83, 027562a4b1f6, cfc2b2a50d9c in bench/le/tt_125C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 be4f1e9865f41d24).
 
 #### mux2i_1 at tt_n55C_1v80, extrapolated (†)
 
@@ -328,7 +328,7 @@ Runs: the fit's decks logic c4feccd4197e, capacitance rise 56f72680f31b, capacit
 | S→Y | !A0&A1 | fall | 1.258† | 1.174† | 0.823† | 0.995† | 0.997† | +0.372† (A) | — | -0.015† | 0.000† | 3.89† | 0.185† | +0.0000† | +0.0027† | 0.595† |
 | S→Y | A0&!A1 | fall | 1.137† | 3.265† | 0.826† | 3.359† | 0.998† | +0.277† (A) | — | 0.915† | 0.697† | 3.89† | 0.245† | +0.0000† | +0.0002† | 0.407† |
 
-Runs: the fit's decks logic daa2837c6550, capacitance rise 23a052d2ac1b, capacitance fall 9a0a2ebc44d9, sweep rise 05eed0972db1, sweep fall 59370cd1e9ae in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks cb56c9a61db7, 5996671d6bf4, cc5baa13c8ba, fb1b9b6d6bcf, f45cd6afd7d6, 06406f6598e2, 00ae4f38f81e, b31c42378676, a767c208299a in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 813bf5fcb250599e).
+Runs: the fit's decks logic daa2837c6550, capacitance rise 23a052d2ac1b, capacitance fall 9a0a2ebc44d9, sweep rise 05eed0972db1, sweep fall 59370cd1e9ae in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks c62517e8aac6, e0ca8dc458b0, 79867742958f, ef9f63a9d040, 900597efcf09, 7aa0ab0c68e5, aaad8d2d520e, c9cf32d477b3, 04203dbd084b in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__mux2i_1.json (sha256 ce0cd1de2426a018).
 
 ### xnor2_2
 
@@ -345,7 +345,7 @@ Runs: the fit's decks logic daa2837c6550, capacitance rise 23a052d2ac1b, capacit
 | B→Y | !A | fall | 1.258 | 1.185 | 0.883 | 0.919 | 1.001 | +0.393 (A) | — | 0.000 | 0.122 | 6.90 | 0.459 | -0.0002 | +0.0029 | 0.980 |
 | B→Y | A | fall | 1.183 | 3.152 | 0.874 | 3.201 | 0.998 | +0.324 (A) | — | 0.435 | 0.467 | 6.90 | 0.220 | +0.0006 | -0.0037 | 0.312 |
 
-Runs: the fit's decks logic 9b7b67ed5973, capacitance rise aed0f18f127f, capacitance fall ed33bb41de90, sweep rise 555ef1dd5553, sweep fall 1d43d0162505 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks 3e14dc46381b, 3c997b399b86, c5eb9ab6d983, 9463f038eb3e, 96d4434d52b8, 5c5ded47737e, ddd9566fbfbe, c7cd114977b4, dc4e04aa91bb in bench/le/tt_025C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 f08ca638a18b2eb9).
+Runs: the fit's decks logic 9b7b67ed5973, capacitance rise aed0f18f127f, capacitance fall ed33bb41de90, sweep rise 555ef1dd5553, sweep fall 1d43d0162505 in model/tt_025C_1v80.json (sha256 d360d5a7da2d903b), and the bench's decks be17c9bb75ac, 8629b407d5c8, 9a026b001f6e, fe3934090420, 9b9d6c1e1399, 400ae912174a, fc4644241ce0, 928330b3c0e1, 0bf3483178d6 in bench/le/tt_025C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 57abdefa575277d4).
 
 #### xnor2_2 at tt_125C_1v80
 
@@ -360,7 +360,7 @@ Runs: the fit's decks logic 9b7b67ed5973, capacitance rise aed0f18f127f, capacit
 | B→Y | !A | fall | 1.447 | 1.374 | 1.121 | 1.117 | 1.001 | +0.354 (A) | 1.439 | 0.000 | 0.158 | 7.22 | 0.406 | -0.0003 | +0.0036 | 0.772 |
 | B→Y | A | fall | 1.394 | 3.279 | 1.105 | 3.272 | 0.998 | +0.305 (A) | 1.240 | 0.305 | 0.463 | 7.22 | 0.149 | +0.0019 | -0.0011 | 0.149 |
 
-Runs: the fit's decks logic 7608a7b2a0ca, capacitance rise 6629c8e0ee0b, capacitance fall ed90c8b88d75, sweep rise 0a9575c112dd, sweep fall 05c8bfabf472 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 4499a4714ead, cdd5a84baaa7, 86f0c4620ae7, 84c88e6bcfd7, b4cdd20c7217, 86c9aa1c4344, 5f98820d5802, 711f165f228c, 8d0468a0388f in bench/le/tt_125C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 977a5605201a0799).
+Runs: the fit's decks logic 7608a7b2a0ca, capacitance rise 6629c8e0ee0b, capacitance fall ed90c8b88d75, sweep rise 0a9575c112dd, sweep fall 05c8bfabf472 in model/tt_125C_1v80.json (sha256 1f926457be111422), and the bench's decks 540b5e14af61, ce77b2a1ffa0, 474a1a8ae72a, dd66e0ba8142, b635d4b8419c, e88aed4a9e0f, b2a0bdc52c83, a6970aad958e, 034f491daaa5 in bench/le/tt_125C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 64f61e88283b3c2b).
 
 #### xnor2_2 at tt_n55C_1v80, extrapolated (†)
 
@@ -377,7 +377,7 @@ Runs: the fit's decks logic 7608a7b2a0ca, capacitance rise 6629c8e0ee0b, capacit
 | B→Y | !A | fall | 1.130† | 0.994† | 0.700† | 0.740† | 0.999† | +0.417† (A) | — | 0.000† | 0.090† | 6.64† | 0.448† | -0.0002† | +0.0020† | 1.161† |
 | B→Y | A | fall | 1.003† | 3.095† | 0.696† | 3.165† | 0.998† | +0.332† (A) | — | 0.591† | 0.518† | 6.64† | 0.249† | -0.0002† | -0.0023† | 0.390† |
 
-Runs: the fit's decks logic 925985265d90, capacitance rise be21769b736f, capacitance fall b6dd41d4091b, sweep rise 80d2410bf15c, sweep fall 7319b033d435 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 493874f4dd7d, 55ef6bc69c96, 5441caaa1576, 72f6ad12b60e, 5542c7ca453b, 2ee939ebff63, b22dd029035f, 874475838909, de8ab6720876 in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 c97449f73ab1641c).
+Runs: the fit's decks logic 925985265d90, capacitance rise be21769b736f, capacitance fall b6dd41d4091b, sweep rise 80d2410bf15c, sweep fall 7319b033d435 in model/tt_n55C_1v80.json (sha256 9d424c0c7a905078), and the bench's decks 92f248c6ba08, e0ca8dc458b0, 79867742958f, ddb3e60b7463, 1176b2574651, 7aa0ab0c68e5, aaad8d2d520e, ba492ff53c83, da4799ce614b in bench/le/tt_n55C_1v80/sky130_fd_sc_hd__xnor2_2.json (sha256 9caab59b0dc2b6fb).
 
 ## Entries left out
 
@@ -412,7 +412,7 @@ At N = 64:
 
 ladder_closed_form stands at fail in the sign-off run, and the gate-rc bench measured 61.9% here. ladder_branch_scaling stands at fail in the sign-off run, and the gate-rc bench measured 16.2% here. The document's own worst deviation is 27%, which is compared and never gated.
 
-Runs: ladder deck 7013a93f5f45 in gate_rc/tt_025C_1v80.json (sha256 b0f4579603b5a35f), whose sha256 the gate-rc bench recorded beside its own run d6d8c4e146c3 in bench/gate_rc/tt_025C_1v80.json (sha256 f52538ad72ada7b1).
+Runs: ladder deck 7013a93f5f45 in gate_rc/tt_025C_1v80.json (sha256 b0f4579603b5a35f), whose sha256 the gate-rc bench recorded beside its own run d87331fa7d84 in bench/gate_rc/tt_025C_1v80.json (sha256 1e53c42a8788df15).
 
 ### Gate resistance at tt_125C_1v80
 
@@ -434,7 +434,7 @@ At N = 64:
 
 ladder_closed_form stands at fail in the sign-off run, and the gate-rc bench measured 56.1% here. ladder_branch_scaling stands at fail in the sign-off run, and the gate-rc bench measured 11.9% here. The document's own worst deviation is 27%, which is compared and never gated.
 
-Runs: ladder deck 1a273d8f8638 in gate_rc/tt_125C_1v80.json (sha256 2db811970b504d10), whose sha256 the gate-rc bench recorded beside its own run 8fd048ceb680 in bench/gate_rc/tt_125C_1v80.json (sha256 51c18f6b0e385555).
+Runs: ladder deck 1a273d8f8638 in gate_rc/tt_125C_1v80.json (sha256 2db811970b504d10), whose sha256 the gate-rc bench recorded beside its own run e4d8d86646e0 in bench/gate_rc/tt_125C_1v80.json (sha256 bf6d153781fd6280).
 
 ### Gate resistance at tt_n55C_1v80, extrapolated (†)
 
@@ -458,7 +458,7 @@ At N = 64:
 
 ladder_closed_form stands at fail in the sign-off run, and the gate-rc bench measured 66.1%† here. ladder_branch_scaling stands at fail in the sign-off run, and the gate-rc bench measured 19.2%† here. The document's own worst deviation is 27%, which is compared and never gated.
 
-Runs: ladder deck 185fd94cf31b in gate_rc/tt_n55C_1v80.json (sha256 195d93cfd39e05d5), whose sha256 the gate-rc bench recorded beside its own run d35ddfbe3dfb in bench/gate_rc/tt_n55C_1v80.json (sha256 9150599c1fde4e5c).
+Runs: ladder deck 185fd94cf31b in gate_rc/tt_n55C_1v80.json (sha256 195d93cfd39e05d5), whose sha256 the gate-rc bench recorded beside its own run e1f884e6a88f in bench/gate_rc/tt_n55C_1v80.json (sha256 798e601e2a2afe9b).
 
 ## Figures
 
@@ -492,38 +492,38 @@ The held-out and Δg, Δp histograms hold every entry that the benches judged, l
 
 ## Inputs
 
-The page names its inputs by content alone. The report is named by the sha256 of its JSON with every "seconds" field removed and its keys sorted, because those fields hold the wall time of each check and change with every run.
+The page names its inputs by content alone. The report is named by the sha256 of its JSON with every "seconds" field removed, its keys sorted and each list of named items in order of name, because signoff writes the wall time of each check and lists the planted faults as they finish.
 
 | file | sha256 |
 |---|---|
-| signoff's report.json, without seconds | `4ea107f584c542c033e4ea36951a743793b73c9b9f55e2680806789b1a86cec8` |
+| signoff's report.json, in canonical form | `f9eef012ebae82c327bb62c1f4e786b5a83a58d89a9dacd06eec9d274521d201` |
 | lib/tt_025C_1v80.lib | `571cbf5e337f31072ff710e8a140ef7eb5edba5d05834a532591552284fbfc42` |
 | model/tt_025C_1v80.json | `d360d5a7da2d903b8d535f2fe8bdeee7fa8c0445190b0ef6098fb14ffff12ac3` |
 | gate_rc/tt_025C_1v80.json | `b0f4579603b5a35f4fa6072664d72768bcc14cbca1afde6b8666552ca50f8dc1` |
-| bench/gate_rc/tt_025C_1v80.json | `f52538ad72ada7b19ccdee007b570f768e224ab22bde445cdcc56abb0e1bc0ef` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__inv_16.json | `bbf936463cb9dfe058d375957a7a79aa17729e42f65ca79b94881b233ed14ae3` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__nand3_2.json | `1ecca681ffa3282446989c03d2444ce938914d10d22a292d61c9dc8626c5f5cc` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__a21oi_4.json | `2df55131eef927c74fa24258c38b4dbee83350f64482a6bb23b9dc4be93338a8` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__o211ai_1.json | `71f2837649cb6a90b4412c126e19034b01477cd608b6929edb968b576a749e70` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.json | `f0648c5a715ad261bd7c4bab3d506a09493336787c4ef3c54445aa7b2a47a5ec` |
-| bench/le/tt_025C_1v80/sky130_fd_sc_hd__xnor2_2.json | `f08ca638a18b2eb9dd60a995b2bb15b93e4edfe59a8044ba88209939fccae349` |
+| bench/gate_rc/tt_025C_1v80.json | `1e53c42a8788df154f11883b76b1245ff7c496ffc5406f20072c82c90ec4b9df` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__inv_16.json | `c5f47183f049bc4455e48de0dfada850f4a3a8d06b1debb89c5869af79061785` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__nand3_2.json | `0a6a537bf9fbbbab6725aae78000b6f2da4eb0d48c331404b7e3a139cd1f9660` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__a21oi_4.json | `278e05f7536c00fe9d31aa1982b74c543330f346cde89b7dfc328c0033490f6a` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__o211ai_1.json | `ee3bb4fe4d49aa3cc44af480ff22f4ff5fd21bad46bfa73c7af4244f50b82a83` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.json | `7f3cd405c9bc1857875065a99cffd14b962f9f6518d4e043381daffa0476ca99` |
+| bench/le/tt_025C_1v80/sky130_fd_sc_hd__xnor2_2.json | `57abdefa575277d4c8d83730a5ceec7937c146e1e14d435cbac5a7e93ad55c24` |
 | lib/tt_125C_1v80.lib | `ac375d6f27bd2453028aa361992799baf6d1be587a9a3a7a13db3590453a1dc7` |
 | model/tt_125C_1v80.json | `1f926457be1114222aa0c782fd2eeb1e07fbbcf7fe01053b01cf2e1ecfa9ca5c` |
 | gate_rc/tt_125C_1v80.json | `2db811970b504d1067ae6b176625c33d8b28aceaf6eb26f3c88b7b377b176ce2` |
-| bench/gate_rc/tt_125C_1v80.json | `51c18f6b0e38555576af1f646f474827630acbd40f6794105c2b88c648958704` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__inv_16.json | `5f5bc482652735501cef72ffaa5037026cd0ea7f2fd627b1cbd0cc0c0e46c15c` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__nand3_2.json | `93ed782c698421059713732892fa524dcc3eefa0d0e70b66b372fb8bbd47a179` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__a21oi_4.json | `20301e81c49900c9fad120fb2c0385cabe180c157b2e567c26c952c5214472af` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__o211ai_1.json | `c703172fe6307e45c5f7e166f5424004e6e5ec0fb3900e03035dcf28889eeb5e` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__mux2i_1.json | `47abbca94b995b73e8b5fe9f888287e4403c57b321e90804a59f9a0445aef92a` |
-| bench/le/tt_125C_1v80/sky130_fd_sc_hd__xnor2_2.json | `977a5605201a0799723778c3b4d19f55ac550ef8187c025a0cca161021f8dbc9` |
+| bench/gate_rc/tt_125C_1v80.json | `bf6d153781fd6280cce7ac74575bcd56247aae65393da819b7ed238bd37ae118` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__inv_16.json | `0bf8ea6038eeff5b69b0c61e176ac6cb95e3a4de44e57fe4564abaa3f18b9c8f` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__nand3_2.json | `b1712cb17dda79055374fab74d1ebeb25b23126faeb1173ab562cb04ecc7ad2d` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__a21oi_4.json | `6dc3f400f9c71f61b9bd78476899d1aadc9f97d515bc902722900b5771298688` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__o211ai_1.json | `21af99ca7064bf9fb304d9d6b155b9422a81795683640c9d4a447dd610cd36a9` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__mux2i_1.json | `be4f1e9865f41d240432176d60649418714dd4d4887c3662db74025b90343b47` |
+| bench/le/tt_125C_1v80/sky130_fd_sc_hd__xnor2_2.json | `64f61e88283b3c2b9671ca65bc0f7cfe63d4258ab67282422bf019029b1b9a50` |
 | lib/tt_n55C_1v80.lib | `b6a3233e5837fa784a5bdb6193dba19da16319702caac777e752cc18f60860b3` |
 | model/tt_n55C_1v80.json | `9d424c0c7a9050786b2e381e4337adb8a1051546e75011c8a322aec527827472` |
 | gate_rc/tt_n55C_1v80.json | `195d93cfd39e05d52777f06bde5293bcd5caf912e14c4b2700fe5dc80c7b756f` |
-| bench/gate_rc/tt_n55C_1v80.json | `9150599c1fde4e5c5acb4734acd656aaaf8fc21a331bbb661278b34ca792a173` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__inv_16.json | `b7d95c6910af2f2d64c62e0599085b71b68270372639734c570e36f7f9670621` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__nand3_2.json | `ae46412669d4271f47d37d1714531e6c3e1dc32e6e5ca4107ca4f4c5b758df2d` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__a21oi_4.json | `8cde85b065fe361743f296dcca94270fab011ff9adb10d09b4ac71c638809a1c` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__o211ai_1.json | `9903bd68c28c6b3bba250d4485ac5d201b45c396a1f3ee68ee5841dc6ff8d122` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__mux2i_1.json | `813bf5fcb250599e30959653801ceffab85c8abe9b7e76a94b60f8f9e4e20ddf` |
-| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__xnor2_2.json | `c97449f73ab1641cf47eb87301692b3a5e54f3212ed1caaf64129e0629697e2e` |
+| bench/gate_rc/tt_n55C_1v80.json | `798e601e2a2afe9b9e8b1cca3de595dbc8fd381d39b46470da586c4063b1faa2` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__inv_16.json | `3513f05467c529c6f321852892ecefddd548b043126bb3100357c68c8575b217` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__nand3_2.json | `7bf7d7134713cac0b358f81bd87df04b23c1ad9fa5224f75c621b3e9156126e0` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__a21oi_4.json | `2b371bfd9550da93bd74cd266ed15f6d44008329748ebf18ef67754f716023e9` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__o211ai_1.json | `33b3381db754a0ae213a6a9751413405a23f415ba5737cb364f9ea291b1e718f` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__mux2i_1.json | `ce0cd1de2426a018322578517a5b788636e839593113b7b7f274a3fbd3d1d2cf` |
+| bench/le/tt_n55C_1v80/sky130_fd_sc_hd__xnor2_2.json | `9caab59b0dc2b6fb74ffdde6724afe89c45c0f0cba6ea0e41af516849c0aeed7` |
