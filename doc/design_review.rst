@@ -213,7 +213,7 @@ The landed fit missed its own held-out bound at 21 of 162 entries and corners an
    * - 34
      - A sheet that named its commit could never match a rebuild of the commit that holds it.
      - fixed
-     - The sheet and the records that it prints name their inputs by content only: deck digests, and the sha256 of the model, gate_rc and bench files and of each Liberty. The gate_rc records no longer hold ``git describe``. report.json holds each check's wall time, so a sha256 of the file would change with every run and the page could never equal its committed copy. The page names the report by the sha256 of its JSON without the "seconds" fields, and tests/test_sheet.py shows that two reports that differ only in seconds give one digest and two that differ in a figure do not. ``make test`` compares build/sheet/datasheet.md with doc/sheet/datasheet.md byte for byte.
+     - The sheet and the records that it prints name their inputs by content only: deck digests, and the sha256 of the model, gate_rc and bench files and of each Liberty. The gate_rc records no longer hold ``git describe``. report.json holds each check's wall time, so a sha256 of the file would change with every run and the page could never equal its committed copy. signoff also lists the planted faults in the order they finish, and the le and gate-rc benches named signoff's header by its absolute path, so a clean clone's first CI run of the sheet printed other digests than the committed copy. The page now names the report by the sha256 of its JSON without the "seconds" fields and with each list of named items in order of name, and a bench deck names the files of signoff's folder relative to its run folder. tests/test_sheet.py shows that two reports that differ only in seconds or in the order of named items give one digest and two that differ in a figure do not, and tests/test_runner.py runs one deck from two folders and gets one digest. ``make test`` compares build/sheet/datasheet.md with doc/sheet/datasheet.md byte for byte.
    * - 35
      - A sheet comparison among the figure tests ran before ``signoff run`` had written report.json and the bench records, so on a clean checkout ``ep sheet`` would always refuse, and in a used tree it would print the last landing's verdict.
      - fixed

@@ -181,7 +181,7 @@ and writes each vector's played, specify and OpenSTA delays and the COND entries
 
 ## Datasheet
 
-`ep sheet` runs after `signoff run`, because it prints the errors that the sign-off run measured, and it runs no simulation. The page opens with signoff's verdict and the rows of signoff/pending, gives the unit of effort per corner, and then one table per flight cell and corner with a row per arc, side state and output edge: g and p for hand sizing, the step coefficients g_s and p_s, α, α′·A or α′·B, α′ where the term is at least 0.15, α″, κ, C_in, the held-out worst, Δg and Δp, and the document form's held-out error. An entry that a le_unseen row lists is printed only under "Entries left out", and one that a le_gp row lists keeps its figures with Δg and Δp marked. Every figure of tt_n55C_1v80 carries the extrapolated mark. The gate-resistance section and the PNG histograms follow. Each table names the runs that made it by deck digest and by the sha256 of the files that it read. report.json holds each check's wall time, so the page names the report by the sha256 of its JSON without the "seconds" fields, with its keys sorted. The page names no commit, since a committed page cannot hold its own commit's hash, and the gate_rc records no longer hold `git describe`.
+`ep sheet` runs after `signoff run`, because it prints the errors that the sign-off run measured, and it runs no simulation. The page opens with signoff's verdict and the rows of signoff/pending, gives the unit of effort per corner, and then one table per flight cell and corner with a row per arc, side state and output edge: g and p for hand sizing, the step coefficients g_s and p_s, α, α′·A or α′·B, α′ where the term is at least 0.15, α″, κ, C_in, the held-out worst, Δg and Δp, and the document form's held-out error. An entry that a le_unseen row lists is printed only under "Entries left out", and one that a le_gp row lists keeps its figures with Δg and Δp marked. Every figure of tt_n55C_1v80 carries the extrapolated mark. The gate-resistance section and the PNG histograms follow. Each table names the runs that made it by deck digest and by the sha256 of the files that it read. report.json holds each check's wall time and lists the planted faults in the order they finish, so the page names the report by the sha256 of its JSON without the "seconds" fields, with its keys sorted and each list of named items in order of name. A bench deck names signoff's header and netlist relative to its run folder, so its digest does not depend on where the tree lies. The page names no commit, since a committed page cannot hold its own commit's hash, and the gate_rc records no longer hold `git describe`.
 
 `ep sheet` writes nothing and stops with the file's name when report.json is missing or does not parse, when a Liberty file's sha256 differs from the one that report.json lists, when a bench record is missing or judged another model file, when the gate-rc bench record's sha256 of gate_rc/CORNER.json differs from that file, or when a model entry lacks a column. tests/test_sheet.py checks every column against hand values on a hand-made build in tests/cases/sheet/, and changes one byte of the Liberty, the model and the gate_rc file after a sign-off to see the sheet refused. The PNGs are written by matplotlib's Agg backend without the software's name, so a rebuild gives the same bytes, and `make test` compares the page with its committed copy byte for byte.
 
