@@ -1,6 +1,6 @@
 # epsilon-sheet
 
-epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator and chains through every flight cell in OpenSTA against the same paths in ngspice, and the comparator through OpenSTA's SDF in Icarus. `ep sheet` writes the datasheet that paths are sized with by hand, and [doc/sheet/datasheet.md](doc/sheet/datasheet.md) is the sheet of the current main. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
+epsilon-sheet characterises sky130_fd_sc_hd combinational cells in ngspice and writes the results as Liberty NLDM tables. It also fits a logical-effort model (τ, g, p, α, α′ and κ per arc, side state and output edge) from its own gate-loaded runs, which signoff judges against fresh runs. It also builds the gate-resistance ladders of inv_16 and sets them beside the distributed-RC closed form of the reference document, writes Verilog models with specify blocks, and times a mapped 4-bit comparator and chains through every flight cell in OpenSTA against the same paths in ngspice, and the comparator in Icarus on per-vector copies of OpenSTA's SDF. `ep sheet` writes the datasheet that paths are sized with by hand, and [doc/sheet/datasheet.md](doc/sheet/datasheet.md) is the sheet of the current main. Every number in a written view comes from one of the project's own ngspice runs, and each run is named by the hash of its deck.
 
 ## Cells and corners
 
@@ -171,7 +171,7 @@ and writes, per case, both delays, both tools' arrival times at every pin of eac
 
 `ep write --sdf demo/cmp4.v` has OpenSTA read the corner's lib and the mapped comparator, apply sta/cmp4.sdc and write sdf/CORNER.sdf with `write_sdf -include_typ -digits 6` (sta/sdf.tcl). Any message fails the step. A fresh session reads the SDF back with `read_sdf` and times every vector on its delays with sta/paths.tcl, where any warning fails as well. OpenSTA writes each timing group with a `when` as a COND entry. It also writes each arc at the worst slew that reaches the cell's input, so a vector timed on the SDF can be slower than the same vector timed path-based on the lib.
 
-`ep bench paths` then plays every timed vector of the comparator in Icarus 13. The models, the netlist and a testbench are compiled once per corner with `iverilog -gspecify -Tmax`, and any compiler message fails. Icarus reads the SDF's values in the models' time unit whatever the TIMESCALE says, plays typ unless told `-Tmax`, and passes over COND entries without a word, so each vector gets its own SDF. The writer fails on a TIMESCALE other than 1 ns, drops the INTERCONNECT entries after checking that each is zero (there is no SPEF), and leaves each arc of a conditional instance one IOPATH without COND. That is the entry whose COND holds under the vector's held inputs. Where the toggling input leaves the side state unknown, as OpenSTA's case analysis does, it is the largest of each value over the entries left open, which is the delay that OpenSTA's max path takes. Each vector is played twice, with `$sdf_annotate` and on the specify delays alone, and the delay runs from the input's toggle to the output's change, in whole fs. A log line other than the toggle and the output changes (such as "SDF ERROR", "VPI error" or "Warning"), an output that changes other than once, and a played delay that lies nearer the specify delay than OpenSTA's all fail the vector. The bench prints
+`ep bench paths` then plays every timed vector of the comparator in Icarus 13. The models, the netlist and a testbench are compiled once per corner with `iverilog -gspecify -Tmax`, and any compiler message fails. Icarus reads the SDF's values in the models' time unit whatever the TIMESCALE says, and plays typ unless told `-Tmax`. It passes over a COND entry that it can parse, such as `COND B`, without a word. At the first negated pin, such as `COND !B`, it reports "Invalid/malformed COND", keeps the entries that it annotated before that point and annotates none after it, although vvp exits 0. The shipped sdf/CORNER.sdf holds such entries on both xnor2_2 instances and on the o211ai_1 instances, so it cannot be played in Icarus as it stands, and each vector gets its own SDF. The writer fails on a TIMESCALE other than 1 ns, drops the INTERCONNECT entries after checking that each is zero (there is no SPEF), and leaves each arc of a conditional instance one IOPATH without COND. That is the entry whose COND holds under the vector's held inputs. Where the toggling input leaves the side state unknown, as OpenSTA's case analysis does, it is the largest of each value over the entries left open, which is the delay that OpenSTA's max path takes. Each vector is played twice, with `$sdf_annotate` and on the specify delays alone, and the delay runs from the input's toggle to the output's change, in whole fs. A log line other than the toggle and the output changes (such as "SDF ERROR", "VPI error" or "Warning"), an output that changes other than once, and a played delay that lies nearer the specify delay than OpenSTA's all fail the vector. The bench prints
 
 | figure | meaning | limit |
 |---|---|---|
